@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import shutil
+import signal
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+DEVICES = ("ntap1", "ptap1")
+DECK_DIR = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs")
+MATCH_LINE = "Congratulations! Netlists match."
+MISMATCH_LINE = "Netlists don't match"
+
+
+class CheckError(Exception):
+    pass
+
+
+def parse_args():
+    parser = argparse.ArgumentParser(description="Run the kit LVS deck on av_tap and count its tap devices.")
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--cdl", required=True)
+    parser.add_argument("--cell", default="av_tap")
+    parser.add_argument("--run-dir", default="build/tapcheck")
+    parser.add_argument("--run-mode", choices=("flat", "deep"), default="flat")
+    parser.add_argument("--timeout", type=float, default=300.0)
+    return parser.parse_args()
+
+
+def find_deck():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CheckError("PDK_ROOT is not set")
+    deck_dir = Path(pdk_root) / DECK_DIR
+    for name in ("run_lvs.py", "sg13g2.lvs"):
+        if not (deck_dir / name).is_file():
+            raise CheckError(f"LVS deck file {name} not found in {deck_dir}")
+    if shutil.which("klayout") is None:
+        raise CheckError("klayout not found on PATH")
+    return deck_dir / "run_lvs.py"
+
+
+def load_klayout():
+    try:
+        import klayout.db as db
+    except ImportError as error:
+        raise CheckError(f"klayout Python module not available ({error})")
+    return db
+
+
+def check_inputs(db, gds, cdl, cell):
+    if not gds.is_file():
+        raise CheckError(f"GDS not found: {gds}")
+    if not cdl.is_file():
+        raise CheckError(f"CDL not found: {cdl}")
+
+    # the layout is read here first to give a clear message for a damaged file rather than a deck backtrace
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except Exception as error:
+        raise CheckError(f"cannot read GDS {gds}: {error}")
+    if layout.cell(cell) is None:
+        raise CheckError(f"cell {cell} not found in {gds}")
+
+
+def run_lvs(run_lvs_py, gds, cdl, cell, run_dir, run_mode, timeout):
+    command = [
+        sys.executable, str(run_lvs_py),
+        f"--layout={gds}",
+        f"--netlist={cdl}",
+        f"--topcell={cell}",
+        f"--run_dir={run_dir}",
+        f"--run_mode={run_mode}",
+    ]
+    output_path = run_dir / "run_lvs.out"
+    with open(output_path, "w") as output:
+        # run_lvs.py starts klayout through a shell, which is why paths must not contain spaces
+        # and the whole process group is killed on a time-out.
+        process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, start_new_session=True)
+        try:
+            returncode = process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise CheckError(f"LVS run timed out after {timeout:g} s (see {output_path})")
+    if returncode != 0:
+        raise CheckError(f"LVS run exited with code {returncode} (see {output_path})")
+
+
+def read_verdict(log_path):
+    try:
+        text = log_path.read_text(errors="replace")
+    except OSError as error:
+        raise CheckError(f"cannot read LVS log {log_path}: {error}")
+    if MISMATCH_LINE in text:
+        return False
+    if MATCH_LINE in text:
+        return True
+    raise CheckError(f"LVS log {log_path} has no comparison verdict")
+
+
+def find_circuit(netlist, cell):
+    for circuit in netlist.each_circuit():
+        if circuit.name.lower() == cell.lower():
+            return circuit
+    return None
+
+
+def count_devices(circuit):
+    counts = dict.fromkeys(DEVICES, 0)
+    if circuit is None:
+        return counts
+    for device in circuit.each_device():
+        name = device.device_class().name.lower()
+        if name in counts:
+            counts[name] += 1
+    return counts
+
+
+def read_report(db, report_path, cell):
+    if not report_path.is_file():
+        raise CheckError(f"LVS report {report_path} was not written")
+    lvs = db.LayoutVsSchematic()
+    try:
+        lvs.read(str(report_path))
+    except Exception as error:
+        raise CheckError(f"cannot read LVS report {report_path}: {error}")
+
+    extracted = lvs.netlist()
+    reference = lvs.reference
+    crossref = lvs.xref()
+    if extracted is None or reference is None or crossref is None:
+        raise CheckError(f"LVS report {report_path} lacks a netlist or cross-reference section")
+
+    # subcells are folded into the top circuit so that taps drawn one level down still count.
+    # the deck purges a circuit without devices, and a missing circuit is counted as empty.
+    extracted.flatten()
+    layout_counts = count_devices(find_circuit(extracted, cell))
+    schematic_counts = count_devices(find_circuit(reference, cell))
+
+    status = None
+    for pair in crossref.each_circuit_pair():
+        if pair.first() is not None and pair.first().name.lower() == cell.lower():
+            status = pair.status()
+    return layout_counts, schematic_counts, status
+
+
+def check(args):
+    run_lvs_py = find_deck()
+    db = load_klayout()
+    gds = Path(args.gds).resolve()
+    cdl = Path(args.cdl).resolve()
+    check_inputs(db, gds, cdl, args.cell)
+
+    parent = Path(args.run_dir)
+    parent.mkdir(parents=True, exist_ok=True)
+    run_dir = Path(tempfile.mkdtemp(prefix=time.strftime("run_%Y%m%d_%H%M%S_"), dir=parent)).resolve()
+    print(f"run folder: {run_dir}")
+
+    started = time.monotonic()
+    run_lvs(run_lvs_py, gds, cdl, args.cell, run_dir, args.run_mode, args.timeout)
+    print(f"LVS run time: {time.monotonic() - started:.1f} s")
+
+    # run_lvs.py names its outputs after the layout file up to the first dot
+    stem = gds.name.split(".")[0]
+    report_path = run_dir / f"{stem}.lvsdb"
+    extracted, schematic, status = read_report(db, report_path, args.cell)
+    log_matched = read_verdict(run_dir / f"{stem}.log")
+
+    for name in DEVICES:
+        print(f"{name}: {extracted[name]} extracted, {schematic[name]} in schematic")
+
+    missing = [name for name in DEVICES if extracted[name] == 0]
+    if missing:
+        raise CheckError(" and ".join(missing) + " not extracted from the layout")
+    absent = [name for name in DEVICES if schematic[name] == 0]
+    if absent:
+        raise CheckError(" and ".join(absent) + " missing from the schematic " + str(cdl))
+    if status is None:
+        raise CheckError(f"no comparison result for {args.cell} in {report_path}")
+    matched = status in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
+    if not (matched and log_matched):
+        raise CheckError(f"layout does not match the schematic (see {run_dir})")
+
+
+def main():
+    try:
+        args = parse_args()
+    except SystemExit as error:
+        if error.code:
+            print("tap check: FAIL: bad arguments")
+        return error.code
+    try:
+        check(args)
+    except CheckError as error:
+        print(f"tap check: FAIL: {error}")
+        return 1
+    except Exception as error:
+        print(f"tap check: FAIL: {type(error).__name__}: {error}")
+        return 1
+    print("tap check: PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

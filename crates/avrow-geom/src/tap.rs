@@ -1,0 +1,83 @@
+use crate::{frame, Cell, Error, Label, Layer, Pin, Rect};
+use avrow_stick::Direction;
+use avrow_tech::{nm, Tech};
+
+/// Text layer and label strings that the kit's LVS deck reads as ntap1 and ptap1.
+pub const TEXT: Layer = Layer::Text;
+pub const NTAP1_LABEL: &str = "well";
+pub const PTAP1_LABEL: &str = "sub!";
+
+/// Sites the tap may take: one contact column at least, and no wider than the kit's
+/// three-site ceiling.
+pub const TAP_SITES: std::ops::RangeInclusive<u32> = 2..=3;
+
+/// The well tap: both tie strips deepened inside the cell, a second row of contacts on each,
+/// the rails widened over them, and the kit's ntap1 and ptap1 recognition.
+pub fn draw_tap(tech: &Tech, sites: u32) -> Result<Cell, Error> {
+    if !TAP_SITES.contains(&sites) {
+        return Err(Error(format!(
+            "av_tap: site count {} is out of range ({} to {})",
+            sites,
+            TAP_SITES.start(),
+            TAP_SITES.end()
+        )));
+    }
+    let w = &tech.wells;
+    let mut cell = Cell::new("av_tap", sites as i64 * tech.site_width(), tech.row_height());
+    cell.pins = vec![
+        Pin { name: "VDD".into(), direction: Direction::Power },
+        Pin { name: "VSS".into(), direction: Direction::Ground },
+    ];
+    frame(tech, &mut cell);
+
+    // a neighbour's pSD reaches psd_side into the cell, so the deepened n+ stays clear of it
+    let inset = (nm(w.psd_side) + tech.rule("pSD.d1")).max(half_up(tech.rule("Act.b")));
+    // the deepened pSD stays half of pSD.b from each side, so two taps side by side keep pSD.b
+    let psd_inset = half_up(tech.rule("pSD.b"));
+    let enclose = tech.rule("pSD.c1");
+    let pinset = psd_inset + enclose;
+    let contact = tech.rule("Cnt.a");
+    let pitch = contact + tech.rule("Cnt.b");
+    let enclosure = tech.rule("Cnt.c");
+    let rail = nm(tech.rails.width) / 2;
+    let endcap = tech.rule("M1.c1");
+    let (width, height) = (cell.width, cell.height);
+    let ncolumns = crate::contact_row(tech, inset, width - inset);
+    let pcolumns = crate::contact_row(tech, pinset, width - pinset);
+    if ncolumns.is_empty() || pcolumns.is_empty() {
+        return Err(Error("av_tap: no room for a tie contact".into()));
+    }
+
+    // metal past the rails keeps half of M1.b from each side, as the kit's cells do
+    let metal_inset = tech.rule("M1.b") / 2;
+
+    // p+ tie under VSS
+    let prow = (nm(w.ptie_bottom) + nm(w.ptie_top)) / 2 + pitch;
+    let ptop = prow + contact / 2 + enclosure;
+    cell.add(Layer::Activ, Rect::new(pinset, nm(w.ptie_bottom), width - pinset, ptop));
+    cell.add(Layer::PSD, Rect::new(psd_inset, nm(w.psd_tie_bottom), width - psd_inset, ptop + enclose));
+    cell.add(Layer::Substrate, Rect::new(0, nm(w.ptie_bottom), width, ptop));
+    cell.labels.push(Label { layer: TEXT, text: PTAP1_LABEL.into(), x: width / 2, y: prow });
+    cell.metal("VSS", Rect::new(metal_inset, rail, width - metal_inset, prow + contact / 2 + endcap));
+
+    // n+ tie under VDD
+    let nrow = (nm(w.ntie_bottom) + nm(w.ntie_top)) / 2 - pitch;
+    let nbottom = nrow - contact / 2 - enclosure;
+    cell.add(Layer::Activ, Rect::new(inset, nbottom, width - inset, nm(w.ntie_top)));
+    cell.labels.push(Label { layer: TEXT, text: NTAP1_LABEL.into(), x: width / 2, y: nrow });
+    cell.metal("VDD", Rect::new(metal_inset, nrow - contact / 2 - endcap, width - metal_inset, height - rail));
+
+    for x in pcolumns {
+        cell.add(Layer::Cont, Rect::centred(x, prow, contact / 2, contact / 2));
+    }
+    for x in ncolumns {
+        cell.add(Layer::Cont, Rect::centred(x, nrow, contact / 2, contact / 2));
+    }
+    cell.mark_pins();
+    Ok(cell)
+}
+
+/// Half a rule value, rounded up to the 5 nm grid.
+fn half_up(value: i64) -> i64 {
+    (value + 9) / 10 * 5
+}

@@ -1,0 +1,209 @@
+use avrow_geom::{Cell, Layer, Rect};
+use avrow_stick::Direction;
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use lef21::{
+    LefCoreClassType, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro,
+    LefMacroClass, LefPin, LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
+};
+use std::path::Path;
+
+/// Macro class for the LEF, by cell function.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Role {
+    Plain,
+    TieHigh,
+    TieLow,
+    WellTap,
+}
+
+pub fn gds(cell: &Cell) -> GdsLibrary {
+    let mut library = GdsLibrary::new("avrow");
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    let mut structure = GdsStruct::new(cell.name.clone());
+    let mut shapes: Vec<_> = cell.shapes.iter().map(|s| (s.layer, s.rect)).collect();
+    shapes.sort();
+    shapes.dedup();
+    for (layer, rect) in shapes {
+        let (number, datatype) = layer.gds();
+        let points = [(rect.x0, rect.y0), (rect.x1, rect.y0), (rect.x1, rect.y1), (rect.x0, rect.y1), (rect.x0, rect.y0)];
+        structure.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+            layer: number,
+            datatype,
+            xy: points.iter().map(|(x, y)| GdsPoint::new(*x as i32, *y as i32)).collect(),
+            ..Default::default()
+        }));
+    }
+    for label in &cell.labels {
+        let (number, texttype) = label.layer.gds();
+        structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: label.text.clone(),
+            layer: number,
+            texttype,
+            xy: GdsPoint::new(label.x as i32, label.y as i32),
+            ..Default::default()
+        }));
+    }
+    library.structs.push(structure);
+    library
+}
+
+fn decimal(nm: i64) -> LefDecimal {
+    LefDecimal::new(nm, 3).normalize()
+}
+
+fn rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(decimal(r.x0), decimal(r.y0)), LefPoint::new(decimal(r.x1), decimal(r.y1))))
+}
+
+fn metal1(rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries {
+        layer_name: "Metal1".into(),
+        geometries: rects.iter().map(rect).collect(),
+        ..Default::default()
+    }
+}
+
+/// Merges rectangles that one contains, so the LEF lists each piece of metal once.
+fn distinct(mut rects: Vec<Rect>) -> Vec<Rect> {
+    rects.sort();
+    rects.dedup();
+    let kept: Vec<Rect> = rects
+        .iter()
+        .enumerate()
+        .filter(|(i, r)| !rects.iter().enumerate().any(|(j, o)| j != *i && o.contains(r) && (o != *r)))
+        .map(|(_, r)| *r)
+        .collect();
+    kept
+}
+
+pub fn lef_macro(cell: &Cell, role: Role) -> LefMacro {
+    let mut lef = LefMacro::new(cell.name.clone());
+    let tp = match role {
+        Role::Plain => None,
+        Role::TieHigh => Some(LefCoreClassType::TieHigh),
+        Role::TieLow => Some(LefCoreClassType::TieLow),
+        Role::WellTap => Some(LefCoreClassType::WellTap),
+    };
+    lef.class = Some(LefMacroClass::Core { tp });
+    lef.origin = Some(LefPoint::new(decimal(0), decimal(0)));
+    lef.foreign = Some(LefForeign { cell_name: cell.name.clone(), pt: Some(LefPoint::new(decimal(0), decimal(0))), orient: None });
+    lef.size = Some((decimal(cell.width), decimal(cell.height)));
+    lef.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
+    lef.site = Some("CoreSite".into());
+    for pin in &cell.pins {
+        let rects: Vec<Rect> = cell
+            .on(Layer::Metal1)
+            .filter(|s| s.net.as_deref() == Some(pin.name.as_str()))
+            .map(|s| s.rect)
+            .collect();
+        let (direction, use_, shape) = match pin.direction {
+            Direction::Input => (LefPinDirection::Input, LefPinUse::Signal, None),
+            Direction::Output => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal, None),
+            Direction::Power => (LefPinDirection::Inout, LefPinUse::Power, Some(LefPinShape::Abutment)),
+            Direction::Ground => (LefPinDirection::Inout, LefPinUse::Ground, Some(LefPinShape::Abutment)),
+        };
+        lef.pins.push(LefPin {
+            name: pin.name.clone(),
+            direction: Some(direction),
+            use_: Some(use_),
+            shape,
+            ports: vec![LefPort { class: None, layers: vec![metal1(&distinct(rects))] }],
+            ..Default::default()
+        });
+    }
+    let obstructions: Vec<Rect> = cell
+        .on(Layer::Metal1)
+        .filter(|s| !s.net.as_deref().map_or(false, |n| cell.is_port(n)))
+        .map(|s| s.rect)
+        .collect();
+    if !obstructions.is_empty() {
+        lef.obs.push(metal1(&distinct(obstructions)));
+    }
+    lef
+}
+
+pub fn lef(cell: &Cell, role: Role) -> Result<String, String> {
+    let mut library = LefLibrary::new();
+    library.version = Some(LefDecimal::new(58, 1));
+    library.bus_bit_chars = Some(('[', ']'));
+    library.divider_char = Some('/');
+    library.macros.push(lef_macro(cell, role));
+    let text = library.to_string().map_err(|e| format!("{:?}", e))?;
+
+    // lef21 3.0.0-pre.2 ends the MACRO line with a semicolon, which its own reader and
+    // OpenROAD's refuse, so the line is written plainly
+    let heading = format!("MACRO {} ;", cell.name);
+    let lines: Vec<String> = text
+        .lines()
+        .map(|line| if line.trim_end() == heading { format!("MACRO {}", cell.name) } else { line.trim_end().to_string() })
+        .collect();
+    Ok(lines.join("\n") + "\n")
+}
+
+/// Writes the file through a temporary name in the same folder, so a failed run
+/// never leaves half a file.
+pub fn write_atomic(path: &Path, bytes: &[u8]) -> std::io::Result<()> {
+    let name = path.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+    let temporary = path.with_file_name(format!(".{}.partial", name));
+    std::fs::write(&temporary, bytes)?;
+    std::fs::rename(&temporary, path)
+}
+
+pub fn gds_bytes(cell: &Cell) -> Result<Vec<u8>, String> {
+    let mut bytes = Vec::new();
+    gds(cell).write(&mut bytes).map_err(|e| format!("{:?}", e))?;
+    Ok(bytes)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use avrow_geom::{Cell, Pin};
+
+    fn cell() -> Cell {
+        let mut cell = Cell::new("av_probe", 960, 3780);
+        cell.pins = vec![
+            Pin { name: "A".into(), direction: Direction::Input },
+            Pin { name: "VSS".into(), direction: Direction::Ground },
+        ];
+        cell.metal("VSS", Rect::new(0, -220, 960, 220));
+        cell.metal("A", Rect::new(335, 735, 625, 1365));
+        cell.metal("A", Rect::new(400, 800, 500, 900));
+        cell.metal("n1", Rect::new(100, 2000, 300, 2500));
+        cell
+    }
+
+    #[test]
+    fn lef_reads_back() {
+        let text = lef(&cell(), Role::Plain).unwrap();
+        let path = std::env::temp_dir().join(format!("avrow-views-{}.lef", std::process::id()));
+        std::fs::write(&path, &text).unwrap();
+        let library = lef21::LefLibrary::open(&path).unwrap();
+        std::fs::remove_file(&path).unwrap();
+        let lef = &library.macros[0];
+        assert_eq!(lef.name, "av_probe");
+        assert_eq!(lef.pins.len(), 2);
+        assert_eq!(lef.pins[0].ports[0].layers[0].geometries.len(), 1, "a contained rectangle is listed once");
+        assert_eq!(lef.obs.len(), 1);
+    }
+
+    #[test]
+    fn gds_reads_back() {
+        let bytes = gds_bytes(&cell()).unwrap();
+        let library = GdsLibrary::from_bytes(&bytes).unwrap();
+        assert_eq!(library.structs[0].name, "av_probe");
+        assert_eq!(library.structs[0].elems.len(), 4);
+    }
+
+    #[test]
+    fn write_is_atomic() {
+        let folder = std::env::temp_dir().join(format!("avrow-views-atomic-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("x.lef");
+        write_atomic(&path, b"one").unwrap();
+        assert_eq!(std::fs::read(&path).unwrap(), b"one");
+        assert_eq!(std::fs::read_dir(&folder).unwrap().count(), 1);
+        assert!(write_atomic(&folder.join("no/such/x.lef"), b"two").is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+}
