@@ -1,0 +1,69 @@
+Design review
+=============
+
+Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, and DR10 and DR11 from a second reading of the plan and the specification. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - OpenROAD's ``pin_access`` still finds three valid points on a pin bar moved off its Metal2 track, at the bar's centre, and the block routes cleanly. A gate that only counts points passes the planted off-track fault.
+     - high
+     - The pin's Metal1 encloses the Via1 landing of each access point, so the points are part of the layout and the LEF. A cell-level access check rejects any reported point off x = k * 0.48 um or y = j * 0.42 um. The block script counts only points whose low and high types are on grid.
+     - ``avrow-geom`` tests (every landing inside its pin, edge tracks refused, a pin with one landing fails). The access check and its planted off-track fault come with the router (pending ``plan:check:access``, ``plan:fault:access_off_track``).
+   * - DR2
+     - The DDS netlist has no constant 0, so hilomap places no tie, and ``repair_antennas`` picks the kit's antenna cell and only where a net breaks the rule. signoff ``routed`` then finds av_tielo and av_antenna_2 unused.
+     - high
+     - An insertion script places every avrow master by name on a real net, and a test counts each master in the final database.
+     - Not built yet (pending ``plan:dds`` and ``avrow:routed:run``).
+   * - DR3
+     - ``pin_access`` skips a pin without a net, so spare outputs and a reserve tie read zero access points even when they are good.
+     - high
+     - The block script gives every avrow signal pin a temporary net on a copy of the final database before ``pin_access``.
+     - Not built yet (pending ``plan:dds``).
+   * - DR4
+     - NWell drawn 0.24 um above the top edge ends short of the kit's cells, whose n+ strip ends at 3.93 um and needs NW.e beyond it.
+     - medium
+     - ``avrow tech`` reads the extents from the kit's cells (NWell 1.75 to 4.17 um, 0.24 um past the sides).
+     - signoff drc and abutment pass on av_tap, av_tiehi and av_tielo. The template test compares ``tech/sg13g2.toml`` with a fresh read.
+   * - DR5
+     - signoff's LVS turns ``ntap1`` and ``ptap1`` into wires, so a layout without its ``ntap1`` passes lvs and drc.
+     - medium
+     - The tap check runs the kit's KLayout LVS deck on av_tap against a CDL with both devices and fails unless both are extracted and the netlists match.
+     - ``make tapcheck``, ``tests/test_tap_check.py``, and the planted ``tap_without_ntap1`` fault in signoff's faults check.
+   * - DR6
+     - The locked limits judge three corners, but only typical and slow Liberty were planned, so fast was missing for the block's hold timing and 1.5 V Liberty would have been committed unjudged.
+     - medium
+     - ``make lib`` builds the three 1.2 V corners and ``make corners`` the 1.5 V ones as corners of their own in ``signoff/avrow.toml``. CI rebuilds every committed Liberty.
+     - Not built yet (pending ``avrow:liberty:run``, ``avrow:arcs:run``, ``plan:corners:1p5V``).
+   * - DR7
+     - A clock target set at zero slack in the project's own timing fails signoff whenever its extraction is slower.
+     - medium
+     - The target is the shortest closing period from the project's OpenSTA run with the SDC's derates, plus at least 50 ps, and the flow is run again at that period.
+     - Not built yet (pending ``plan:dds``).
+   * - DR8
+     - ``cargo`` is a rustup proxy and stops with "no default is configured" when HOME is empty.
+     - high
+     - ``.ci/run`` sets RUSTUP_HOME to the machine's rustup folder and stops with a clear message when no toolchain is found. CARGO_HOME lies under ``build/``, ``Cargo.lock`` is committed and every build uses ``--locked``.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - DR9
+     - ngspice with the kit's ``.spiceinit`` keeps two threads busy, which breaks one thread a run and costs CPU under ``make -j``.
+     - medium
+     - The project's copy of ``.spiceinit`` adds ``set num_threads=1``, and a test compares one run's CPU time with its wall time.
+     - Not built yet (characterisation step, pending ``plan:bench:tie_dc``).
+   * - DR10
+     - msb is defined only as the phase MSB. Taken before the triangle register it leads tri by one clock (at FCW 64 the sample for phase 192 arrives with the MSB of phase 256), so the shaper inverts samples at every half cycle. Benches that compare tri alone pass.
+     - high
+     - msb is registered in the same stage as tri, and both benches compare msb with the model on every clock. The block's README states the rule.
+     - Not built yet (pending ``plan:dds:msb_same_sample``).
+   * - DR11
+     - The benches use FCW 1, 3 and 255 only, so fcw[8] is never set and a top bit that is delayed wrongly or left unconnected passes.
+     - medium
+     - Both benches add FCW 257 and 511 and the changes 1 to 257 and 257 to 1 while running, at the fixed latency.
+     - Not built yet (pending ``plan:dds:fcw_bit8``).
