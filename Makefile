@@ -30,7 +30,7 @@ test: cargo-test pytest tapcheck
 cargo-test:
 	cargo test --release --locked
 
-pytest: cells
+pytest:
 	$(PYTHON) -m pytest -q tests
 
 tapcheck: cells

@@ -1,21 +1,11 @@
 use avrow_stick::{Direction, MosKind, Stick};
 use avrow_tech::{nm, Tech};
 use std::collections::BTreeMap;
-use std::fmt;
 
 mod tap;
 pub use tap::draw_tap;
 
-#[derive(Debug, Clone, PartialEq)]
-pub struct Error(pub String);
-
-impl fmt::Display for Error {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        f.write_str(&self.0)
-    }
-}
-
-impl std::error::Error for Error {}
+pub use avrow_tech::Error;
 
 /// Kit layers with their GDS layer and datatype.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]

@@ -1,20 +1,10 @@
 use std::collections::BTreeMap;
-use std::fmt;
 use std::path::Path;
 
 /// Widest cell any generator or `.sym` file may ask for.
 pub const MAX_SITES: u32 = 64;
 
-#[derive(Debug, Clone, PartialEq)]
-pub struct Error(pub String);
-
-impl fmt::Display for Error {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        f.write_str(&self.0)
-    }
-}
-
-impl std::error::Error for Error {}
+pub use avrow_tech::Error;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Direction {

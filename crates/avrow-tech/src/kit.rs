@@ -351,6 +351,22 @@ mod tests {
     }
 
     #[test]
+    fn most_common_in_either_order() {
+        assert_eq!(most_common(&[3, 5, 5]), Some(5));
+        assert_eq!(most_common(&[5, 5, 3]), Some(5));
+        assert_eq!(most_common(&[3, 3, 5]), Some(3));
+        assert_eq!(most_common::<i32>(&[]), None);
+    }
+
+    #[test]
+    fn garbled_gds_fails() {
+        let site = Site { name: "CoreSite".into(), width: 0.48, height: 3.78 };
+        let err = wells(&case("garbled_stdcell_gds.bin"), &site).unwrap_err();
+        assert!(err.0.contains("garbled_stdcell_gds.bin"), "{}", err);
+        assert!(wells(&case("no_such.gds"), &site).is_err());
+    }
+
+    #[test]
     fn tracks_need_both_layers() {
         let text = "make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48\n";
         assert!(platform_tracks(text, Path::new("t.tcl")).is_err());
