@@ -61,3 +61,4 @@ avrow cell tap|tiehi|tielo -o DIR [--sites N] [--report FILE]
 |---|---|---|
 | drawing the three cells to GDS and LEF | about 0.46 ms a round | `make bench` on 8 cores, 200 rounds |
 | one tap check | about 9 s | `make tapcheck` on 8 cores |
+| `.ci/run` on a clean clone with an empty HOME | 99 s | 8 cores, verdict SIGNOFF OPEN with every open item on the pending list |
