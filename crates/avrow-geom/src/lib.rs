@@ -403,8 +403,37 @@ pub fn draw_stick(tech: &Tech, stick: &Stick) -> Result<Cell, Error> {
         }
     }
     spacing(tech, &cell)?;
+    connected(&cell)?;
     cell.mark_pins();
     Ok(cell)
+}
+
+/// Every net's Metal1 in one piece. Metal1 is placed straight from the model, which joins
+/// a gate contact to its net's first strip only, so a net with strips apart stops here.
+fn connected(cell: &Cell) -> Result<(), Error> {
+    let mut nets: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
+    for shape in cell.on(Layer::Metal1) {
+        if let Some(net) = shape.net.as_deref() {
+            nets.entry(net).or_default().push(shape.rect);
+        }
+    }
+    for (net, rects) in nets {
+        let mut reached = vec![false; rects.len()];
+        let mut stack = vec![0];
+        reached[0] = true;
+        while let Some(i) = stack.pop() {
+            for j in 0..rects.len() {
+                if !reached[j] && rects[i].gap(&rects[j]) == 0 {
+                    reached[j] = true;
+                    stack.push(j);
+                }
+            }
+        }
+        if reached.iter().any(|r| !r) {
+            return Err(Error(format!("{}: Metal1 of net {} is in more than one piece", cell.name, net)));
+        }
+    }
+    Ok(())
 }
 
 /// M1.b between shapes of different nets, so a stick that cannot be drawn stops here

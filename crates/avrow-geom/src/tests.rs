@@ -73,6 +73,15 @@ fn crowded_metal_fails() {
 }
 
 #[test]
+fn net_in_two_pieces_fails() {
+    let text = "cell t\nsites 6\nport VDD power\nport VSS ground\n\
+        mos MA nmos column=1 w=0.30 left=VSS gate=A right=Z\n\
+        mos MB nmos column=4 w=0.30 left=Z gate=B right=VSS\n";
+    let err = draw_stick(&tech(), &avrow_stick::parse(text).unwrap()).unwrap_err();
+    assert!(err.0.contains("net Z"), "{}", err);
+}
+
+#[test]
 fn metal_keeps_spacing() {
     let tech = tech();
     for name in ["av_tiehi", "av_tielo"] {
