@@ -7,8 +7,8 @@ pub const TEXT: Layer = Layer::Text;
 pub const NTAP1_LABEL: &str = "well";
 pub const PTAP1_LABEL: &str = "sub!";
 
-/// Sites the tap may take: one contact column at least, and no wider than the kit's
-/// three-site ceiling.
+/// Sites the tap may take: room for a tie contact at least, and no wider than the
+/// specification's three-site area ceiling.
 pub const TAP_SITES: std::ops::RangeInclusive<u32> = 2..=3;
 
 /// The well tap: both tie strips deepened inside the cell, a second row of contacts on each,

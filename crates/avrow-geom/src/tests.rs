@@ -114,7 +114,7 @@ fn tap_site_limits() {
     let tech = tech();
     assert!(draw_tap(&tech, 1).is_err());
     assert!(draw_tap(&tech, 4).is_err());
-    for sites in TAP_SITE_RANGE {
+    for sites in tap::TAP_SITES {
         let cell = draw_tap(&tech, sites).unwrap();
         assert_eq!(cell.width, sites as i64 * 480);
     }
@@ -127,5 +127,3 @@ fn tap_carries_both_recognitions() {
     assert_eq!(texts, vec![tap::PTAP1_LABEL, tap::NTAP1_LABEL]);
     assert_eq!(cell.on(Layer::Substrate).count(), 1);
 }
-
-const TAP_SITE_RANGE: std::ops::RangeInclusive<u32> = tap::TAP_SITES;

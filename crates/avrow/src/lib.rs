@@ -3,7 +3,8 @@ use avrow_tech::{um, Tech};
 use avrow_views::Role;
 use std::path::{Path, PathBuf};
 
-pub const TAP_SITES: u32 = 3;
+/// Width of the library's av_tap; `--sites` may ask for another within the generator's range.
+pub const LIBRARY_TAP_SITES: u32 = 3;
 
 pub struct Drawn {
     pub cell: Cell,
@@ -26,7 +27,7 @@ pub fn draw(tech: &Tech, kind: &str, sites: Option<u32>, cells: &Path) -> Result
     };
     match kind {
         "tap" => {
-            let sites = sites.unwrap_or(TAP_SITES);
+            let sites = sites.unwrap_or(LIBRARY_TAP_SITES);
             let cell = avrow_geom::draw_tap(tech, sites).map_err(|e| e.to_string())?;
             Ok(Drawn { cell, role: Role::WellTap, command: "avrow cell tap".into() })
         }
