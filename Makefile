@@ -1,10 +1,21 @@
 CELLS := av_tap av_tiehi av_tielo
 BUILD := build
+# crates fetched from crates.io on the first build go under build/, not under HOME
 export CARGO_HOME ?= $(CURDIR)/$(BUILD)/cargo
+# rustup looks for its toolchains in $HOME/.rustup; with an empty HOME it finds none and asks
+# for a download, so the folder beside the cargo that PATH gives (rustup installs the two
+# side by side) is used when HOME has none
+ifeq ($(origin RUSTUP_HOME),undefined)
+RUSTUP_HOME := $(firstword $(wildcard $(HOME)/.rustup/toolchains) $(wildcard $(dir $(realpath $(shell command -v cargo)))../../.rustup/toolchains))
+RUSTUP_HOME := $(abspath $(patsubst %/toolchains,%,$(RUSTUP_HOME)))
+ifneq ($(RUSTUP_HOME),)
+export RUSTUP_HOME
+endif
+endif
 PYTHON ?= python3
 AVROW := target/release/avrow
 
-.PHONY: all avrow cells lef tech test cargo-test pytest tapcheck bench signoff clean
+.PHONY: all avrow cells lef tech test cargo-test unittest tapcheck bench signoff clean
 
 all: cells
 
@@ -25,13 +36,14 @@ lef: cells
 tech: avrow
 	$(AVROW) tech -o tech/sg13g2.toml
 
-test: cargo-test pytest tapcheck
+test: cargo-test unittest tapcheck
 
 cargo-test:
 	cargo test --release --locked
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+# the Python tests use only the standard library's unittest and the kit's klayout module
+unittest:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 tapcheck: cells
 	$(PYTHON) checks/tap_check.py --gds $(BUILD)/cells/av_tap.gds --cdl cells/av_tap/av_tap.cdl --cell av_tap --run-dir $(BUILD)/tapcheck

@@ -1,6 +1,8 @@
 import os
 import subprocess
 import sys
+import tempfile
+import unittest
 from pathlib import Path
 
 import klayout.db as db
@@ -68,7 +70,8 @@ def remove_well_label(source, target):
     layout.read(str(source))
     shapes = layout.top_cell().shapes(layout.layer(63, 0))
     labels = [shape for shape in shapes.each() if shape.is_text() and shape.text_string == "well"]
-    assert labels
+    if not labels:
+        raise AssertionError(f"{source} has no well label to remove")
     for shape in labels:
         shapes.erase(shape)
     layout.write(str(target))
@@ -81,51 +84,60 @@ def run_check(tmp_path, gds, env=None):
                "--cell", "av_tap", "--run-dir", str(tmp_path / "runs")]
     result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
     lines = result.stdout.strip().splitlines()
-    assert lines, result.stderr
+    if not lines:
+        raise AssertionError(f"the tap check printed nothing: {result.stderr}")
     return result.returncode, lines
 
 
-def test_trial_layout_passes(tmp_path):
-    gds = tmp_path / "av_tap.gds"
-    write_trial_gds(gds)
-    code, lines = run_check(tmp_path, gds)
-    assert lines[-1] == "tap check: PASS", lines
-    assert code == 0
-    assert "ntap1: 1 extracted, 1 in schematic" in lines
-    assert "ptap1: 1 extracted, 1 in schematic" in lines
+class TapCheck(unittest.TestCase):
+    """The tap check on small trial layouts drawn here, each in a folder of its own."""
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory(prefix="avrow-tapcheck-")
+        self.addCleanup(folder.cleanup)
+        self.tmp = Path(folder.name)
+
+    def test_trial_layout_passes(self):
+        gds = self.tmp / "av_tap.gds"
+        write_trial_gds(gds)
+        code, lines = run_check(self.tmp, gds)
+        self.assertEqual(lines[-1], "tap check: PASS", lines)
+        self.assertEqual(code, 0)
+        self.assertIn("ntap1: 1 extracted, 1 in schematic", lines)
+        self.assertIn("ptap1: 1 extracted, 1 in schematic", lines)
+
+    def test_missing_ntap1_fails(self):
+        gds = self.tmp / "av_tap.gds"
+        write_trial_gds(self.tmp / "full.gds")
+        remove_well_label(self.tmp / "full.gds", gds)
+        code, lines = run_check(self.tmp, gds)
+        self.assertNotEqual(code, 0)
+        self.assertTrue(lines[-1].startswith("tap check: FAIL:"), lines)
+        self.assertIn("ntap1", lines[-1])
+        self.assertNotIn("ptap1", lines[-1])
+        self.assertIn("ntap1: 0 extracted, 1 in schematic", lines)
+
+    def test_missing_gds_fails(self):
+        code, lines = run_check(self.tmp, self.tmp / "absent.gds")
+        self.assertNotEqual(code, 0)
+        self.assertTrue(lines[-1].startswith("tap check: FAIL:"), lines)
+        self.assertIn("absent.gds", lines[-1])
+
+    def test_garbled_gds_fails(self):
+        gds = self.tmp / "av_tap.gds"
+        gds.write_bytes(b"this is not a stream file\n" * 40)
+        code, lines = run_check(self.tmp, gds)
+        self.assertNotEqual(code, 0)
+        self.assertTrue(lines[-1].startswith("tap check: FAIL:"), lines)
+
+    def test_missing_kit_fails(self):
+        gds = self.tmp / "av_tap.gds"
+        write_trial_gds(gds)
+        env = dict(os.environ, PDK_ROOT=str(self.tmp / "nokit"))
+        code, lines = run_check(self.tmp, gds, env=env)
+        self.assertNotEqual(code, 0)
+        self.assertTrue(lines[-1].startswith("tap check: FAIL:"), lines)
 
 
-def test_missing_ntap1_fails(tmp_path):
-    gds = tmp_path / "av_tap.gds"
-    write_trial_gds(tmp_path / "full.gds")
-    remove_well_label(tmp_path / "full.gds", gds)
-    code, lines = run_check(tmp_path, gds)
-    assert code != 0
-    assert lines[-1].startswith("tap check: FAIL:")
-    assert "ntap1" in lines[-1]
-    assert "ptap1" not in lines[-1]
-    assert "ntap1: 0 extracted, 1 in schematic" in lines
-
-
-def test_missing_gds_fails(tmp_path):
-    code, lines = run_check(tmp_path, tmp_path / "absent.gds")
-    assert code != 0
-    assert lines[-1].startswith("tap check: FAIL:")
-    assert "absent.gds" in lines[-1]
-
-
-def test_garbled_gds_fails(tmp_path):
-    gds = tmp_path / "av_tap.gds"
-    gds.write_bytes(b"this is not a stream file\n" * 40)
-    code, lines = run_check(tmp_path, gds)
-    assert code != 0
-    assert lines[-1].startswith("tap check: FAIL:")
-
-
-def test_missing_kit_fails(tmp_path):
-    gds = tmp_path / "av_tap.gds"
-    write_trial_gds(gds)
-    env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
-    code, lines = run_check(tmp_path, gds, env=env)
-    assert code != 0
-    assert lines[-1].startswith("tap check: FAIL:")
+if __name__ == "__main__":
+    unittest.main()

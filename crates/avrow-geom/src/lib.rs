@@ -133,6 +133,15 @@ impl Cell {
         Cell { name: name.into(), width, height, pins: vec![], shapes: vec![], labels: vec![], access: vec![] }
     }
 
+    /// Adds an access point unless the pin has one at that place already, so each point counts once.
+    pub fn add_access(&mut self, point: AccessPoint) -> bool {
+        if self.access.iter().any(|a| a.pin == point.pin && a.x == point.x && a.y == point.y) {
+            return false;
+        }
+        self.access.push(point);
+        true
+    }
+
     pub fn add(&mut self, layer: Layer, rect: Rect) {
         self.shapes.push(Shape { layer, rect, net: None });
     }
@@ -381,7 +390,7 @@ pub fn draw_stick(tech: &Tech, stick: &Stick) -> Result<Cell, Error> {
             let y = *track as i64 * tech.m1_pitch();
             let landing = Rect::centred(x, y, half_x, half_y);
             shape = Some(shape.map_or(landing, |s| s.union(&landing)));
-            cell.access.push(AccessPoint { pin: pin.net.clone(), x, y, metal1: *track as i64, metal2: pin.metal2 as i64 });
+            cell.add_access(AccessPoint { pin: pin.net.clone(), x, y, metal1: *track as i64, metal2: pin.metal2 as i64 });
         }
         let count = cell.access.iter().filter(|a| a.pin == pin.net).count();
         if count < 2 {

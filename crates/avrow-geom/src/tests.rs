@@ -127,3 +127,13 @@ fn tap_carries_both_recognitions() {
     assert_eq!(texts, vec![tap::PTAP1_LABEL, tap::NTAP1_LABEL]);
     assert_eq!(cell.on(Layer::Substrate).count(), 1);
 }
+
+/// A landing given twice is one access point, so a pin with only that landing is refused.
+#[test]
+fn repeated_landing_counts_once() {
+    let tech = tech();
+    let mut stick = stick("av_tiehi");
+    stick.pins[0].metal1 = vec![6, 6];
+    let err = draw_stick(&tech, &stick).unwrap_err();
+    assert!(err.0.contains("has 1 access point"), "{}", err);
+}

@@ -24,6 +24,8 @@ pub enum MosKind {
 pub struct Port {
     pub name: String,
     pub direction: Direction,
+    /// Line of the `.sym` file that gives it, from 1; 0 for one made in code.
+    pub line: usize,
 }
 
 /// A transistor on one poly column, source or drain on each side of the gate.
@@ -36,6 +38,7 @@ pub struct Mos {
     pub left: String,
     pub gate: String,
     pub right: String,
+    pub line: usize,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -43,6 +46,7 @@ pub struct GateContact {
     pub net: String,
     pub column: u32,
     pub track: u32,
+    pub line: usize,
 }
 
 /// Access points of a signal pin: one Metal2 track and the Metal1 tracks it crosses.
@@ -51,6 +55,7 @@ pub struct PinAccess {
     pub net: String,
     pub metal2: u32,
     pub metal1: Vec<u32>,
+    pub line: usize,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -78,33 +83,46 @@ pub fn check_sites(sites: u32) -> Result<u32, Error> {
 
 pub fn read(path: &Path) -> Result<Stick, Error> {
     let text = std::fs::read_to_string(path).map_err(|e| Error(format!("cannot read {}: {}", path.display(), e)))?;
-    parse(&text).map_err(|e| Error(format!("{}:{}", path.display(), e)))
+    parse_lines(&text).map_err(|e| match e.line {
+        Some(line) => Error(format!("{}:{}: {}", path.display(), line, e.message)),
+        None => Error(format!("{}: {}", path.display(), e.message)),
+    })
 }
 
-fn fields(words: &[&str], line: usize) -> Result<BTreeMap<String, String>, Error> {
+/// A parse error, at a line of the file or, for what the whole file lacks, at none.
+struct Fault {
+    line: Option<usize>,
+    message: String,
+}
+
+fn at(line: usize, message: String) -> Fault {
+    Fault { line: (line > 0).then_some(line), message }
+}
+
+fn fields(words: &[&str], line: usize) -> Result<BTreeMap<String, String>, Fault> {
     let mut map = BTreeMap::new();
     for word in words {
         let (key, value) = word
             .split_once('=')
-            .ok_or_else(|| Error(format!("{}: expected key=value, found '{}'", line, word)))?;
+            .ok_or_else(|| at(line, format!("expected key=value, found '{}'", word)))?;
         if map.insert(key.to_string(), value.to_string()).is_some() {
-            return Err(Error(format!("{}: '{}' is given twice", line, key)));
+            return Err(at(line, format!("'{}' is given twice", key)));
         }
     }
     Ok(map)
 }
 
-fn take(map: &mut BTreeMap<String, String>, key: &str, line: usize) -> Result<String, Error> {
-    map.remove(key).ok_or_else(|| Error(format!("{}: '{}' is missing", line, key)))
+fn take(map: &mut BTreeMap<String, String>, key: &str, line: usize) -> Result<String, Fault> {
+    map.remove(key).ok_or_else(|| at(line, format!("'{}' is missing", key)))
 }
 
-fn whole(text: &str, what: &str, line: usize) -> Result<u32, Error> {
-    text.parse::<u32>().map_err(|_| Error(format!("{}: {} '{}' is not a whole number", line, what, text)))
+fn whole(text: &str, what: &str, line: usize) -> Result<u32, Fault> {
+    text.parse::<u32>().map_err(|_| at(line, format!("{} '{}' is not a whole number", what, text)))
 }
 
-fn done(map: BTreeMap<String, String>, line: usize) -> Result<(), Error> {
+fn done(map: BTreeMap<String, String>, line: usize) -> Result<(), Fault> {
     match map.keys().next() {
-        Some(key) => Err(Error(format!("{}: unknown key '{}'", line, key))),
+        Some(key) => Err(at(line, format!("unknown key '{}'", key))),
         None => Ok(()),
     }
 }
@@ -120,6 +138,13 @@ fn done(map: BTreeMap<String, String>, line: usize) -> Result<(), Error> {
 /// pin L_HI metal2=2 metal1=6,7
 /// ```
 pub fn parse(text: &str) -> Result<Stick, Error> {
+    parse_lines(text).map_err(|e| match e.line {
+        Some(line) => Error(format!("{}: {}", line, e.message)),
+        None => Error(e.message),
+    })
+}
+
+fn parse_lines(text: &str) -> Result<Stick, Fault> {
     let mut cell = None;
     let mut sites = None;
     let mut stick = Stick { cell: String::new(), sites: 0, ports: vec![], devices: vec![], gates: vec![], pins: vec![] };
@@ -130,7 +155,7 @@ pub fn parse(text: &str) -> Result<Stick, Error> {
         match keyword {
             "cell" if rest.len() == 1 => cell = Some(rest[0].to_string()),
             "sites" if rest.len() == 1 => {
-                sites = Some(check_sites(whole(rest[0], "site count", line)?).map_err(|e| Error(format!("{}: {}", line, e)))?)
+                sites = Some(check_sites(whole(rest[0], "site count", line)?).map_err(|e| at(line, format!("{}", e)))?)
             }
             "port" if rest.len() == 2 => {
                 let direction = match rest[1] {
@@ -138,27 +163,27 @@ pub fn parse(text: &str) -> Result<Stick, Error> {
                     "output" => Direction::Output,
                     "power" => Direction::Power,
                     "ground" => Direction::Ground,
-                    other => return Err(Error(format!("{}: unknown direction '{}'", line, other))),
+                    other => return Err(at(line, format!("unknown direction '{}'", other))),
                 };
                 if stick.port(rest[0]).is_some() {
-                    return Err(Error(format!("{}: port {} is given twice", line, rest[0])));
+                    return Err(at(line, format!("port {} is given twice", rest[0])));
                 }
-                stick.ports.push(Port { name: rest[0].to_string(), direction });
+                stick.ports.push(Port { name: rest[0].to_string(), direction, line });
             }
             "mos" if rest.len() >= 2 => {
                 let kind = match rest[1] {
                     "nmos" => MosKind::Nmos,
                     "pmos" => MosKind::Pmos,
-                    other => return Err(Error(format!("{}: unknown device kind '{}'", line, other))),
+                    other => return Err(at(line, format!("unknown device kind '{}'", other))),
                 };
                 let mut map = fields(&rest[2..], line)?;
                 let width = take(&mut map, "w", line)?;
                 let width_um: f64 = width
                     .parse()
-                    .map_err(|_| Error(format!("{}: width '{}' is not a number", line, width)))?;
+                    .map_err(|_| at(line, format!("width '{}' is not a number", width)))?;
                 let width_nm = (width_um * 1000.0).round() as i64;
                 if width_nm <= 0 || width_nm % 5 != 0 {
-                    return Err(Error(format!("{}: width {} um is not a positive multiple of 0.005 um", line, width)));
+                    return Err(at(line, format!("width {} um is not a positive multiple of 0.005 um", width)));
                 }
                 let column = whole(&take(&mut map, "column", line)?, "column", line)?;
                 let device = Mos {
@@ -169,6 +194,7 @@ pub fn parse(text: &str) -> Result<Stick, Error> {
                     left: take(&mut map, "left", line)?,
                     gate: take(&mut map, "gate", line)?,
                     right: take(&mut map, "right", line)?,
+                    line,
                 };
                 done(map, line)?;
                 stick.devices.push(device);
@@ -178,7 +204,7 @@ pub fn parse(text: &str) -> Result<Stick, Error> {
                 let column = whole(&take(&mut map, "column", line)?, "column", line)?;
                 let track = whole(&take(&mut map, "track", line)?, "track", line)?;
                 done(map, line)?;
-                stick.gates.push(GateContact { net: rest[0].to_string(), column, track });
+                stick.gates.push(GateContact { net: rest[0].to_string(), column, track, line });
             }
             "pin" if rest.len() >= 1 => {
                 let mut map = fields(&rest[1..], line)?;
@@ -187,40 +213,45 @@ pub fn parse(text: &str) -> Result<Stick, Error> {
                     .split(',')
                     .map(|t| whole(t, "Metal1 track", line))
                     .collect::<Result<Vec<_>, _>>()?;
+                for (i, track) in metal1.iter().enumerate() {
+                    if metal1[..i].contains(track) {
+                        return Err(at(line, format!("Metal1 track {} is given twice for pin {}", track, rest[0])));
+                    }
+                }
                 done(map, line)?;
-                stick.pins.push(PinAccess { net: rest[0].to_string(), metal2, metal1 });
+                stick.pins.push(PinAccess { net: rest[0].to_string(), metal2, metal1, line });
             }
-            _ => return Err(Error(format!("{}: cannot read '{}'", line, raw.trim()))),
+            _ => return Err(at(line, format!("cannot read '{}'", raw.trim()))),
         }
     }
-    stick.cell = cell.ok_or_else(|| Error("0: no cell name".into()))?;
-    stick.sites = sites.ok_or_else(|| Error("0: no site count".into()))?;
+    stick.cell = cell.ok_or_else(|| at(0, "no `cell` statement".into()))?;
+    stick.sites = sites.ok_or_else(|| at(0, "no `sites` statement".into()))?;
     check(&stick)?;
     Ok(stick)
 }
 
-fn check(stick: &Stick) -> Result<(), Error> {
-    let fail = |message: String| Err(Error(format!("0: {}", message)));
+fn check(stick: &Stick) -> Result<(), Fault> {
+    let fail = |line: usize, message: String| Err(at(line, message));
     for device in &stick.devices {
         if device.column >= stick.sites {
-            return fail(format!("{} sits on column {}, past the cell's {} sites", device.name, device.column, stick.sites));
+            return fail(device.line, format!("{} sits on column {}, past the cell's {} sites", device.name, device.column, stick.sites));
         }
     }
     for gate in &stick.gates {
         if !stick.devices.iter().any(|d| d.column == gate.column && d.gate == gate.net) {
-            return fail(format!("gate contact {} has no gate of that net on column {}", gate.net, gate.column));
+            return fail(gate.line, format!("gate contact {} has no gate of that net on column {}", gate.net, gate.column));
         }
     }
     for port in &stick.ports {
         if matches!(port.direction, Direction::Input | Direction::Output)
             && !stick.pins.iter().any(|p| p.net == port.name)
         {
-            return fail(format!("signal port {} has no pin access", port.name));
+            return fail(port.line, format!("signal port {} has no pin access", port.name));
         }
     }
     for pin in &stick.pins {
         if stick.port(&pin.net).is_none() {
-            return fail(format!("pin {} is not a port", pin.net));
+            return fail(pin.line, format!("pin {} is not a port", pin.net));
         }
     }
     Ok(())
@@ -269,7 +300,28 @@ mod tests {
 
     #[test]
     fn device_past_the_edge() {
-        assert!(parse(&TIE.replace("column=1 w=0.90", "column=3 w=0.90")).is_err());
+        let err = parse(&TIE.replace("column=1 w=0.90", "column=3 w=0.90")).unwrap_err();
+        assert!(err.0.starts_with("6: MP sits on column 3"), "{}", err);
+    }
+
+    #[test]
+    fn repeated_metal1_track_is_refused() {
+        let err = parse(&TIE.replace("metal1=6,7", "metal1=6,6")).unwrap_err();
+        assert!(err.0.starts_with("9: Metal1 track 6 is given twice"), "{}", err);
+    }
+
+    /// What the whole file lacks names no line; what one statement gets wrong names its own.
+    #[test]
+    fn file_errors_name_no_line_zero() {
+        let err = parse(&TIE.replace("sites 3\n", "")).unwrap_err();
+        assert_eq!(err.0, "no `sites` statement");
+        let err = parse(&TIE.replace("pin L_HI", "pin L_LO")).unwrap_err();
+        assert!(err.0.starts_with("9: pin L_LO is not a port") || err.0.starts_with("3: signal port L_HI"), "{}", err);
+        let path = std::env::temp_dir().join(format!("avrow-stick-{}.sym", std::process::id()));
+        std::fs::write(&path, TIE.replace("cell t\n", "")).unwrap();
+        let err = read(&path).unwrap_err();
+        std::fs::remove_file(&path).unwrap();
+        assert_eq!(err.0, format!("{}: no `cell` statement", path.display()));
     }
 
     #[test]

@@ -13,11 +13,17 @@ pub struct KitFiles {
     pub tracks: PathBuf,
 }
 
+/// Fails on a kit the template reader does not know.
+pub fn known(kit: &str) -> Result<()> {
+    if kit != KIT {
+        return error(format!("kit '{}' is not known (known: {})", kit, KIT));
+    }
+    Ok(())
+}
+
 impl KitFiles {
     pub fn locate(pdk_root: &Path, flow_home: &Path, kit: &str) -> Result<KitFiles> {
-        if kit != KIT {
-            return error(format!("kit '{}' is not known (known: {})", kit, KIT));
-        }
+        known(kit)?;
         let cells = pdk_root.join(kit).join("libs.ref/sg13g2_stdcell");
         let files = KitFiles {
             tech_lef: cells.join("lef/sg13g2_tech.lef"),
@@ -42,8 +48,8 @@ impl KitFiles {
 }
 
 pub fn read(files: &KitFiles) -> Result<Tech> {
-    let tech_lef = read_text(&files.tech_lef)?;
-    let stdcell_lef = read_text(&files.stdcell_lef)?;
+    let tech_lef = read_lef(&files.tech_lef)?;
+    let stdcell_lef = read_lef(&files.stdcell_lef)?;
     let metal1 = routing_layer(&tech_lef, "Metal1", &files.tech_lef)?;
     let metal2 = routing_layer(&tech_lef, "Metal2", &files.tech_lef)?;
     let site = core_site(&stdcell_lef, &files.stdcell_lef)?;
@@ -67,6 +73,83 @@ pub fn read(files: &KitFiles) -> Result<Tech> {
 
 fn read_text(path: &Path) -> Result<String> {
     std::fs::read_to_string(path).map_err(|e| Error(format!("cannot read {}: {}", path.display(), e)))
+}
+
+/// A LEF file read whole: its last statement must be `END LIBRARY`, so a file cut short
+/// stops the tool instead of giving a template read from part of it.
+fn read_lef(path: &Path) -> Result<String> {
+    let text = read_text(path)?;
+    let last = text
+        .lines()
+        .map(|line| line.split('#').next().unwrap_or("").split_whitespace().collect::<Vec<_>>())
+        .rfind(|words| !words.is_empty());
+    if last.as_deref() != Some(&["END", "LIBRARY"][..]) {
+        return error(format!("{} does not end with END LIBRARY: the LEF file is cut short or is not a LEF library", path.display()));
+    }
+    Ok(text)
+}
+
+/// GDSII record type of the end-of-library record.
+const ENDLIB: u8 = 0x04;
+
+/// GDSII streams are written in physical blocks of 2048 bytes; a file that pads after its
+/// end-of-library record pads to a whole block.
+const GDS_BLOCK: usize = 2048;
+
+/// Walks the GDSII records of `bytes` and fails unless they run whole up to the
+/// end-of-library record, followed by nothing or by zero padding to a whole block.
+/// The kit's GDS is padded, so a file missing its last bytes of padding is cut short too.
+fn gds_complete(bytes: &[u8], path: &Path) -> Result<()> {
+    let mut at = 0;
+    while at < bytes.len() {
+        if at + 4 > bytes.len() {
+            return error(format!("{} is cut short: {} bytes are left at byte {}, less than a record header", path.display(), bytes.len() - at, at));
+        }
+        let length = u16::from_be_bytes([bytes[at], bytes[at + 1]]) as usize;
+        if length < 4 || !length.is_multiple_of(2) {
+            return error(format!("{} is not a whole GDS file: the record at byte {} gives length {}", path.display(), at, length));
+        }
+        if at + length > bytes.len() {
+            return error(format!("{} is cut short: the record at byte {} needs {} bytes, {} are left", path.display(), at, length, bytes.len() - at));
+        }
+        if bytes[at + 2] == ENDLIB {
+            if bytes[at + length..].iter().any(|b| *b != 0) {
+                return error(format!("{} has data after its end-of-library record at byte {}", path.display(), at));
+            }
+            if bytes.len() > at + length && !bytes.len().is_multiple_of(GDS_BLOCK) {
+                return error(format!(
+                    "{} is cut short: its padding after the end-of-library record stops at byte {}, not at the end of a {}-byte block",
+                    path.display(),
+                    bytes.len(),
+                    GDS_BLOCK
+                ));
+            }
+            return Ok(());
+        }
+        at += length;
+    }
+    error(format!("{} has no end-of-library record: the GDS file is cut short", path.display()))
+}
+
+/// gds21 shows its errors as Rust structures; this says what went wrong in a sentence.
+fn gds_error(error: &gds21::GdsError) -> String {
+    use gds21::GdsError::*;
+    match error {
+        Parse { msg, bytepos, .. } => format!("{} near byte {}", msg, bytepos),
+        RecordLen(length) => format!("a record has the wrong length {}", length),
+        InvalidDataType(kind) => format!("a record has unknown data type {}", kind),
+        InvalidRecordType(kind) => format!("a record has unknown record type {}", kind),
+        RecordDecode(record, data, length) => format!("a {:?} record of {:?} data and length {} cannot be decoded", record, data, length),
+        Unsupported(..) => "it uses a GDSII feature gds21 does not read".into(),
+        Boxed(inner) => inner.to_string(),
+        Str(text) => text.clone(),
+    }
+}
+
+fn read_gds(path: &Path) -> Result<GdsLibrary> {
+    let bytes = std::fs::read(path).map_err(|e| Error(format!("cannot read {}: {}", path.display(), e)))?;
+    gds_complete(&bytes, path)?;
+    GdsLibrary::from_bytes(&bytes).map_err(|e| Error(format!("cannot read {} as a GDS library: {}", path.display(), gds_error(&e))))
 }
 
 fn number(token: &str, path: &Path, line: usize) -> Result<f64> {
@@ -241,7 +324,7 @@ fn most_common<T: Ord + Copy>(values: &[T]) -> Option<T> {
 
 /// NWell and tie-strip extents as most of the kit's CoreSite cells draw them.
 fn wells(path: &Path, site: &Site) -> Result<Wells> {
-    let library = GdsLibrary::open(path).map_err(|e| Error(format!("cannot read {}: {:?}", path.display(), e)))?;
+    let library = read_gds(path)?;
     let height = crate::nm(site.height) as i32;
     let (mut nwell, mut ntie, mut ptie, mut psd_tie, mut psd) = (vec![], vec![], vec![], vec![], vec![]);
     let mut cells = 0;
@@ -364,6 +447,64 @@ mod tests {
         let err = wells(&case("garbled_stdcell_gds.bin"), &site).unwrap_err();
         assert!(err.0.contains("garbled_stdcell_gds.bin"), "{}", err);
         assert!(wells(&case("no_such.gds"), &site).is_err());
+    }
+
+    fn scratch_file(name: &str, bytes: &[u8]) -> PathBuf {
+        let path = std::env::temp_dir().join(format!("avrow-kit-{}-{}", std::process::id(), name));
+        std::fs::write(&path, bytes).unwrap();
+        path
+    }
+
+    #[test]
+    fn lef_without_end_library_fails() {
+        let whole = "VERSION 5.8 ;\nSITE CoreSite\n SIZE 0.48 BY 3.78 ;\nEND CoreSite\nEND LIBRARY\n# done\n";
+        let path = scratch_file("whole.lef", whole.as_bytes());
+        assert!(read_lef(&path).is_ok());
+        let cut = scratch_file("cut.lef", &whole.as_bytes()[..40]);
+        let err = read_lef(&cut).unwrap_err();
+        assert!(err.0.contains("cut.lef does not end with END LIBRARY"), "{}", err);
+        for p in [path, cut] {
+            std::fs::remove_file(p).unwrap();
+        }
+    }
+
+    fn small_gds() -> Vec<u8> {
+        let mut library = GdsLibrary::new("probe");
+        library.structs.push(gds21::GdsStruct::new("cell"));
+        let mut bytes = Vec::new();
+        library.write(&mut bytes).unwrap();
+        bytes
+    }
+
+    #[test]
+    fn gds_must_reach_its_end_record() {
+        let bytes = small_gds();
+        let path = Path::new("probe.gds");
+        assert!(gds_complete(&bytes, path).is_ok());
+        let mut padded = bytes.clone();
+        padded.resize(GDS_BLOCK, 0);
+        assert!(gds_complete(&padded, path).is_ok(), "zero padding to a whole block is allowed");
+        let err = gds_complete(&padded[..GDS_BLOCK - 4], path).unwrap_err();
+        assert!(err.0.contains("cut short: its padding"), "{}", err);
+        let err = gds_complete(&bytes[..bytes.len() - 4], path).unwrap_err();
+        assert!(err.0.contains("no end-of-library record"), "{}", err);
+        let err = gds_complete(&bytes[..bytes.len() - 7], path).unwrap_err();
+        assert!(err.0.contains("cut short"), "{}", err);
+        let mut trailing = bytes.clone();
+        trailing.extend([0u8, 4, 2, 0]);
+        assert!(gds_complete(&trailing, path).unwrap_err().0.contains("after its end-of-library"));
+    }
+
+    /// A file whose records are whole but do not make a library is named in a sentence.
+    #[test]
+    fn gds21_errors_read_as_sentences() {
+        let bytes = small_gds();
+        // the end record alone: whole records, but no library header
+        let path = scratch_file("end.gds", &bytes[bytes.len() - 4..]);
+        let err = read_gds(&path).unwrap_err();
+        std::fs::remove_file(&path).unwrap();
+        assert!(err.0.starts_with(&format!("cannot read {} as a GDS library: ", path.display())), "{}", err);
+        assert!(!err.0.contains("Boxed(") && !err.0.contains("kind:"), "{}", err);
     }
 
     #[test]

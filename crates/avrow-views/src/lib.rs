@@ -5,7 +5,9 @@ use lef21::{
     LefCoreClassType, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro,
     LefMacroClass, LefPin, LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
 };
-use std::path::Path;
+
+pub mod files;
+pub use files::{resolved, write_set};
 
 /// Macro class for the LEF, by cell function.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -140,15 +142,6 @@ pub fn lef(cell: &Cell, role: Role) -> Result<String, String> {
     Ok(lines.join("\n") + "\n")
 }
 
-/// Writes the file through a temporary name in the same folder, so a failed run
-/// never leaves half a file.
-pub fn write_atomic(path: &Path, bytes: &[u8]) -> std::io::Result<()> {
-    let name = path.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
-    let temporary = path.with_file_name(format!(".{}.partial", name));
-    std::fs::write(&temporary, bytes)?;
-    std::fs::rename(&temporary, path)
-}
-
 pub fn gds_bytes(cell: &Cell) -> Result<Vec<u8>, String> {
     let mut bytes = Vec::new();
     gds(cell).write(&mut bytes).map_err(|e| format!("{:?}", e))?;
@@ -193,17 +186,5 @@ mod tests {
         let library = GdsLibrary::from_bytes(&bytes).unwrap();
         assert_eq!(library.structs[0].name, "av_probe");
         assert_eq!(library.structs[0].elems.len(), 4);
-    }
-
-    #[test]
-    fn write_is_atomic() {
-        let folder = std::env::temp_dir().join(format!("avrow-views-atomic-{}", std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-        let path = folder.join("x.lef");
-        write_atomic(&path, b"one").unwrap();
-        assert_eq!(std::fs::read(&path).unwrap(), b"one");
-        assert_eq!(std::fs::read_dir(&folder).unwrap().count(), 1);
-        assert!(write_atomic(&folder.join("no/such/x.lef"), b"two").is_err());
-        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

@@ -5,7 +5,40 @@ use std::process::ExitCode;
 
 const USAGE: &str = "usage:
   avrow tech -o FILE [--kit ihp-sg13g2] [--pdk-root DIR] [--flow-home DIR]
-  avrow cell tap|tiehi|tielo [--sites N] -o DIR [--tech FILE] [--cells DIR] [--report FILE]";
+  avrow cell tap [--sites N] -o DIR [--tech FILE] [--report FILE]
+  avrow cell tiehi|tielo -o DIR [--tech FILE] [--cells DIR] [--report FILE]
+  avrow help [tech|cell]";
+
+const TECH_HELP: &str = "usage: avrow tech -o FILE [--kit ihp-sg13g2] [--pdk-root DIR] [--flow-home DIR]
+
+Reads the kit's technology and standard-cell LEF, the standard-cell GDS, the DRC deck's
+rule values and the flow platform's make_tracks.tcl, and writes the template FILE
+(tech/sg13g2.toml in the repository).
+
+  -o FILE          the template to write
+  --kit NAME       the kit under the PDK root; only ihp-sg13g2 is known
+  --pdk-root DIR   the folder holding the kit (default: $PDK_ROOT)
+  --flow-home DIR  the OpenROAD flow scripts' flow folder (default: $FLOW_HOME)
+
+A missing or cut-short kit file stops the tool, naming the file, and FILE is left as it was.";
+
+const CELL_HELP: &str = "usage:
+  avrow cell tap [--sites N] -o DIR [--tech FILE] [--report FILE]
+  avrow cell tiehi|tielo -o DIR [--tech FILE] [--cells DIR] [--report FILE]
+
+Draws one cell and writes <cell>.gds and <cell>.lef into DIR, making DIR if needed.
+
+  tap              av_tap, the well tap; --sites N gives its width, 2 or 3 sites (default 3)
+  tiehi, tielo     av_tiehi and av_tielo, drawn from cells/<cell>/<cell>.sym; fixed width
+  -o DIR           the folder for the views
+  --tech FILE      the template (default: tech/sg13g2.toml, relative to the working folder)
+  --cells DIR      the folder of .sym descriptions (default: cells)
+  --report FILE    also write the access report: one line per access point and one per pin
+                   with its count; FILE's folder must exist and FILE may not be one of the views
+
+The defaults are relative paths, so run avrow from the repository root or give --tech and
+--cells. An error stops the tool and leaves DIR and FILE as they were: the views and the
+report are written whole, together, or not at all.";
 
 struct Options {
     words: Vec<String>,
@@ -36,9 +69,32 @@ fn environment(name: &str) -> Result<PathBuf, String> {
     std::env::var_os(name).map(PathBuf::from).ok_or_else(|| format!("{} is not set; give it or the matching option", name))
 }
 
+/// Reads `--sites`: a number past every generator's range is out of range, not garbled;
+/// each generator then checks its own range.
+fn site_count(text: &str) -> Result<u32, String> {
+    if text.is_empty() || !text.bytes().all(|b| b.is_ascii_digit()) {
+        return Err(format!("--sites '{}' is not a whole number", text));
+    }
+    match text.parse::<u32>() {
+        Ok(sites) if sites <= avrow_stick::MAX_SITES => Ok(sites),
+        _ => Err(format!("--sites {} is out of range: no avrow cell is wider than {} sites", text, avrow_stick::MAX_SITES)),
+    }
+}
+
+fn help_asked(options: &Options) -> bool {
+    options.words.iter().any(|w| w == "--help" || w == "-h")
+}
+
 fn tech(mut options: Options) -> Result<(), String> {
+    if help_asked(&options) {
+        println!("{}", TECH_HELP);
+        return Ok(());
+    }
     let output = options.take("-o")?.ok_or("avrow tech needs -o FILE")?;
     let kit = options.take("--kit")?.unwrap_or_else(|| avrow_tech::KIT.to_string());
+    // the kit's name is checked before the environment is read, so a wrong name is
+    // reported as such wherever the tool runs
+    avrow_tech::kit::known(&kit).map_err(|e| e.to_string())?;
     let pdk_root = match options.take("--pdk-root")? {
         Some(path) => PathBuf::from(path),
         None => environment("PDK_ROOT")?,
@@ -54,25 +110,37 @@ fn tech(mut options: Options) -> Result<(), String> {
     let files = KitFiles::locate(&pdk_root, &flow_home, &kit).map_err(|e| e.to_string())?;
     let tech = avrow_tech::kit::read(&files).map_err(|e| e.to_string())?;
     let text = tech.to_toml().map_err(|e| e.to_string())?;
-    avrow_views::write_atomic(&PathBuf::from(&output), text.as_bytes()).map_err(|e| format!("cannot write {}: {}", output, e))
+    avrow_views::write_set(&[(PathBuf::from(&output), text.into_bytes())], None)
 }
 
 fn cell(mut options: Options) -> Result<(), String> {
-    let output = options.take("-o")?.ok_or("avrow cell needs -o DIR")?;
-    let tech_file = options.take("--tech")?.unwrap_or_else(|| "tech/sg13g2.toml".into());
-    let cells = options.take("--cells")?.unwrap_or_else(|| "cells".into());
+    if help_asked(&options) {
+        println!("{}", CELL_HELP);
+        return Ok(());
+    }
+    let output = options.take("-o")?.ok_or("avrow cell needs -o DIR (avrow cell --help tells more)")?;
+    let given_tech = options.take("--tech")?;
+    let tech_file = given_tech.clone().unwrap_or_else(|| "tech/sg13g2.toml".into());
+    let given_cells = options.take("--cells")?;
+    let cells = given_cells.clone().unwrap_or_else(|| "cells".into());
     let report = options.take("--report")?;
     let sites = match options.take("--sites")? {
         None => None,
-        Some(text) => Some(text.parse::<u32>().map_err(|_| format!("--sites '{}' is not a whole number", text))?),
+        Some(text) => Some(site_count(&text)?),
     };
     let rest = options.finish()?;
     let [kind] = rest.as_slice() else {
         return Err("avrow cell needs exactly one cell kind (tap, tiehi or tielo)".into());
     };
-    let tech = avrow_tech::Tech::load(&PathBuf::from(&tech_file)).map_err(|e| e.to_string())?;
+    let hint = |e: String, given: &Option<String>, option: &str| match given {
+        None => format!("{}\n(the default is relative to the working folder: run avrow from the repository root or give {})", e, option),
+        Some(_) => e,
+    };
+    let tech = avrow_tech::Tech::load(&PathBuf::from(&tech_file)).map_err(|e| hint(e.to_string(), &given_tech, "--tech FILE"))?;
     let output = Output { folder: PathBuf::from(output), report: report.map(PathBuf::from) };
-    let drawn = draw(&tech, kind, sites, &PathBuf::from(cells))?;
+    let drawn = draw(&tech, kind, sites, &PathBuf::from(cells)).map_err(|e| {
+        if e.starts_with("cannot read") { hint(e, &given_cells, "--cells DIR") } else { e }
+    })?;
     output.write(&drawn)
 }
 
@@ -88,7 +156,11 @@ fn main() -> ExitCode {
         "tech" => tech(options),
         "cell" => cell(options),
         "help" | "--help" | "-h" => {
-            println!("{}", USAGE);
+            match options.words.first().map(String::as_str) {
+                Some("tech") => println!("{}", TECH_HELP),
+                Some("cell") => println!("{}", CELL_HELP),
+                _ => println!("{}", USAGE),
+            }
             Ok(())
         }
         other => Err(format!("unknown command '{}'\n{}", other, USAGE)),

@@ -13,8 +13,19 @@ fn scratch(name: &str) -> PathBuf {
 }
 
 fn avrow(arguments: &[&str]) -> (bool, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_avrow")).args(arguments).current_dir(root()).output().unwrap();
-    (output.status.success(), String::from_utf8_lossy(&output.stderr).to_string())
+    avrow_in(&root(), arguments, &[])
+}
+
+/// Runs avrow in `folder` with the variables `unset` taken out of its environment.
+fn avrow_in(folder: &Path, arguments: &[&str], unset: &[&str]) -> (bool, String) {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_avrow"));
+    command.args(arguments).current_dir(folder);
+    for name in unset {
+        command.env_remove(name);
+    }
+    let output = command.output().unwrap();
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    (output.status.success(), text)
 }
 
 fn listing(folder: &Path) -> Vec<String> {
@@ -46,6 +57,8 @@ fn bad_input_writes_nothing() {
         (vec!["cell", "tap", "--sites", "0", "-o", target], "out of range"),
         (vec!["cell", "tap", "--sites", "4", "-o", target], "out of range"),
         (vec!["cell", "tap", "--sites", "three", "-o", target], "not a whole number"),
+        (vec!["cell", "tap", "--sites", "99999999999", "-o", target], "out of range"),
+        (vec!["cell", "tap", "--sites", "-1", "-o", target], "not a whole number"),
         (vec!["cell", "tiehi", "--sites", "3", "-o", target], "fixed width"),
         (vec!["cell", "tiehi", "--cells", "tests/cases/no_such_folder", "-o", target], "cannot read"),
         (vec!["cell", "tiehi", "--cells", garbled.to_str().unwrap(), "-o", target], "av_tiehi.sym:"),
@@ -68,6 +81,9 @@ fn wrong_kit_writes_nothing() {
     let file = out.join("tech.toml");
     let (ok, err) = avrow(&["tech", "-o", file.to_str().unwrap(), "--kit", "nokit"]);
     assert!(!ok && err.contains("nokit"), "{}", err);
+    // the name is refused before the environment is read
+    let (ok, err) = avrow_in(&root(), &["tech", "-o", file.to_str().unwrap(), "--kit", "nokit"], &["PDK_ROOT", "FLOW_HOME"]);
+    assert!(!ok && err.contains("kit 'nokit' is not known"), "{}", err);
     let empty = root().join("tests/cases/empty_pdk");
     let (ok, err) = avrow(&["tech", "-o", file.to_str().unwrap(), "--pdk-root", empty.to_str().unwrap(), "--flow-home", empty.to_str().unwrap()]);
     assert!(!ok && err.contains("is missing"), "{}", err);
@@ -95,4 +111,157 @@ fn template_matches_the_kit() {
     let fresh = std::fs::read_to_string(file).unwrap();
     let committed = std::fs::read_to_string(root().join("tech/sg13g2.toml")).unwrap();
     assert_eq!(fresh, committed, "tech/sg13g2.toml differs from a fresh read; run make tech");
+}
+
+fn read(path: &Path) -> Vec<u8> {
+    std::fs::read(path).unwrap_or_else(|e| panic!("{}: {}", path.display(), e))
+}
+
+/// Two runs that draw different widths of av_tap into one folder at once must leave a GDS
+/// and LEF from the same run, and both must succeed. A fixed count of rounds.
+#[test]
+fn concurrent_runs_leave_a_matching_pair() {
+    let out = scratch("concurrent");
+    let mut reference = Vec::new();
+    for sites in ["2", "3"] {
+        let folder = out.join(format!("reference{}", sites));
+        let (ok, err) = avrow(&["cell", "tap", "--sites", sites, "-o", folder.to_str().unwrap()]);
+        assert!(ok, "{}", err);
+        reference.push((read(&folder.join("av_tap.gds")), read(&folder.join("av_tap.lef"))));
+    }
+    assert_ne!(reference[0].0, reference[1].0);
+    let shared = out.join("shared");
+    for round in 0..50 {
+        let runs: Vec<_> = ["2", "3"]
+            .iter()
+            .map(|sites| {
+                Command::new(env!("CARGO_BIN_EXE_avrow"))
+                    .args(["cell", "tap", "--sites", sites, "-o", shared.to_str().unwrap()])
+                    .current_dir(root())
+                    .stderr(std::process::Stdio::piped())
+                    .spawn()
+                    .unwrap()
+            })
+            .collect();
+        for run in runs {
+            let output = run.wait_with_output().unwrap();
+            assert!(output.status.success(), "round {}: {}", round, String::from_utf8_lossy(&output.stderr));
+        }
+        let pair = (read(&shared.join("av_tap.gds")), read(&shared.join("av_tap.lef")));
+        assert!(reference.contains(&pair), "round {}: the GDS and LEF come from different runs", round);
+        assert_eq!(listing(&shared), ["av_tap.gds", "av_tap.lef"], "round {}", round);
+    }
+}
+
+#[test]
+fn failed_report_writes_nothing() {
+    let out = scratch("failed_report");
+    let views = out.join("views");
+    let report = out.join("nosuch/r.txt");
+    let (ok, err) = avrow(&["cell", "tiehi", "-o", views.to_str().unwrap(), "--report", report.to_str().unwrap()]);
+    assert!(!ok && err.contains("does not exist"), "{}", err);
+    assert!(listing(&out).is_empty(), "{:?}", listing(&out));
+}
+
+#[test]
+fn folder_in_a_views_place_writes_nothing() {
+    let out = scratch("folder_in_place");
+    std::fs::create_dir(out.join("av_tiehi.lef")).unwrap();
+    let (ok, err) = avrow(&["cell", "tiehi", "-o", out.to_str().unwrap()]);
+    assert!(!ok && err.contains("av_tiehi.lef is a folder"), "{}", err);
+    assert_eq!(listing(&out), ["av_tiehi.lef"]);
+    assert!(listing(&out.join("av_tiehi.lef")).is_empty());
+}
+
+#[test]
+fn repeated_landing_is_refused() {
+    let out = scratch("repeated");
+    let report = out.join("access.txt");
+    let cases = root().join("tests/cases/repeated_landing");
+    let (ok, err) = avrow(&[
+        "cell", "tiehi", "--cells", cases.to_str().unwrap(), "-o", out.to_str().unwrap(), "--report", report.to_str().unwrap(),
+    ]);
+    assert!(!ok && err.contains("Metal1 track 6 is given twice"), "{}", err);
+    assert!(listing(&out).is_empty(), "{:?}", listing(&out));
+}
+
+/// A report named as one of the views is refused, and an earlier set stays as it was.
+#[test]
+fn report_over_a_view_is_refused() {
+    let out = scratch("report_over_view");
+    let folder = out.to_str().unwrap();
+    let (ok, err) = avrow(&["cell", "tiehi", "-o", folder]);
+    assert!(ok, "{}", err);
+    let before = (read(&out.join("av_tiehi.gds")), read(&out.join("av_tiehi.lef")));
+    for name in ["av_tiehi.gds", "./av_tiehi.lef", "../report_over_view/av_tiehi.gds"] {
+        let report = format!("{}/{}", folder, name);
+        let (ok, err) = avrow(&["cell", "tiehi", "-o", folder, "--report", &report]);
+        assert!(!ok && err.contains("names the run's own view"), "{}: {}", name, err);
+        assert_eq!((read(&out.join("av_tiehi.gds")), read(&out.join("av_tiehi.lef"))), before, "{}", name);
+    }
+    assert_eq!(listing(&out), ["av_tiehi.gds", "av_tiehi.lef"]);
+}
+
+#[test]
+fn cell_and_tech_have_help() {
+    for command in [vec!["cell", "--help"], vec!["tech", "--help"], vec!["help", "cell"]] {
+        let (ok, text) = avrow(&command);
+        let name = format!("avrow {}", if command[0] == "help" { command[1] } else { command[0] });
+        assert!(ok && text.starts_with("usage:") && text.contains(&name) && text.contains("-o "), "{:?}: {}", command, text);
+    }
+}
+
+/// Run outside the repository, the default template is not found and the message names the option.
+#[test]
+fn default_template_names_its_option() {
+    let out = scratch("elsewhere");
+    let (ok, err) = avrow_in(&out, &["cell", "tiehi", "-o", "views"], &[]);
+    assert!(!ok && err.contains("tech/sg13g2.toml") && err.contains("--tech FILE"), "{}", err);
+    assert!(listing(&out).is_empty());
+}
+
+/// A copy of the kit's files in which one is cut short: avrow tech must stop, name the file
+/// in a sentence and write nothing.
+#[test]
+fn truncated_kit_files_stop_tech() {
+    let pdk_root = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT is not set"));
+    let flow_home = PathBuf::from(std::env::var_os("FLOW_HOME").expect("FLOW_HOME is not set"));
+    let kit = "ihp-sg13g2";
+    let files = [
+        (pdk_root.join(kit), "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"),
+        (pdk_root.join(kit), "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"),
+        (pdk_root.join(kit), "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"),
+        (pdk_root.join(kit), "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"),
+        (flow_home.join("platforms").join(kit), "make_tracks.tcl"),
+    ];
+    type Cut = fn(&[u8]) -> Vec<u8>;
+    let cases: [(usize, Cut, &str); 4] = [
+        (1, |b| b[..3000].to_vec(), "does not end with END LIBRARY"),
+        (0, |b| b[..b.len() / 2].to_vec(), "does not end with END LIBRARY"),
+        // the kit's GDS pads to a 2048-byte block after its end-of-library record
+        (2, |b| b[..b.len() - 4].to_vec(), "cut short: its padding"),
+        (2, |b| b[..b.len() / 2 + 1].to_vec(), "cut short"),
+    ];
+    for (round, (which, cut, says)) in cases.iter().enumerate() {
+        let out = scratch(&format!("truncated{}", round));
+        let copy_pdk = out.join("pdk");
+        let copy_flow = out.join("flow");
+        for (k, (base, relative)) in files.iter().enumerate() {
+            let under = if k == 4 { copy_flow.join("platforms").join(kit) } else { copy_pdk.join(kit) };
+            let target = under.join(relative);
+            std::fs::create_dir_all(target.parent().unwrap()).unwrap();
+            let bytes = read(&base.join(relative));
+            std::fs::write(&target, if k == *which { cut(&bytes) } else { bytes }).unwrap();
+        }
+        let file = out.join("tech.toml");
+        let arguments = [
+            "tech", "-o", file.to_str().unwrap(), "--pdk-root", copy_pdk.to_str().unwrap(), "--flow-home", copy_flow.to_str().unwrap(),
+        ];
+        let (ok, err) = avrow(&arguments);
+        let name = Path::new(files[*which].1).file_name().unwrap().to_str().unwrap();
+        assert!(!ok, "{} cut short passed", name);
+        assert!(err.contains(name) && err.contains(says), "{}: {}", name, err);
+        assert!(!err.contains("Boxed(") && !err.contains("kind:"), "{}", err);
+        assert!(!file.exists());
+    }
 }

@@ -1,0 +1,305 @@
+//! Writing one run's files whole or not at all.
+//!
+//! Every file is first written into a private temporary folder beside its target, named
+//! after the process and a counter, so concurrent runs never share a temporary name. The
+//! files are then moved into place while the run holds an exclusive lock on each target
+//! folder, so two runs writing into one folder never interleave their moves. A failed move
+//! puts back what was there before, and folders the run made are removed again.
+
+use std::fs::{self, File};
+use std::io;
+use std::path::{Component, Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+static RUNS: AtomicUsize = AtomicUsize::new(0);
+
+/// The path made absolute, with `.` and `..` taken out and the symbolic links of its
+/// longest existing folder resolved, so two spellings of one file compare equal.
+pub fn resolved(path: &Path) -> Result<PathBuf, String> {
+    let absolute = std::env::current_dir()
+        .map_err(|e| format!("cannot read the working folder: {}", e))?
+        .join(path);
+    let mut lexical = PathBuf::new();
+    for component in absolute.components() {
+        match component {
+            Component::CurDir => {}
+            Component::ParentDir => {
+                lexical.pop();
+            }
+            other => lexical.push(other.as_os_str()),
+        }
+    }
+    let mut existing = lexical.clone();
+    let mut rest = Vec::new();
+    while !existing.exists() {
+        match (existing.file_name().map(|n| n.to_os_string()), existing.parent()) {
+            (Some(name), Some(parent)) => {
+                rest.push(name);
+                existing = parent.to_path_buf();
+            }
+            _ => break,
+        }
+    }
+    let mut full = existing.canonicalize().unwrap_or(existing);
+    for name in rest.iter().rev() {
+        full.push(name);
+    }
+    Ok(full)
+}
+
+/// Makes `folder` and any missing folders above it, and returns those it made, outermost first.
+fn make_folders(folder: &Path) -> Result<Vec<PathBuf>, String> {
+    let mut missing = Vec::new();
+    let mut next = Some(folder);
+    while let Some(f) = next {
+        if f.as_os_str().is_empty() || f.is_dir() {
+            break;
+        }
+        missing.push(f.to_path_buf());
+        next = f.parent();
+    }
+    missing.reverse();
+    let mut made = Vec::new();
+    for f in missing {
+        match fs::create_dir(&f) {
+            Ok(()) => made.push(f),
+            Err(e) if e.kind() == io::ErrorKind::AlreadyExists && f.is_dir() => {}
+            Err(e) => {
+                remove_folders(&made);
+                return Err(format!("cannot make {}: {}", f.display(), e));
+            }
+        }
+    }
+    Ok(made)
+}
+
+/// Removes folders a run made, innermost first, where they are still empty.
+fn remove_folders(made: &[PathBuf]) {
+    for folder in made.iter().rev() {
+        let _ = fs::remove_dir(folder);
+    }
+}
+
+/// A private temporary folder inside `folder`, unique to this process and call.
+fn private_folder(folder: &Path) -> Result<PathBuf, String> {
+    loop {
+        let run = RUNS.fetch_add(1, Ordering::SeqCst);
+        let path = folder.join(format!(".avrow-{}-{}", std::process::id(), run));
+        match fs::create_dir(&path) {
+            Ok(()) => return Ok(path),
+            Err(e) if e.kind() == io::ErrorKind::AlreadyExists => continue,
+            Err(e) => return Err(format!("cannot make a temporary folder in {}: {}", folder.display(), e)),
+        }
+    }
+}
+
+struct Target {
+    given: PathBuf,
+    path: PathBuf,
+    new: PathBuf,
+    old: PathBuf,
+}
+
+/// Writes every file of `files`, or none of them. `make` is a folder the run may create
+/// (the output folder); every other target's folder must exist already.
+pub fn write_set(files: &[(PathBuf, Vec<u8>)], make: Option<&Path>) -> Result<(), String> {
+    let mut paths: Vec<(PathBuf, PathBuf)> = Vec::new();
+    for (given, _) in files {
+        let path = resolved(given)?;
+        if path.file_name().is_none() {
+            return Err(format!("{} does not name a file", given.display()));
+        }
+        if let Some((other, _)) = paths.iter().find(|(_, p)| *p == path) {
+            return Err(format!("{} and {} are one file; a run writes each file once", other.display(), given.display()));
+        }
+        if path.is_dir() {
+            return Err(format!("{} is a folder; avrow does not replace a folder with a file", given.display()));
+        }
+        paths.push((given.clone(), path));
+    }
+    let made = match make {
+        Some(folder) => make_folders(&resolved(folder)?)?,
+        None => Vec::new(),
+    };
+    let mut folders: Vec<PathBuf> = Vec::new();
+    for (given, path) in &paths {
+        let folder = path.parent().unwrap_or(Path::new("/")).to_path_buf();
+        if !folder.is_dir() {
+            remove_folders(&made);
+            return Err(format!("cannot write {}: folder {} does not exist", given.display(), folder.display()));
+        }
+        if !folders.contains(&folder) {
+            folders.push(folder);
+        }
+    }
+    // a fixed order of locks, so two runs over the same folders cannot wait on each other
+    folders.sort();
+    let mut privates: Vec<PathBuf> = Vec::new();
+    for folder in &folders {
+        match private_folder(folder) {
+            Ok(p) => privates.push(p),
+            Err(e) => {
+                cleanup(&privates, &made);
+                return Err(e);
+            }
+        }
+    }
+    let targets: Vec<Target> = paths
+        .iter()
+        .enumerate()
+        .map(|(k, (given, path))| {
+            let folder = folders.iter().position(|f| Some(f.as_path()) == path.parent()).unwrap_or(0);
+            Target {
+                given: given.clone(),
+                path: path.clone(),
+                new: privates[folder].join(format!("{}.new", k)),
+                old: privates[folder].join(format!("{}.old", k)),
+            }
+        })
+        .collect();
+    let result = write_and_move(files, &targets, &folders);
+    cleanup(&privates, if result.is_ok() { &[] } else { &made });
+    result
+}
+
+fn cleanup(privates: &[PathBuf], made: &[PathBuf]) {
+    for p in privates {
+        let _ = fs::remove_dir_all(p);
+    }
+    remove_folders(made);
+}
+
+fn write_and_move(files: &[(PathBuf, Vec<u8>)], targets: &[Target], folders: &[PathBuf]) -> Result<(), String> {
+    for (target, (_, bytes)) in targets.iter().zip(files) {
+        fs::write(&target.new, bytes).map_err(|e| format!("cannot write {}: {}", target.given.display(), e))?;
+    }
+    let mut locks = Vec::new();
+    for folder in folders {
+        let lock = File::open(folder).and_then(|f| f.lock().map(|()| f));
+        locks.push(lock.map_err(|e| format!("cannot lock {}: {}", folder.display(), e))?);
+    }
+    let mut moved: Vec<(&Target, bool)> = Vec::new();
+    for target in targets {
+        match move_into_place(target) {
+            Ok(had_old) => moved.push((target, had_old)),
+            Err(e) => {
+                for (done, had_old) in moved.iter().rev() {
+                    if *had_old {
+                        let _ = fs::rename(&done.old, &done.path);
+                    } else {
+                        let _ = fs::remove_file(&done.path);
+                    }
+                }
+                return Err(e);
+            }
+        }
+    }
+    drop(locks);
+    Ok(())
+}
+
+/// Keeps a link to the file being replaced, then renames the new one over it, so the
+/// target is never absent and the old file can be put back.
+fn move_into_place(target: &Target) -> Result<bool, String> {
+    let fail = |e: io::Error| format!("cannot write {}: {}", target.given.display(), e);
+    let had_old = match fs::symlink_metadata(&target.path) {
+        Ok(m) if m.is_dir() => {
+            return Err(format!("{} is a folder; avrow does not replace a folder with a file", target.given.display()))
+        }
+        Ok(_) => {
+            if fs::hard_link(&target.path, &target.old).is_err() {
+                fs::copy(&target.path, &target.old).map_err(fail)?;
+            }
+            true
+        }
+        Err(e) if e.kind() == io::ErrorKind::NotFound => false,
+        Err(e) => return Err(fail(e)),
+    };
+    fs::rename(&target.new, &target.path).map_err(fail)?;
+    Ok(had_old)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("avrow-files-{}-{}", name, std::process::id()));
+        let _ = fs::remove_dir_all(&folder);
+        fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    fn listing(folder: &Path) -> Vec<String> {
+        let mut names: Vec<String> =
+            fs::read_dir(folder).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
+        names.sort();
+        names
+    }
+
+    #[test]
+    fn writes_all_and_leaves_no_temporary() {
+        let folder = scratch("all");
+        let out = folder.join("out/deeper");
+        let files = vec![(out.join("a.gds"), b"one".to_vec()), (out.join("a.lef"), b"two".to_vec())];
+        write_set(&files, Some(&out)).unwrap();
+        assert_eq!(listing(&out), ["a.gds", "a.lef"]);
+        assert_eq!(fs::read(out.join("a.lef")).unwrap(), b"two");
+        fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_folder_in_the_way_leaves_the_old_set() {
+        let folder = scratch("inway");
+        fs::write(folder.join("a.gds"), b"old").unwrap();
+        fs::create_dir(folder.join("a.lef")).unwrap();
+        let files = vec![(folder.join("a.gds"), b"new".to_vec()), (folder.join("a.lef"), b"new".to_vec())];
+        let err = write_set(&files, Some(&folder)).unwrap_err();
+        assert!(err.contains("a.lef is a folder"), "{}", err);
+        assert_eq!(fs::read(folder.join("a.gds")).unwrap(), b"old");
+        assert_eq!(listing(&folder), ["a.gds", "a.lef"]);
+        fs::remove_dir_all(&folder).unwrap();
+    }
+
+    /// The folder check before the moves is bypassed here, so the put-back after a failed
+    /// move is what keeps the old file.
+    #[test]
+    fn a_failed_move_puts_back_the_old_file() {
+        let folder = scratch("putback");
+        fs::write(folder.join("a.gds"), b"old").unwrap();
+        let private = private_folder(&folder).unwrap();
+        let target = |k: usize, name: &str| Target {
+            given: folder.join(name),
+            path: folder.join(name),
+            new: private.join(format!("{}.new", k)),
+            old: private.join(format!("{}.old", k)),
+        };
+        let targets = [target(0, "a.gds"), target(1, "b.lef")];
+        fs::create_dir(folder.join("b.lef")).unwrap();
+        let files = vec![(folder.join("a.gds"), b"new".to_vec()), (folder.join("b.lef"), b"new".to_vec())];
+        assert!(write_and_move(&files, &targets, &[folder.clone()]).is_err());
+        assert_eq!(fs::read(folder.join("a.gds")).unwrap(), b"old");
+        fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_missing_folder_makes_nothing() {
+        let folder = scratch("missing");
+        let out = folder.join("out");
+        let files = vec![(out.join("a.gds"), b"one".to_vec()), (folder.join("nosuch/r.txt"), b"r".to_vec())];
+        let err = write_set(&files, Some(&out)).unwrap_err();
+        assert!(err.contains("does not exist"), "{}", err);
+        assert!(listing(&folder).is_empty(), "{:?}", listing(&folder));
+        fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn one_file_named_twice_is_refused() {
+        let folder = scratch("twice");
+        let files = vec![(folder.join("a.gds"), b"one".to_vec()), (folder.join("./x/../a.gds"), b"two".to_vec())];
+        let err = write_set(&files, Some(&folder)).unwrap_err();
+        assert!(err.contains("are one file"), "{}", err);
+        assert!(listing(&folder).is_empty());
+        fs::remove_dir_all(&folder).unwrap();
+    }
+}

@@ -5,11 +5,13 @@ avrow is a library of row infrastructure cells for the IHP SG13G2 process: well 
 ## Set-up
 
 ```
-make        # the avrow tool and every built cell's GDS and LEF under build/cells
-make test   # cargo test, pytest and the tap check
+make        # builds avrow and draws every built cell's GDS and LEF into build/cells
+make test   # cargo test, the Python unittest tests and the tap check
 ```
 
-Both need Rust through rustup, KLayout with its Python module, the kit under `$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`. `.ci/run` sets up what it can, runs `make test`, builds the cells and runs the sign-off.
+Both run from the repository root of a clean clone, with an empty HOME and nothing else set beyond what the machine gives: Rust through rustup, KLayout with its Python module for `python3`, the kit under `$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`. When HOME holds no `.rustup`, the Makefile takes rustup's toolchains from the `.rustup` folder beside the cargo that PATH gives (rustup installs the two side by side); set `RUSTUP_HOME` to choose another. The first build fetches the crates that `Cargo.lock` names from crates.io into `build/cargo`, so it needs the registry once; later builds do not. The Python tests use only the standard library and the kit's `klayout` module. `.ci/run` runs the same two commands and then the sign-off.
+
+The tool is `target/release/avrow`. Run it from the repository root: its defaults `--tech tech/sg13g2.toml` and `--cells cells` are relative to the working folder, and elsewhere it stops with a message naming the option to give.
 
 ## Sign-off
 
@@ -49,11 +51,15 @@ lef21 3.0.0-pre.2 cannot read the kit's LEF (it stops at MANUFACTURINGGRID and P
 ## Usage
 
 ```
-avrow tech -o tech/sg13g2.toml
-avrow cell tap|tiehi|tielo -o DIR [--sites N] [--report FILE]
+avrow tech -o tech/sg13g2.toml [--pdk-root DIR] [--flow-home DIR]
+avrow cell tap [--sites N] -o DIR [--report FILE]
+avrow cell tiehi|tielo -o DIR [--report FILE]
+avrow cell --help
 ```
 
-`avrow cell` writes `<cell>.gds` and `<cell>.lef` into DIR. An unknown cell, a site count out of range, a `.sym` that does not parse, a pin with fewer than two access points or a missing kit file stops the tool with an error, and nothing is written.
+`avrow cell` writes `<cell>.gds` and `<cell>.lef` into DIR, making DIR if needed, and `--report FILE` the access report: one line per distinct access point and one per pin with its count. `--sites` sets the tap's width, 2 or 3 sites; the ties have a fixed width. An unknown cell, a site count out of range, a `.sym` that does not parse (a Metal1 track repeated in a pin included), a pin with fewer than two access points, a report path that names one of the views or lies in a folder that does not exist, or a view whose place holds a folder stops the tool with an error. The views and the report are first written into a private temporary folder beside their targets and moved into place together under a lock on the folder, so a run leaves its whole set or nothing, and two runs into one folder leave a matching set from one of them.
+
+`avrow tech` stops, naming the file, on a kit file that is missing or cut short: a LEF file must end with `END LIBRARY`, and the GDS must run whole to its end-of-library record and, where it pads, to the end of a 2048-byte block.
 
 ## Figures
 
