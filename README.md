@@ -67,4 +67,5 @@ avrow cell --help
 |---|---|---|
 | drawing the three cells to GDS and LEF | about 0.46 ms a round | `make bench` on 8 cores, 200 rounds |
 | one tap check | about 9 s | `make tapcheck` on 8 cores |
-| `.ci/run` on a clean clone with an empty HOME | 99 s | 8 cores, verdict SIGNOFF OPEN with every open item on the pending list |
+| `.ci/run` on a clean clone with an empty HOME | 89 s | 8 cores, 2026-12-19, verdict SIGNOFF OPEN with every open item on the pending list |
+| `make`, then `make test`, on a clean clone with an empty HOME | 18 s (crates fetched and built), then 16 s | 8 cores, 2026-12-19 |
