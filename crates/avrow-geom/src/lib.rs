@@ -3,7 +3,7 @@ use avrow_tech::{nm, Tech};
 use std::collections::BTreeMap;
 
 mod tap;
-pub use tap::draw_tap;
+pub use tap::{draw_tap, TAP_SITES};
 
 pub use avrow_tech::Error;
 
@@ -125,7 +125,8 @@ pub struct Cell {
     pub pins: Vec<Pin>,
     pub shapes: Vec<Shape>,
     pub labels: Vec<Label>,
-    pub access: Vec<AccessPoint>,
+    /// Distinct points only: added through `add_access`, read through `access`.
+    access: Vec<AccessPoint>,
 }
 
 impl Cell {
@@ -140,6 +141,10 @@ impl Cell {
         }
         self.access.push(point);
         true
+    }
+
+    pub fn access(&self) -> &[AccessPoint] {
+        &self.access
     }
 
     pub fn add(&mut self, layer: Layer, rect: Rect) {

@@ -24,9 +24,9 @@ fn access_points_sit_on_both_grids() {
     let tech = tech();
     for name in ["av_tiehi", "av_tielo"] {
         let cell = draw_stick(&tech, &stick(name)).unwrap();
-        assert!(cell.access.len() >= 2, "{}", name);
+        assert!(cell.access().len() >= 2, "{}", name);
         let (half_x, half_y) = tech.via1_landing();
-        for point in &cell.access {
+        for point in cell.access() {
             assert_eq!(point.x % tech.m2_pitch(), 0);
             assert_eq!(point.y % tech.m1_pitch(), 0);
             assert!(point.x > 0 && point.x < cell.width, "edge track in {}", name);

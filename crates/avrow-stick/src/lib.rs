@@ -83,16 +83,24 @@ pub fn check_sites(sites: u32) -> Result<u32, Error> {
 
 pub fn read(path: &Path) -> Result<Stick, Error> {
     let text = std::fs::read_to_string(path).map_err(|e| Error(format!("cannot read {}: {}", path.display(), e)))?;
-    parse_lines(&text).map_err(|e| match e.line {
-        Some(line) => Error(format!("{}:{}: {}", path.display(), line, e.message)),
-        None => Error(format!("{}: {}", path.display(), e.message)),
-    })
+    parse_lines(&text).map_err(|e| e.error(&format!("{}:", path.display())))
 }
 
 /// A parse error, at a line of the file or, for what the whole file lacks, at none.
 struct Fault {
     line: Option<usize>,
     message: String,
+}
+
+impl Fault {
+    /// `PREFIXline: message`, or `PREFIX message` without a line (no prefix: `message`).
+    fn error(self, prefix: &str) -> Error {
+        match self.line {
+            Some(line) => Error(format!("{}{}: {}", prefix, line, self.message)),
+            None if prefix.is_empty() => Error(self.message),
+            None => Error(format!("{} {}", prefix, self.message)),
+        }
+    }
 }
 
 fn at(line: usize, message: String) -> Fault {
@@ -138,10 +146,7 @@ fn done(map: BTreeMap<String, String>, line: usize) -> Result<(), Fault> {
 /// pin L_HI metal2=2 metal1=6,7
 /// ```
 pub fn parse(text: &str) -> Result<Stick, Error> {
-    parse_lines(text).map_err(|e| match e.line {
-        Some(line) => Error(format!("{}: {}", line, e.message)),
-        None => Error(e.message),
-    })
+    parse_lines(text).map_err(|e| e.error(""))
 }
 
 fn parse_lines(text: &str) -> Result<Stick, Fault> {

@@ -110,10 +110,7 @@ pub fn write_set(files: &[(PathBuf, Vec<u8>)], make: Option<&Path>) -> Result<()
             return Err(format!("{} does not name a file", given.display()));
         }
         if let Some((other, _)) = paths.iter().find(|(_, p)| *p == path) {
-            return Err(format!("{} and {} are one file; a run writes each file once", other.display(), given.display()));
-        }
-        if path.is_dir() {
-            return Err(format!("{} is a folder; avrow does not replace a folder with a file", given.display()));
+            return Err(format!("{} is the same file as {}; a run writes each file once", given.display(), other.display()));
         }
         paths.push((given.clone(), path));
     }
@@ -256,29 +253,9 @@ mod tests {
         let files = vec![(folder.join("a.gds"), b"new".to_vec()), (folder.join("a.lef"), b"new".to_vec())];
         let err = write_set(&files, Some(&folder)).unwrap_err();
         assert!(err.contains("a.lef is a folder"), "{}", err);
+        // a.gds was moved in before a.lef failed, and is put back
         assert_eq!(fs::read(folder.join("a.gds")).unwrap(), b"old");
         assert_eq!(listing(&folder), ["a.gds", "a.lef"]);
-        fs::remove_dir_all(&folder).unwrap();
-    }
-
-    /// The folder check before the moves is bypassed here, so the put-back after a failed
-    /// move is what keeps the old file.
-    #[test]
-    fn a_failed_move_puts_back_the_old_file() {
-        let folder = scratch("putback");
-        fs::write(folder.join("a.gds"), b"old").unwrap();
-        let private = private_folder(&folder).unwrap();
-        let target = |k: usize, name: &str| Target {
-            given: folder.join(name),
-            path: folder.join(name),
-            new: private.join(format!("{}.new", k)),
-            old: private.join(format!("{}.old", k)),
-        };
-        let targets = [target(0, "a.gds"), target(1, "b.lef")];
-        fs::create_dir(folder.join("b.lef")).unwrap();
-        let files = vec![(folder.join("a.gds"), b"new".to_vec()), (folder.join("b.lef"), b"new".to_vec())];
-        assert!(write_and_move(&files, &targets, &[folder.clone()]).is_err());
-        assert_eq!(fs::read(folder.join("a.gds")).unwrap(), b"old");
         fs::remove_dir_all(&folder).unwrap();
     }
 
@@ -298,7 +275,7 @@ mod tests {
         let folder = scratch("twice");
         let files = vec![(folder.join("a.gds"), b"one".to_vec()), (folder.join("./x/../a.gds"), b"two".to_vec())];
         let err = write_set(&files, Some(&folder)).unwrap_err();
-        assert!(err.contains("are one file"), "{}", err);
+        assert!(err.contains("is the same file as"), "{}", err);
         assert!(listing(&folder).is_empty());
         fs::remove_dir_all(&folder).unwrap();
     }

@@ -37,18 +37,12 @@ pub fn draw(tech: &Tech, kind: &str, sites: Option<u32>, cells: &Path) -> Result
     }
 }
 
-/// One line for each distinct access point and one for each pin with its count of them.
-/// A point given twice is one point, and is listed and counted once.
+/// One line for each access point and one for each pin with its count. The cell holds
+/// each point once (`Cell::add_access`), so the count is of distinct points.
 pub fn access_report(cell: &Cell) -> String {
     let mut text = String::new();
-    let mut seen: Vec<(&str, i64, i64)> = Vec::new();
     let mut pins: Vec<(&str, usize)> = Vec::new();
-    for point in &cell.access {
-        let key = (point.pin.as_str(), point.x, point.y);
-        if seen.contains(&key) {
-            continue;
-        }
-        seen.push(key);
+    for point in cell.access() {
         text.push_str(&format!(
             "point {} {} {:.3} {:.3} m1={} m2={}\n",
             cell.name,
@@ -86,13 +80,8 @@ impl Output {
             (self.folder.join(format!("{}.gds", name)), gds),
             (self.folder.join(format!("{}.lef", name)), lef.into_bytes()),
         ];
+        // write_set refuses a report that is one of the views
         if let Some(path) = &self.report {
-            let report = avrow_views::resolved(path)?;
-            for (view, _) in &files {
-                if avrow_views::resolved(view)? == report {
-                    return Err(format!("--report {} names the run's own view {}; give the report another name", path.display(), view.display()));
-                }
-            }
             files.push((path.clone(), access_report(&drawn.cell).into_bytes()));
         }
         avrow_views::write_set(&files, Some(&self.folder))
@@ -111,7 +100,9 @@ mod tests {
     #[test]
     fn a_repeated_point_counts_once() {
         let mut cell = Cell::new("av_probe", 1440, 3780);
-        cell.access = vec![point("A", 960, 2520, 6), point("A", 960, 2520, 6), point("A", 960, 2940, 7), point("B", 960, 840, 2)];
+        for p in [point("A", 960, 2520, 6), point("A", 960, 2520, 6), point("A", 960, 2940, 7), point("B", 960, 840, 2)] {
+            cell.add_access(p);
+        }
         let report = access_report(&cell);
         assert!(report.contains("pin av_probe A 2\n"), "{}", report);
         assert!(report.contains("pin av_probe B 1\n"), "{}", report);

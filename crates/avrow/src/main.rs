@@ -3,32 +3,41 @@ use avrow_tech::kit::KitFiles;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage:
-  avrow tech -o FILE [--kit ihp-sg13g2] [--pdk-root DIR] [--flow-home DIR]
-  avrow cell tap [--sites N] -o DIR [--tech FILE] [--report FILE]
-  avrow cell tiehi|tielo -o DIR [--tech FILE] [--cells DIR] [--report FILE]
-  avrow help [tech|cell]";
+const TECH_USAGE: &str = "avrow tech -o FILE [--kit ihp-sg13g2] [--pdk-root DIR] [--flow-home DIR]";
+const CELL_USAGE: &str = "avrow cell tap [--sites N] -o DIR [--tech FILE] [--report FILE]
+  avrow cell tiehi|tielo -o DIR [--tech FILE] [--cells DIR] [--report FILE]";
 
-const TECH_HELP: &str = "usage: avrow tech -o FILE [--kit ihp-sg13g2] [--pdk-root DIR] [--flow-home DIR]
+fn usage() -> String {
+    format!("usage:\n  {}\n  {}\n  avrow help [tech|cell]", TECH_USAGE, CELL_USAGE)
+}
+
+fn tech_help() -> String {
+    format!(
+        "usage:\n  {}
 
 Reads the kit's technology and standard-cell LEF, the standard-cell GDS, the DRC deck's
 rule values and the flow platform's make_tracks.tcl, and writes the template FILE
 (tech/sg13g2.toml in the repository).
 
   -o FILE          the template to write
-  --kit NAME       the kit under the PDK root; only ihp-sg13g2 is known
+  --kit NAME       the kit under the PDK root; only {} is known
   --pdk-root DIR   the folder holding the kit (default: $PDK_ROOT)
   --flow-home DIR  the OpenROAD flow scripts' flow folder (default: $FLOW_HOME)
 
-A missing or cut-short kit file stops the tool, naming the file, and FILE is left as it was.";
+A missing or cut-short kit file stops the tool, naming the file, and FILE is left as it was.",
+        TECH_USAGE,
+        avrow_tech::KIT
+    )
+}
 
-const CELL_HELP: &str = "usage:
-  avrow cell tap [--sites N] -o DIR [--tech FILE] [--report FILE]
-  avrow cell tiehi|tielo -o DIR [--tech FILE] [--cells DIR] [--report FILE]
+fn cell_help() -> String {
+    let sites = avrow_geom::TAP_SITES;
+    format!(
+        "usage:\n  {}
 
 Draws one cell and writes <cell>.gds and <cell>.lef into DIR, making DIR if needed.
 
-  tap              av_tap, the well tap; --sites N gives its width, 2 or 3 sites (default 3)
+  tap              av_tap, the well tap; --sites N gives its width, {} to {} sites (default {})
   tiehi, tielo     av_tiehi and av_tielo, drawn from cells/<cell>/<cell>.sym; fixed width
   -o DIR           the folder for the views
   --tech FILE      the template (default: tech/sg13g2.toml, relative to the working folder)
@@ -38,7 +47,13 @@ Draws one cell and writes <cell>.gds and <cell>.lef into DIR, making DIR if need
 
 The defaults are relative paths, so run avrow from the repository root or give --tech and
 --cells. An error stops the tool and leaves DIR and FILE as they were: the views and the
-report are written whole, together, or not at all.";
+report are written whole, together, or not at all.",
+        CELL_USAGE,
+        sites.start(),
+        sites.end(),
+        avrow::LIBRARY_TAP_SITES
+    )
+}
 
 struct Options {
     words: Vec<String>,
@@ -87,7 +102,7 @@ fn help_asked(options: &Options) -> bool {
 
 fn tech(mut options: Options) -> Result<(), String> {
     if help_asked(&options) {
-        println!("{}", TECH_HELP);
+        println!("{}", tech_help());
         return Ok(());
     }
     let output = options.take("-o")?.ok_or("avrow tech needs -o FILE")?;
@@ -115,7 +130,7 @@ fn tech(mut options: Options) -> Result<(), String> {
 
 fn cell(mut options: Options) -> Result<(), String> {
     if help_asked(&options) {
-        println!("{}", CELL_HELP);
+        println!("{}", cell_help());
         return Ok(());
     }
     let output = options.take("-o")?.ok_or("avrow cell needs -o DIR (avrow cell --help tells more)")?;
@@ -147,7 +162,7 @@ fn cell(mut options: Options) -> Result<(), String> {
 fn main() -> ExitCode {
     let mut words: Vec<String> = std::env::args().skip(1).collect();
     if words.is_empty() {
-        eprintln!("{}", USAGE);
+        eprintln!("{}", usage());
         return ExitCode::from(2);
     }
     let command = words.remove(0);
@@ -157,13 +172,13 @@ fn main() -> ExitCode {
         "cell" => cell(options),
         "help" | "--help" | "-h" => {
             match options.words.first().map(String::as_str) {
-                Some("tech") => println!("{}", TECH_HELP),
-                Some("cell") => println!("{}", CELL_HELP),
-                _ => println!("{}", USAGE),
+                Some("tech") => println!("{}", tech_help()),
+                Some("cell") => println!("{}", cell_help()),
+                _ => println!("{}", usage()),
             }
             Ok(())
         }
-        other => Err(format!("unknown command '{}'\n{}", other, USAGE)),
+        other => Err(format!("unknown command '{}'\n{}", other, usage())),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

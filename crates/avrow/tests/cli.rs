@@ -196,7 +196,7 @@ fn report_over_a_view_is_refused() {
     for name in ["av_tiehi.gds", "./av_tiehi.lef", "../report_over_view/av_tiehi.gds"] {
         let report = format!("{}/{}", folder, name);
         let (ok, err) = avrow(&["cell", "tiehi", "-o", folder, "--report", &report]);
-        assert!(!ok && err.contains("names the run's own view"), "{}: {}", name, err);
+        assert!(!ok && err.contains("is the same file as"), "{}: {}", name, err);
         assert_eq!((read(&out.join("av_tiehi.gds")), read(&out.join("av_tiehi.lef"))), before, "{}", name);
     }
     assert_eq!(listing(&out), ["av_tiehi.gds", "av_tiehi.lef"]);
