@@ -1,4 +1,4 @@
-CELLS := av_tap av_tiehi av_tielo
+CELLS := av_tap av_tiehi av_tielo av_decap_12 av_spare_x2n2
 BUILD := build
 # crates fetched from crates.io on the first build go under build/, not under HOME
 export CARGO_HOME ?= $(CURDIR)/$(BUILD)/cargo
@@ -15,7 +15,7 @@ endif
 PYTHON ?= python3
 AVROW := target/release/avrow
 
-.PHONY: all avrow cells lef tech test cargo-test unittest tapcheck bench signoff clean
+.PHONY: all avrow cells lef tech test cargo-test unittest tapcheck accesscheck bench signoff clean
 
 all: cells
 
@@ -25,9 +25,11 @@ avrow:
 $(AVROW): avrow
 
 cells: avrow
-	$(AVROW) cell tap -o $(BUILD)/cells
+	$(AVROW) cell tap -o $(BUILD)/cells --report $(BUILD)/cells/av_tap.access
 	$(AVROW) cell tiehi -o $(BUILD)/cells --report $(BUILD)/cells/av_tiehi.access
 	$(AVROW) cell tielo -o $(BUILD)/cells --report $(BUILD)/cells/av_tielo.access
+	$(AVROW) cell decap --sites 12 -o $(BUILD)/cells --report $(BUILD)/cells/av_decap_12.access
+	$(AVROW) cell spare -o $(BUILD)/cells --report $(BUILD)/cells/av_spare_x2n2.access
 
 # committed LEF follows the built one; signoff's rebuilt check compares the two
 lef: cells
@@ -36,7 +38,7 @@ lef: cells
 tech: avrow
 	$(AVROW) tech -o tech/sg13g2.toml
 
-test: cargo-test unittest tapcheck
+test: cargo-test unittest tapcheck accesscheck
 
 cargo-test:
 	cargo test --release --locked
@@ -47,6 +49,9 @@ unittest:
 
 tapcheck: cells
 	$(PYTHON) checks/tap_check.py --gds $(BUILD)/cells/av_tap.gds --cdl cells/av_tap/av_tap.cdl --cell av_tap --run-dir $(BUILD)/tapcheck
+
+accesscheck: cells
+	$(PYTHON) checks/access_check.py --tech tech/sg13g2.toml $(addprefix $(BUILD)/cells/,$(addsuffix .access,$(CELLS)))
 
 bench: avrow
 	cargo bench --locked --bench draw

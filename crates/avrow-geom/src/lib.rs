@@ -2,7 +2,9 @@ use avrow_stick::{Direction, MosKind, Stick};
 use avrow_tech::{nm, Tech};
 use std::collections::BTreeMap;
 
+mod decap;
 mod tap;
+pub use decap::{draw_decap, DECAP_SITES};
 pub use tap::{draw_tap, TAP_SITES};
 
 pub use avrow_tech::Error;

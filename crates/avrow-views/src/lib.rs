@@ -13,6 +13,7 @@ pub use files::{resolved, write_set};
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub enum Role {
     Plain,
+    Decap,
     TieHigh,
     TieLow,
     WellTap,
@@ -82,6 +83,7 @@ pub fn lef_macro(cell: &Cell, role: Role) -> LefMacro {
     let mut lef = LefMacro::new(cell.name.clone());
     let tp = match role {
         Role::Plain => None,
+        Role::Decap => Some(LefCoreClassType::Spacer),
         Role::TieHigh => Some(LefCoreClassType::TieHigh),
         Role::TieLow => Some(LefCoreClassType::TieLow),
         Role::WellTap => Some(LefCoreClassType::WellTap),

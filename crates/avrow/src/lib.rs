@@ -1,10 +1,14 @@
 use avrow_geom::Cell;
+use avrow_stick::Direction;
 use avrow_tech::{um, Tech};
 use avrow_views::Role;
 use std::path::{Path, PathBuf};
 
 /// Width of the library's av_tap; `--sites` may ask for another within the generator's range.
 pub const LIBRARY_TAP_SITES: u32 = 3;
+
+/// Cell kinds that `avrow cell` draws.
+pub const KINDS: &str = "tap, decap, tiehi, tielo or spare";
 
 pub struct Drawn {
     pub cell: Cell,
@@ -31,17 +35,23 @@ pub fn draw(tech: &Tech, kind: &str, sites: Option<u32>, cells: &Path) -> Result
             let cell = avrow_geom::draw_tap(tech, sites).map_err(|e| e.to_string())?;
             Ok(Drawn { cell, role: Role::WellTap, command: "avrow cell tap".into() })
         }
+        "decap" => {
+            let sites = sites.ok_or("avrow cell decap needs --sites N")?;
+            let cell = avrow_geom::draw_decap(tech, sites).map_err(|e| e.to_string())?;
+            Ok(Drawn { cell, role: Role::Decap, command: format!("avrow cell decap --sites {}", sites) })
+        }
         "tiehi" => fixed("av_tiehi", Role::TieHigh),
         "tielo" => fixed("av_tielo", Role::TieLow),
-        other => Err(format!("unknown cell kind '{}' (tap, tiehi or tielo)", other)),
+        "spare" => fixed("av_spare_x2n2", Role::Plain),
+        other => Err(format!("unknown cell kind '{}' ({})", other, KINDS)),
     }
 }
 
-/// One line for each access point and one for each pin with its count. The cell holds
-/// each point once (`Cell::add_access`), so the count is of distinct points.
+/// A line for the cell, one for each access point and one for each signal pin with its
+/// count. The cell holds each point once (`Cell::add_access`), so the count is of distinct
+/// points.
 pub fn access_report(cell: &Cell) -> String {
-    let mut text = String::new();
-    let mut pins: Vec<(&str, usize)> = Vec::new();
+    let mut text = format!("cell {} width={:.3} height={:.3}\n", cell.name, um(cell.width), um(cell.height));
     for point in cell.access() {
         text.push_str(&format!(
             "point {} {} {:.3} {:.3} m1={} m2={}\n",
@@ -52,13 +62,10 @@ pub fn access_report(cell: &Cell) -> String {
             point.metal1,
             point.metal2
         ));
-        match pins.iter_mut().find(|(pin, _)| *pin == point.pin) {
-            Some((_, count)) => *count += 1,
-            None => pins.push((&point.pin, 1)),
-        }
     }
-    for (pin, count) in pins {
-        text.push_str(&format!("pin {} {} {}\n", cell.name, pin, count));
+    for pin in cell.pins.iter().filter(|p| matches!(p.direction, Direction::Input | Direction::Output)) {
+        let count = cell.access().iter().filter(|a| a.pin == pin.name).count();
+        text.push_str(&format!("pin {} {} {}\n", cell.name, pin.name, count));
     }
     text
 }
@@ -100,6 +107,7 @@ mod tests {
     #[test]
     fn a_repeated_point_counts_once() {
         let mut cell = Cell::new("av_probe", 1440, 3780);
+        cell.pins = ["A", "B"].iter().map(|n| avrow_geom::Pin { name: n.to_string(), direction: Direction::Output }).collect();
         for p in [point("A", 960, 2520, 6), point("A", 960, 2520, 6), point("A", 960, 2940, 7), point("B", 960, 840, 2)] {
             cell.add_access(p);
         }

@@ -5,7 +5,8 @@ use std::process::ExitCode;
 
 const TECH_USAGE: &str = "avrow tech -o FILE [--kit ihp-sg13g2] [--pdk-root DIR] [--flow-home DIR]";
 const CELL_USAGE: &str = "avrow cell tap [--sites N] -o DIR [--tech FILE] [--report FILE]
-  avrow cell tiehi|tielo -o DIR [--tech FILE] [--cells DIR] [--report FILE]";
+  avrow cell decap --sites N -o DIR [--tech FILE] [--report FILE]
+  avrow cell tiehi|tielo|spare -o DIR [--tech FILE] [--cells DIR] [--report FILE]";
 
 fn usage() -> String {
     format!("usage:\n  {}\n  {}\n  avrow help [tech|cell]", TECH_USAGE, CELL_USAGE)
@@ -32,13 +33,17 @@ A missing or cut-short kit file stops the tool, naming the file, and FILE is lef
 
 fn cell_help() -> String {
     let sites = avrow_geom::TAP_SITES;
+    let decap = avrow_geom::DECAP_SITES;
     format!(
         "usage:\n  {}
 
 Draws one cell and writes <cell>.gds and <cell>.lef into DIR, making DIR if needed.
 
   tap              av_tap, the well tap; --sites N gives its width, {} to {} sites (default {})
+  decap            av_decap_<N>, MOS gate capacitance between VDD and VSS; --sites N is
+                   needed, {} to {} sites
   tiehi, tielo     av_tiehi and av_tielo, drawn from cells/<cell>/<cell>.sym; fixed width
+  spare            av_spare_x2n2, the spare XOR2, NAND2 and tie-low; fixed width
   -o DIR           the folder for the views
   --tech FILE      the template (default: tech/sg13g2.toml, relative to the working folder)
   --cells DIR      the folder of .sym descriptions (default: cells)
@@ -51,7 +56,9 @@ report are written whole, together, or not at all.",
         CELL_USAGE,
         sites.start(),
         sites.end(),
-        avrow::LIBRARY_TAP_SITES
+        avrow::LIBRARY_TAP_SITES,
+        decap.start(),
+        decap.end()
     )
 }
 
@@ -145,7 +152,7 @@ fn cell(mut options: Options) -> Result<(), String> {
     };
     let rest = options.finish()?;
     let [kind] = rest.as_slice() else {
-        return Err("avrow cell needs exactly one cell kind (tap, tiehi or tielo)".into());
+        return Err(format!("avrow cell needs exactly one cell kind ({})", avrow::KINDS));
     };
     let hint = |e: String, given: &Option<String>, option: &str| match given {
         None => format!("{}\n(the default is relative to the working folder: run avrow from the repository root or give {})", e, option),
