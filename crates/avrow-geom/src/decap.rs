@@ -1,10 +1,64 @@
-use crate::{Cell, Error};
-use avrow_tech::Tech;
+use crate::{bounds, connected, frame, half_up, psd_area, spacing, Cell, Error, Layer, Pin, Rect};
+use avrow_stick::Direction;
+use avrow_tech::{nm, Tech};
 
-/// Sites a decap may take.
-pub const DECAP_SITES: std::ops::RangeInclusive<u32> = 4..=32;
+/// Sites a decap may take: from 5, the narrowest cell that holds more capacitance per um2
+/// than the kit's sg13g2_decap_8, to 45, the widest whose gates need no more than two fingers.
+pub const DECAP_SITES: std::ops::RangeInclusive<u32> = 5..=45;
 
-pub fn draw_decap(_tech: &Tech, sites: u32) -> Result<Cell, Error> {
+/// Longest channel the kit's lv MOS models are valid for.
+pub const MAX_GATE_LENGTH: i64 = 10_000;
+
+/// The n-channel gate leaks about six times as much per fF as the p-channel one, so it is
+/// held to 0.60 um wide to keep the cell's leakage per fF under that of the kit's decap.
+pub const NMOS_WIDTH: i64 = 600;
+
+/// Gate columns along a diffusion from `low` to `high`, with `end` of source/drain at each end
+/// and `column` between fingers, each finger no longer than the models allow.
+fn fingers(low: i64, high: i64, end: i64, column: i64) -> Vec<(i64, i64)> {
+    let room = high - low - 2 * end;
+    let pitch = MAX_GATE_LENGTH + column;
+    let count = ((room + column + pitch - 1) / pitch).max(1);
+
+    // lengths stay on the 5 nm grid, and what is left over widens the far source/drain
+    let length = (room - (count - 1) * column) / count / 5 * 5;
+    (0..count)
+        .map(|i| {
+            let x0 = low + end + i * (length + column);
+            (x0, x0 + length)
+        })
+        .collect()
+}
+
+/// Source/drain contact columns: one at each end of the diffusion and one between fingers.
+fn contact_columns(tech: &Tech, diffusion: &Rect, gates: &[(i64, i64)]) -> Vec<i64> {
+    let half = tech.rule("Cnt.a") / 2;
+    let mut columns = vec![diffusion.x0 + tech.rule("Cnt.c") + half];
+    for pair in gates.windows(2) {
+        columns.push(pair[0].1 + tech.rule("Cnt.f") + half);
+    }
+    columns.push(diffusion.x1 - tech.rule("Cnt.c") - half);
+    columns
+}
+
+/// Metal1 from each contact to its rail, with tabs closer than M1.b merged so the net has
+/// no narrow notches.
+fn merge_tabs(tech: &Tech, mut tabs: Vec<Rect>) -> Vec<Rect> {
+    tabs.sort();
+    let mut merged: Vec<Rect> = Vec::new();
+    for tab in tabs {
+        match merged.last_mut() {
+            Some(last) if tab.x0 - last.x1 < tech.rule("M1.b") => *last = last.union(&tab),
+            _ => merged.push(tab),
+        }
+    }
+    merged
+}
+
+/// The decap: an n-channel gate on VDD over diffusion on VSS and a p-channel gate on VSS over
+/// diffusion on VDD, each gate as long as the cell allows. Each gate reaches the far rail
+/// through a poly riser at one end of the cell, so Metal1 stays next to the rails.
+pub fn draw_decap(tech: &Tech, sites: u32) -> Result<Cell, Error> {
     if !DECAP_SITES.contains(&sites) {
         return Err(Error(format!(
             "av_decap: site count {} is out of range ({} to {})",
@@ -13,5 +67,203 @@ pub fn draw_decap(_tech: &Tech, sites: u32) -> Result<Cell, Error> {
             DECAP_SITES.end()
         )));
     }
-    Err(Error("av_decap: not drawn yet".into()))
+    let name = format!("av_decap_{}", sites);
+    let w = &tech.wells;
+    let mut cell = Cell::new(&name, sites as i64 * tech.site_width(), tech.row_height());
+    cell.pins = vec![
+        Pin { name: "VDD".into(), direction: Direction::Power },
+        Pin { name: "VSS".into(), direction: Direction::Ground },
+    ];
+    frame(tech, &mut cell);
+    psd_area(tech, &mut cell);
+
+    let limits = bounds(tech);
+    let (width, height) = (cell.width, cell.height);
+    let contact = tech.rule("Cnt.a");
+    let half = contact / 2;
+    let enclosure = tech.rule("Cnt.c");
+    let poly_enclosure = tech.rule("Cnt.d");
+    let to_gate = tech.rule("Cnt.f");
+    let to_active = tech.rule("Gat.d");
+    let endcap = tech.rule("Gat.c");
+    let metal_endcap = tech.rule("M1.c1");
+    // tabs overlap their contacts by 0.02 um a side, as the stick cells' strips do
+    let tab_side = tech.rule("M1.c") + 20;
+
+    // diffusion and poly keep half of Act.b and Gat.b from each side, so the cell abuts itself,
+    // and p+ diffusion keeps pSD.c inside the pSD that ends psd_side past the side
+    let active_inset = half_up(tech.rule("Act.b")).max(tech.rule("pSD.c") - nm(w.psd_side));
+    let riser_inset = half_up(tech.rule("Gat.b"));
+    let riser_outer = riser_inset + contact + 2 * poly_enclosure;
+    let past_riser = (riser_outer + to_active).max(riser_inset + poly_enclosure + contact + tech.rule("Cnt.e"));
+    let end = enclosure + contact + to_gate;
+    let column = contact + 2 * to_gate;
+
+    let nmos = Rect::new(active_inset, limits.nmos_bottom, width - past_riser, limits.nmos_bottom + NMOS_WIDTH);
+    let pmos = Rect::new(past_riser, limits.pmos_bottom, width - active_inset, limits.pmos_top);
+    if nmos.y1 > limits.nmos_top {
+        return Err(Error(format!("{}: the n-channel gate is wider than the {} nm its row allows", name, limits.nmos_top - limits.nmos_bottom)));
+    }
+    let n_gates = fingers(nmos.x0, nmos.x1, end, column);
+    let p_gates = fingers(pmos.x0, pmos.x1, end, column);
+    if n_gates.iter().chain(&p_gates).any(|(x0, x1)| x1 - x0 < tech.rule("Gat.a")) {
+        return Err(Error(format!("{}: no room for a gate", name)));
+    }
+    cell.add(Layer::Activ, nmos);
+    cell.add(Layer::Activ, pmos);
+    let mut vdd = Vec::new();
+    let mut vss = Vec::new();
+
+    // n-channel gates, joined over the diffusion and carried up the left side to VDD
+    let strap_low = nmos.y1 + to_active;
+    let strap_high = (nmos.y1 + endcap).max(strap_low + tech.rule("Gat.a"));
+    for (x0, x1) in &n_gates {
+        cell.add(Layer::GatPoly, Rect::new(*x0, nmos.y0 - endcap, *x1, strap_high));
+    }
+    cell.add(Layer::GatPoly, Rect::new(riser_inset, strap_low, n_gates[n_gates.len() - 1].1, strap_high));
+    let contact_top = (nm(w.ntie_bottom) - tech.rule("Cnt.e")).min(nm(w.ntie_bottom) - to_active - poly_enclosure);
+    cell.add(Layer::GatPoly, Rect::new(riser_inset, strap_low, riser_outer, contact_top + poly_enclosure));
+    let x = (riser_inset + riser_outer) / 2;
+    cell.add(Layer::Cont, Rect::new(x - half, contact_top - contact, x + half, contact_top));
+    vdd.push(Rect::new(x - half - tab_side, contact_top - contact - metal_endcap, x + half + tab_side, height));
+
+    // p-channel gates, joined under the diffusion and carried down the right side to VSS
+    let strap_high_p = pmos.y0 - to_active;
+    let strap_low_p = (pmos.y0 - endcap).min(strap_high_p - tech.rule("Gat.a"));
+    if strap_low_p - strap_high < tech.rule("Gat.b") {
+        return Err(Error(format!("{}: the two gate straps are closer than Gat.b", name)));
+    }
+    for (x0, x1) in &p_gates {
+        cell.add(Layer::GatPoly, Rect::new(*x0, strap_low_p, *x1, pmos.y1 + endcap));
+    }
+    cell.add(Layer::GatPoly, Rect::new(p_gates[0].0, strap_low_p, width - riser_inset, strap_high_p));
+    let contact_bottom = (nm(w.ptie_top) + tech.rule("Cnt.e")).max(nm(w.ptie_top) + to_active + poly_enclosure);
+    cell.add(Layer::GatPoly, Rect::new(width - riser_outer, contact_bottom - poly_enclosure, width - riser_inset, strap_high_p));
+    let x = width - (riser_inset + riser_outer) / 2;
+    cell.add(Layer::Cont, Rect::new(x - half, contact_bottom, x + half, contact_bottom + contact));
+    vss.push(Rect::new(x - half - tab_side, 0, x + half + tab_side, contact_bottom + contact + metal_endcap));
+
+    // one source/drain contact a column, next to the device's own rail
+    for x in contact_columns(tech, &nmos, &n_gates) {
+        let low = nmos.y0 + enclosure;
+        cell.add(Layer::Cont, Rect::new(x - half, low, x + half, low + contact));
+        vss.push(Rect::new(x - half - tab_side, 0, x + half + tab_side, low + contact + metal_endcap));
+    }
+    for x in contact_columns(tech, &pmos, &p_gates) {
+        let high = pmos.y1 - enclosure;
+        cell.add(Layer::Cont, Rect::new(x - half, high - contact, x + half, high));
+        vdd.push(Rect::new(x - half - tab_side, high - contact - metal_endcap, x + half + tab_side, height));
+    }
+    for tab in merge_tabs(tech, vdd) {
+        cell.metal("VDD", tab);
+    }
+    for tab in merge_tabs(tech, vss) {
+        cell.metal("VSS", tab);
+    }
+
+    spacing(tech, &cell)?;
+    connected(&cell)?;
+    cell.mark_pins();
+    Ok(cell)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::Path;
+
+    fn tech() -> Tech {
+        Tech::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tech/sg13g2.toml")).unwrap()
+    }
+
+    /// Area covered by the union of the rectangles, on their own coordinate grid.
+    fn union_area(rects: &[Rect]) -> i64 {
+        let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+        let mut ys: Vec<i64> = rects.iter().flat_map(|r| [r.y0, r.y1]).collect();
+        xs.sort();
+        xs.dedup();
+        ys.sort();
+        ys.dedup();
+        let mut area = 0;
+        for x in xs.windows(2) {
+            for y in ys.windows(2) {
+                let cell = Rect::new(x[0], y[0], x[1], y[1]);
+                if rects.iter().any(|r| r.contains(&cell)) {
+                    area += cell.width() * cell.height();
+                }
+            }
+        }
+        area
+    }
+
+    /// Poly over diffusion.
+    fn gates(cell: &Cell) -> Vec<Rect> {
+        let mut gates = Vec::new();
+        for poly in cell.on(Layer::GatPoly) {
+            for active in cell.on(Layer::Activ) {
+                let (p, a) = (poly.rect, active.rect);
+                if p.x0.max(a.x0) < p.x1.min(a.x1) && p.y0.max(a.y0) < p.y1.min(a.y1) {
+                    gates.push(Rect::new(p.x0.max(a.x0), p.y0.max(a.y0), p.x1.min(a.x1), p.y1.min(a.y1)));
+                }
+            }
+        }
+        gates
+    }
+
+    #[test]
+    fn site_limits() {
+        let tech = tech();
+        let err = draw_decap(&tech, DECAP_SITES.start() - 1).unwrap_err();
+        assert!(err.0.contains("out of range (5 to 45)"), "{}", err);
+        assert!(draw_decap(&tech, DECAP_SITES.end() + 1).is_err());
+        for sites in [*DECAP_SITES.start(), *DECAP_SITES.end()] {
+            let cell = draw_decap(&tech, sites).unwrap();
+            assert_eq!(cell.width, sites as i64 * tech.site_width());
+        }
+    }
+
+    #[test]
+    fn decap_12_is_twelve_sites() {
+        let tech = tech();
+        let cell = draw_decap(&tech, 12).unwrap();
+        assert_eq!(cell.name, "av_decap_12");
+        assert_eq!((cell.width, cell.height), (12 * 480, 3780));
+        let boundary: Vec<Rect> = cell.on(Layer::PrBoundary).map(|s| s.rect).collect();
+        assert_eq!(boundary, vec![Rect::new(0, 0, 5760, 3780)]);
+    }
+
+    #[test]
+    fn metal_is_only_vdd_and_vss() {
+        let tech = tech();
+        for sites in [5, 6, 12, 24, 45] {
+            let cell = draw_decap(&tech, sites).unwrap();
+            for shape in cell.on(Layer::Metal1).chain(cell.on(Layer::Metal1Pin)) {
+                assert!(matches!(shape.net.as_deref(), Some("VDD") | Some("VSS")), "{} {:?}", cell.name, shape);
+            }
+            assert!(cell.on(Layer::Metal1).count() > 2);
+        }
+    }
+
+    #[test]
+    fn fingers_stay_within_the_models() {
+        let tech = tech();
+        for sites in DECAP_SITES {
+            let cell = draw_decap(&tech, sites).unwrap();
+            let gates = gates(&cell);
+            assert!(gates.len() >= 2 && gates.len() <= 4, "{}", cell.name);
+            assert!(gates.iter().all(|g| g.width() <= MAX_GATE_LENGTH), "{}", cell.name);
+        }
+        assert_eq!(fingers(0, 10_680, 340, 380), vec![(340, 10_340)]);
+        assert_eq!(fingers(0, 10_690, 340, 380).len(), 2);
+    }
+
+    /// sg13g2_decap_8 holds 35.5 fF on 2.84 um2 of gate (w 0.84 + 2.0 um at l 1 um), 12.5 fF
+    /// per um2 of gate, so 61 fF needs 61 / 12.5 = 4.88 um2.
+    #[test]
+    fn decap_12_gate_area() {
+        let cell = draw_decap(&tech(), 12).unwrap();
+        let area = union_area(&gates(&cell));
+        assert!(area > 4_880_000, "{} nm2", area);
+        assert_eq!(area, (600 + 1240) * 4510);
+    }
 }

@@ -266,6 +266,11 @@ fn bounds(tech: &Tech) -> Bounds {
     }
 }
 
+/// Half a rule value, rounded up to the 5 nm grid.
+pub(crate) fn half_up(value: i64) -> i64 {
+    (value + 9) / 10 * 5
+}
+
 /// Contact centres along a diffusion of this extent, spaced Cnt.b and centred.
 pub(crate) fn contact_row(tech: &Tech, low: i64, high: i64) -> Vec<i64> {
     let size = tech.rule("Cnt.a");

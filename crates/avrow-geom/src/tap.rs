@@ -1,4 +1,4 @@
-use crate::{frame, Cell, Error, Label, Layer, Pin, Rect};
+use crate::{frame, half_up, Cell, Error, Label, Layer, Pin, Rect};
 use avrow_stick::Direction;
 use avrow_tech::{nm, Tech};
 
@@ -75,9 +75,4 @@ pub fn draw_tap(tech: &Tech, sites: u32) -> Result<Cell, Error> {
     }
     cell.mark_pins();
     Ok(cell)
-}
-
-/// Half a rule value, rounded up to the 5 nm grid.
-fn half_up(value: i64) -> i64 {
-    (value + 9) / 10 * 5
 }
