@@ -5,8 +5,6 @@ port L_HI output
 port VDD power
 port VSS ground
 
-mos MP pmos column=1 w=0.90 left=VDD gate=X right=L_HI
-mos MN nmos column=1 w=0.30 left=VSS gate=X right=X
-gatecontact X column=1 track=3
-
-pin L_HI metal2=2 metal1=6,7
+columns 0.72
+row pmos w=0.90 from=0 VDD X L_HI
+row nmos w=0.30 from=0 VSS X X

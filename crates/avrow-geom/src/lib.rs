@@ -166,7 +166,7 @@ impl Cell {
     }
 
     /// Pin shapes and a label for every port, on Metal1 pin purpose.
-    fn mark_pins(&mut self) {
+    pub fn mark_pins(&mut self) {
         let mut marks = Vec::new();
         for pin in &self.pins {
             let metal: Vec<Rect> = self
@@ -285,153 +285,208 @@ pub(crate) fn contact_row(tech: &Tech, low: i64, high: i64) -> Vec<i64> {
     (0..count).map(|i| start + i * pitch).collect()
 }
 
-/// Draws a fixed cell from its stick layout. Metal1 is placed from the model: each diffusion
-/// contact column gets a strip, rail nets run their strip into the rail, a gate contact joins
-/// its net's strip through an L, and each pin covers the Via1 landing of every access point.
-pub fn draw_stick(tech: &Tech, stick: &Stick) -> Result<Cell, Error> {
+/// A poly column waiting for its gate contact: the router picks one of the heights.
+#[derive(Debug, Clone, PartialEq)]
+pub struct GateSite {
+    pub column: usize,
+    /// Columns joined in poly share a group; one contact serves the group.
+    pub group: usize,
+    pub net: String,
+    pub x: i64,
+    pub candidates: Vec<i64>,
+}
+
+/// Devices of a stick layout drawn in place, with Metal1 over their contacts only.
+#[derive(Debug, Clone)]
+pub struct Placed {
+    pub cell: Cell,
+    pub gates: Vec<GateSite>,
+}
+
+/// Half sizes of a gate contact's poly pad and of its Metal1 landing (endcaps along x).
+pub fn gate_pad(tech: &Tech) -> i64 {
+    tech.rule("Cnt.a") / 2 + tech.rule("Cnt.d")
+}
+
+pub fn gate_landing(tech: &Tech, x: i64, y: i64) -> Rect {
+    let half = tech.rule("Cnt.a") / 2;
+    Rect::centred(x, y, half + tech.rule("M1.c1"), half)
+}
+
+/// Draws the pad, contact and landing of a gate contact; returns the landing.
+pub fn gate_contact(tech: &Tech, cell: &mut Cell, net: &str, x: i64, y: i64) -> Rect {
+    let pad = gate_pad(tech);
+    let half = tech.rule("Cnt.a") / 2;
+    cell.add(Layer::GatPoly, Rect::centred(x, y, pad, pad));
+    cell.add(Layer::Cont, Rect::centred(x, y, half, half));
+    let landing = gate_landing(tech, x, y);
+    cell.metal(net, landing);
+    landing
+}
+
+/// Lays out the diffusion rows of a stick layout on its poly columns: diffusion, gates,
+/// contacts and a Metal1 strip over each contacted terminal. Strips of VDD on p-channel
+/// and VSS on n-channel terminals run into their rail; every other connection is left
+/// to the router.
+pub fn place(tech: &Tech, stick: &Stick) -> Result<Placed, Error> {
     let site = tech.site_width();
-    let mut cell = Cell::new(&stick.cell, stick.sites as i64 * site, tech.row_height());
+    let name = &stick.cell;
+    let mut cell = Cell::new(name, stick.sites as i64 * site, tech.row_height());
     cell.pins = stick.ports.iter().map(|p| Pin { name: p.name.clone(), direction: p.direction }).collect();
     frame(tech, &mut cell);
-    if stick.devices.iter().any(|d| d.kind == MosKind::Pmos) {
+    if stick.rows.iter().any(|r| r.kind == MosKind::Pmos) {
         psd_area(tech, &mut cell);
     }
     let limits = bounds(tech);
     let gate_length = tech.rule("Gat.a");
     let contact = tech.rule("Cnt.a");
-    let to_gate = tech.rule("Cnt.f");
     let enclosure = tech.rule("Cnt.c");
+    let offset = gate_length / 2 + tech.rule("Cnt.f") + contact / 2;
+    let pad = gate_pad(tech);
+    let least_pitch = 2 * pad + tech.rule("Gat.b");
     // strips overlap their contacts by 0.02 um a side, past M1.c, so they are 0.20 um wide
     let strip_side = tech.rule("M1.c") + 20;
     let endcap = tech.rule("M1.c1");
     let rail = nm(tech.rails.width) / 2;
 
-    // strips over diffusion contacts, by net
-    let mut poly_columns: BTreeMap<(u32, String), Rect> = BTreeMap::new();
-    let mut anchors: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
-    for device in &stick.devices {
-        let x = device.column as i64 * site + site / 2;
-        let (low, high) = match device.kind {
-            MosKind::Nmos => (limits.nmos_bottom, limits.nmos_bottom + device.width_nm),
-            MosKind::Pmos => (limits.pmos_top - device.width_nm, limits.pmos_top),
-        };
-        let offset = gate_length / 2 + to_gate + contact / 2;
-        let diffusion = Rect::new(x - offset - contact / 2 - enclosure, low, x + offset + contact / 2 + enclosure, high);
-        if diffusion.x0 < tech.rule("Act.b") / 2 || diffusion.x1 > cell.width - tech.rule("Act.b") / 2 {
-            return Err(Error(format!("{}: {} does not fit inside the cell", stick.cell, device.name)));
+    for (i, pair) in stick.columns.windows(2).enumerate() {
+        if pair[1] - pair[0] < least_pitch {
+            return Err(Error(format!("{}: columns {} and {} are {} nm apart, less than the {} nm two gate contact pads need", name, i, i + 1, pair[1] - pair[0], least_pitch)));
         }
-        let room = match device.kind {
+    }
+
+    let mut islands: Vec<(MosKind, Rect, usize)> = Vec::new();
+    let mut spans: Vec<Option<(i64, i64)>> = vec![None; stick.columns.len()];
+    for row in &stick.rows {
+        let (low, high) = match row.kind {
+            MosKind::Nmos => (limits.nmos_bottom, limits.nmos_bottom + row.width_nm),
+            MosKind::Pmos => (limits.pmos_top - row.width_nm, limits.pmos_top),
+        };
+        let room = match row.kind {
             MosKind::Nmos => limits.nmos_top - limits.nmos_bottom,
             MosKind::Pmos => limits.pmos_top - limits.pmos_bottom,
         };
-        if device.width_nm > room {
-            return Err(Error(format!("{}: {} is wider than the {} nm its row allows", stick.cell, device.name, room)));
+        if row.width_nm > room {
+            return Err(Error(format!("{}: the row on line {} is wider than the {} nm its side allows", name, row.line, room)));
         }
+        let gates = &stick.columns[row.from..row.from + row.gates.len()];
+        let count = row.gates.len();
+        let mut xs = Vec::new();
+        for end in [row.left_nm, row.right_nm].into_iter().flatten() {
+            if end < offset {
+                return Err(Error(format!("{}: the row on line {} puts an end contact {} nm from its gate, closer than the {} nm the rules need", name, row.line, end, offset)));
+            }
+        }
+        for i in 0..=count {
+            let x = if i == 0 {
+                gates[0] - row.left_nm.unwrap_or(offset)
+            } else if i == count {
+                gates[count - 1] + row.right_nm.unwrap_or(offset)
+            } else {
+                let pitch = gates[i] - gates[i - 1];
+                if stick.contacted(row, i) && pitch < 2 * offset {
+                    return Err(Error(format!("{}: the contact of {} on line {} needs columns {} nm apart, not {}", name, row.terminals[i], row.line, 2 * offset, pitch)));
+                }
+                if (gates[i] + gates[i - 1]) % 10 != 0 {
+                    return Err(Error(format!("{}: the contact of {} on line {} falls off the 5 nm grid", name, row.terminals[i], row.line)));
+                }
+                (gates[i] + gates[i - 1]) / 2
+            };
+            xs.push(x);
+        }
+        let diffusion = Rect::new(xs[0] - contact / 2 - enclosure, low, xs[count] + contact / 2 + enclosure, high);
+        if diffusion.x0 < tech.rule("Act.b") / 2 || diffusion.x1 > cell.width - tech.rule("Act.b") / 2 {
+            return Err(Error(format!("{}: the row on line {} does not fit inside the cell", name, row.line)));
+        }
+        for (kind, other, line) in &islands {
+            if *kind == row.kind && diffusion.gap(other) < tech.rule("Act.b") {
+                return Err(Error(format!("{}: the rows on lines {} and {} are closer than Act.b", name, line, row.line)));
+            }
+        }
+        islands.push((row.kind, diffusion, row.line));
         cell.add(Layer::Activ, diffusion);
-        let extension = tech.rule("Gat.c");
-        let poly = Rect::new(x - gate_length / 2, low - extension, x + gate_length / 2, high + extension);
-        let column = poly_columns.entry((device.column, device.gate.clone())).or_insert(poly);
-        *column = column.union(&poly);
-        let rows = contact_row(tech, low, high);
-        if rows.is_empty() {
-            return Err(Error(format!("{}: {} is too narrow for a contact", stick.cell, device.name)));
+        for i in 0..count {
+            let span = (low - tech.rule("Gat.c"), high + tech.rule("Gat.c"));
+            let column = &mut spans[row.from + i];
+            *column = Some(column.map_or(span, |(a, b)| (a.min(span.0), b.max(span.1))));
         }
-        for (net, cx) in [(&device.left, x - offset), (&device.right, x + offset)] {
-            for cy in &rows {
-                cell.add(Layer::Cont, Rect::centred(cx, *cy, contact / 2, contact / 2));
+
+        let mut rows = contact_row(tech, low, high);
+        if rows.is_empty() {
+            return Err(Error(format!("{}: the row on line {} is too narrow for a contact", name, row.line)));
+        }
+        if let Some(count) = row.contacts {
+            if count > rows.len() {
+                return Err(Error(format!("{}: the row on line {} has room for {} contact rows, not {}", name, row.line, rows.len(), count)));
+            }
+            match row.kind {
+                MosKind::Nmos => rows.truncate(count),
+                MosKind::Pmos => rows.drain(..rows.len() - count).for_each(drop),
+            }
+        }
+        for (i, net) in row.terminals.iter().enumerate() {
+            if !stick.contacted(row, i) {
+                continue;
+            }
+            let x = xs[i];
+            for y in &rows {
+                cell.add(Layer::Cont, Rect::centred(x, *y, contact / 2, contact / 2));
             }
             let strip = Rect::new(
-                cx - contact / 2 - strip_side,
+                x - contact / 2 - strip_side,
                 rows[0] - contact / 2 - endcap,
-                cx + contact / 2 + strip_side,
+                x + contact / 2 + strip_side,
                 rows[rows.len() - 1] + contact / 2 + endcap,
             );
-            let strip = match net.as_str() {
-                "VDD" => strip.union(&Rect::new(strip.x0, strip.y1, strip.x1, cell.height - rail)),
-                "VSS" => strip.union(&Rect::new(strip.x0, rail, strip.x1, strip.y0)),
+            let strip = match (net.as_str(), row.kind) {
+                ("VDD", MosKind::Pmos) => strip.union(&Rect::new(strip.x0, strip.y1, strip.x1, cell.height - rail)),
+                ("VSS", MosKind::Nmos) => strip.union(&Rect::new(strip.x0, rail, strip.x1, strip.y0)),
                 _ => strip,
             };
-            anchors.entry(net.clone()).or_default().push(strip);
+            cell.metal(net, strip);
         }
     }
 
-    // gate contacts with a poly pad and an L of Metal1 to the net's first strip
-    let pad = contact / 2 + tech.rule("Cnt.d");
-    for gate in &stick.gates {
-        let x = gate.column as i64 * site + site / 2;
-        let y = gate.track as i64 * tech.m1_pitch();
-        let pad_rect = Rect::centred(x, y, pad, pad);
-        cell.add(Layer::GatPoly, pad_rect);
-        if let Some(column) = poly_columns.get_mut(&(gate.column, gate.net.clone())) {
-            let stem = Rect::new(column.x0, pad_rect.y0, column.x1, pad_rect.y1);
-            *column = column.union(&stem);
-        }
-        cell.add(Layer::Cont, Rect::centred(x, y, contact / 2, contact / 2));
-        let landing = Rect::centred(x, y, contact / 2 + endcap, contact / 2);
-        let strips = anchors.entry(gate.net.clone()).or_default();
-        if let Some(strip) = strips.first().copied() {
-            strips.push(Rect::new(strip.x0, strip.y0.min(landing.y0), strip.x1, strip.y1.max(landing.y1)));
-            strips.push(Rect::new(landing.x0.min(strip.x0), landing.y0, landing.x1.max(strip.x1), landing.y1));
-        }
-        strips.push(landing);
+    // gate contacts go between the rows, clear of both by Cnt.e and Gat.d
+    let n_top = islands.iter().filter(|i| i.0 == MosKind::Nmos).map(|i| i.1.y1).max().unwrap_or(limits.nmos_bottom);
+    let p_bottom = islands.iter().filter(|i| i.0 == MosKind::Pmos).map(|i| i.1.y0).min().unwrap_or(limits.pmos_top);
+    let margin = (tech.rule("Cnt.e") + contact / 2).max(tech.rule("Gat.d") + pad);
+    let (low, high) = (n_top + margin, p_bottom - margin);
+    let step = tech.m1_pitch() / 12;
+    let candidates: Vec<i64> = ((low + step - 1) / step..=high / step).map(|k| k * step).collect();
+    if candidates.is_empty() {
+        return Err(Error(format!("{}: no room for a gate contact between the rows", name)));
     }
-
-    let columns: Vec<(&(u32, String), &Rect)> = poly_columns.iter().collect();
-    for (i, (key, rect)) in columns.iter().enumerate() {
-        for (other, next) in &columns[i + 1..] {
-            if rect.gap(next) < tech.rule("Gat.b") {
-                return Err(Error(format!("{}: gates {} and {} on column {} are closer than Gat.b", stick.cell, key.1, other.1, key.0)));
+    let nets = stick.column_nets();
+    let mut gates: Vec<GateSite> = Vec::new();
+    let middle = (low + high) / 2 / 5 * 5;
+    // a pad beside a strap would leave a poly notch: it sits on the strap or Gat.b clear of it
+    let on_strap = pad + gate_length / 2;
+    let clear = on_strap + tech.rule("Gat.b");
+    let beside_strap = |y: &i64| (y - middle).abs() <= on_strap || (y - middle).abs() >= clear;
+    for (column, x) in stick.columns.iter().enumerate() {
+        let (a, b) = spans[column].expect("every column has a gate");
+        let (a, b) = (a.min(low - pad), b.max(high + pad));
+        cell.add(Layer::GatPoly, Rect::new(x - gate_length / 2, a, x + gate_length / 2, b));
+        let net = nets[column].expect("every column has a gate").to_string();
+        let group = match gates.last_mut() {
+            Some(left) if left.net == net => {
+                cell.add(Layer::GatPoly, Rect::new(left.x, middle - gate_length / 2, *x, middle + gate_length / 2));
+                left.candidates.retain(beside_strap);
+                left.group
             }
-        }
-        cell.add(Layer::GatPoly, **rect);
+            Some(left) => left.group + 1,
+            None => 0,
+        };
+        let strapped = gates.last().is_some_and(|left| left.group == group);
+        let heights = candidates.iter().copied().filter(|y| !strapped || beside_strap(y)).collect();
+        gates.push(GateSite { column, group, net, x: *x, candidates: heights });
     }
-
-    // access points, and the pin shape over their landings
-    let (half_x, half_y) = tech.via1_landing();
-    let usable = tech.access_tracks();
-    for pin in &stick.pins {
-        let x = pin.metal2 as i64 * tech.m2_pitch();
-        if pin.metal2 == 0 || x >= cell.width {
-            return Err(Error(format!("{}: pin {} is on Metal2 track {}, an edge track or outside the cell", stick.cell, pin.net, pin.metal2)));
-        }
-        let mut shape: Option<Rect> = None;
-        for track in &pin.metal1 {
-            if !usable.contains(&(*track as i64)) {
-                return Err(Error(format!("{}: pin {} uses Metal1 track {}, outside tracks {} to {}", stick.cell, pin.net, track, usable.start(), usable.end())));
-            }
-            let y = *track as i64 * tech.m1_pitch();
-            let landing = Rect::centred(x, y, half_x, half_y);
-            shape = Some(shape.map_or(landing, |s| s.union(&landing)));
-            cell.add_access(AccessPoint { pin: pin.net.clone(), x, y, metal1: *track as i64, metal2: pin.metal2 as i64 });
-        }
-        let count = cell.access.iter().filter(|a| a.pin == pin.net).count();
-        if count < 2 {
-            return Err(Error(format!("{}: pin {} has {} access point, at least 2 are needed", stick.cell, pin.net, count)));
-        }
-        let strips = anchors.entry(pin.net.clone()).or_default();
-        let mut shape = shape.unwrap();
-        for strip in strips.iter() {
-            if strip.x0 < shape.x1 && strip.x1 > shape.x0 {
-                shape = shape.union(strip);
-            }
-        }
-        strips.push(shape);
-    }
-
-    for (net, rects) in anchors {
-        for rect in rects {
-            cell.metal(&net, rect);
-        }
-    }
-    spacing(tech, &cell)?;
-    connected(&cell)?;
-    cell.mark_pins();
-    Ok(cell)
+    Ok(Placed { cell, gates })
 }
 
-/// Every net's Metal1 in one piece. Metal1 is placed straight from the model, which joins
-/// a gate contact to its net's first strip only, so a net with strips apart stops here.
-fn connected(cell: &Cell) -> Result<(), Error> {
+/// Every net's Metal1 in one piece.
+pub fn connected(cell: &Cell) -> Result<(), Error> {
     let mut nets: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
     for shape in cell.on(Layer::Metal1) {
         if let Some(net) = shape.net.as_deref() {
@@ -459,7 +514,7 @@ fn connected(cell: &Cell) -> Result<(), Error> {
 
 /// M1.b between shapes of different nets, so a stick that cannot be drawn stops here
 /// instead of in the deck.
-fn spacing(tech: &Tech, cell: &Cell) -> Result<(), Error> {
+pub fn spacing(tech: &Tech, cell: &Cell) -> Result<(), Error> {
     let metal: Vec<&Shape> = cell.on(Layer::Metal1).collect();
     for (i, a) in metal.iter().enumerate() {
         for b in &metal[i + 1..] {

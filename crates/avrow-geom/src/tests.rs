@@ -14,83 +14,64 @@ fn stick(name: &str) -> Stick {
 fn ties_are_three_sites() {
     let tech = tech();
     for name in ["av_tiehi", "av_tielo"] {
-        let cell = draw_stick(&tech, &stick(name)).unwrap();
-        assert_eq!((cell.width, cell.height), (1440, 3780), "{}", name);
+        let placed = place(&tech, &stick(name)).unwrap();
+        assert_eq!((placed.cell.width, placed.cell.height), (1440, 3780), "{}", name);
+        assert_eq!(placed.gates.len(), 1);
     }
 }
 
 #[test]
-fn access_points_sit_on_both_grids() {
+fn contacts_sit_between_and_beside_the_gates() {
     let tech = tech();
-    for name in ["av_tiehi", "av_tielo"] {
-        let cell = draw_stick(&tech, &stick(name)).unwrap();
-        assert!(cell.access().len() >= 2, "{}", name);
-        let (half_x, half_y) = tech.via1_landing();
-        for point in cell.access() {
-            assert_eq!(point.x % tech.m2_pitch(), 0);
-            assert_eq!(point.y % tech.m1_pitch(), 0);
-            assert!(point.x > 0 && point.x < cell.width, "edge track in {}", name);
-            let landing = Rect::centred(point.x, point.y, half_x, half_y);
-            let covered = cell
-                .on(Layer::Metal1)
-                .any(|s| s.net.as_deref() == Some(point.pin.as_str()) && s.rect.contains(&landing));
-            assert!(covered, "{} {} landing at {} {} is not in the pin", name, point.pin, point.x, point.y);
-        }
+    let text = "cell t\nsites 6\nport A input\nport Y output\nport VDD power\nport VSS ground\n\
+        columns 0.96 1.92\nrow nmos w=0.64 from=0 contacts=1 VSS A m A Y\nrow pmos w=1.00 from=0 right=0.48 Y A VDD A Y\n";
+    let placed = place(&tech, &avrow_stick::parse(text).unwrap()).unwrap();
+    let contacts: Vec<(i64, i64)> = placed.cell.on(Layer::Cont).map(|s| ((s.rect.x0 + s.rect.x1) / 2, (s.rect.y0 + s.rect.y1) / 2)).collect();
+    // n-channel: one contact row each at the ends, none on the series node
+    assert!(contacts.contains(&(705, 630)) && contacts.contains(&(2175, 630)));
+    assert!(!contacts.iter().any(|c| c.0 == 1440 && c.1 < 1000));
+    // p-channel: the shared contact between the gates and the wider right end
+    assert!(contacts.iter().any(|c| c.0 == 1440 && c.1 > 2000));
+    assert!(contacts.iter().any(|c| c.0 == 2400 && c.1 > 2000));
+    // columns of one net are joined in poly and share a group
+    assert_eq!(placed.gates[0].group, placed.gates[1].group);
+}
+
+#[test]
+fn placement_refuses_what_the_rules_refuse() {
+    let tech = tech();
+    let base = "cell t\nsites 6\nport Y output\nport VSS ground\n";
+    let err = |rows: &str| place(&tech, &avrow_stick::parse(&format!("{}{}", base, rows)).unwrap()).unwrap_err().0;
+    assert!(err("columns 0.96 1.40\nrow nmos w=0.64 from=0 VSS A Y B VSS\n").contains("less than the 480 nm"));
+    assert!(err("columns 0.96 1.46\nrow nmos w=0.64 from=0 VSS A Y B VSS\n").contains("needs columns 510 nm apart"));
+    assert!(err("columns 0.30\nrow nmos w=0.64 from=0 VSS A Y\n").contains("does not fit inside the cell"));
+    assert!(err("columns 0.96\nrow nmos w=0.97 from=0 VSS A Y\n").contains("wider than the 960 nm"));
+    assert!(err("columns 0.96\nrow nmos w=0.64 from=0 left=0.25 VSS A Y\n").contains("closer than the 255 nm"));
+    assert!(err("columns 0.96\nrow nmos w=0.64 from=0 contacts=3 VSS A Y\n").contains("room for 2 contact rows"));
+    assert!(err("columns 0.96 1.92\nrow nmos w=0.64 from=0 VSS A Y\nrow nmos w=0.64 from=1 Y B VSS\n").contains("closer than Act.b"));
+}
+
+#[test]
+fn gate_heights_keep_clear_of_a_strap() {
+    let tech = tech();
+    let text = "cell t\nsites 6\nport A input\nport Y output\nport VDD power\nport VSS ground\n\
+        columns 0.96 1.92\nrow nmos w=0.64 from=0 VSS A m A Y\nrow pmos w=1.00 from=0 Y A VDD A Y\n";
+    let placed = place(&tech, &avrow_stick::parse(text).unwrap()).unwrap();
+    let strap = placed.cell.on(Layer::GatPoly).find(|s| s.rect.x0 == 960 && s.rect.x1 == 1920).expect("a strap").rect;
+    let middle = (strap.y0 + strap.y1) / 2;
+    for y in &placed.gates[0].candidates {
+        let offset = (y - middle).abs();
+        assert!(offset <= 215 || offset >= 395, "pad at {} leaves a notch against the strap", y);
     }
 }
 
 #[test]
-fn pin_with_one_landing_fails() {
-    let mut tie = stick("av_tiehi");
-    tie.pins[0].metal1 = vec![6];
-    let err = draw_stick(&tech(), &tie).unwrap_err();
-    assert!(err.0.contains("1 access point"), "{}", err);
-}
-
-#[test]
-fn edge_and_rail_tracks_are_refused() {
-    let tech = tech();
-    let mut tie = stick("av_tiehi");
-    tie.pins[0].metal2 = 0;
-    assert!(draw_stick(&tech, &tie).unwrap_err().0.contains("edge track"));
-    let mut tie = stick("av_tiehi");
-    tie.pins[0].metal2 = 3;
-    assert!(draw_stick(&tech, &tie).is_err());
-    let mut tie = stick("av_tiehi");
-    tie.pins[0].metal1 = vec![7, 8];
-    assert!(draw_stick(&tech, &tie).unwrap_err().0.contains("track 8"));
-    let mut tie = stick("av_tiehi");
-    tie.pins[0].metal1 = vec![1, 2];
-    assert!(draw_stick(&tech, &tie).unwrap_err().0.contains("track 1"));
-}
-
-#[test]
-fn crowded_metal_fails() {
-    let mut tie = stick("av_tiehi");
-    tie.gates[0].track = 6;
-    let err = draw_stick(&tech(), &tie).unwrap_err();
-    assert!(err.0.contains("M1.b"), "{}", err);
-}
-
-#[test]
-fn net_in_two_pieces_fails() {
-    let text = "cell t\nsites 6\nport VDD power\nport VSS ground\n\
-        mos MA nmos column=1 w=0.30 left=VSS gate=A right=Z\n\
-        mos MB nmos column=4 w=0.30 left=Z gate=B right=VSS\n";
-    let err = draw_stick(&tech(), &avrow_stick::parse(text).unwrap()).unwrap_err();
-    assert!(err.0.contains("net Z"), "{}", err);
-}
-
-#[test]
-fn metal_keeps_spacing() {
-    let tech = tech();
-    for name in ["av_tiehi", "av_tielo"] {
-        let cell = draw_stick(&tech, &stick(name)).unwrap();
-        assert!(spacing(&tech, &cell).is_ok());
-        for shape in cell.on(Layer::Metal1) {
-            assert!(shape.rect.width() >= tech.rule("M1.a") && shape.rect.height() >= tech.rule("M1.a"));
-        }
-    }
+fn a_repeated_point_is_kept_once() {
+    let mut cell = Cell::new("t", 1440, 3780);
+    let point = AccessPoint { pin: "A".into(), x: 960, y: 2520, metal1: 6, metal2: 2 };
+    assert!(cell.add_access(point.clone()));
+    assert!(!cell.add_access(point));
+    assert_eq!(cell.access().len(), 1);
 }
 
 #[test]
@@ -126,14 +107,4 @@ fn tap_carries_both_recognitions() {
     let texts: Vec<&str> = cell.labels.iter().filter(|l| l.layer == Layer::Text).map(|l| l.text.as_str()).collect();
     assert_eq!(texts, vec![tap::PTAP1_LABEL, tap::NTAP1_LABEL]);
     assert_eq!(cell.on(Layer::Substrate).count(), 1);
-}
-
-/// A landing given twice is one access point, so a pin with only that landing is refused.
-#[test]
-fn repeated_landing_counts_once() {
-    let tech = tech();
-    let mut stick = stick("av_tiehi");
-    stick.pins[0].metal1 = vec![6, 6];
-    let err = draw_stick(&tech, &stick).unwrap_err();
-    assert!(err.0.contains("has 1 access point"), "{}", err);
 }

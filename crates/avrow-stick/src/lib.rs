@@ -28,33 +28,20 @@ pub struct Port {
     pub line: usize,
 }
 
-/// A transistor on one poly column, source or drain on each side of the gate.
+/// One diffusion island: terminals and gates alternate, left to right, and the gates sit on
+/// consecutive poly columns from `from`.
 #[derive(Debug, Clone, PartialEq)]
-pub struct Mos {
-    pub name: String,
+pub struct Row {
     pub kind: MosKind,
-    pub column: u32,
     pub width_nm: i64,
-    pub left: String,
-    pub gate: String,
-    pub right: String,
-    pub line: usize,
-}
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct GateContact {
-    pub net: String,
-    pub column: u32,
-    pub track: u32,
-    pub line: usize,
-}
-
-/// Access points of a signal pin: one Metal2 track and the Metal1 tracks it crosses.
-#[derive(Debug, Clone, PartialEq)]
-pub struct PinAccess {
-    pub net: String,
-    pub metal2: u32,
-    pub metal1: Vec<u32>,
+    pub from: usize,
+    pub terminals: Vec<String>,
+    pub gates: Vec<String>,
+    /// Distance from the end gates to the end contacts, in nm, when wider than the rules ask.
+    pub left_nm: Option<i64>,
+    pub right_nm: Option<i64>,
+    /// Contact rows on each terminal, counted from the rail side; all that fit when not given.
+    pub contacts: Option<usize>,
     pub line: usize,
 }
 
@@ -63,14 +50,38 @@ pub struct Stick {
     pub cell: String,
     pub sites: u32,
     pub ports: Vec<Port>,
-    pub devices: Vec<Mos>,
-    pub gates: Vec<GateContact>,
-    pub pins: Vec<PinAccess>,
+    /// Poly column centres in nm from the cell's left edge.
+    pub columns: Vec<i64>,
+    pub rows: Vec<Row>,
 }
 
 impl Stick {
     pub fn port(&self, net: &str) -> Option<&Port> {
         self.ports.iter().find(|p| p.name == net)
+    }
+
+    pub fn is_signal(&self, net: &str) -> bool {
+        self.port(net).is_some_and(|p| matches!(p.direction, Direction::Input | Direction::Output))
+    }
+
+    /// A terminal is left without a contact when it is the series node of two gates and
+    /// nothing else uses its net.
+    pub fn contacted(&self, row: &Row, index: usize) -> bool {
+        let net = &row.terminals[index];
+        let inner = index > 0 && index + 1 < row.terminals.len();
+        let uses = self.rows.iter().flat_map(|r| r.terminals.iter().chain(r.gates.iter())).filter(|n| *n == net).count();
+        !(inner && uses == 1 && self.port(net).is_none())
+    }
+
+    /// Gate net of each poly column.
+    pub fn column_nets(&self) -> Vec<Option<&str>> {
+        let mut nets = vec![None; self.columns.len()];
+        for row in &self.rows {
+            for (i, gate) in row.gates.iter().enumerate() {
+                nets[row.from + i] = Some(gate.as_str());
+            }
+        }
+        nets
     }
 }
 
@@ -128,6 +139,16 @@ fn whole(text: &str, what: &str, line: usize) -> Result<u32, Fault> {
     text.parse::<u32>().map_err(|_| at(line, format!("{} '{}' is not a whole number", what, text)))
 }
 
+/// A length in um on the 5 nm grid, returned in nm.
+fn length(text: &str, what: &str, line: usize) -> Result<i64, Fault> {
+    let value: f64 = text.parse().map_err(|_| at(line, format!("{} '{}' is not a number", what, text)))?;
+    let nm = (value * 1000.0).round() as i64;
+    if nm <= 0 || nm % 5 != 0 || ((value * 1000.0) - nm as f64).abs() > 1e-6 {
+        return Err(at(line, format!("{} {} um is not a positive multiple of 0.005 um", what, text)));
+    }
+    Ok(nm)
+}
+
 fn done(map: BTreeMap<String, String>, line: usize) -> Result<(), Fault> {
     match map.keys().next() {
         Some(key) => Err(at(line, format!("unknown key '{}'", key))),
@@ -141,10 +162,15 @@ fn done(map: BTreeMap<String, String>, line: usize) -> Result<(), Fault> {
 /// cell av_tiehi
 /// sites 3
 /// port L_HI output
-/// mos MP pmos column=1 w=0.90 left=VDD gate=X right=L_HI
-/// gatecontact X column=1 track=3
-/// pin L_HI metal2=2 metal1=6,7
+/// columns 0.72
+/// row pmos w=0.90 from=0 VDD X L_HI
+/// row nmos w=0.30 from=0 VSS X X
 /// ```
+///
+/// A row may also give `left=` and `right=`, the distance in um from its end gates to its
+/// end contacts, to make room beside them, and `contacts=`, the number of contact rows on
+/// each terminal, kept to the rail side so that Metal1 can cross the rest of the diffusion. Neighbouring columns with the same gate net are
+/// joined in poly between the rows.
 pub fn parse(text: &str) -> Result<Stick, Error> {
     parse_lines(text).map_err(|e| e.error(""))
 }
@@ -152,7 +178,8 @@ pub fn parse(text: &str) -> Result<Stick, Error> {
 fn parse_lines(text: &str) -> Result<Stick, Fault> {
     let mut cell = None;
     let mut sites = None;
-    let mut stick = Stick { cell: String::new(), sites: 0, ports: vec![], devices: vec![], gates: vec![], pins: vec![] };
+    let mut stick = Stick { cell: String::new(), sites: 0, ports: vec![], columns: vec![], rows: vec![] };
+    let mut columns_line = None;
     for (index, raw) in text.lines().enumerate() {
         let line = index + 1;
         let words: Vec<&str> = raw.split('#').next().unwrap_or("").split_whitespace().collect();
@@ -175,56 +202,38 @@ fn parse_lines(text: &str) -> Result<Stick, Fault> {
                 }
                 stick.ports.push(Port { name: rest[0].to_string(), direction, line });
             }
-            "mos" if rest.len() >= 2 => {
-                let kind = match rest[1] {
+            "columns" if !rest.is_empty() => {
+                if columns_line.is_some() {
+                    return Err(at(line, "`columns` is given twice".into()));
+                }
+                columns_line = Some(line);
+                for word in rest {
+                    stick.columns.push(length(word, "column", line)?);
+                }
+            }
+            "row" if rest.len() >= 2 => {
+                let kind = match rest[0] {
                     "nmos" => MosKind::Nmos,
                     "pmos" => MosKind::Pmos,
                     other => return Err(at(line, format!("unknown device kind '{}'", other))),
                 };
-                let mut map = fields(&rest[2..], line)?;
-                let width = take(&mut map, "w", line)?;
-                let width_um: f64 = width
-                    .parse()
-                    .map_err(|_| at(line, format!("width '{}' is not a number", width)))?;
-                let width_nm = (width_um * 1000.0).round() as i64;
-                if width_nm <= 0 || width_nm % 5 != 0 {
-                    return Err(at(line, format!("width {} um is not a positive multiple of 0.005 um", width)));
-                }
-                let column = whole(&take(&mut map, "column", line)?, "column", line)?;
-                let device = Mos {
-                    name: rest[0].to_string(),
-                    kind,
-                    column,
-                    width_nm,
-                    left: take(&mut map, "left", line)?,
-                    gate: take(&mut map, "gate", line)?,
-                    right: take(&mut map, "right", line)?,
-                    line,
-                };
-                done(map, line)?;
-                stick.devices.push(device);
-            }
-            "gatecontact" if rest.len() >= 1 => {
-                let mut map = fields(&rest[1..], line)?;
-                let column = whole(&take(&mut map, "column", line)?, "column", line)?;
-                let track = whole(&take(&mut map, "track", line)?, "track", line)?;
-                done(map, line)?;
-                stick.gates.push(GateContact { net: rest[0].to_string(), column, track, line });
-            }
-            "pin" if rest.len() >= 1 => {
-                let mut map = fields(&rest[1..], line)?;
-                let metal2 = whole(&take(&mut map, "metal2", line)?, "Metal2 track", line)?;
-                let metal1 = take(&mut map, "metal1", line)?
-                    .split(',')
-                    .map(|t| whole(t, "Metal1 track", line))
-                    .collect::<Result<Vec<_>, _>>()?;
-                for (i, track) in metal1.iter().enumerate() {
-                    if metal1[..i].contains(track) {
-                        return Err(at(line, format!("Metal1 track {} is given twice for pin {}", track, rest[0])));
-                    }
+                let (keys, nets): (Vec<&str>, Vec<&str>) = rest[1..].iter().partition(|w| w.contains('='));
+                let mut map = fields(&keys, line)?;
+                let width_nm = length(&take(&mut map, "w", line)?, "width", line)?;
+                let from = whole(&take(&mut map, "from", line)?, "column", line)? as usize;
+                let left_nm = map.remove("left").map(|v| length(&v, "left end", line)).transpose()?;
+                let right_nm = map.remove("right").map(|v| length(&v, "right end", line)).transpose()?;
+                let contacts = map.remove("contacts").map(|v| whole(&v, "contact count", line)).transpose()?.map(|c| c as usize);
+                if contacts == Some(0) {
+                    return Err(at(line, "a row needs at least one contact row".into()));
                 }
                 done(map, line)?;
-                stick.pins.push(PinAccess { net: rest[0].to_string(), metal2, metal1, line });
+                if nets.len() < 3 || nets.len() % 2 == 0 {
+                    return Err(at(line, "a row is terminal, gate, terminal and so on, ending on a terminal".into()));
+                }
+                let terminals = nets.iter().step_by(2).map(|n| n.to_string()).collect();
+                let gates = nets.iter().skip(1).step_by(2).map(|n| n.to_string()).collect();
+                stick.rows.push(Row { kind, width_nm, from, terminals, gates, left_nm, right_nm, contacts, line });
             }
             _ => return Err(at(line, format!("cannot read '{}'", raw.trim()))),
         }
@@ -237,29 +246,56 @@ fn parse_lines(text: &str) -> Result<Stick, Fault> {
 
 fn check(stick: &Stick) -> Result<(), Fault> {
     let fail = |line: usize, message: String| Err(at(line, message));
-    for device in &stick.devices {
-        if device.column >= stick.sites {
-            return fail(device.line, format!("{} sits on column {}, past the cell's {} sites", device.name, device.column, stick.sites));
+    if stick.rows.is_empty() {
+        return fail(0, "no `row` statement".into());
+    }
+    for pair in stick.columns.windows(2) {
+        if pair[1] <= pair[0] {
+            return fail(0, "`columns` must run left to right".into());
         }
     }
-    for gate in &stick.gates {
-        if !stick.devices.iter().any(|d| d.column == gate.column && d.gate == gate.net) {
-            return fail(gate.line, format!("gate contact {} has no gate of that net on column {}", gate.net, gate.column));
+    let mut nets: Vec<Option<&str>> = vec![None; stick.columns.len()];
+    for row in &stick.rows {
+        let last = row.from + row.gates.len();
+        if last > stick.columns.len() {
+            return fail(row.line, format!("the row needs columns {} to {}, but only {} are given", row.from, last - 1, stick.columns.len()));
+        }
+        for (i, gate) in row.gates.iter().enumerate() {
+            match nets[row.from + i] {
+                Some(other) if other != gate => {
+                    return fail(row.line, format!("column {} carries gate {} here and {} in another row", row.from + i, gate, other));
+                }
+                _ => nets[row.from + i] = Some(gate),
+            }
+        }
+    }
+    for (i, net) in nets.iter().enumerate() {
+        if net.is_none() {
+            return fail(0, format!("column {} has no gate", i));
+        }
+    }
+    for (i, row) in stick.rows.iter().enumerate() {
+        for other in &stick.rows[..i] {
+            let overlap = row.from < other.from + other.gates.len() && other.from < row.from + row.gates.len();
+            if other.kind == row.kind && overlap {
+                return fail(row.line, format!("the row shares a column with the {} row on line {}", kind_name(row.kind), other.line));
+            }
         }
     }
     for port in &stick.ports {
-        if matches!(port.direction, Direction::Input | Direction::Output)
-            && !stick.pins.iter().any(|p| p.net == port.name)
-        {
-            return fail(port.line, format!("signal port {} has no pin access", port.name));
-        }
-    }
-    for pin in &stick.pins {
-        if stick.port(&pin.net).is_none() {
-            return fail(pin.line, format!("pin {} is not a port", pin.net));
+        let used = stick.rows.iter().any(|r| r.terminals.contains(&port.name) || r.gates.contains(&port.name));
+        if !used {
+            return fail(port.line, format!("port {} is on no device", port.name));
         }
     }
     Ok(())
+}
+
+fn kind_name(kind: MosKind) -> &'static str {
+    match kind {
+        MosKind::Nmos => "nmos",
+        MosKind::Pmos => "pmos",
+    }
 }
 
 #[cfg(test)]
@@ -267,16 +303,18 @@ mod tests {
     use super::*;
 
     const TIE: &str = "cell t\nsites 3\nport L_HI output\nport VDD power\nport VSS ground\n\
-        mos MP pmos column=1 w=0.90 left=VDD gate=X right=L_HI\n\
-        mos MN nmos column=1 w=0.30 left=VSS gate=X right=X\n\
-        gatecontact X column=1 track=3\npin L_HI metal2=2 metal1=6,7\n";
+        columns 0.72\n\
+        row pmos w=0.90 from=0 VDD X L_HI\n\
+        row nmos w=0.30 from=0 VSS X X\n";
 
     #[test]
     fn reads_a_tie() {
         let stick = parse(TIE).unwrap();
         assert_eq!(stick.sites, 3);
-        assert_eq!(stick.devices[0].width_nm, 900);
-        assert_eq!(stick.pins[0].metal1, vec![6, 7]);
+        assert_eq!(stick.columns, vec![720]);
+        assert_eq!(stick.rows[0].width_nm, 900);
+        assert_eq!(stick.rows[1].terminals, vec!["VSS", "X"]);
+        assert_eq!(stick.column_nets(), vec![Some("X")]);
     }
 
     #[test]
@@ -289,30 +327,32 @@ mod tests {
     #[test]
     fn garbled_lines_name_their_line() {
         let err = parse(&TIE.replace("w=0.30", "w=0.3x")).unwrap_err();
-        assert!(err.0.starts_with("7:"), "{}", err);
-        let err = parse(&TIE.replace("gatecontact", "gatecontac")).unwrap_err();
         assert!(err.0.starts_with("8:"), "{}", err);
+        let err = parse(&TIE.replace("columns", "column")).unwrap_err();
+        assert!(err.0.starts_with("6:"), "{}", err);
         assert!(parse(&TIE.replace("w=0.30", "w=0.303")).is_err());
-        assert!(parse(&TIE.replace("right=X\n", "right=X colour=red\n")).is_err());
+        assert!(parse(&TIE.replace("from=0 VSS", "from=0 colour=red VSS")).is_err());
+        assert!(parse(&TIE.replace("VSS X X", "VSS X")).unwrap_err().0.starts_with("8: a row is terminal"));
         assert!(parse("").is_err());
     }
 
     #[test]
-    fn signal_port_needs_access() {
-        let err = parse(&TIE.replace("pin L_HI metal2=2 metal1=6,7\n", "")).unwrap_err();
-        assert!(err.0.contains("L_HI"), "{}", err);
+    fn series_node_has_no_contact() {
+        let nand = "cell n\nsites 4\nport A input\nport B input\nport Y output\nport VDD power\nport VSS ground\n\
+            columns 0.72 1.23\nrow nmos w=0.64 from=0 VSS A m B Y\nrow pmos w=1.0 from=0 Y A VDD B Y\n";
+        let stick = parse(nand).unwrap();
+        let row = &stick.rows[0];
+        assert_eq!((0..3).map(|i| stick.contacted(row, i)).collect::<Vec<_>>(), vec![true, false, true]);
     }
 
     #[test]
-    fn device_past_the_edge() {
-        let err = parse(&TIE.replace("column=1 w=0.90", "column=3 w=0.90")).unwrap_err();
-        assert!(err.0.starts_with("6: MP sits on column 3"), "{}", err);
-    }
-
-    #[test]
-    fn repeated_metal1_track_is_refused() {
-        let err = parse(&TIE.replace("metal1=6,7", "metal1=6,6")).unwrap_err();
-        assert!(err.0.starts_with("9: Metal1 track 6 is given twice"), "{}", err);
+    fn columns_must_agree() {
+        let err = parse(&TIE.replace("from=0 VSS X X", "from=0 VSS Z X")).unwrap_err();
+        assert!(err.0.starts_with("8: column 0 carries gate Z"), "{}", err);
+        let err = parse(&TIE.replace("from=0 VDD", "from=1 VDD")).unwrap_err();
+        assert!(err.0.starts_with("7: the row needs columns 1 to 1"), "{}", err);
+        let err = parse(&TIE.replace("columns 0.72", "columns 0.72 0.50")).unwrap_err();
+        assert!(err.0.contains("left to right"), "{}", err);
     }
 
     /// What the whole file lacks names no line; what one statement gets wrong names its own.
@@ -320,8 +360,8 @@ mod tests {
     fn file_errors_name_no_line_zero() {
         let err = parse(&TIE.replace("sites 3\n", "")).unwrap_err();
         assert_eq!(err.0, "no `sites` statement");
-        let err = parse(&TIE.replace("pin L_HI", "pin L_LO")).unwrap_err();
-        assert!(err.0.starts_with("9: pin L_LO is not a port") || err.0.starts_with("3: signal port L_HI"), "{}", err);
+        let err = parse(&TIE.replace("X L_HI", "X L_LO")).unwrap_err();
+        assert!(err.0.starts_with("3: port L_HI is on no device"), "{}", err);
         let path = std::env::temp_dir().join(format!("avrow-stick-{}.sym", std::process::id()));
         std::fs::write(&path, TIE.replace("cell t\n", "")).unwrap();
         let err = read(&path).unwrap_err();

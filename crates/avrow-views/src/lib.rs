@@ -1,6 +1,6 @@
 use avrow_geom::{Cell, Layer, Rect};
 use avrow_stick::Direction;
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use lef21::{
     LefCoreClassType, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro,
     LefMacroClass, LefPin, LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
@@ -19,10 +19,19 @@ pub enum Role {
     WellTap,
 }
 
+/// Dates written into every GDS, 1970-01-01 (GDSII counts years from 1900): gds21 stamps the
+/// current time, which would make two runs of the same cell differ byte for byte.
+fn fixed_dates() -> GdsDateTimes {
+    let epoch = GdsDateTime { year: 70, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
+    GdsDateTimes { modified: epoch.clone(), accessed: epoch }
+}
+
 pub fn gds(cell: &Cell) -> GdsLibrary {
     let mut library = GdsLibrary::new("avrow");
     library.units = GdsUnits::new(1e-3, 1e-9);
+    library.dates = fixed_dates();
     let mut structure = GdsStruct::new(cell.name.clone());
+    structure.dates = fixed_dates();
     let mut shapes: Vec<_> = cell.shapes.iter().map(|s| (s.layer, s.rect)).collect();
     shapes.sort();
     shapes.dedup();
@@ -180,6 +189,13 @@ mod tests {
         assert_eq!(lef.pins.len(), 2);
         assert_eq!(lef.pins[0].ports[0].layers[0].geometries.len(), 1, "a contained rectangle is listed once");
         assert_eq!(lef.obs.len(), 1);
+    }
+
+    #[test]
+    fn gds_is_the_same_from_run_to_run() {
+        let first = gds_bytes(&cell()).unwrap();
+        std::thread::sleep(std::time::Duration::from_millis(1100));
+        assert_eq!(first, gds_bytes(&cell()).unwrap());
     }
 
     #[test]

@@ -16,6 +16,18 @@ pub struct Drawn {
     pub command: String,
 }
 
+/// Routes a stick layout from its file; the cell's name gives its LEF class.
+pub fn route_file(tech: &Tech, path: &Path) -> Result<Drawn, String> {
+    let stick = avrow_stick::read(path).map_err(|e| e.to_string())?;
+    let cell = avrow_route::route(tech, &stick).map_err(|e| e.to_string())?;
+    let role = match stick.cell.as_str() {
+        "av_tiehi" => Role::TieHigh,
+        "av_tielo" => Role::TieLow,
+        _ => Role::Plain,
+    };
+    Ok(Drawn { cell, role, command: format!("avrow route {} --grid m1m2", path.display()) })
+}
+
 pub fn draw(tech: &Tech, kind: &str, sites: Option<u32>, cells: &Path) -> Result<Drawn, String> {
     let fixed = |name: &str, role: Role| -> Result<Drawn, String> {
         if sites.is_some() {
@@ -26,7 +38,7 @@ pub fn draw(tech: &Tech, kind: &str, sites: Option<u32>, cells: &Path) -> Result
         if stick.cell != name {
             return Err(format!("{} describes cell {}, not {}", path.display(), stick.cell, name));
         }
-        let cell = avrow_geom::draw_stick(tech, &stick).map_err(|e| e.to_string())?;
+        let cell = avrow_route::route(tech, &stick).map_err(|e| e.to_string())?;
         Ok(Drawn { cell, role, command: format!("avrow cell {}", kind) })
     };
     match kind {
@@ -117,3 +129,4 @@ mod tests {
         assert_eq!(report.matches("point av_probe A 0.960 2.520").count(), 1, "{}", report);
     }
 }
+

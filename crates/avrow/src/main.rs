@@ -8,8 +8,30 @@ const CELL_USAGE: &str = "avrow cell tap [--sites N] -o DIR [--tech FILE] [--rep
   avrow cell decap --sites N -o DIR [--tech FILE] [--report FILE]
   avrow cell tiehi|tielo|spare -o DIR [--tech FILE] [--cells DIR] [--report FILE]";
 
+const ROUTE_USAGE: &str = "avrow route SYM --grid m1m2 --report FILE [-o DIR] [--tech FILE]";
+
 fn usage() -> String {
-    format!("usage:\n  {}\n  {}\n  avrow help [tech|cell]", TECH_USAGE, CELL_USAGE)
+    format!("usage:\n  {}\n  {}\n  {}\n  avrow help [tech|cell|route]", TECH_USAGE, CELL_USAGE, ROUTE_USAGE)
+}
+
+fn route_help() -> String {
+    format!(
+        "usage:\n  {}
+
+Places the devices of the stick layout SYM, connects every net in Metal1 on the track grid
+and gives each signal pin its access points, each a Via1 landing drawn into the pin where a
+Metal2 track crosses a Metal1 track (tracks 2 to 7, not the cell's edge tracks).
+
+  --grid m1m2      the Metal1 by Metal2 access grid, the only one there is
+  --report FILE    one line for the cell, one per access point (cell, pin, x and y in um,
+                   Metal1 and Metal2 track) and one per signal pin with its count
+  -o DIR           also write <cell>.gds and <cell>.lef into DIR
+  --tech FILE      the template (default: tech/sg13g2.toml)
+
+A net that cannot be connected or a pin with fewer than two access points stops the tool,
+naming it, and nothing is written.",
+        ROUTE_USAGE
+    )
 }
 
 fn tech_help() -> String {
@@ -166,6 +188,34 @@ fn cell(mut options: Options) -> Result<(), String> {
     output.write(&drawn)
 }
 
+fn route(mut options: Options) -> Result<(), String> {
+    if help_asked(&options) {
+        println!("{}", route_help());
+        return Ok(());
+    }
+    let grid = options.take("--grid")?.ok_or("avrow route needs --grid m1m2")?;
+    if grid != "m1m2" {
+        return Err(format!("unknown grid '{}': only m1m2 is known", grid));
+    }
+    let report = options.take("--report")?.ok_or("avrow route needs --report FILE")?;
+    let folder = options.take("-o")?;
+    let given_tech = options.take("--tech")?;
+    let tech_file = given_tech.clone().unwrap_or_else(|| "tech/sg13g2.toml".into());
+    let rest = options.finish()?;
+    let [sym] = rest.as_slice() else {
+        return Err("avrow route needs exactly one .sym file".into());
+    };
+    let tech = avrow_tech::Tech::load(&PathBuf::from(&tech_file)).map_err(|e| match given_tech {
+        None => format!("{}\n(the default is relative to the working folder: run avrow from the repository root or give --tech FILE)", e),
+        Some(_) => e.to_string(),
+    })?;
+    let drawn = avrow::route_file(&tech, &PathBuf::from(sym))?;
+    match folder {
+        Some(folder) => Output { folder: PathBuf::from(folder), report: Some(PathBuf::from(report)) }.write(&drawn),
+        None => avrow_views::write_set(&[(PathBuf::from(report), avrow::access_report(&drawn.cell).into_bytes())], None),
+    }
+}
+
 fn main() -> ExitCode {
     let mut words: Vec<String> = std::env::args().skip(1).collect();
     if words.is_empty() {
@@ -177,10 +227,12 @@ fn main() -> ExitCode {
     let result = match command.as_str() {
         "tech" => tech(options),
         "cell" => cell(options),
+        "route" => route(options),
         "help" | "--help" | "-h" => {
             match options.words.first().map(String::as_str) {
                 Some("tech") => println!("{}", tech_help()),
                 Some("cell") => println!("{}", cell_help()),
+                Some("route") => println!("{}", route_help()),
                 _ => println!("{}", usage()),
             }
             Ok(())

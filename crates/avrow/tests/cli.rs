@@ -39,11 +39,19 @@ fn listing(folder: &Path) -> Vec<String> {
 #[test]
 fn draws_each_cell() {
     let out = scratch("each");
-    for kind in ["tap", "tiehi", "tielo"] {
+    for kind in ["tap", "tiehi", "tielo", "spare"] {
         let (ok, err) = avrow(&["cell", kind, "-o", out.to_str().unwrap()]);
         assert!(ok, "{}", err);
     }
-    assert_eq!(listing(&out), ["av_tap.gds", "av_tap.lef", "av_tiehi.gds", "av_tiehi.lef", "av_tielo.gds", "av_tielo.lef"]);
+    let (ok, err) = avrow(&["cell", "decap", "--sites", "12", "-o", out.to_str().unwrap()]);
+    assert!(ok, "{}", err);
+    assert_eq!(
+        listing(&out),
+        [
+            "av_decap_12.gds", "av_decap_12.lef", "av_spare_x2n2.gds", "av_spare_x2n2.lef", "av_tap.gds", "av_tap.lef",
+            "av_tiehi.gds", "av_tiehi.lef", "av_tielo.gds", "av_tielo.lef"
+        ]
+    );
 }
 
 #[test]
@@ -60,6 +68,10 @@ fn bad_input_writes_nothing() {
         (vec!["cell", "tap", "--sites", "99999999999", "-o", target], "out of range"),
         (vec!["cell", "tap", "--sites", "-1", "-o", target], "not a whole number"),
         (vec!["cell", "tiehi", "--sites", "3", "-o", target], "fixed width"),
+        (vec!["cell", "spare", "--sites", "12", "-o", target], "fixed width"),
+        (vec!["cell", "decap", "-o", target], "needs --sites"),
+        (vec!["cell", "decap", "--sites", "4", "-o", target], "out of range"),
+        (vec!["cell", "decap", "--sites", "46", "-o", target], "out of range"),
         (vec!["cell", "tiehi", "--cells", "tests/cases/no_such_folder", "-o", target], "cannot read"),
         (vec!["cell", "tiehi", "--cells", garbled.to_str().unwrap(), "-o", target], "av_tiehi.sym:"),
         (vec!["cell", "tiehi", "--tech", "tests/cases/no_such_tech.toml", "-o", target], "cannot read"),
@@ -97,6 +109,7 @@ fn access_report_counts_pins() {
     let (ok, err) = avrow(&["cell", "tiehi", "-o", out.to_str().unwrap(), "--report", report.to_str().unwrap()]);
     assert!(ok, "{}", err);
     let text = std::fs::read_to_string(report).unwrap();
+    assert!(text.starts_with("cell av_tiehi width=1.440 height=3.780\n"), "{}", text);
     assert!(text.contains("point av_tiehi L_HI 0.960 2.520 m1=6 m2=2"), "{}", text);
     assert!(text.contains("pin av_tiehi L_HI 2"), "{}", text);
 }
@@ -173,16 +186,53 @@ fn folder_in_a_views_place_writes_nothing() {
     assert!(listing(&out.join("av_tiehi.lef")).is_empty());
 }
 
+/// The spare's report names every signal pin, each with two or more points, and lists each
+/// point once.
 #[test]
-fn repeated_landing_is_refused() {
-    let out = scratch("repeated");
+fn route_reports_every_pin() {
+    let out = scratch("route");
     let report = out.join("access.txt");
-    let cases = root().join("tests/cases/repeated_landing");
-    let (ok, err) = avrow(&[
-        "cell", "tiehi", "--cells", cases.to_str().unwrap(), "-o", out.to_str().unwrap(), "--report", report.to_str().unwrap(),
-    ]);
-    assert!(!ok && err.contains("Metal1 track 6 is given twice"), "{}", err);
-    assert!(listing(&out).is_empty(), "{:?}", listing(&out));
+    let sym = root().join("cells/av_spare_x2n2/av_spare_x2n2.sym");
+    let (ok, err) = avrow(&["route", sym.to_str().unwrap(), "--grid", "m1m2", "--report", report.to_str().unwrap()]);
+    assert!(ok, "{}", err);
+    let text = std::fs::read_to_string(&report).unwrap();
+    for pin in ["A", "B", "C", "D", "X", "Y", "L_LO"] {
+        let line = text.lines().find(|l| l.starts_with(&format!("pin av_spare_x2n2 {} ", pin))).unwrap_or_else(|| panic!("no pin {}", pin));
+        let count: usize = line.rsplit(' ').next().unwrap().parse().unwrap();
+        assert!(count >= 2, "{}", line);
+        assert_eq!(text.lines().filter(|l| l.starts_with(&format!("point av_spare_x2n2 {} ", pin))).count(), count);
+    }
+    let mut points: Vec<&str> = text.lines().filter(|l| l.starts_with("point")).collect();
+    let all = points.len();
+    points.sort();
+    points.dedup();
+    assert_eq!(points.len(), all);
+    assert_eq!(listing(&out), ["access.txt"]);
+}
+
+#[test]
+fn route_refuses_bad_input_and_writes_nothing() {
+    let out = scratch("route_bad");
+    let report = out.join("access.txt");
+    let report = report.to_str().unwrap();
+    let spare = root().join("cells/av_spare_x2n2/av_spare_x2n2.sym");
+    let spare = spare.to_str().unwrap();
+    let walled = root().join("tests/cases/walled_net/av_walled.sym");
+    let garbled = root().join("tests/cases/garbled_sym/av_tiehi/av_tiehi.sym");
+    let cases: Vec<(Vec<&str>, &str)> = vec![
+        (vec!["route", walled.to_str().unwrap(), "--grid", "m1m2", "--report", report], "cannot be connected"),
+        (vec!["route", garbled.to_str().unwrap(), "--grid", "m1m2", "--report", report], "av_tiehi.sym:5:"),
+        (vec!["route", spare, "--grid", "m2m3", "--report", report], "only m1m2"),
+        (vec!["route", spare, "--report", report], "needs --grid"),
+        (vec!["route", spare, "--grid", "m1m2"], "needs --report"),
+        (vec!["route", "tests/cases/no_such.sym", "--grid", "m1m2", "--report", report], "cannot read"),
+    ];
+    for (arguments, says) in cases {
+        let (ok, err) = avrow(&arguments);
+        assert!(!ok, "{:?} passed", arguments);
+        assert!(err.contains(says), "{:?} said {}", arguments, err);
+        assert!(listing(&out).is_empty(), "{:?} wrote {:?}", arguments, listing(&out));
+    }
 }
 
 /// A report named as one of the views is refused, and an earlier set stays as it was.
@@ -204,7 +254,7 @@ fn report_over_a_view_is_refused() {
 
 #[test]
 fn cell_and_tech_have_help() {
-    for command in [vec!["cell", "--help"], vec!["tech", "--help"], vec!["help", "cell"]] {
+    for command in [vec!["cell", "--help"], vec!["tech", "--help"], vec!["help", "cell"], vec!["route", "--help"], vec!["help", "route"]] {
         let (ok, text) = avrow(&command);
         let name = format!("avrow {}", if command[0] == "help" { command[1] } else { command[0] });
         assert!(ok && text.starts_with("usage:") && text.contains(&name) && text.contains("-o "), "{:?}: {}", command, text);

@@ -1,4 +1,5 @@
 cell av_tiehi
 sites 3
 port L_HI output
-mos MP pmos column=1 w=0.9O left=VDD gate=X right=L_HI
+columns 0.72
+row pmos w=0.9O from=0 VDD X L_HI

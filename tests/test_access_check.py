@@ -1,0 +1,153 @@
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CHECK = ROOT / "checks" / "access_check.py"
+TECH = ROOT / "tech" / "sg13g2.toml"
+CASES = ROOT / "tests" / "cases" / "access"
+
+
+def point(pin, x, y, metal1, metal2):
+    return f"point av_probe {pin} {x} {y} m1={metal1} m2={metal2}"
+
+
+def pin(name, count):
+    return f"pin av_probe {name} {count}"
+
+
+def probe(*lines):
+    return "\n".join(["cell av_probe width=2.880 height=3.780", *lines]) + "\n"
+
+
+PIN_A = [point("A", "0.960", "2.520", 6, 2), point("A", "0.960", "2.940", 7, 2)]
+
+
+class AccessCheck(unittest.TestCase):
+    """The access check run as a program on small reports."""
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory(prefix="avrow-access-")
+        self.addCleanup(folder.cleanup)
+        self.tmp = Path(folder.name)
+
+    def write(self, text, name="av_probe.access"):
+        path = self.tmp / name
+        path.write_text(text)
+        return path
+
+    def run_check(self, *arguments):
+        result = subprocess.run([sys.executable, str(CHECK), *map(str, arguments)],
+                                cwd=ROOT, capture_output=True, text=True, timeout=60)
+        return result.returncode, result.stdout.splitlines(), result.stderr
+
+    def check(self, *reports):
+        code, lines, _ = self.run_check("--tech", TECH, *reports)
+        return code, lines
+
+    def assert_passes(self, *reports):
+        code, lines = self.check(*reports)
+        self.assertEqual((code, lines[-1:]), (0, ["ACCESS PASS"]), lines)
+        return lines
+
+    def assert_fails(self, start, *reports):
+        code, lines = self.check(*reports)
+        self.assertEqual((code, lines[-1:]), (1, ["ACCESS FAIL"]), lines)
+        self.assertTrue(any(line.startswith(start) for line in lines), lines)
+        return lines
+
+    def test_two_cells_pass(self):
+        lines = self.assert_passes(CASES / "av_tiehi.access", CASES / "av_tielo.access")
+        self.assertEqual(lines, ["access: 2 cells, 2 pins, least 2 points (av_tiehi L_HI)", "ACCESS PASS"])
+
+    def test_cell_without_pins_passes(self):
+        lines = self.assert_passes(CASES / "av_tap.access")
+        self.assertEqual(lines[0], "access: 1 cell, 0 pins")
+
+    def test_points_on_track_pass(self):
+        self.assert_passes(self.write(probe(
+            point("A", "1.440", "2.940", 7, 3), point("A", "2.400", "0.840", 2, 5), pin("A", 2))))
+
+    def test_off_metal2_track_fails(self):
+        report = self.write(probe(point("A", "0.965", "2.520", 6, 2), PIN_A[1], pin("A", 2)))
+        self.assert_fails("off track: av_probe A 0.965 2.520", report)
+
+    def test_off_metal1_track_fails(self):
+        report = self.write(probe(PIN_A[0], point("A", "0.960", "2.945", 7, 2), pin("A", 2)))
+        self.assert_fails("off track: av_probe A 0.960 2.945", report)
+
+    def test_one_point_fails_and_two_pass(self):
+        lines = self.assert_fails("few points: av_probe A", self.write(probe(PIN_A[0], pin("A", 1))))
+        self.assertIn("access: 1 cell, 1 pin, least 1 point (av_probe A)", lines)
+        self.assert_passes(self.write(probe(*PIN_A, pin("A", 2))))
+
+    def test_least_pin_in_either_order(self):
+        three = [point("B", "1.920", f"{0.42 * row:.3f}", row, 4) for row in (2, 3, 4)] + [pin("B", 3)]
+        two = PIN_A + [pin("A", 2)]
+        for blocks in ((three, two), (two, three)):
+            with self.subTest(first=blocks[0][-1]):
+                lines = self.assert_passes(self.write(probe(*blocks[0], *blocks[1])))
+                self.assertEqual(lines[0], "access: 1 cell, 2 pins, least 2 points (av_probe A)")
+
+        # a tie goes to the pin given first
+        other = [point("C", "2.400", "1.680", 4, 5), point("C", "2.400", "2.100", 5, 5), pin("C", 2)]
+        for blocks, least in (((two, other), "A"), ((other, two), "C")):
+            with self.subTest(least=least):
+                lines = self.assert_passes(self.write(probe(*blocks[0], *blocks[1])))
+                self.assertEqual(lines[0], f"access: 1 cell, 2 pins, least 2 points (av_probe {least})")
+
+    def test_edge_tracks_fail(self):
+        for x, metal2 in (("0.000", 0), ("2.880", 6)):
+            with self.subTest(x=x):
+                report = self.write(probe(PIN_A[0], point("A", x, "2.940", 7, metal2), pin("A", 2)))
+                self.assert_fails(f"edge track: av_probe A {x} 2.940", report)
+
+    def test_rail_tracks_fail(self):
+        for y, metal1 in (("0.420", 1), ("3.360", 8)):
+            with self.subTest(y=y):
+                report = self.write(probe(PIN_A[0], point("A", "0.960", y, metal1, 2), pin("A", 2)))
+                self.assert_fails(f"rail track: av_probe A 0.960 {y}, Metal1 track {metal1}", report)
+
+    def test_unreadable_reports_fail(self):
+        empty = self.write("", "empty.access")
+        short = self.write(probe(*PIN_A, pin("A", 2), "pin av_probe B"), "short.access")
+        missing = self.tmp / "absent.access"
+        for report, start in (
+            (empty, f"{empty}: empty report"),
+            (CASES / "garbled.access", f"{CASES / 'garbled.access'} line 4: unknown keyword"),
+            (short, f"{short} line 5: pin line has 3 fields"),
+            (missing, f"{missing}: cannot read report"),
+        ):
+            with self.subTest(report.name):
+                self.assert_fails(start, report)
+
+    def test_metal1_index_disagrees(self):
+        report = self.write(probe(point("A", "0.960", "2.520", 5, 2), PIN_A[1], pin("A", 2)))
+        self.assert_fails("track index: av_probe A 0.960 2.520, m1=5", report)
+
+    def test_pin_count_disagrees(self):
+        self.assert_fails("pin count: av_probe A", self.write(probe(*PIN_A, pin("A", 3))))
+
+    def test_cell_line_missing(self):
+        report = self.write("\n".join(PIN_A + [pin("A", 2)]) + "\n")
+        self.assert_fails(f"{report}: no cell line", report)
+
+    def test_command_line_errors(self):
+        report = CASES / "av_tiehi.access"
+        no_pitch = self.write('[site]\nheight = 3.78\n', "no_pitch.toml")
+        for name, arguments in (
+            ("no tech", [report]),
+            ("no reports", ["--tech", TECH]),
+            ("missing tech", ["--tech", self.tmp / "nokit" / "sg13g2.toml", report]),
+            ("no pitches", ["--tech", no_pitch, report]),
+        ):
+            with self.subTest(name):
+                code, lines, message = self.run_check(*arguments)
+                self.assertEqual((code, lines), (2, []))
+                self.assertTrue(message.strip(), name)
+
+
+if __name__ == "__main__":
+    unittest.main()
