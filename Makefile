@@ -15,7 +15,7 @@ endif
 PYTHON ?= python3
 AVROW := target/release/avrow
 
-.PHONY: all avrow cells lef tech test cargo-test unittest tapcheck accesscheck bench signoff clean
+.PHONY: all avrow cells lef tech test cargo-test unittest tapcheck accesscheck tielevel bench signoff clean
 
 all: cells
 
@@ -38,7 +38,7 @@ lef: cells
 tech: avrow
 	$(AVROW) tech -o tech/sg13g2.toml
 
-test: cargo-test unittest tapcheck accesscheck
+test: cargo-test unittest tapcheck accesscheck tielevel
 
 cargo-test:
 	cargo test --release --locked
@@ -51,7 +51,18 @@ tapcheck: cells
 	$(PYTHON) checks/tap_check.py --gds $(BUILD)/cells/av_tap.gds --cdl cells/av_tap/av_tap.cdl --cell av_tap --run-dir $(BUILD)/tapcheck
 
 accesscheck: cells
-	$(PYTHON) checks/access_check.py --tech tech/sg13g2.toml $(addprefix $(BUILD)/cells/,$(addsuffix .access,$(CELLS)))
+	$(PYTHON) checks/access_check.py --tech tech/sg13g2.toml --lef $(BUILD)/cells $(addprefix $(BUILD)/cells/,$(addsuffix .access,$(CELLS)))
+
+# signoff's logic check cannot judge a constant output of a cell with inputs, so the spare's
+# L_LO is held at every input state here, on the netlist extracted from its layout
+TIE_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+tielevel: cells
+	signoff extract signoff/avrow.toml av_spare_x2n2 --to $(BUILD)/tielevel --out $(BUILD)/tielevel/extract
+	for corner in $(TIE_CORNERS); do \
+	  $(PYTHON) checks/tie_level.py --netlist $(BUILD)/tielevel/av_spare_x2n2.spice --cell av_spare_x2n2 \
+	    --ports "A B C D X Y L_LO VDD VSS" --inputs "A B C D" --pin L_LO --level 0 \
+	    --corner $$corner --run-dir $(BUILD)/tielevel/$$corner || exit 1; \
+	done
 
 bench: avrow
 	cargo bench --locked --bench draw
@@ -60,4 +71,4 @@ signoff: cells
 	signoff run signoff/avrow.toml
 
 clean:
-	rm -rf $(BUILD)/cells $(BUILD)/tapcheck $(BUILD)/signoff target
+	rm -rf $(BUILD)/cells $(BUILD)/tapcheck $(BUILD)/tielevel $(BUILD)/signoff target

@@ -23,6 +23,9 @@ class Grid:
     metal2_pitch: Decimal
     height: Decimal
     top_track: int
+    # half sizes of a Via1 landing on Metal1, endcaps along x
+    landing_x: Decimal
+    landing_y: Decimal
 
 
 @dataclass
@@ -66,7 +69,8 @@ def read_tech(path):
         raise TechError(f"tech file {path} is not valid TOML ({error})")
 
     values = []
-    for table, key in (("metal1", "pitch"), ("metal2", "pitch"), ("site", "height")):
+    for table, key in (("metal1", "pitch"), ("metal2", "pitch"), ("site", "height"),
+                       ("rules", "V1.a"), ("rules", "V1.c"), ("rules", "V1.c1")):
         section = data.get(table)
         value = section.get(key) if isinstance(section, dict) else None
         if value is None:
@@ -77,13 +81,81 @@ def read_tech(path):
         if not value.is_finite() or value <= 0:
             raise TechError(f"[{table}] {key} in {path} is not a positive number")
         values.append(value)
-    metal1_pitch, metal2_pitch, height = values
+    metal1_pitch, metal2_pitch, height, via, side, end = values
 
     # the rail tracks are counted down from the top, which only works on a whole number of pitches
     top_track = int((height / metal1_pitch).to_integral_value())
     if abs(height - top_track * metal1_pitch) > TOLERANCE:
         raise TechError(f"site height {height} in {path} is not a whole number of Metal1 pitches ({metal1_pitch})")
-    return Grid(metal1_pitch, metal2_pitch, height, top_track)
+    return Grid(metal1_pitch, metal2_pitch, height, top_track, via / 2 + end, via / 2 + side)
+
+
+def read_lef(path, cell, faults):
+    """Signal pins of the cell's macro and their Metal1 rectangles."""
+    try:
+        words = path.read_text(encoding="utf-8").replace(";", " ; ").split()
+    except (OSError, UnicodeDecodeError) as error:
+        faults.append(f"{path}: cannot read LEF ({getattr(error, 'strerror', None) or error})")
+        return None
+    pins = {}
+    inside = False
+    pin = use = layer = None
+    rects = []
+    index = 0
+    while index < len(words):
+        word = words[index]
+        if word == "MACRO":
+            inside = words[index + 1] == cell
+        elif inside and word == "PIN":
+            pin, use, layer, rects = words[index + 1], None, None, []
+        elif inside and pin and word == "USE":
+            use = words[index + 1]
+        elif inside and pin and word == "LAYER":
+            layer = words[index + 1]
+        elif inside and pin and word == "RECT" and layer == "Metal1":
+            try:
+                rects.append(tuple(Decimal(v) for v in words[index + 1:index + 5]))
+            except ArithmeticError:
+                faults.append(f"{path}: a RECT of pin {pin} does not parse")
+                return None
+        elif inside and pin and word == "END" and index + 1 < len(words) and words[index + 1] == pin:
+            if use == "SIGNAL":
+                pins[pin] = rects
+            pin = None
+        elif inside and word == "END" and index + 1 < len(words) and words[index + 1] == cell:
+            return pins
+        index += 1
+    faults.append(f"{path}: no macro {cell}")
+    return None
+
+
+def covered(box, rects):
+    """Whether the union of rects covers box whole."""
+    x0, y0, x1, y1 = box
+    clipped = [(max(a, x0), max(b, y0), min(c, x1), min(d, y1)) for a, b, c, d in rects
+               if a < x1 and c > x0 and b < y1 and d > y0]
+    xs = sorted({x0, x1, *(v for r in clipped for v in (r[0], r[2]))})
+    ys = sorted({y0, y1, *(v for r in clipped for v in (r[1], r[3]))})
+    for left, right in zip(xs, xs[1:]):
+        for bottom, top in zip(ys, ys[1:]):
+            x, y = (left + right) / 2, (bottom + top) / 2
+            if not any(a <= x <= c and b <= y <= d for a, b, c, d in clipped):
+                return False
+    return True
+
+
+def check_lef(report, pins, grid, faults):
+    for pin in pins:
+        if pin not in report.pin_lines:
+            faults.append(f"no pin line: {report.cell} {pin} is a signal pin of the LEF but has no pin line ({report.path})")
+    for point in report.points:
+        if point.pin not in pins:
+            faults.append(f"not in LEF: {point.label}, the LEF has no signal pin {point.pin} ({report.path} line {point.line})")
+            continue
+        box = (point.x - grid.landing_x, point.y - grid.landing_y, point.x + grid.landing_x, point.y + grid.landing_y)
+        if not covered(box, pins[point.pin]):
+            faults.append(f"landing outside the pin: {point.label}, the Via1 landing is not inside the LEF's "
+                          f"Metal1 of {point.pin} ({report.path} line {point.line})")
 
 
 def read_lines(path, faults):
@@ -274,7 +346,7 @@ def check_report(report, grid, faults):
     return counts
 
 
-def check(paths, grid):
+def check(paths, grid, lef_folder=None):
     faults = []
     pins = []
     cells = {}
@@ -285,6 +357,10 @@ def check(paths, grid):
         if report.cell in cells:
             faults.append(f"repeated cell: {report.cell} in {cells[report.cell]} and {path}")
         cells.setdefault(report.cell, path)
+        if lef_folder is not None:
+            lef_pins = read_lef(lef_folder / f"{report.cell}.lef", report.cell, faults)
+            if lef_pins is not None:
+                check_lef(report, lef_pins, grid, faults)
         for found, line, cell, pin in check_report(report, grid, faults):
             pins.append((found, index, line, cell, pin))
 
@@ -298,6 +374,9 @@ def check(paths, grid):
 def main():
     parser = argparse.ArgumentParser(description="Check the Via1 access points in avrow's cell access reports.")
     parser.add_argument("--tech", required=True, type=Path, help="the library's tech file (tech/sg13g2.toml)")
+    parser.add_argument("--lef", type=Path, metavar="DIR",
+                        help="folder of the cells' LEF: every signal pin needs a pin line, and every point's "
+                             "landing must lie in its pin's Metal1")
     parser.add_argument("reports", nargs="+", type=Path, metavar="REPORT", help="access report of one cell")
     args = parser.parse_args()
 
@@ -308,7 +387,7 @@ def main():
         return 2
 
     try:
-        faults, summary = check(args.reports, grid)
+        faults, summary = check(args.reports, grid, args.lef)
     except Exception as error:
         faults, summary = [f"access check crashed: {type(error).__name__}: {error}"], None
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, and DR10 and DR11 from a second reading of the plan and the specification. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
+Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, and DR12 to DR14 from building the router, the spare cell and the decap. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - OpenROAD's ``pin_access`` still finds three valid points on a pin bar moved off its Metal2 track, at the bar's centre, and the block routes cleanly. A gate that only counts points passes the planted off-track fault.
      - high
      - The pin's Metal1 encloses the Via1 landing of each access point, so the points are part of the layout and the LEF. A cell-level access check rejects any reported point off x = k * 0.48 um or y = j * 0.42 um. The block script counts only points whose low and high types are on grid.
-     - ``avrow-geom`` tests (every landing inside its pin, edge tracks refused, a pin with one landing fails). The access check and its planted off-track fault come with the router (pending ``plan:check:access``, ``plan:fault:access_off_track``).
+     - The cell-level access check, ``checks/access_check.py``, run by ``make accesscheck`` in ``make test`` on the reports and LEF of all five central cells, with its tests in ``tests/test_access_check.py`` (a point 0.005 um off each track, a pin with one point, the least pin in both orders, edge and rail tracks, a landing outside its pin, an empty, garbled or missing report or LEF). The planted ``access_off_track`` fault, a ``command`` fault on that check in signoff's faults check, caught in ``.ci/run`` on 2026-12-19. The ``avrow-route`` tests (every landing inside its pin and on both grids, a pin shut in with one crossing refused).
    * - DR2
      - The DDS netlist has no constant 0, so hilomap places no tie, and ``repair_antennas`` picks the kit's antenna cell and only where a net breaks the rule. signoff ``routed`` then finds av_tielo and av_antenna_2 unused.
      - high
@@ -31,7 +31,7 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - NWell drawn 0.24 um above the top edge ends short of the kit's cells, whose n+ strip ends at 3.93 um and needs NW.e beyond it.
      - medium
      - ``avrow tech`` reads the extents from the kit's cells (NWell 1.75 to 4.17 um, 0.24 um past the sides).
-     - signoff drc and abutment pass on av_tap, av_tiehi and av_tielo. The template test compares ``tech/sg13g2.toml`` with a fresh read.
+     - signoff drc and abutment pass on av_tap, av_tiehi, av_tielo, av_decap_12 and av_spare_x2n2. The template test compares ``tech/sg13g2.toml`` with a fresh read.
    * - DR5
      - signoff's LVS turns ``ntap1`` and ``ptap1`` into wires, so a layout without its ``ntap1`` passes lvs and drc.
      - medium
@@ -67,3 +67,18 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - medium
      - Both benches add FCW 257 and 511 and the changes 1 to 257 and 257 to 1 while running, at the fixed latency.
      - Not built yet (pending ``plan:dds:fcw_bit8``).
+   * - DR12
+     - gds21 stamps the current time into every GDS, so two runs of one cell differ byte for byte. The test of two runs writing into one folder failed in round 30 of 50 under ``cargo test``, when a round crossed a second, although the views were whole and from one run.
+     - medium
+     - Every GDS is written with the fixed date 1970-01-01, so a cell's views are the same from run to run.
+     - ``avrow-views`` test ``gds_is_the_same_from_run_to_run``; the concurrent-runs test in ``crates/avrow/tests/cli.rs``.
+   * - DR13
+     - signoff's logic check asks every output of a cell with inputs for two levels. The spare's L_LO is a constant 0, so the check fails on it at every corner although the cell is right.
+     - medium
+     - The item stays open with a ``tool:`` reason. ``checks/tie_level.py`` holds all 16 input states of the spare's extracted netlist in ngspice at each 1.2 V corner and fails unless L_LO stays within 10% of the supply of VSS.
+     - ``make tielevel`` in ``make test`` and ``tests/test_tie_level.py`` (dividers at 9% and 11%, the farthest state in either order, an output that follows an input, garbled and missing netlists). Pending ``avrow:logic:av_spare_x2n2/*/verilog/L_LO``.
+   * - DR14
+     - The plan puts poly columns on the site pitch, but a contact between two gates needs 0.51 um, and Metal1 at a contact column 0.255 um from a gate shuts out that gate's contact. The spare's outputs X and Y run in Metal1 from one diffusion row to the other, and nothing in Metal1 can cross them, so an input whose two gates lie on either side of such a run cannot be joined in Metal1 alone.
+     - medium
+     - Poly columns are placed freely on the 5 nm grid, neighbouring columns of one net are joined in poly, contacts can be kept to the rail side so Metal1 crosses the diffusion, and a gate's poly may carry a net under the Metal1 of another. The spare routes at 16 sites, the specification's ceiling, but misses its 12-site goal (``cells/av_spare_x2n2/README.md``).
+     - signoff drc, lvs and abutment on av_spare_x2n2; the ``avrow-route`` tests.

@@ -151,3 +151,49 @@ class AccessCheck(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class AccessAgainstLef(unittest.TestCase):
+    """The report read beside the cell's LEF."""
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory(prefix="avrow-access-lef-")
+        self.addCleanup(folder.cleanup)
+        self.tmp = Path(folder.name)
+
+    def run_check(self, report, lef_folder):
+        result = subprocess.run([sys.executable, str(CHECK), "--tech", str(TECH), "--lef", str(lef_folder), str(report)],
+                                cwd=ROOT, capture_output=True, text=True, timeout=60)
+        return result.returncode, result.stdout.splitlines()
+
+    def report(self, text):
+        path = self.tmp / "av_tiehi.access"
+        path.write_text(text)
+        return path
+
+    def test_landings_inside_the_pin_pass(self):
+        code, lines = self.run_check(CASES / "av_tiehi.access", CASES / "lef")
+        self.assertEqual((code, lines[-1]), (0, "ACCESS PASS"), lines)
+
+    def test_landing_outside_the_pin_fails(self):
+        text = (CASES / "av_tiehi.access").read_text().replace("0.960 2.520 m1=6 m2=2", "0.480 2.520 m1=6 m2=1")
+        code, lines = self.run_check(self.report(text), CASES / "lef")
+        self.assertEqual(code, 1, lines)
+        self.assertTrue(any(line.startswith("landing outside the pin: av_tiehi L_HI 0.480 2.520") for line in lines), lines)
+
+    def test_signal_pin_without_pin_line_fails(self):
+        text = "cell av_tiehi width=1.440 height=3.780\n"
+        code, lines = self.run_check(self.report(text), CASES / "lef")
+        self.assertEqual(code, 1, lines)
+        self.assertTrue(any(line.startswith("no pin line: av_tiehi L_HI is a signal pin") for line in lines), lines)
+
+    def test_missing_lef_fails(self):
+        code, lines = self.run_check(CASES / "av_tiehi.access", self.tmp)
+        self.assertEqual(code, 1, lines)
+        self.assertTrue(any("cannot read LEF" in line for line in lines), lines)
+
+    def test_lef_of_another_cell_fails(self):
+        (self.tmp / "av_tiehi.lef").write_text((CASES / "lef" / "av_tiehi.lef").read_text().replace("av_tiehi", "av_other"))
+        code, lines = self.run_check(CASES / "av_tiehi.access", self.tmp)
+        self.assertEqual(code, 1, lines)
+        self.assertTrue(any("no macro av_tiehi" in line for line in lines), lines)

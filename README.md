@@ -5,8 +5,8 @@ avrow is a library of row infrastructure cells for the IHP SG13G2 process: well 
 ## Set-up
 
 ```
-make        # builds avrow and draws every built cell's GDS and LEF into build/cells
-make test   # cargo test, the Python unittest tests and the tap check
+make        # builds avrow and draws every built cell's GDS, LEF and access report into build/cells
+make test   # cargo test, the Python unittest tests, the tap check, the access check and the tie level
 ```
 
 Both run from the repository root of a clean clone, with an empty HOME and nothing else set beyond what the machine gives: Rust through rustup, KLayout with its Python module for `python3`, the kit under `$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`. When HOME holds no `.rustup`, the Makefile takes rustup's toolchains from the `.rustup` folder beside the cargo that PATH gives (rustup installs the two side by side); set `RUSTUP_HOME` to choose another. The first build fetches the crates that `Cargo.lock` names from crates.io into `build/cargo`, so it needs the registry once; later builds do not. The Python tests use only the standard library and the kit's `klayout` module. `.ci/run` runs the same two commands and then the sign-off.
@@ -17,7 +17,21 @@ The tool is `target/release/avrow`. Run it from the repository root: its default
 
 The project needs the machine's `signoff` command. `signoff run signoff/avrow.toml` judges the library: DRC and abutment in the kit's KLayout deck, LVS, extraction, the LEF, originality against the kit's cells, and the specification's limits in `signoff/avrow.limits.toml`. Only the last line decides. A library is signed off only when that line reads SIGNOFF PASS. Every item that does not pass yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-signoff's LVS reads the kit's `ntap1` and `ptap1` as wires, so it cannot show that av_tap really contains them. The project's tap check (`make tapcheck`, `checks/tap_check.py`) runs the kit's own KLayout LVS deck on av_tap against `cells/av_tap/av_tap.cdl` and fails unless both devices are extracted and the netlists match. A planted patch that removes the `ntap1` recognition (`tests/faults/tap_without_ntap1.patch`) is a `[[fault]]` in `signoff/avrow.toml` and must fail it.
+Three checks of the project's own stand where signoff cannot judge. Each is run by `make test`.
+
+| check | why signoff does not serve | what it does |
+|---|---|---|
+| tap check, `make tapcheck` | its LVS reads `ntap1` and `ptap1` as wires | runs the kit's LVS deck on av_tap and fails unless both devices are extracted |
+| access check, `make accesscheck` | OpenROAD finds valid access points on a pin moved off its track (review row DR1) | reads every cell's access report and LEF and fails on a point off the grid or on an edge or rail track, a landing outside its pin's Metal1, a signal pin with fewer than two points, or a report or LEF that is missing or does not parse |
+| tie level, `make tielevel` | its logic check asks every output of a cell with inputs for two levels, and the spare's L_LO is a constant 0 | holds all 16 input states of the spare's extracted netlist at each 1.2 V corner in ngspice and fails unless L_LO stays within 10% of the supply of VSS |
+
+signoff's LVS reads the kit's `ntap1` and `ptap1` as wires, so it cannot show that av_tap really contains them. The project's tap check (`make tapcheck`, `checks/tap_check.py`) runs the kit's own KLayout LVS deck on av_tap against `cells/av_tap/av_tap.cdl` and fails unless both devices are extracted and the netlists match. The planted faults are patches under `tests/faults`, each a `[[fault]]` of `signoff/avrow.toml` that signoff applies to a copy of the project.
+
+| fault | patch | caught by |
+|---|---|---|
+| av_tap without its `ntap1` recognition | `tap_without_ntap1.patch` | the tap check, which must print "ntap1 not extracted" |
+| every Metal2 access point and its landing moved 0.02 um off its track | `access_off_track.patch` | the access check, which must name the point "av_tiehi L_HI 0.980 2.520" |
+| the Cont of av_tiehi's gate contact dropped, the one link between net X's Metal1 and the pull-up's gate | `dropped_gate_contact.patch` | signoff's lvs on av_tiehi |
 
 ## Cells
 
@@ -26,19 +40,42 @@ signoff's LVS reads the kit's `ntap1` and `ptap1` as wires, so it cannot show th
 | av_tap | NWell to VDD (`ntap1`), substrate to VSS (`ptap1`) | 3 | 5.4432 | none | |
 | av_tiehi | constant 1 on L_HI | 3 | 5.4432 | sg13g2_tiehi | 7.2576 |
 | av_tielo | constant 0 on L_LO | 3 | 5.4432 | sg13g2_tielo | 7.2576 |
+| av_decap_12 | MOS gate capacitance between VDD and VSS | 12 | 21.7728 | sg13g2_decap_8 | 12.7008 |
+| av_spare_x2n2 | X = A xor B, Y = !(C & D), constant 0 on L_LO | 16 | 29.0304 | sg13g2_xor2_1, sg13g2_nand2_1 and sg13g2_tielo | 29.0304 |
 
-av_decap_12, av_spare_x2n2, av_decap_6, av_decap_24 and av_antenna_2 are not built yet and stand in `signoff/pending`.
+av_decap_6, av_decap_24 and av_antenna_2 are not in the library yet and stand in `signoff/pending`. The decap generator already draws any width from 5 to 45 sites. `cells/av_decap_12/README.md` and `cells/av_spare_x2n2/README.md` describe those two cells.
 
 The ties use two transistors. In av_tiehi a diode-connected n-channel device (0.30 um) holds the gate of a 0.90 um p-channel pull-up near VSS, and av_tielo mirrors this with a 0.30 um p-channel diode and a 0.50 um n-channel pull-down. Neither output drives a gate straight from a rail. The tap deepens both tie strips inside the cell, adds a second row of contacts on each and widens the rails over them. Its `ntap1` and `ptap1` are recognised by the kit's texts `well` and `sub!` on the TEXT layer and a Substrate shape over the p+ tie.
 
 ### Pin access
 
-| cell | pin | access points (x, y in um) |
-|---|---|---|
-| av_tiehi | L_HI | (0.96, 2.52), (0.96, 2.94) |
-| av_tielo | L_LO | (0.96, 0.84), (0.96, 1.26) |
+| cell | pin | access points | where (x in um, Metal1 tracks) |
+|---|---|---|---|
+| av_tiehi | L_HI | 2 | 0.96 on tracks 6 and 7 |
+| av_tielo | L_LO | 2 | 0.96 on tracks 2 and 3 |
+| av_spare_x2n2 | A | 2 | 6.24 on tracks 4 and 5 |
+| av_spare_x2n2 | B | 7 | 4.32, 4.80, 5.28 and 5.76 on track 5, 5.76, 6.24 and 6.72 on track 6 |
+| av_spare_x2n2 | C | 2 | 1.44 on tracks 3 and 4 |
+| av_spare_x2n2 | D | 2 | 2.40 on tracks 3 and 4 |
+| av_spare_x2n2 | X | 4 | 3.36 on tracks 4 to 7 |
+| av_spare_x2n2 | Y | 5 | 1.92 on tracks 3 to 7 |
+| av_spare_x2n2 | L_LO | 2 | 0.48 on tracks 2 and 3 |
 
-These come from `avrow cell ... --report` in `make cells`. Each pin's Metal1 encloses the Via1 landing of every point, so the points are in the layout and the LEF.
+The counts are those of the access reports that `make cells` wrote in `.ci/run` on a clean clone (2026-12-19), and the access check passed on them. Each pin's Metal1 encloses the Via1 landing of every point, so the points are in the layout and the LEF, and the access check reads the LEF to confirm it.
+
+## Layout
+
+A fixed cell is described by its stick layout, `cells/<cell>/<cell>.sym`. It gives the cell's width in sites, its ports, the centres of its poly columns and its diffusion rows. A row lists terminals and gates in turn from left to right, its gates on consecutive columns.
+
+```
+columns 0.72
+row pmos w=0.90 from=0 VDD X L_HI
+row nmos w=0.30 from=0 VSS X X
+```
+
+`avrow-geom` places each row between the limits that the tie strips, rails and wells leave. A contact sits midway between two gates and 0.255 um beyond an end gate, or farther where the row gives `left=` or `right=`. A series node that nothing else uses gets no contact. `contacts=` keeps a row's contacts to the rail side, so Metal1 can cross the rest of its diffusion. Neighbouring columns with the same gate net are joined in poly between the rows. VDD on a p-channel terminal and VSS on an n-channel one run straight into their rail, and every other connection is left to the router.
+
+`avrow-route` connects each net on a grid whose columns are the Metal2 tracks, the poly columns and the contact columns, and whose rows are the half Metal1 tracks, the centres of the contact strips and the heights where a gate contact fits. Every wire is 0.16 um wide and keeps M1.b to every other net and half of M1.b to the cell's sides. A gate contact is placed where a net's path reaches a poly column, and a column whose group is already joined may take a further contact, so the poly can carry a net across the Metal1 of another. A path that would leave a notch or a neck in its own net's Metal1 is undone and searched again without the nodes at fault. Nets are routed narrowest first, and when one cannot be connected the router tries again in other orders, up to 48 from a fixed shuffle. Each signal pin then takes a Via1 landing at every crossing of a Metal2 track (not the cell's edges) and a Metal1 track from 2 to 7 that its Metal1 already covers, and is wired to further crossings until it has two. A net that cannot be connected, or a pin with fewer than two points, stops the tool with an error naming it.
 
 ## Template
 
@@ -53,11 +90,14 @@ lef21 3.0.0-pre.2 cannot read the kit's LEF (it stops at MANUFACTURINGGRID and P
 ```
 avrow tech -o tech/sg13g2.toml [--pdk-root DIR] [--flow-home DIR]
 avrow cell tap [--sites N] -o DIR [--report FILE]
-avrow cell tiehi|tielo -o DIR [--report FILE]
+avrow cell decap --sites N -o DIR [--report FILE]
+avrow cell tiehi|tielo|spare -o DIR [--report FILE]
+avrow route cells/av_spare_x2n2/av_spare_x2n2.sym --grid m1m2 --report build/access.txt [-o DIR]
 avrow cell --help
+avrow route --help
 ```
 
-`avrow cell` writes `<cell>.gds` and `<cell>.lef` into DIR, making DIR if needed, and `--report FILE` the access report: one line per distinct access point and one per pin with its count. `--sites` sets the tap's width, 2 or 3 sites; the ties have a fixed width. An unknown cell, a site count out of range, a `.sym` that does not parse (a Metal1 track repeated in a pin included), a pin with fewer than two access points, a report path that names one of the views or lies in a folder that does not exist, or a view whose place holds a folder stops the tool with an error. The views and the report are first written into a private temporary folder beside their targets and moved into place together under a lock on the folder, so a run leaves its whole set or nothing, and two runs into one folder leave a matching set from one of them.
+`avrow cell` writes `<cell>.gds` and `<cell>.lef` into DIR, making DIR if needed, and `--report FILE` the access report: a line for the cell and its size, one line per distinct access point (cell, pin, x and y in um, Metal1 and Metal2 track) and one per signal pin with its count. `--sites` sets the tap's width, 2 or 3 sites, and the decap's, 5 to 45 sites; the ties and the spare have a fixed width. `avrow route` places and routes any stick layout and writes its report, and with `-o` its views. An unknown cell, a site count out of range, a `.sym` that does not parse, a net that cannot be connected, a pin with fewer than two access points, a report path that names one of the views or lies in a folder that does not exist, or a view whose place holds a folder stops the tool with an error. The views and the report are first written into a private temporary folder beside their targets and moved into place together under a lock on the folder, so a run leaves its whole set or nothing, and two runs into one folder leave a matching set from one of them.
 
 `avrow tech` stops, naming the file, on a kit file that is missing or cut short: a LEF file must end with `END LIBRARY`, and the GDS must run whole to its end-of-library record and, where it pads, to the end of a 2048-byte block.
 
@@ -65,7 +105,7 @@ avrow cell --help
 
 | figure | value | run |
 |---|---|---|
-| drawing the three cells to GDS and LEF | about 0.46 ms a round | `make bench` on 8 cores, 200 rounds |
+| drawing a cell to GDS and LEF | 0.05 ms (av_tap) to 127 ms (av_spare_x2n2, routed) | `make bench` on 8 cores, 20 rounds each, 2026-12-19 |
 | one tap check | about 9 s | `make tapcheck` on 8 cores |
 | `.ci/run` on a clean clone with an empty HOME | 89 s | 8 cores, 2026-12-19, verdict SIGNOFF OPEN with every open item on the pending list |
 | `make`, then `make test`, on a clean clone with an empty HOME | 18 s (crates fetched and built), then 16 s | 8 cores, 2026-12-19 |
