@@ -59,14 +59,7 @@ fn merge_tabs(tech: &Tech, mut tabs: Vec<Rect>) -> Vec<Rect> {
 /// diffusion on VDD, each gate as long as the cell allows. Each gate reaches the far rail
 /// through a poly riser at one end of the cell, so Metal1 stays next to the rails.
 pub fn draw_decap(tech: &Tech, sites: u32) -> Result<Cell, Error> {
-    if !DECAP_SITES.contains(&sites) {
-        return Err(Error(format!(
-            "av_decap: site count {} is out of range ({} to {})",
-            sites,
-            DECAP_SITES.start(),
-            DECAP_SITES.end()
-        )));
-    }
+    crate::in_range("av_decap", sites, &DECAP_SITES)?;
     let name = format!("av_decap_{}", sites);
     let w = &tech.wells;
     let mut cell = Cell::new(&name, sites as i64 * tech.site_width(), tech.row_height());

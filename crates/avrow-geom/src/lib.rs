@@ -266,6 +266,14 @@ fn bounds(tech: &Tech) -> Bounds {
     }
 }
 
+/// A generator's site count against its range, with the cell named in the error.
+pub(crate) fn in_range(cell: &str, sites: u32, range: &std::ops::RangeInclusive<u32>) -> Result<(), Error> {
+    if range.contains(&sites) {
+        return Ok(());
+    }
+    Err(Error(format!("{}: site count {} is out of range ({} to {})", cell, sites, range.start(), range.end())))
+}
+
 /// Half a rule value, rounded up to the 5 nm grid.
 pub(crate) fn half_up(value: i64) -> i64 {
     (value + 9) / 10 * 5

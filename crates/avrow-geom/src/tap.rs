@@ -14,14 +14,7 @@ pub const TAP_SITES: std::ops::RangeInclusive<u32> = 2..=3;
 /// The well tap: both tie strips deepened inside the cell, a second row of contacts on each,
 /// the rails widened over them, and the kit's ntap1 and ptap1 recognition.
 pub fn draw_tap(tech: &Tech, sites: u32) -> Result<Cell, Error> {
-    if !TAP_SITES.contains(&sites) {
-        return Err(Error(format!(
-            "av_tap: site count {} is out of range ({} to {})",
-            sites,
-            TAP_SITES.start(),
-            TAP_SITES.end()
-        )));
-    }
+    crate::in_range("av_tap", sites, &TAP_SITES)?;
     let w = &tech.wells;
     let mut cell = Cell::new("av_tap", sites as i64 * tech.site_width(), tech.row_height());
     cell.pins = vec![

@@ -7,7 +7,6 @@ use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
 mod notch;
 pub use notch::{covered, union_area};
 
-
 /// Net orders tried before the router gives up, each from a fixed shuffle.
 pub const ATTEMPTS: usize = 48;
 
@@ -34,8 +33,8 @@ pub fn route(tech: &Tech, stick: &Stick) -> Result<Cell, Error> {
     for attempt in 0..ATTEMPTS {
         let order = shuffled(&nets, attempt);
         let mut router = Router::new(tech, placed.cell.clone(), placed.gates.clone());
-        match router.run(stick, &order) {
-            Ok(()) => return router.finish(),
+        match router.run(stick, &order).and_then(|()| router.finish()) {
+            Ok(cell) => return Ok(cell),
             Err(e) => {
                 first_failure.get_or_insert(e);
             }
@@ -254,7 +253,7 @@ impl<'a> Router<'a> {
                         let columns: Vec<String> = self.gates.iter().filter(|g| g.group == *group).map(|g| g.column.to_string()).collect();
                         format!("the gate on column {}", columns.join(" and "))
                     }
-                    None => "all of its pieces".to_string(),
+                    None => "a piece of its Metal1".to_string(),
                 };
                 return Err(Error(format!("{}: net {} cannot be connected ({})", self.cell.name, net, what)));
             };
@@ -395,20 +394,18 @@ impl<'a> Router<'a> {
             if c > cost[index(ix, iy, dir)] {
                 continue;
             }
-            {
-                if let Some(goal) = self.reached(ix, iy, goals, pieces) {
-                    let mut path = vec![(ix, iy)];
-                    let mut state = index(ix, iy, dir);
-                    while let Some(previous) = back[state] {
-                        let node = previous / 5;
-                        path.push((node % nx, node / nx));
-                        state = previous;
-                    }
-                    path.reverse();
-                    let (sx, sy) = path[0];
-                    let source = origin[sy * nx + sx].expect("a path starts at a source");
-                    return Some((path, source, goal));
+            if let Some(goal) = self.reached(ix, iy, goals, pieces) {
+                let mut path = vec![(ix, iy)];
+                let mut state = index(ix, iy, dir);
+                while let Some(previous) = back[state] {
+                    let node = previous / 5;
+                    path.push((node % nx, node / nx));
+                    state = previous;
                 }
+                path.reverse();
+                let (sx, sy) = path[0];
+                let source = origin[sy * nx + sx].expect("a path starts at a source");
+                return Some((path, source, goal));
             }
             for (next_dir, (dx, dy)) in [(1i64, 0i64), (-1, 0), (0, 1), (0, -1)].iter().enumerate() {
                 let (jx, jy) = (ix as i64 + dx, iy as i64 + dy);
@@ -551,7 +548,7 @@ impl<'a> Router<'a> {
     }
 
     /// Final checks on the whole cell, then pin shapes and labels.
-    fn finish(mut self) -> Result<Cell, Error> {
+    fn finish(&mut self) -> Result<Cell, Error> {
         for gate in &self.gates {
             let contacts = self.gates.iter().enumerate().filter(|(_, g)| g.group == gate.group).map(|(site, _)| self.placed[site].len()).sum::<usize>();
             if contacts == 0 {
@@ -567,7 +564,7 @@ impl<'a> Router<'a> {
             self.joined_through_poly(&net)?;
         }
         self.cell.mark_pins();
-        Ok(self.cell)
+        Ok(self.cell.clone())
     }
 
     /// Every net in one piece, counting a column's poly as a link between its contacts, and

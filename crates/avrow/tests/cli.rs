@@ -36,6 +36,16 @@ fn listing(folder: &Path) -> Vec<String> {
     names
 }
 
+/// Each case must fail, say what it is given to say, and leave `out` empty.
+fn refused_writing_nothing(cases: &[(Vec<&str>, &str)], out: &Path) {
+    for (arguments, says) in cases {
+        let (ok, err) = avrow(arguments);
+        assert!(!ok, "{:?} passed", arguments);
+        assert!(err.contains(says), "{:?} said {}", arguments, err);
+        assert!(listing(out).is_empty(), "{:?} wrote {:?}", arguments, listing(out));
+    }
+}
+
 #[test]
 fn draws_each_cell() {
     let out = scratch("each");
@@ -79,12 +89,7 @@ fn bad_input_writes_nothing() {
         (vec!["cell", "tiehi"], "needs -o"),
         (vec!["cell", "tiehi", "--colour", "red", "-o", target], "unknown option"),
     ];
-    for (arguments, says) in cases {
-        let (ok, err) = avrow(&arguments);
-        assert!(!ok, "{:?} passed", arguments);
-        assert!(err.contains(says), "{:?} said {}", arguments, err);
-        assert!(listing(&out).is_empty(), "{:?} wrote {:?}", arguments, listing(&out));
-    }
+    refused_writing_nothing(&cases, &out);
 }
 
 #[test]
@@ -227,12 +232,7 @@ fn route_refuses_bad_input_and_writes_nothing() {
         (vec!["route", spare, "--grid", "m1m2"], "needs --report"),
         (vec!["route", "tests/cases/no_such.sym", "--grid", "m1m2", "--report", report], "cannot read"),
     ];
-    for (arguments, says) in cases {
-        let (ok, err) = avrow(&arguments);
-        assert!(!ok, "{:?} passed", arguments);
-        assert!(err.contains(says), "{:?} said {}", arguments, err);
-        assert!(listing(&out).is_empty(), "{:?} wrote {:?}", arguments, listing(&out));
-    }
+    refused_writing_nothing(&cases, &out);
 }
 
 /// A report named as one of the views is refused, and an earlier set stays as it was.

@@ -25,7 +25,7 @@ The outputs X and Y each run in Metal1 from the n-channel row to the p-channel r
 
 ## Width
 
-The goal for this cell was 12 sites, and it is 16. The contacted poly pitch of the kit's rules (0.51 um, the 0.13 um gate, two Cnt.f and the contact) is wider than the 0.48 um site, and Metal1 beside a gate column closer than 0.34 um shuts out that gate's contact. The XOR's output X and the NAND's output Y each run from the n-channel row to the p-channel row, and no Metal1 net can cross them, so the order of the columns is fixed by which nets must reach which gates, and three breaks in the diffusion rows follow. A search that moved each column and end contact left in 0.03 um steps while the cell still routed brought the right edge of the last diffusion to 7.15 um, 0.06 um past what 15 sites allow, so the cell keeps the spacing it was drawn with. A narrower cell would need a poly strap under the n-channel row, as sg13g2_xor2_1 has, which the generator does not draw yet.
+The goal for this cell was 12 sites, and it is 16. The contacted poly pitch of the kit's rules (0.51 um, the 0.13 um gate, two Cnt.f and the contact) is wider than the 0.48 um site, and Metal1 beside a gate column closer than 0.34 um shuts out that gate's contact. The XOR's output X and the NAND's output Y each run from the n-channel row to the p-channel row, and no Metal1 net can cross them, so the order of the columns is fixed by which nets must reach which gates, and three breaks in the diffusion rows follow. Two searches moved the columns and end contacts left while the cell still routed at the width its diffusion needed, one in 0.03 um steps from each column and one in random steps of 0.01 to 0.10 um (scripts kept outside the repository, run on 2026-12-19). The closest brought the right edge of the last diffusion to 7.10 um, 5 nm past the 7.095 um that 15 sites allow, so the cell keeps the spacing it was drawn with. A narrower cell would need a poly strap under the n-channel row, as sg13g2_xor2_1 has, which the generator does not draw yet.
 
 ## Verification
 
