@@ -79,6 +79,14 @@ impl Rect {
         }
     }
 
+    /// Overlap of positive area, or a side shared over a positive length: a corner alone
+    /// does not join two shapes.
+    pub fn joins(&self, other: &Rect) -> bool {
+        let x = self.x1.min(other.x1) - self.x0.max(other.x0);
+        let y = self.y1.min(other.y1) - self.y0.max(other.y0);
+        (x > 0 && y >= 0) || (x >= 0 && y > 0)
+    }
+
     pub fn width(&self) -> i64 {
         self.x1 - self.x0
     }
@@ -493,6 +501,33 @@ pub fn place(tech: &Tech, stick: &Stick) -> Result<Placed, Error> {
     Ok(Placed { cell, gates })
 }
 
+/// Rectangles grouped into the pieces they make, each a set of shapes that join.
+pub fn pieces(rects: &[Rect]) -> Vec<Vec<Rect>> {
+    let mut group: Vec<usize> = (0..rects.len()).collect();
+    fn root(group: &mut [usize], i: usize) -> usize {
+        let mut i = i;
+        while group[i] != i {
+            group[i] = group[group[i]];
+            i = group[i];
+        }
+        i
+    }
+    for i in 0..rects.len() {
+        for j in i + 1..rects.len() {
+            if rects[i].joins(&rects[j]) {
+                let (a, b) = (root(&mut group, i), root(&mut group, j));
+                group[a] = b;
+            }
+        }
+    }
+    let mut found: BTreeMap<usize, Vec<Rect>> = BTreeMap::new();
+    for (i, rect) in rects.iter().enumerate() {
+        let r = root(&mut group, i);
+        found.entry(r).or_default().push(*rect);
+    }
+    found.into_values().collect()
+}
+
 /// Every net's Metal1 in one piece.
 pub fn connected(cell: &Cell) -> Result<(), Error> {
     let mut nets: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
@@ -502,18 +537,7 @@ pub fn connected(cell: &Cell) -> Result<(), Error> {
         }
     }
     for (net, rects) in nets {
-        let mut reached = vec![false; rects.len()];
-        let mut stack = vec![0];
-        reached[0] = true;
-        while let Some(i) = stack.pop() {
-            for j in 0..rects.len() {
-                if !reached[j] && rects[i].gap(&rects[j]) == 0 {
-                    reached[j] = true;
-                    stack.push(j);
-                }
-            }
-        }
-        if reached.iter().any(|r| !r) {
+        if pieces(&rects).len() > 1 {
             return Err(Error(format!("{}: Metal1 of net {} is in more than one piece", cell.name, net)));
         }
     }

@@ -108,3 +108,15 @@ fn tap_carries_both_recognitions() {
     assert_eq!(texts, vec![tap::PTAP1_LABEL, tap::NTAP1_LABEL]);
     assert_eq!(cell.on(Layer::Substrate).count(), 1);
 }
+
+#[test]
+fn pieces_join_on_sides_not_corners() {
+    let side = [Rect::new(0, 0, 100, 100), Rect::new(100, 50, 200, 150)];
+    assert_eq!(pieces(&side).len(), 1);
+    let corner = [Rect::new(0, 0, 100, 100), Rect::new(100, 100, 200, 200)];
+    assert_eq!(pieces(&corner).len(), 2);
+    let mut cell = Cell::new("t", 960, 3780);
+    cell.metal("A", corner[0]);
+    cell.metal("A", corner[1]);
+    assert!(connected(&cell).unwrap_err().0.contains("net A"));
+}

@@ -628,33 +628,11 @@ fn overlaps(a: &Rect, b: &Rect) -> bool {
     a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
 }
 
-/// Rectangles grouped into pieces that overlap or share an edge.
+/// A net's pieces of Metal1, the largest first, so that a search grows from the most metal.
 fn components(rects: &[Rect]) -> Vec<Vec<Rect>> {
-    let mut group: Vec<usize> = (0..rects.len()).collect();
-    fn root(group: &mut [usize], i: usize) -> usize {
-        let mut i = i;
-        while group[i] != i {
-            group[i] = group[group[i]];
-            i = group[i];
-        }
-        i
-    }
-    for i in 0..rects.len() {
-        for j in i + 1..rects.len() {
-            if notch::joined(&rects[i], &rects[j]) {
-                let (a, b) = (root(&mut group, i), root(&mut group, j));
-                group[a] = b;
-            }
-        }
-    }
-    let mut pieces: BTreeMap<usize, Vec<Rect>> = BTreeMap::new();
-    for (i, rect) in rects.iter().enumerate() {
-        let r = root(&mut group, i);
-        pieces.entry(r).or_default().push(*rect);
-    }
-    let mut pieces: Vec<Vec<Rect>> = pieces.into_values().collect();
-    pieces.sort_by_key(|p| std::cmp::Reverse(union_area(p)));
-    pieces
+    let mut found = avrow_geom::pieces(rects);
+    found.sort_by_key(|p| std::cmp::Reverse(union_area(p)));
+    found
 }
 
 #[cfg(test)]

@@ -1,18 +1,11 @@
 use avrow_geom::{Cell, Layer, Rect};
 use avrow_tech::{Error, Tech};
 
-/// Overlap of positive area, or an edge shared over a positive length.
-pub fn joined(a: &Rect, b: &Rect) -> bool {
-    let x = a.x1.min(b.x1) - a.x0.max(b.x0);
-    let y = a.y1.min(b.y1) - a.y0.max(b.y0);
-    (x > 0 && y >= 0) || (x >= 0 && y > 0)
-}
-
 /// Joined over at least `width` across the junction, so the union has no neck there.
 pub fn firmly_joined(a: &Rect, b: &Rect, width: i64) -> bool {
     let x = a.x1.min(b.x1) - a.x0.max(b.x0);
     let y = a.y1.min(b.y1) - a.y0.max(b.y0);
-    joined(a, b) && (x >= width || y >= width)
+    a.joins(b) && (x >= width || y >= width)
 }
 
 /// Whether the union of `rects` covers `region` whole.
@@ -95,7 +88,7 @@ pub fn faults(tech: &Tech, rects: &[Rect]) -> Vec<(Rect, Rect)> {
     let mut found = Vec::new();
     for (i, a) in rects.iter().enumerate() {
         for b in &rects[i + 1..] {
-            if joined(a, b) {
+            if a.joins(b) {
                 if !firmly_joined(a, b, width) && !covered(&neck(a, b, width), rects) {
                     found.push((*a, *b));
                 }

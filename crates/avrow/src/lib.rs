@@ -16,30 +16,36 @@ pub struct Drawn {
     pub command: String,
 }
 
-/// Routes a stick layout from its file; the cell's name gives its LEF class.
-pub fn route_file(tech: &Tech, path: &Path) -> Result<Drawn, String> {
-    let stick = avrow_stick::read(path).map_err(|e| e.to_string())?;
-    let cell = avrow_route::route(tech, &stick).map_err(|e| e.to_string())?;
-    let role = match stick.cell.as_str() {
+/// LEF class of a routed cell, by its name.
+fn role(cell: &str) -> Role {
+    match cell {
         "av_tiehi" => Role::TieHigh,
         "av_tielo" => Role::TieLow,
         _ => Role::Plain,
-    };
-    Ok(Drawn { cell, role, command: format!("avrow route {} --grid m1m2", path.display()) })
+    }
+}
+
+/// Reads a stick layout, checks its cell's name where one is expected, and routes it.
+fn routed(tech: &Tech, path: &Path, expected: Option<&str>) -> Result<Cell, String> {
+    let stick = avrow_stick::read(path).map_err(|e| e.to_string())?;
+    if let Some(name) = expected.filter(|name| *name != stick.cell) {
+        return Err(format!("{} describes cell {}, not {}", path.display(), stick.cell, name));
+    }
+    avrow_route::route(tech, &stick).map_err(|e| e.to_string())
+}
+
+pub fn route_file(tech: &Tech, path: &Path) -> Result<Drawn, String> {
+    let cell = routed(tech, path, None)?;
+    Ok(Drawn { role: role(&cell.name), cell, command: format!("avrow route {} --grid m1m2", path.display()) })
 }
 
 pub fn draw(tech: &Tech, kind: &str, sites: Option<u32>, cells: &Path) -> Result<Drawn, String> {
-    let fixed = |name: &str, role: Role| -> Result<Drawn, String> {
+    let fixed = |name: &str| -> Result<Drawn, String> {
         if sites.is_some() {
             return Err(format!("{} has a fixed width; --sites is for generated cells", name));
         }
-        let path = cells.join(name).join(format!("{}.sym", name));
-        let stick = avrow_stick::read(&path).map_err(|e| e.to_string())?;
-        if stick.cell != name {
-            return Err(format!("{} describes cell {}, not {}", path.display(), stick.cell, name));
-        }
-        let cell = avrow_route::route(tech, &stick).map_err(|e| e.to_string())?;
-        Ok(Drawn { cell, role, command: format!("avrow cell {}", kind) })
+        let cell = routed(tech, &cells.join(name).join(format!("{}.sym", name)), Some(name))?;
+        Ok(Drawn { cell, role: role(name), command: format!("avrow cell {}", kind) })
     };
     match kind {
         "tap" => {
@@ -52,9 +58,9 @@ pub fn draw(tech: &Tech, kind: &str, sites: Option<u32>, cells: &Path) -> Result
             let cell = avrow_geom::draw_decap(tech, sites).map_err(|e| e.to_string())?;
             Ok(Drawn { cell, role: Role::Decap, command: format!("avrow cell decap --sites {}", sites) })
         }
-        "tiehi" => fixed("av_tiehi", Role::TieHigh),
-        "tielo" => fixed("av_tielo", Role::TieLow),
-        "spare" => fixed("av_spare_x2n2", Role::Plain),
+        "tiehi" => fixed("av_tiehi"),
+        "tielo" => fixed("av_tielo"),
+        "spare" => fixed("av_spare_x2n2"),
         other => Err(format!("unknown cell kind '{}' ({})", other, KINDS)),
     }
 }

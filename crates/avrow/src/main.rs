@@ -125,6 +125,19 @@ fn site_count(text: &str) -> Result<u32, String> {
     }
 }
 
+/// A default path is relative to the working folder, so its error names the option to give.
+fn hint(error: String, given: bool, option: &str) -> String {
+    if given {
+        return error;
+    }
+    format!("{}\n(the default is relative to the working folder: run avrow from the repository root or give {})", error, option)
+}
+
+fn load_tech(given: Option<String>) -> Result<avrow_tech::Tech, String> {
+    let file = given.clone().unwrap_or_else(|| "tech/sg13g2.toml".into());
+    avrow_tech::Tech::load(&PathBuf::from(file)).map_err(|e| hint(e.to_string(), given.is_some(), "--tech FILE"))
+}
+
 fn help_asked(options: &Options) -> bool {
     options.words.iter().any(|w| w == "--help" || w == "-h")
 }
@@ -164,7 +177,6 @@ fn cell(mut options: Options) -> Result<(), String> {
     }
     let output = options.take("-o")?.ok_or("avrow cell needs -o DIR (avrow cell --help tells more)")?;
     let given_tech = options.take("--tech")?;
-    let tech_file = given_tech.clone().unwrap_or_else(|| "tech/sg13g2.toml".into());
     let given_cells = options.take("--cells")?;
     let cells = given_cells.clone().unwrap_or_else(|| "cells".into());
     let report = options.take("--report")?;
@@ -176,14 +188,10 @@ fn cell(mut options: Options) -> Result<(), String> {
     let [kind] = rest.as_slice() else {
         return Err(format!("avrow cell needs exactly one cell kind ({})", avrow::KINDS));
     };
-    let hint = |e: String, given: &Option<String>, option: &str| match given {
-        None => format!("{}\n(the default is relative to the working folder: run avrow from the repository root or give {})", e, option),
-        Some(_) => e,
-    };
-    let tech = avrow_tech::Tech::load(&PathBuf::from(&tech_file)).map_err(|e| hint(e.to_string(), &given_tech, "--tech FILE"))?;
+    let tech = load_tech(given_tech)?;
     let output = Output { folder: PathBuf::from(output), report: report.map(PathBuf::from) };
     let drawn = draw(&tech, kind, sites, &PathBuf::from(cells)).map_err(|e| {
-        if e.starts_with("cannot read") { hint(e, &given_cells, "--cells DIR") } else { e }
+        if e.starts_with("cannot read") { hint(e, given_cells.is_some(), "--cells DIR") } else { e }
     })?;
     output.write(&drawn)
 }
@@ -200,15 +208,11 @@ fn route(mut options: Options) -> Result<(), String> {
     let report = options.take("--report")?.ok_or("avrow route needs --report FILE")?;
     let folder = options.take("-o")?;
     let given_tech = options.take("--tech")?;
-    let tech_file = given_tech.clone().unwrap_or_else(|| "tech/sg13g2.toml".into());
     let rest = options.finish()?;
     let [sym] = rest.as_slice() else {
         return Err("avrow route needs exactly one .sym file".into());
     };
-    let tech = avrow_tech::Tech::load(&PathBuf::from(&tech_file)).map_err(|e| match given_tech {
-        None => format!("{}\n(the default is relative to the working folder: run avrow from the repository root or give --tech FILE)", e),
-        Some(_) => e.to_string(),
-    })?;
+    let tech = load_tech(given_tech)?;
     let drawn = avrow::route_file(&tech, &PathBuf::from(sym))?;
     match folder {
         Some(folder) => Output { folder: PathBuf::from(folder), report: Some(PathBuf::from(report)) }.write(&drawn),
