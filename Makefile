@@ -15,9 +15,12 @@ endif
 PYTHON ?= python3
 AVROW := target/release/avrow
 
-.PHONY: all avrow cells lef tech test cargo-test unittest tapcheck accesscheck tielevel bench signoff clean
+CORNERS ?= typ,slow,fast
+JOBS ?= $(shell nproc)
 
-all: cells
+.PHONY: all avrow cells lef liberty lib tech test cargo-test unittest tapcheck accesscheck tielevel bench signoff clean
+
+all: cells liberty
 
 avrow:
 	cargo build --release --locked
@@ -34,6 +37,15 @@ cells: avrow
 # committed LEF follows the built one; signoff's rebuilt check compares the two
 lef: cells
 	cp $(addprefix $(BUILD)/cells/,$(addsuffix .lef,$(CELLS))) lef/
+
+# characterised on the netlists that signoff extracts, into build/lib; lib/ holds the committed copies
+liberty: cells
+	$(PYTHON) char/characterise.py extract --cells "$(CELLS)" --netlists $(BUILD)/char/netlists --log $(BUILD)/char/extract -j $(JOBS)
+	$(MAKE) -f char/char.mk -j $(JOBS) CORNERS=$(CORNERS) CELLS="$(CELLS)" BUILD=$(BUILD) PYTHON=$(PYTHON)
+
+lib: liberty
+	for corner in $$($(PYTHON) char/characterise.py corners $(CORNERS)); do cp $(BUILD)/lib/avrow_$$corner.lib lib/ || exit 1; done
+	$(PYTHON) char/specify.py --lib lib/avrow_typ_1p20V_25C.lib --cell av_spare_x2n2 --verilog cells/av_spare_x2n2/av_spare_x2n2.v
 
 tech: avrow
 	$(AVROW) tech -o tech/sg13g2.toml
@@ -71,4 +83,4 @@ signoff: cells
 	signoff run signoff/avrow.toml
 
 clean:
-	rm -rf $(BUILD)/cells $(BUILD)/tapcheck $(BUILD)/tielevel $(BUILD)/signoff target
+	rm -rf $(BUILD)/cells $(BUILD)/char $(BUILD)/lib $(BUILD)/tapcheck $(BUILD)/tielevel $(BUILD)/signoff target

@@ -4,9 +4,9 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 const TECH_USAGE: &str = "avrow tech -o FILE [--kit ihp-sg13g2] [--pdk-root DIR] [--flow-home DIR]";
-const CELL_USAGE: &str = "avrow cell tap [--sites N] -o DIR [--tech FILE] [--report FILE]
-  avrow cell decap --sites N -o DIR [--tech FILE] [--report FILE]
-  avrow cell tiehi|tielo|spare -o DIR [--tech FILE] [--cells DIR] [--report FILE]";
+const CELL_USAGE: &str = "avrow cell tap [--sites N] -o DIR [--tech FILE] [--report FILE] [--corner C]
+  avrow cell decap --sites N -o DIR [--tech FILE] [--report FILE] [--corner C]
+  avrow cell tiehi|tielo|spare -o DIR [--tech FILE] [--cells DIR] [--report FILE] [--corner C]";
 
 const ROUTE_USAGE: &str = "avrow route SYM --grid m1m2 --report FILE [-o DIR] [--tech FILE]";
 
@@ -71,10 +71,16 @@ Draws one cell and writes <cell>.gds and <cell>.lef into DIR, making DIR if need
   --cells DIR      the folder of .sym descriptions (default: cells)
   --report FILE    also write the access report: one line per access point and one per pin
                    with its count; FILE's folder must exist and FILE may not be one of the views
+  --corner C       then characterise the cell at corner C (typ, slow, fast or the full name,
+                   such as typ_1p20V_25C) with char/characterise.py, which extracts it with
+                   signoff, and write <cell>_<corner>.lib and the datasheet <cell>.md into DIR
+  --char FILE      the characteriser (default: char/characterise.py); $PYTHON runs it
+                   (default: python3)
 
-The defaults are relative paths, so run avrow from the repository root or give --tech and
---cells. An error stops the tool and leaves DIR and FILE as they were: the views and the
-report are written whole, together, or not at all.",
+The defaults are relative paths, so run avrow from the repository root or give --tech,
+--cells and --char. An error stops the tool and leaves DIR and FILE as they were: the views
+and the report are written whole, together, or not at all. A corner is checked before
+drawing. A characterisation that fails after drawing leaves the views and no Liberty.",
         CELL_USAGE,
         sites.start(),
         sites.end(),
@@ -184,16 +190,67 @@ fn cell(mut options: Options) -> Result<(), String> {
         None => None,
         Some(text) => Some(site_count(&text)?),
     };
+    let corner = options.take("--corner")?;
+    let given_char = options.take("--char")?;
     let rest = options.finish()?;
     let [kind] = rest.as_slice() else {
         return Err(format!("avrow cell needs exactly one cell kind ({})", avrow::KINDS));
     };
     let tech = load_tech(given_tech)?;
-    let output = Output { folder: PathBuf::from(output), report: report.map(PathBuf::from) };
+    let characteriser = Characteriser { script: PathBuf::from(given_char.clone().unwrap_or_else(|| "char/characterise.py".into())) };
+    let corner = match corner {
+        None => None,
+        Some(corner) => Some(characteriser.corner(&corner).map_err(|e| {
+            if e.starts_with("cannot read") { hint(e, given_char.is_some(), "--char FILE") } else { e }
+        })?),
+    };
+    let folder = PathBuf::from(output);
+    let output = Output { folder: folder.clone(), report: report.map(PathBuf::from) };
     let drawn = draw(&tech, kind, sites, &PathBuf::from(cells)).map_err(|e| {
         if e.starts_with("cannot read") { hint(e, given_cells.is_some(), "--cells DIR") } else { e }
     })?;
-    output.write(&drawn)
+    output.write(&drawn)?;
+    match corner {
+        None => Ok(()),
+        Some(corner) => characteriser.cell(&drawn.cell.name, &corner, &folder),
+    }
+}
+
+struct Characteriser {
+    script: PathBuf,
+}
+
+impl Characteriser {
+    fn python(&self, arguments: &[&str]) -> Result<String, String> {
+        if !self.script.is_file() {
+            return Err(format!("cannot read the characteriser {}", self.script.display()));
+        }
+        let python = std::env::var("PYTHON").unwrap_or_else(|_| "python3".into());
+        let result = std::process::Command::new(&python)
+            .arg(&self.script)
+            .args(arguments)
+            .output()
+            .map_err(|e| format!("cannot run {}: {}", python, e))?;
+        let said = String::from_utf8_lossy(&result.stderr).trim().to_string();
+        if !result.status.success() {
+            return Err(if said.is_empty() { format!("{} {} failed", self.script.display(), arguments.join(" ")) } else { said });
+        }
+        Ok(String::from_utf8_lossy(&result.stdout).trim().to_string())
+    }
+
+    /// The corner's full name, or the characteriser's error for an unknown one.
+    fn corner(&self, given: &str) -> Result<String, String> {
+        let names = self.python(&["corners", given])?;
+        match names.split_whitespace().collect::<Vec<_>>().as_slice() {
+            [name] => Ok(name.to_string()),
+            _ => Err(format!("--corner takes one corner, not '{}'", given)),
+        }
+    }
+
+    fn cell(&self, cell: &str, corner: &str, folder: &std::path::Path) -> Result<(), String> {
+        let folder = folder.to_string_lossy().to_string();
+        self.python(&["cell", "--cell", cell, "--corner", corner, "--dir", &folder]).map(|_| ())
+    }
 }
 
 fn route(mut options: Options) -> Result<(), String> {
