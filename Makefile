@@ -43,8 +43,9 @@ test: cargo-test unittest tapcheck accesscheck tielevel
 cargo-test:
 	cargo test --release --locked
 
-# the Python tests use only the standard library's unittest and the kit's klayout module
-unittest:
+# the Python tests use only the standard library's unittest and the kit's klayout module, and
+# the bench tests simulate the layouts in build/cells
+unittest: cells
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 tapcheck: cells
@@ -71,4 +72,4 @@ signoff: cells
 	signoff run signoff/avrow.toml
 
 clean:
-	rm -rf $(BUILD)/cells $(BUILD)/tapcheck $(BUILD)/tielevel $(BUILD)/signoff target
+	rm -rf $(BUILD)/cells $(BUILD)/tapcheck $(BUILD)/tielevel $(BUILD)/tests $(BUILD)/signoff target

@@ -101,6 +101,54 @@ avrow route --help
 
 `avrow tech` stops, naming the file, on a kit file that is missing or cut short: a LEF file must end with `END LIBRARY`, and the GDS must run whole to its end-of-library record and, where it pads, to the end of a 2048-byte block.
 
+## Benches
+
+The specification's limits on the ties, the decap and the spare are judged on three ngspice testbenches in `benches/`, listed as `[[bench]]` entries in `signoff/avrow.toml`. signoff's spec check runs each of them at every corner on the netlists extracted from the layouts, ours and the kit's alike, and every bench instantiates the kit's nearest cell beside ours, so each ratio is taken at one corner in one run.
+
+| bench | what it does |
+|---|---|
+| tie_dc | An operating point with 10 uA drawn from L_HI and driven into L_LO gives the drop from the rail. A second, unloaded copy of each tie on a supply of its own gives the leakage, the current that this supply delivers. |
+| decap_ac | Each decap has a supply of its own, with AC 1 V. The capacitance is -Im(I) / (2 pi f) at 1 MHz and the leakage is the supply's DC current. Density divides the capacitance by the cell's area (21.7728 um2 for av_decap_12, 12.7008 um2 for sg13g2_decap_8). |
+| spare_arcs | Each switching input has an instance of its own for each level of the other input, which gives the arcs of both edges. One source drives every instance with the same ramp, 100 ps from rail to rail. Each output carries 4 fF and a delay runs from the input's 50% point to the output's. The XOR's worst is taken over both inputs, both edges and both levels of the other input (8 arcs), and the NAND's over its 4 arcs with the other input high. |
+
+The ratios divide our cell's figure by the kit cell's. The tie levels and the capacitances have limits of their own, so the benches print no ratio for them.
+
+| bench | figure | corner | ours | kit's | ratio |
+|---|---|---|---|---|---|
+| tie_dc | VDD minus L_HI, av_tiehi and sg13g2_tiehi (mV) | typical | 23.15 | 16.82 | |
+| | | slow | 32.11 | 24.80 | |
+| | | fast | 15.89 | 11.15 | |
+| tie_dc | L_LO minus VSS, av_tielo and sg13g2_tielo (mV) | typical | 15.75 | 8.06 | |
+| | | slow | 23.78 | 12.48 | |
+| | | fast | 12.50 | 6.32 | |
+| tie_dc | leakage, av_tiehi and sg13g2_tiehi (pA) | typical | 9.57 | 44.33 | 0.216 |
+| | | slow | 3.70 | 11.73 | 0.316 |
+| | | fast | 24.44 | 163.60 | 0.149 |
+| tie_dc | leakage, av_tielo and sg13g2_tielo (pA) | typical | 9.24 | 45.23 | 0.204 |
+| | | slow | 2.16 | 10.61 | 0.203 |
+| | | fast | 33.20 | 178.13 | 0.186 |
+| decap_ac | capacitance, av_decap_12 and sg13g2_decap_8 (fF) | typical | 104.17 | 35.71 | |
+| | | slow | 99.30 | 34.09 | |
+| | | fast | 108.13 | 37.03 | |
+| decap_ac | density (fF/um2) | typical | 4.785 | 2.811 | 1.702 |
+| | | slow | 4.561 | 2.684 | 1.699 |
+| | | fast | 4.966 | 2.915 | 1.704 |
+| decap_ac | leakage per fF (pA/fF) | typical | 17.38 | 18.33 | 0.948 |
+| | | slow | 5.159 | 5.309 | 0.972 |
+| | | fast | 55.73 | 59.72 | 0.933 |
+| spare_arcs | worst A/B to X, av_spare_x2n2 and sg13g2_xor2_1 (ps) | typical | 114.70 | 107.05 | 1.071 |
+| | | slow | 175.33 | 161.76 | 1.084 |
+| | | fast | 79.26 | 74.37 | 1.066 |
+| spare_arcs | worst C/D to Y, av_spare_x2n2 and sg13g2_nand2_1 (ps) | typical | 67.61 | 59.90 | 1.129 |
+| | | slow | 100.01 | 86.16 | 1.161 |
+| | | fast | 50.08 | 44.81 | 1.118 |
+
+The corners are typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. The figures are those of `signoff run signoff/avrow.toml --only spec -v` (signoff 1.6c, 2026-12-19), and `signoff sim signoff/avrow.toml BENCH --corner CORNER` gave the same at each corner on that date. Every row of these benches was met at every corner. The rows on av_decap_6 and av_decap_24 stay unmeasured until those cells are in the library, so `signoff sim` on decap_ac exits with 1 until then.
+
+The kit's figures check the method. Its ties drop 17, 25 and 11 mV and rise 8, 12 and 6 mV at the typical, slow and fast corners. sg13g2_decap_8 reads 35.7, 34.1 and 37.0 fF, 0.2 to 0.3 fF above the schematic-level figures in the av_decap_12 description (section Capacitance), because its extracted netlist includes the wiring.
+
+signoff takes these figures from the benches alone, so the bench tests in `make test` (`tests/test_benches.py`) measure them again in separate ngspice runs on the same extracted netlists at the typical corner. The tie levels are compared with a DC sweep of the load current, the capacitances with the charge that a 20 mV supply ramp in 10 ns draws, and the leakages and their ratios with runs of each cell alone that read the current at VSS. The choice of the worst arc is run on RC stand-ins whose slower inputs are A and C, and then B and D. A deck with an unknown cell, a deck with a line that does not parse and a missing layout must each leave the rows unmeasured and `signoff sim` failing.
+
 ## Figures
 
 | figure | value | run |
