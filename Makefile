@@ -18,7 +18,7 @@ AVROW := target/release/avrow
 CORNERS ?= typ,slow,fast
 JOBS ?= $(shell nproc)
 
-.PHONY: all avrow cells lef liberty lib tech test cargo-test unittest tapcheck accesscheck tielevel bench signoff clean
+.PHONY: all avrow cells lef liberty lib datasheets tech test cargo-test unittest tapcheck accesscheck tielevel bench signoff clean
 
 all: cells liberty
 
@@ -46,6 +46,17 @@ liberty: cells
 lib: liberty
 	for corner in $$($(PYTHON) char/characterise.py corners $(CORNERS)); do cp $(BUILD)/lib/avrow_$$corner.lib lib/ || exit 1; done
 	$(PYTHON) char/specify.py --lib lib/avrow_typ_1p20V_25C.lib --cell av_spare_x2n2 --verilog cells/av_spare_x2n2/av_spare_x2n2.v
+
+# from the committed Liberty and the spec values of the last signoff run (make signoff)
+LIB_FILES := $(foreach corner,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C,lib/avrow_$(corner).lib)
+SPEC_VALUES := $(BUILD)/signoff/avrow/spec/values.csv
+datasheets:
+	@test -f $(SPEC_VALUES) || { echo "datasheets: $(SPEC_VALUES) is missing; run make signoff first" >&2; exit 1; }
+	for cell in $(CELLS); do \
+	  $(PYTHON) char/datasheet.py --cell $$cell --lib $(LIB_FILES) --values $(SPEC_VALUES) \
+	    --run "make lib, committed in $$(git log -1 --format='%h, %cs' -- lib)" --bench-run "signoff run signoff/avrow.toml ($$(date -r $(SPEC_VALUES) +%F))" \
+	    -o datasheets/$$cell.md || exit 1; \
+	done
 
 tech: avrow
 	$(AVROW) tech -o tech/sg13g2.toml
