@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, and DR12 to DR14 from building the router, the spare cell and the decap. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
+Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, and DR15 from the characterisation. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - The locked limits judge three corners, but only typical and slow Liberty were planned, so fast was missing for the block's hold timing and 1.5 V Liberty would have been committed unjudged.
      - medium
      - ``make lib`` builds the three 1.2 V corners and ``make corners`` the 1.5 V ones as corners of their own in ``signoff/avrow.toml``. CI rebuilds every committed Liberty.
-     - Not built yet (pending ``avrow:liberty:run``, ``avrow:arcs:run``, ``plan:corners:1p5V``).
+     - The three 1.2 V corners: ``make liberty`` in ``make``, and signoff's liberty, arcs and rebuilt checks on ``lib/`` at each corner in ``.ci/run``. The 1.5 V corners are not built yet (pending ``plan:corners:1p5V``).
    * - DR7
      - A clock target set at zero slack in the project's own timing fails signoff whenever its extraction is slower.
      - medium
@@ -56,7 +56,7 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - ngspice with the kit's ``.spiceinit`` keeps two threads busy, which breaks one thread a run and costs CPU under ``make -j``.
      - medium
      - The project's copy of ``.spiceinit`` adds ``set num_threads=1``, and a test compares one run's CPU time with its wall time.
-     - Not built yet (characterisation step, pending ``plan:bench:tie_dc``).
+     - ``char/.spiceinit``, copied into every characterisation run, and the test ``test_one_thread_a_run`` in ``tests/test_char.py``, which runs a ring oscillator through the characteriser and fails when CPU time exceeds 1.25 times wall time (10.0 s in 5.1 s with two threads, a trial with the line changed). A second test fails when the copy is not the kit's file with the line added.
    * - DR10
      - msb is defined only as the phase MSB. Taken before the triangle register it leads tri by one clock (at FCW 64 the sample for phase 192 arrives with the MSB of phase 256), so the shaper inverts samples at every half cycle. Benches that compare tri alone pass.
      - high
@@ -76,9 +76,14 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - signoff's logic check asks every output of a cell with inputs for two levels. The spare's L_LO is a constant 0, so the check fails on it at every corner although the cell is right.
      - medium
      - The item stays open with a ``tool:`` reason. ``checks/tie_level.py`` holds all 16 input states of the spare's extracted netlist in ngspice at each 1.2 V corner and fails unless L_LO stays within 10% of the supply of VSS.
-     - ``make tielevel`` in ``make test`` and ``tests/test_tie_level.py`` (dividers at 9% and 11%, the farthest state in either order, an output that follows an input, garbled and missing netlists). Pending ``avrow:logic:av_spare_x2n2/*/verilog/L_LO``.
+     - ``make tielevel`` in ``make test`` and ``tests/test_tie_level.py`` (dividers at 9% and 11%, the farthest state in either order, an output that follows an input, garbled and missing netlists). Pending ``avrow:logic:av_spare_x2n2/*/verilog/L_LO`` and, since the Liberty came, ``avrow:logic:av_spare_x2n2/*/liberty/L_LO``.
    * - DR14
      - The plan puts poly columns on the site pitch, but a contact between two gates needs 0.51 um, and Metal1 at a contact column 0.255 um from a gate shuts out that gate's contact. The spare's outputs X and Y run in Metal1 from one diffusion row to the other, and nothing in Metal1 can cross them, so an input whose two gates lie on either side of such a run cannot be joined in Metal1 alone.
      - medium
      - Poly columns are placed freely on the 5 nm grid, neighbouring columns of one net are joined in poly, contacts can be kept to the rail side so Metal1 crosses the diffusion, and a gate's poly may carry a net under the Metal1 of another. The spare routes at 16 sites, the specification's ceiling, but misses its 12-site goal (``cells/av_spare_x2n2/README.md``).
      - signoff drc, lvs and abutment on av_spare_x2n2; the ``avrow-route`` tests.
+   * - DR15
+     - At the fast corner and 1 fF the spare's output edges take about 20 ps. With ngspice's default truncation-error limit and a 20 ps step ceiling, the characteriser measured the fall transition of B to X at 27.1 ps where signoff's own run read 21.8 ps (24% high, past the arcs check's 5%).
+     - medium
+     - The arc decks use gear integration with a truncation-error limit of 0.15 and a 100 ps step ceiling, which reads 21.8 ps.
+     - signoff's arcs check at every corner in ``.ci/run``; the RC stand-in test in ``tests/test_char.py``.

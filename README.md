@@ -5,7 +5,8 @@ avrow is a library of row infrastructure cells for the IHP SG13G2 process: well 
 ## Set-up
 
 ```
-make        # builds avrow and draws every built cell's GDS, LEF and access report into build/cells
+make        # builds avrow, draws every built cell's GDS, LEF and access report into build/cells
+            # and characterises the cells into build/lib
 make test   # cargo test, the Python unittest tests, the tap check, the access check and the tie level
 ```
 
@@ -89,9 +90,9 @@ lef21 3.0.0-pre.2 cannot read the kit's LEF (it stops at MANUFACTURINGGRID and P
 
 ```
 avrow tech -o tech/sg13g2.toml [--pdk-root DIR] [--flow-home DIR]
-avrow cell tap [--sites N] -o DIR [--report FILE]
-avrow cell decap --sites N -o DIR [--report FILE]
-avrow cell tiehi|tielo|spare -o DIR [--report FILE]
+avrow cell tap [--sites N] -o DIR [--report FILE] [--corner C]
+avrow cell decap --sites N -o DIR [--report FILE] [--corner C]
+avrow cell tiehi|tielo|spare -o DIR [--report FILE] [--corner C]
 avrow route cells/av_spare_x2n2/av_spare_x2n2.sym --grid m1m2 --report build/access.txt [-o DIR]
 avrow cell --help
 avrow route --help
@@ -99,7 +100,39 @@ avrow route --help
 
 `avrow cell` writes `<cell>.gds` and `<cell>.lef` into DIR, making DIR if needed, and `--report FILE` the access report: a line for the cell and its size, one line per distinct access point (cell, pin, x and y in um, Metal1 and Metal2 track) and one per signal pin with its count. `--sites` sets the tap's width, 2 or 3 sites, and the decap's, 5 to 45 sites; the ties and the spare have a fixed width. `avrow route` places and routes any stick layout and writes its report, and with `-o` its views. An unknown cell, a site count out of range, a `.sym` that does not parse, a net that cannot be connected, a pin with fewer than two access points, a report path that names one of the views or lies in a folder that does not exist, or a view whose place holds a folder stops the tool with an error. The views and the report are first written into a private temporary folder beside their targets and moved into place together under a lock on the folder, so a run leaves its whole set or nothing, and two runs into one folder leave a matching set from one of them.
 
+`--corner C` then characterises the drawn cell (see Characterisation). The corner is checked before anything is drawn. A characterisation that fails after drawing leaves the views in DIR, writes no Liberty or datasheet, and keeps its runs in `DIR/.char-<cell>-<corner>` for their logs. Only cells listed in `signoff/avrow.toml` can be characterised, because signoff extracts them.
+
 `avrow tech` stops, naming the file, on a kit file that is missing or cut short: a LEF file must end with `END LIBRARY`, and the GDS must run whole to its end-of-library record and, where it pads, to the end of a 2048-byte block.
+
+## Characterisation
+
+The Liberty files `lib/avrow_<corner>.lib` are made by the characteriser in `char/` at the three 1.2 V corners of the specification (typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, with the kit's `mos_tt`, `mos_ss` and `mos_ff` sections). It simulates the netlists that `signoff extract signoff/avrow.toml` writes from the layouts, the same netlists that signoff simulates when it judges the Liberty, and never another extraction.
+
+```
+make liberty                  # extract, characterise the five cells at three corners into build/lib
+make lib                      # the same, then copy into lib/ and rewrite the spare's specify block
+make lib CORNERS=typ,slow     # a subset; a corner is typ, slow, fast or its full name
+make datasheets               # datasheets/<cell>.md from lib/ and the last signoff run's spec values
+```
+
+`make` runs `make liberty`, and signoff's rebuilt check compares `lib/` with `build/lib/`, so a committed Liberty that no longer follows the layouts fails CI. Each ngspice run is one job of `char/char.mk`, with a folder of its own under `build/char/runs/<corner>/<cell>/<deck>`, and make runs them in parallel on every core (`JOBS=N` sets fewer). The project's `char/.spiceinit` is the kit's with `set num_threads=1` added, because the kit's setting keeps two threads busy in every run (review row DR9). A run that fails, prints no figure that the deck asks for, or prints one that does not parse stops the build with the cell, corner and deck named, and each result and Liberty file is written to a temporary name and then renamed, so nothing is left half written.
+
+The cells' functions, footprints and the kit's nearest cells are listed in `char/cells.toml`, and the pins come from each cell's LEF. For every output the characteriser finds each input that can switch it and each state of the other inputs that lets it. The XOR's arcs carry `when` conditions (A to X when B is 0, positive unate, and when B is 1, negative unate), and the NAND's need none.
+
+| figure | how it is measured |
+|---|---|
+| leakage | an operating point for every input state, the power that every source delivers, inputs included; `cell_leakage_power` is the mean of the states |
+| delay and transition | one transient run an arc, with one instance of the cell for each of the 7 by 7 points of the kit's grid (input transition 18.6 ps to 2.51 ns, load 1 fF to 0.3 pF), each on a supply of its own and driven by a straight ramp whose 20% to 80% time is the index; delay from 50% to 50%, transition from 20% to 80% |
+| internal energy | the charge that the cell's supply delivers over an edge, less the settled leakage and, for a rising output, the load's C V^2 |
+| pin capacitance | the input source's charge over an edge divided by the supply, at 96.6 ps and 23.4 fF, averaged over the side states, with the range over them |
+
+The transient runs use gear integration with a truncation-error limit of 0.15, because with the default limit the 20 ps edges at 1 fF were measured up to 5 ps late at the fast corner. Each output must settle within 2% of its rail before the next edge, or the run fails. The spare is marked `dont_use`, so synthesis never picks it, and the ties have the functions "1" and "0".
+
+The spare's Verilog model `cells/av_spare_x2n2/av_spare_x2n2.v` carries a `specify` block that `char/specify.py` writes from the typical Liberty, each delay taken at the table point of 96.6 ps and 23.4 fF. A test fails when the committed block differs from the committed Liberty.
+
+`avrow cell KIND -o DIR --corner C` draws the cell, extracts it from DIR with `signoff extract`, characterises it at corner C and writes `<cell>_<corner>.lib` and the datasheet `<cell>.md` into DIR.
+
+The characteriser's tests (`tests/test_char.py`) run it on stand-ins whose figures are known by hand: an output driven through 2.5 kohm up and 5 kohm down, so a swapped edge reads twice or half the delay, with 3 fF and 2 fF on the inputs, and a tie whose leakage is a resistor's. The leakage of the ties and the decap, which signoff does not simulate again because they have no arcs, is compared with the leakage that the tie_dc and decap_ac benches print. One test runs a ring oscillator through the characteriser's ngspice call and fails when the CPU time exceeds 1.25 times the wall time. With `set num_threads=2` in its place, the same test measured 10.0 s of CPU in 5.1 s.
 
 ## Benches
 
