@@ -109,6 +109,9 @@ class Cell:
         self.footprint = entry.get("footprint", name)
         self.dont_use = bool(entry.get("dont_use", False))
         signals = {pin: direction for pin, (direction, use) in pins.items() if use == "signal"}
+        for pin, direction in signals.items():
+            if direction not in ("input", "output"):
+                raise CharError(f"{name}: pin {pin} is {direction}; only inputs and outputs are characterised")
         for pin in signals:
             if pin not in self.ports:
                 raise CharError(f"LEF pin {pin} of {name} is not a port of its extracted netlist")
@@ -131,6 +134,9 @@ class Cell:
                 if read not in self.inputs:
                     raise CharError(f"{name}: the function of {pin} reads {read}, which is no input")
         self.arcs = [arc for pin, function in self.outputs.items() for arc in arcs(pin, function, self.inputs)]
+        for pin in self.inputs:
+            if not any(arc["pin"] == pin for arc in self.arcs):
+                raise CharError(f"{name}: input {pin} switches no output, so its capacitance would go unmeasured")
 
     @property
     def area(self):
@@ -153,6 +159,8 @@ def arc_name(arc):
 
 def models(corner, netlist):
     process, vdd, temp = CORNERS[corner]
+    if "PDK_ROOT" not in os.environ:
+        raise CharError("PDK_ROOT is not set")
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     return [
         f".lib {kit / 'cornerMOSlv.lib'} mos_{process}",

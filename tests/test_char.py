@@ -93,6 +93,11 @@ class Inputs(unittest.TestCase):
         with self.assertRaisesRegex(characterise.CharError, "reads Y, which is no input"):
             spare(table=table)
 
+    def test_an_input_that_switches_nothing_fails(self):
+        table = characterise.cell_table(CASES / "unread_input.toml")
+        with self.assertRaisesRegex(characterise.CharError, "input D switches no output"):
+            spare(table=table)
+
     def test_unknown_cell_fails(self):
         with self.assertRaisesRegex(characterise.CharError, "not in the cell table"):
             characterise.Cell("av_nokit", ROOT / "lef" / "av_tiehi.lef", CASES / "av_tiehi.spice", characterise.cell_table())
@@ -173,6 +178,11 @@ class Runs(unittest.TestCase):
             self.assertAlmostEqual(tables["fall_transition"][0][1] / (5e3 * load * math.log(4)), 1, delta=0.03)
             for edge in ("rise", "fall"):
                 self.assertAlmostEqual(tables[f"capacitance_{edge}"][1][1] / pin_capacitance, 1, delta=0.02)
+
+    def test_an_output_that_never_switches_fails(self):
+        cell = spare(CASES / "stuck.spice")
+        with self.assertRaisesRegex(characterise.CharError, "av_spare_x2n2 at typ_1p20V_25C, deck arc_X_A_B0: "):
+            characterise.run_job(cell, TYP, "arc_X_A_B0", fresh("stuck"))
 
     def test_leakage_of_a_resistive_stand_in(self):
         cell = characterise.Cell("av_tiehi", ROOT / "lef" / "av_tiehi.lef", CASES / "av_tiehi.spice", characterise.cell_table())

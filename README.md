@@ -126,7 +126,7 @@ The cells' functions, footprints and the kit's nearest cells are listed in `char
 | internal energy | the charge that the cell's supply delivers over an edge, less the settled leakage and, for a rising output, the load's C V^2 |
 | pin capacitance | the input source's charge over an edge divided by the supply, at 96.6 ps and 23.4 fF, averaged over the side states, with the range over them |
 
-The transient runs use gear integration with a truncation-error limit of 0.15, because with the default limit the 20 ps edges at 1 fF were measured up to 5 ps late at the fast corner. Each output must settle within 2% of its rail before the next edge, or the run fails. The spare is marked `dont_use`, so synthesis never picks it, and the ties have the functions "1" and "0".
+The transient runs use gear integration with a truncation-error limit of 0.15, because with the default limit the 20 ps edges at 1 fF were measured up to 5 ps late at the fast corner. Each output must settle within 2% of its rail before the next edge, or the run fails. The spare is marked `dont_use`, so synthesis never picks it, and the ties have the functions "1" and "0". av_tap's leakage reads 0 pW, because its extracted netlist holds no device (signoff's extraction reads `ntap1` and `ptap1` as wires), so the reverse-biased well diodes are not in its figure.
 
 The spare's Verilog model `cells/av_spare_x2n2/av_spare_x2n2.v` carries a `specify` block that `char/specify.py` writes from the typical Liberty, each delay taken at the table point of 96.6 ps and 23.4 fF. A test fails when the committed block differs from the committed Liberty.
 
