@@ -64,11 +64,15 @@ def cell_table(path=CHAR / "cells.toml"):
         raise CharError(f"cannot read the cell table {path}: {error}")
 
 
-def read_lef(path, cell):
+def read_text(path, what):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except OSError as error:
-        raise CharError(f"cannot read the LEF of {cell}: {error}")
+        raise CharError(f"cannot read {what}: {error}")
+
+
+def read_lef(path, cell):
+    text = read_text(path, f"the LEF of {cell}")
     macro = re.search(rf"^\s*MACRO {re.escape(cell)}\s*$(.*?)^\s*END {re.escape(cell)}\s*$", text, re.M | re.S)
     if not macro:
         raise CharError(f"{path} has no MACRO {cell}")
@@ -87,10 +91,7 @@ def read_lef(path, cell):
 
 
 def read_subckt(path, cell):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CharError(f"cannot read the extracted netlist of {cell}: {error}")
+    text = read_text(path, f"the extracted netlist of {cell}")
     match = re.search(rf"^\.subckt {re.escape(cell)} (.*)$", text, re.M | re.I)
     if not match:
         raise CharError(f"{path} has no subcircuit {cell}")

@@ -315,3 +315,27 @@ fn truncated_kit_files_stop_tech() {
         assert!(!file.exists());
     }
 }
+
+#[test]
+fn corner_is_checked_before_drawing() {
+    let out = scratch("corner_bad");
+    let target = out.join("cells");
+    let target = target.to_str().unwrap();
+    let cases: Vec<(Vec<&str>, &str)> = vec![
+        (vec!["cell", "tiehi", "--corner", "nokit", "-o", target], "unknown corner 'nokit'"),
+        (vec!["cell", "tiehi", "--corner", "typ,slow", "-o", target], "one corner"),
+        (vec!["cell", "tiehi", "--corner", "typ", "--char", "tests/cases/no_such_char.py", "-o", target], "cannot read the characteriser"),
+        (vec!["cell", "tiehi", "-o", target, "--corner"], "--corner needs a value"),
+    ];
+    refused_writing_nothing(&cases, &out);
+}
+
+#[test]
+fn corner_writes_liberty_and_datasheet() {
+    let out = scratch("corner");
+    let (ok, err) = avrow(&["cell", "tielo", "--corner", "slow", "-o", out.to_str().unwrap()]);
+    assert!(ok, "{}", err);
+    assert_eq!(listing(&out), ["av_tielo.gds", "av_tielo.lef", "av_tielo.md", "av_tielo_slow_1p08V_125C.lib"]);
+    let liberty = std::fs::read_to_string(out.join("av_tielo_slow_1p08V_125C.lib")).unwrap();
+    assert!(liberty.contains("library (avrow_slow_1p08V_125C)") && liberty.contains("function : \"0\";"), "{}", liberty);
+}
