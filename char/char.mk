@@ -6,11 +6,11 @@ SOURCES := --lef-dir $(BUILD)/cells --netlists $(NETLISTS)
 CHAR_CODE := $(wildcard char/*.py) char/cells.toml char/.spiceinit
 
 CORNER_NAMES := $(shell $(CHAR) corners $(CORNERS))
-JOBS := $(shell $(CHAR) jobs --corners $(CORNERS) --cells "$(CELLS)" $(SOURCES))
+RUNS := $(shell $(CHAR) jobs --corners $(CORNERS) --cells "$(CELLS)" $(SOURCES))
 ifeq ($(CORNER_NAMES),)
 $(error no corners to characterise from CORNERS=$(CORNERS))
 endif
-ifeq ($(JOBS),)
+ifeq ($(RUNS),)
 $(error the characteriser listed no runs for $(CELLS))
 endif
 
@@ -23,7 +23,7 @@ $(WORK)/%/result.json: $(NETLISTS)/$$(word 2,$$(subst /, ,$$*)).spice $(CHAR_COD
 	$(CHAR) run $* $(SOURCES) --work $(WORK)
 
 define corner_rule
-$(BUILD)/lib/avrow_$(1).lib: $(addprefix $(WORK)/,$(addsuffix /result.json,$(filter $(1)/%,$(JOBS)))) $(addprefix $(BUILD)/cells/,$(addsuffix .lef,$(CELLS)))
+$(BUILD)/lib/avrow_$(1).lib: $(addprefix $(WORK)/,$(addsuffix /result.json,$(filter $(1)/%,$(RUNS)))) $(addprefix $(BUILD)/cells/,$(addsuffix .lef,$(CELLS)))
 	$(CHAR) liberty --corner $(1) --cells "$(CELLS)" $(SOURCES) --work $(WORK) -o $$@
 endef
 $(foreach corner,$(CORNER_NAMES),$(eval $(call corner_rule,$(corner))))
