@@ -48,7 +48,7 @@ lib: liberty
 	$(PYTHON) char/specify.py --lib lib/avrow_typ_1p20V_25C.lib --cell av_spare_x2n2 --verilog cells/av_spare_x2n2/av_spare_x2n2.v
 
 # from the committed Liberty and the spec values of the last signoff run (make signoff)
-LIB_FILES := $(foreach corner,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C,lib/avrow_$(corner).lib)
+LIB_FILES = $(foreach corner,$(shell $(PYTHON) char/characterise.py corners typ,slow,fast),lib/avrow_$(corner).lib)
 SPEC_VALUES := $(BUILD)/signoff/avrow/spec/values.csv
 datasheets:
 	@test -f $(SPEC_VALUES) || { echo "datasheets: $(SPEC_VALUES) is missing; run make signoff first" >&2; exit 1; }

@@ -11,7 +11,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import datasheet  # noqa: E402
 import liberty  # noqa: E402
 from logic import Function, FunctionError, arcs, condition, states  # noqa: E402
 
@@ -491,6 +490,9 @@ def main(argv=None):
 
 
 def characterise_cell(name, corner, folder, jobs):
+    # the datasheet module reads cells and LEF through this one, so it is imported here
+    import datasheet
+
     for view in (f"{name}.gds", f"{name}.lef"):
         if not (folder / view).is_file():
             raise CharError(f"{folder / view} is missing")
@@ -509,7 +511,7 @@ def characterise_cell(name, corner, folder, jobs):
     write_liberty([cell], corner, work / "runs", library)
     try:
         datasheet.write(name, [library], None, sheet, run=f"`avrow cell --corner {corner}`")
-    except (datasheet.DatasheetError, liberty.LibertyError) as error:
+    except (datasheet.DatasheetError, CharError, liberty.LibertyError) as error:
         raise CharError(f"datasheet of {name}: {error}")
     os.replace(library, folder / library.name)
     os.replace(sheet, folder / sheet.name)

@@ -2,12 +2,12 @@
 import argparse
 import csv
 import os
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise  # noqa: E402
 import liberty  # noqa: E402
 from specify import POINT  # noqa: E402
 
@@ -21,16 +21,10 @@ class DatasheetError(Exception):
 
 def kit_sizes(names):
     lef = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
-    try:
-        text = lef.read_text()
-    except OSError as error:
-        raise DatasheetError(f"cannot read the kit's cell LEF: {error}")
     sizes = {}
     for name in names:
-        match = re.search(rf"^MACRO {re.escape(name)}\s*$.*?^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", text, re.M | re.S)
-        if not match:
-            raise DatasheetError(f"the kit's LEF has no {name}")
-        sizes[name] = (float(match.group(1)), float(match.group(2)))
+        width, height, _ = characterise.read_lef(lef, name)
+        sizes[name] = (width, height)
     return sizes
 
 
@@ -38,12 +32,15 @@ def read_values(path):
     """spec/values.csv of a signoff run: row, where, value, unit, netlist."""
     try:
         with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
+            reader = csv.DictReader(handle)
+            rows = list(reader)
     except OSError as error:
         raise DatasheetError(f"cannot read {path}: {error}")
+    if not {"row", "where", "value", "unit"} <= set(reader.fieldnames or []):
+        raise DatasheetError(f"{path} has no header row, where, value, unit")
     found = {}
     for number, record in enumerate(rows, start=2):
-        if None in record or not {"row", "where", "value", "unit"} <= set(record):
+        if None in record or None in record.values():
             raise DatasheetError(f"{path} line {number} does not parse")
         try:
             value = float(record["value"])
@@ -66,7 +63,7 @@ def number(value, digits=4):
 
 
 def write(name, libraries, values_path, output, run, bench_run=None, table_path=ROOT / "char" / "cells.toml"):
-    cells = tomllib.loads(Path(table_path).read_text())
+    cells = characterise.cell_table(table_path)
     if name not in cells:
         raise DatasheetError(f"{name} is not in {table_path}")
     entry = cells[name]
@@ -187,7 +184,7 @@ def main():
     args = parser.parse_args()
     try:
         write(args.cell, args.lib, args.values, args.output, args.run, args.bench_run)
-    except (DatasheetError, liberty.LibertyError, tomllib.TOMLDecodeError, OSError) as error:
+    except (DatasheetError, characterise.CharError, liberty.LibertyError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

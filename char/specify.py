@@ -16,17 +16,6 @@ class SpecifyError(Exception):
     pass
 
 
-def condition(when):
-    terms = []
-    for term in when.split("&"):
-        term = term.strip()
-        if term.startswith("!"):
-            terms.append(f"{term[1:]} == 1'b0")
-        else:
-            terms.append(f"{term} == 1'b1")
-    return " && ".join(terms)
-
-
 def block(library_path, cell_name, indent="  "):
     library = liberty.read(library_path)
     cell = library.one("cell", cell_name)
@@ -39,7 +28,10 @@ def block(library_path, cell_name, indent="  "):
             path = f"({timing.attributes['related_pin']} => {pin.args[0]})"
             delays = f"({rise.values()[POINT[0]][POINT[1]]:.4f}, {fall.values()[POINT[0]][POINT[1]]:.4f})"
             when = timing.attributes.get("when")
-            paths.append(f"{indent}  if ({condition(when)}) {path} = {delays};" if when else f"{indent}  {path} = {delays};")
+            if when and "sdf_cond" not in timing.attributes:
+                raise SpecifyError(f"arc {path} of {cell_name} has a when but no sdf_cond")
+            condition = timing.attributes.get("sdf_cond")
+            paths.append(f"{indent}  if ({condition}) {path} = {delays};" if when else f"{indent}  {path} = {delays};")
     if not paths:
         raise SpecifyError(f"{cell_name} has no timing arcs in {library_path}")
     lines = [

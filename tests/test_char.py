@@ -11,12 +11,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "char"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import characterise  # noqa: E402
 import datasheet  # noqa: E402
 import liberty  # noqa: E402
 import specify  # noqa: E402
 from logic import Function, FunctionError, arcs  # noqa: E402
+from test_benches import signoff_sim  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "char"
 RUNS = ROOT / "build" / "tests" / "char"
@@ -296,20 +298,9 @@ class LeakageAgainstBenches(unittest.TestCase):
 
     @staticmethod
     def bench(name):
-        out = fresh(f"bench_{name}")
-        result = subprocess.run(["signoff", "sim", "signoff/avrow.toml", name, "--corner", TYP, "--out", str(out), "-j", "1"],
-                                cwd=ROOT, capture_output=True, text=True)
-        log = out / "spec" / name / TYP / "run.log"
-        if not log.is_file():
-            raise AssertionError(f"signoff sim {name} left no run.log:\n{result.stdout}{result.stderr}")
-        printed = {}
-        for line in log.read_text().splitlines():
-            parts = line.split("=")
-            if len(parts) == 2:
-                try:
-                    printed[parts[0].strip()] = float(parts[1].split()[0])
-                except (ValueError, IndexError):
-                    pass
+        result, printed, run_dir = signoff_sim(name, fresh(f"bench_{name}"))
+        if not printed:
+            raise AssertionError(f"signoff sim {name} printed no figure:\n{result.stdout}{result.stderr}")
         return printed
 
     def leakage(self, cell):
@@ -336,6 +327,10 @@ class Views(unittest.TestCase):
             datasheet.read_values(CASES / "garbled_values.csv")
         with self.assertRaisesRegex(datasheet.DatasheetError, "cannot read"):
             datasheet.read_values(CASES / "missing.csv")
+        with self.assertRaisesRegex(datasheet.DatasheetError, "line 2 does not parse"):
+            datasheet.read_values(CASES / "short_values.csv")
+        with self.assertRaisesRegex(datasheet.DatasheetError, "no header"):
+            datasheet.read_values(CASES / "headless_values.csv")
 
     def test_datasheet_gives_least_and_greatest_leakage(self):
         output = fresh("datasheet") / "av_spare_x2n2.md"
