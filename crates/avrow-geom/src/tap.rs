@@ -23,8 +23,9 @@ pub fn draw_tap(tech: &Tech, sites: u32) -> Result<Cell, Error> {
     ];
     frame(tech, &mut cell);
 
-    // a neighbour's pSD reaches psd_side into the cell, so the deepened n+ stays clear of it
-    let inset = (nm(w.psd_side) + tech.rule("pSD.d1")).max(half_up(tech.rule("Act.b")));
+    // a neighbour may draw pSD up to psd_reach into the cell over its p-channel rows; the
+    // deepened n+ keeps pSD.d1 from that, or the kit's DRC reads a butted tie (pSD.e)
+    let inset = (nm(w.psd_reach) + tech.rule("pSD.d1")).max(half_up(tech.rule("Act.b")));
     // the deepened pSD stays half of pSD.b from each side, so two taps side by side keep pSD.b
     let psd_inset = half_up(tech.rule("pSD.b"));
     let enclose = tech.rule("pSD.c1");

@@ -120,3 +120,20 @@ fn pieces_join_on_sides_not_corners() {
     cell.metal("A", corner[1]);
     assert!(connected(&cell).unwrap_err().0.contains("net A"));
 }
+
+#[test]
+fn tap_n_tie_keeps_clear_of_the_farthest_neighbour_psd() {
+    let tech = tech();
+    let clearance = nm(tech.wells.psd_reach) + tech.rule("pSD.d1");
+    assert_eq!(clearance, 330);
+    for sites in TAP_SITES {
+        let cell = draw_tap(&tech, sites).unwrap();
+        let in_well = |r: &Rect| r.y0 >= nm(tech.wells.nwell_bottom);
+        // the strip under VDD runs side to side as the kit's does; only the deepened part is held in
+        let deepened: Vec<Rect> =
+            cell.on(Layer::Activ).map(|s| s.rect).filter(|r| in_well(r) && r.y0 < nm(tech.wells.ntie_bottom)).collect();
+        assert_eq!(deepened.len(), 1, "{} sites", sites);
+        let r = deepened[0];
+        assert!(r.x0 >= clearance && cell.width - r.x1 >= clearance, "{} sites: {:?}", sites, r);
+    }
+}

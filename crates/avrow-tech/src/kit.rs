@@ -328,12 +328,20 @@ fn wells(path: &Path, site: &Site) -> Result<Wells> {
     let height = crate::nm(site.height) as i32;
     let (mut nwell, mut ntie, mut ptie, mut psd_tie, mut psd) = (vec![], vec![], vec![], vec![], vec![]);
     let mut cells = 0;
+    let mut psd_reach = 0;
     for cell in &library.structs {
         let mut boxes: Vec<(i16, i16, Box4)> = Vec::new();
+        let mut psd_span: Option<(i32, i32)> = None;
         for element in &cell.elems {
             if let GdsElement::GdsBoundary(b) = element {
                 if let Some(r) = rectangle(&b.xy) {
                     boxes.push((b.layer, b.datatype, r));
+                }
+                if (b.layer, b.datatype) == (14, 0) {
+                    for p in &b.xy {
+                        let (low, high) = psd_span.unwrap_or((p.x, p.x));
+                        psd_span = Some((low.min(p.x), high.max(p.x)));
+                    }
                 }
             }
         }
@@ -343,6 +351,9 @@ fn wells(path: &Path, site: &Site) -> Result<Wells> {
         }
         cells += 1;
         let width = boundary.2;
+        if let Some((low, high)) = psd_span {
+            psd_reach = psd_reach.max(-low).max(high - width);
+        }
         for &(layer, datatype, (x0, y0, x1, y1)) in &boxes {
             let side = -x0;
             let full = x1 - width == side;
@@ -378,6 +389,7 @@ fn wells(path: &Path, site: &Site) -> Result<Wells> {
         psd_bottom: u(psd.0),
         psd_top: u(psd.1),
         psd_side: u(psd.2),
+        psd_reach: u(psd_reach),
     })
 }
 

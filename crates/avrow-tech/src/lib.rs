@@ -89,6 +89,8 @@ pub struct Wells {
     pub psd_bottom: f64,
     pub psd_top: f64,
     pub psd_side: f64,
+    /// The farthest any of those cells draws pSD past either side.
+    pub psd_reach: f64,
 }
 
 /// Rule values the geometry uses, named as in the kit's DRC deck.
@@ -139,7 +141,7 @@ impl Tech {
             ("Metal1 width", self.metal1.width),
             ("Metal2 width", self.metal2.width),
         ] {
-            if !(value > 0.0) {
+            if value.is_nan() || value <= 0.0 {
                 return error(format!("{} must be positive, not {}", what, value));
             }
         }
