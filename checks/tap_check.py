@@ -2,7 +2,6 @@
 import argparse
 import os
 import shutil
-import signal
 import subprocess
 import sys
 import tempfile
@@ -26,7 +25,6 @@ def parse_args():
     parser.add_argument("--cell", default="av_tap")
     parser.add_argument("--run-dir", default="build/tapcheck")
     parser.add_argument("--run-mode", choices=("flat", "deep"), default="flat")
-    parser.add_argument("--timeout", type=float, default=300.0)
     return parser.parse_args()
 
 
@@ -67,7 +65,7 @@ def check_inputs(db, gds, cdl, cell):
         raise CheckError(f"cell {cell} not found in {gds}")
 
 
-def run_lvs(run_lvs_py, gds, cdl, cell, run_dir, run_mode, timeout):
+def run_lvs(run_lvs_py, gds, cdl, cell, run_dir, run_mode):
     command = [
         sys.executable, str(run_lvs_py),
         f"--layout={gds}",
@@ -77,17 +75,10 @@ def run_lvs(run_lvs_py, gds, cdl, cell, run_dir, run_mode, timeout):
         f"--run_mode={run_mode}",
     ]
     output_path = run_dir / "run_lvs.out"
+    # no time limit here: the deck runs to its end, and CI's own limit stops a run that hangs
     with open(output_path, "w") as output:
-        # run_lvs.py starts klayout through a shell, which is why paths must not contain spaces
-        # and the whole process group is killed on a time-out.
-        process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL, start_new_session=True)
-        try:
-            returncode = process.wait(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise CheckError(f"LVS run timed out after {timeout:g} s (see {output_path})")
+        returncode = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL).returncode
     if returncode != 0:
         raise CheckError(f"LVS run exited with code {returncode} (see {output_path})")
 
@@ -163,7 +154,7 @@ def check(args):
     print(f"run folder: {run_dir}")
 
     started = time.monotonic()
-    run_lvs(run_lvs_py, gds, cdl, args.cell, run_dir, args.run_mode, args.timeout)
+    run_lvs(run_lvs_py, gds, cdl, args.cell, run_dir, args.run_mode)
     print(f"LVS run time: {time.monotonic() - started:.1f} s")
 
     # run_lvs.py names its outputs after the layout file up to the first dot

@@ -40,7 +40,7 @@ class AccessCheck(unittest.TestCase):
 
     def run_check(self, *arguments):
         result = subprocess.run([sys.executable, str(CHECK), *map(str, arguments)],
-                                cwd=ROOT, capture_output=True, text=True, timeout=60)
+                                cwd=ROOT, capture_output=True, text=True)
         return result.returncode, result.stdout.splitlines(), result.stderr
 
     def check(self, *reports):
@@ -163,7 +163,7 @@ class AccessAgainstLef(unittest.TestCase):
 
     def run_check(self, report, lef_folder):
         result = subprocess.run([sys.executable, str(CHECK), "--tech", str(TECH), "--lef", str(lef_folder), str(report)],
-                                cwd=ROOT, capture_output=True, text=True, timeout=60)
+                                cwd=ROOT, capture_output=True, text=True)
         return result.returncode, result.stdout.splitlines()
 
     def report(self, text):

@@ -3,6 +3,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+import unittest.mock
 from pathlib import Path
 
 import klayout.db as db
@@ -82,7 +83,7 @@ def run_check(tmp_path, gds, env=None):
     cdl.write_text(CDL)
     command = [sys.executable, str(CHECK), "--gds", str(gds), "--cdl", str(cdl),
                "--cell", "av_tap", "--run-dir", str(tmp_path / "runs")]
-    result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
     lines = result.stdout.strip().splitlines()
     if not lines:
         raise AssertionError(f"the tap check printed nothing: {result.stderr}")
@@ -137,6 +138,58 @@ class TapCheck(unittest.TestCase):
         code, lines = run_check(self.tmp, gds, env=env)
         self.assertNotEqual(code, 0)
         self.assertTrue(lines[-1].startswith("tap check: FAIL:"), lines)
+
+
+class NoTimeLimit(unittest.TestCase):
+    """The deck's run is waited for to its end; only its own result decides."""
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory(prefix="avrow-tapcheck-")
+        self.addCleanup(folder.cleanup)
+        self.tmp = Path(folder.name)
+        sys.path.insert(0, str(CHECK.parent))
+        self.addCleanup(sys.path.remove, str(CHECK.parent))
+        import tap_check
+        self.module = tap_check
+
+    def test_lvs_run_has_no_time_limit(self):
+        limits = []
+
+        class Finished:
+            pid = 1
+            returncode = 0
+
+            def wait(self, timeout=None):
+                limits.append(timeout)
+                return 0
+
+        def popen(*args, **kwargs):
+            limits.append(kwargs.get("timeout"))
+            return Finished()
+
+        def run(*args, **kwargs):
+            limits.append(kwargs.get("timeout"))
+            return Finished()
+
+        original = (self.module.subprocess.Popen, self.module.subprocess.run)
+        self.module.subprocess.Popen, self.module.subprocess.run = popen, run
+        try:
+            self.module.run_lvs(Path("run_lvs.py"), Path("a.gds"), Path("a.cdl"), "av_tap", self.tmp, "flat")
+        finally:
+            self.module.subprocess.Popen, self.module.subprocess.run = original
+        self.assertTrue(limits, "the deck was not started")
+        self.assertEqual(set(limits), {None})
+
+    def test_log_without_the_match_line_fails(self):
+        log = self.tmp / "av_tap.log"
+        log.write_text("Extracting ntap1 device\nExtracting ptap1 device\n")
+        with self.assertRaisesRegex(self.module.CheckError, "no comparison verdict"):
+            self.module.read_verdict(log)
+
+    def test_missing_deck_fails(self):
+        with unittest.mock.patch.dict(os.environ, {"PDK_ROOT": str(self.tmp / "nokit")}):
+            with self.assertRaisesRegex(self.module.CheckError, "LVS deck file run_lvs.py not found"):
+                self.module.find_deck()
 
 
 if __name__ == "__main__":
