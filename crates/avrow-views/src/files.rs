@@ -4,7 +4,8 @@
 //! after the process and a counter, so concurrent runs never share a temporary name. The
 //! files are then moved into place while the run holds an exclusive lock on each target
 //! folder, so two runs writing into one folder never interleave their moves. A failed move
-//! puts back what was there before, and folders the run made are removed again.
+//! puts back what was there before, and folders the run made are removed again. A run that
+//! was killed leaves its private folder behind; the next run into that folder removes it.
 
 use std::fs::{self, File};
 use std::io;
@@ -93,6 +94,74 @@ fn private_folder(folder: &Path) -> Result<PathBuf, String> {
     }
 }
 
+/// The process id in a private folder's name, `.avrow-<pid>-<n>`.
+fn leftover_pid(name: &str) -> Option<u32> {
+    let (pid, run) = name.strip_prefix(".avrow-")?.split_once('-')?;
+    let digits = |text: &str| !text.is_empty() && text.bytes().all(|b| b.is_ascii_digit());
+    if !digits(pid) || !digits(run) {
+        return None;
+    }
+    pid.parse().ok()
+}
+
+fn process_alive(pid: u32) -> bool {
+    // without /proc no process can be told to have ended, so every folder is left alone
+    if !Path::new("/proc/self").exists() {
+        return true;
+    }
+    Path::new("/proc").join(pid.to_string()).exists()
+}
+
+/// Removes the private folders in `folder` whose process has ended, and returns a line for
+/// each one it could not remove.
+fn sweep_leftovers(
+    folder: &Path,
+    alive: &dyn Fn(u32) -> bool,
+    remove: &dyn Fn(&Path) -> io::Result<()>,
+) -> Vec<String> {
+    let entries = match fs::read_dir(folder) {
+        Ok(entries) => entries,
+        Err(e) => return vec![format!("cannot list {} for leftover folders: {}", folder.display(), e)],
+    };
+    let mut notes = Vec::new();
+    for entry in entries {
+        let entry = match entry {
+            Ok(entry) => entry,
+            Err(e) => {
+                notes.push(format!("cannot list {} for leftover folders: {}", folder.display(), e));
+                continue;
+            }
+        };
+        let Some(pid) = entry.file_name().to_str().and_then(leftover_pid) else { continue };
+        if alive(pid) {
+            continue;
+        }
+        let path = entry.path();
+        match fs::symlink_metadata(&path) {
+            Ok(meta) if meta.is_dir() => {
+                if let Err(e) = remove(&path) {
+                    notes.push(format!("could not remove the leftover folder {}: {}", path.display(), e));
+                }
+            }
+            Ok(_) => notes.push(format!(
+                "could not remove {}: it has the name of a leftover folder but is not a folder, so it is left in place",
+                path.display()
+            )),
+            Err(e) => notes.push(format!("could not remove the leftover folder {}: {}", path.display(), e)),
+        }
+    }
+    notes
+}
+
+/// Takes the folder's lock and sweeps it, so no run is between writing and moving there.
+fn sweep_locked(folder: &Path) -> Vec<String> {
+    let lock = File::open(folder).and_then(|f| f.lock().map(|()| f));
+    match lock {
+        Ok(_held) => sweep_leftovers(folder, &process_alive, &|path| fs::remove_dir_all(path)),
+        Err(e) => vec![format!("cannot lock {} to remove leftover folders: {}", folder.display(), e)],
+    }
+}
+
 struct Target {
     given: PathBuf,
     path: PathBuf,
@@ -131,6 +200,11 @@ pub fn write_set(files: &[(PathBuf, Vec<u8>)], make: Option<&Path>) -> Result<()
     }
     // a fixed order of locks, so two runs over the same folders cannot wait on each other
     folders.sort();
+    for folder in &folders {
+        for note in sweep_locked(folder) {
+            eprintln!("avrow: {}", note);
+        }
+    }
     let mut privates: Vec<PathBuf> = Vec::new();
     for folder in &folders {
         match private_folder(folder) {
@@ -278,5 +352,46 @@ mod tests {
         assert!(err.contains("is the same file as"), "{}", err);
         assert!(listing(&folder).is_empty());
         fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn private_folder_names() {
+        assert_eq!(leftover_pid(".avrow-123-4"), Some(123));
+        for name in [".avrow-12x-4", ".avrow-123-", ".avrow--4", "avrow-1-2", ".avrow-+1-2", ".avrow-1-2.old"] {
+            assert_eq!(leftover_pid(name), None, "{}", name);
+        }
+    }
+
+    #[test]
+    fn sweep_removes_only_ended_runs_and_names_what_it_left() {
+        let folder = scratch("sweep");
+        for name in [".avrow-10-0", ".avrow-20-0", ".avrow-40-0", ".avrow-50-7"] {
+            fs::create_dir(folder.join(name)).unwrap();
+            fs::write(folder.join(name).join("0.new"), b"part").unwrap();
+        }
+        fs::write(folder.join(".avrow-30-0"), b"a file").unwrap();
+        fs::write(folder.join("a.gds"), b"view").unwrap();
+        let alive = |pid: u32| pid == 20;
+        // the folder of process 40 stands for one that cannot be removed
+        let remove = |path: &Path| {
+            if path.ends_with(".avrow-40-0") {
+                Err(io::Error::new(io::ErrorKind::PermissionDenied, "permission denied"))
+            } else {
+                fs::remove_dir_all(path)
+            }
+        };
+        let notes = sweep_leftovers(&folder, &alive, &remove);
+        assert_eq!(listing(&folder), [".avrow-20-0", ".avrow-30-0", ".avrow-40-0", "a.gds"]);
+        assert_eq!(notes.len(), 2, "{:?}", notes);
+        assert!(notes.iter().any(|n| n.contains(".avrow-30-0") && n.contains("not a folder")), "{:?}", notes);
+        assert!(notes.iter().any(|n| n.contains(".avrow-40-0") && n.contains("permission denied")), "{:?}", notes);
+        fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn sweep_of_an_unreadable_folder_says_so() {
+        let folder = scratch("unlisted").join("absent");
+        let notes = sweep_leftovers(&folder, &|_| false, &|path| fs::remove_dir_all(path));
+        assert!(notes.len() == 1 && notes[0].contains("cannot list"), "{:?}", notes);
     }
 }

@@ -339,3 +339,38 @@ fn corner_writes_liberty_and_datasheet() {
     let liberty = std::fs::read_to_string(out.join("av_tielo_slow_1p08V_125C.lib")).unwrap();
     assert!(liberty.contains("library (avrow_slow_1p08V_125C)") && liberty.contains("function : \"0\";"), "{}", liberty);
 }
+
+/// The id of a process that has ended: a child started and waited for.
+fn ended_pid() -> u32 {
+    let mut child = Command::new("true").spawn().unwrap();
+    let pid = child.id();
+    child.wait().unwrap();
+    pid
+}
+
+#[test]
+fn leftovers_of_ended_runs_are_removed() {
+    let out = scratch("leftovers");
+    let dead = format!(".avrow-{}-0", ended_pid());
+    let live = format!(".avrow-{}-0", std::process::id());
+    for name in [&dead, &live] {
+        std::fs::create_dir(out.join(name)).unwrap();
+        std::fs::write(out.join(name).join("0.new"), b"part").unwrap();
+    }
+    let (ok, err) = avrow(&["cell", "tap", "-o", out.to_str().unwrap()]);
+    assert!(ok, "{}", err);
+    assert_eq!(listing(&out), [live.as_str(), "av_tap.gds", "av_tap.lef"]);
+    assert!(!err.contains("could not remove"), "{}", err);
+}
+
+#[test]
+fn a_leftover_name_that_is_a_file_is_named_and_kept() {
+    let out = scratch("leftover_file");
+    let name = format!(".avrow-{}-1", ended_pid());
+    std::fs::write(out.join(&name), b"not a folder").unwrap();
+    let (ok, err) = avrow(&["cell", "tap", "-o", out.to_str().unwrap()]);
+    assert!(ok, "{}", err);
+    assert!(err.contains("could not remove") && err.contains(&name), "{}", err);
+    assert_eq!(listing(&out), [name.as_str(), "av_tap.gds", "av_tap.lef"]);
+}
+
