@@ -7,7 +7,6 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -450,11 +449,6 @@ def parse_args(argv):
     lib.add_argument("--work", required=True, type=Path)
     lib.add_argument("-o", "--output", required=True, type=Path)
 
-    cell = commands.add_parser("cell", help="extract, characterise and write Liberty for one cell drawn into a folder")
-    cell.add_argument("--cell", required=True)
-    cell.add_argument("--corner", required=True)
-    cell.add_argument("--dir", required=True, type=Path, help="the folder holding CELL.gds and CELL.lef")
-    cell.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     return parser.parse_args(argv)
 
 
@@ -481,41 +475,10 @@ def main(argv=None):
         elif args.command == "liberty":
             corner, = corner_names(args.corner)
             write_liberty(load_cells(args.cells.split(), args.lef_dir, args.netlists), corner, args.work, args.output)
-        elif args.command == "cell":
-            characterise_cell(args.cell, corner_names(args.corner)[0], args.dir.resolve(), args.jobs)
     except CharError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0
-
-
-def characterise_cell(name, corner, folder, jobs):
-    # the datasheet module reads cells and LEF through this one, so it is imported here
-    import datasheet
-
-    for view in (f"{name}.gds", f"{name}.lef"):
-        if not (folder / view).is_file():
-            raise CharError(f"{folder / view} is missing")
-    work = folder / f".char-{name}-{corner}"
-    if work.exists():
-        shutil.rmtree(work)
-    netlists = work / "netlists"
-    extract([name], folder, netlists, work / "extract", jobs)
-    cell, = load_cells([name], folder, netlists)
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        list(pool.map(lambda deck: run_job(cell, corner, deck, work / "runs"), cell.decks()))
-
-    # both files are made in the work folder and moved in together
-    library = work / f"{name}_{corner}.lib"
-    sheet = work / f"{name}.md"
-    write_liberty([cell], corner, work / "runs", library)
-    try:
-        datasheet.write(name, [library], None, sheet, run=f"`avrow cell --corner {corner}`")
-    except (datasheet.DatasheetError, CharError, liberty.LibertyError) as error:
-        raise CharError(f"datasheet of {name}: {error}")
-    os.replace(library, folder / library.name)
-    os.replace(sheet, folder / sheet.name)
-    shutil.rmtree(work)
 
 
 if __name__ == "__main__":

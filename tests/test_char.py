@@ -313,6 +313,32 @@ class LeakageAgainstBenches(unittest.TestCase):
             self.assertAlmostEqual(self.leakage(cell) / (current * vdd), 1, delta=0.03, msg=cell)
 
 
+def imported(path):
+    """Every module a Python file imports, at any depth of its code."""
+    import ast
+
+    names = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            names.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom):
+            names.add(node.module)
+    return names
+
+
+class Layers(unittest.TestCase):
+    def test_one_import_direction(self):
+        self.assertFalse(imported(ROOT / "char" / "characterise.py") & {"datasheet", "cell", "specify"})
+        self.assertFalse(imported(ROOT / "char" / "datasheet.py") & {"cell"})
+        self.assertTrue({"characterise", "datasheet"} <= imported(ROOT / "char" / "cell.py"))
+
+    def test_cell_command_refuses_an_unknown_corner(self):
+        result = subprocess.run([sys.executable, str(ROOT / "char" / "cell.py"), "corners", "nokit"],
+                                capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("unknown corner 'nokit'", result.stderr)
+
+
 class Views(unittest.TestCase):
     def test_committed_specify_block_matches_the_committed_liberty(self):
         verilog = ROOT / "cells" / "av_spare_x2n2" / "av_spare_x2n2.v"

@@ -72,9 +72,9 @@ Draws one cell and writes <cell>.gds and <cell>.lef into DIR, making DIR if need
   --report FILE    also write the access report: one line per access point and one per pin
                    with its count; FILE's folder must exist and FILE may not be one of the views
   --corner C       then characterise the cell at corner C (typ, slow, fast or the full name,
-                   such as typ_1p20V_25C) with char/characterise.py, which extracts it with
+                   such as typ_1p20V_25C) with char/cell.py, which extracts it with
                    signoff, and write <cell>_<corner>.lib and the datasheet <cell>.md into DIR
-  --char FILE      the characteriser (default: char/characterise.py); $PYTHON runs it
+  --char FILE      the characteriser (default: char/cell.py); $PYTHON runs it
                    (default: python3)
 
 The defaults are relative paths, so run avrow from the repository root or give --tech,
@@ -197,7 +197,7 @@ fn cell(mut options: Options) -> Result<(), String> {
         return Err(format!("avrow cell needs exactly one cell kind ({})", avrow::KINDS));
     };
     let tech = load_tech(given_tech)?;
-    let characteriser = Characteriser { script: PathBuf::from(given_char.clone().unwrap_or_else(|| "char/characterise.py".into())) };
+    let characteriser = Characteriser { script: PathBuf::from(given_char.clone().unwrap_or_else(|| "char/cell.py".into())) };
     let corner = match corner {
         None => None,
         Some(corner) => Some(characteriser.corner(&corner).map_err(|e| {
