@@ -126,7 +126,7 @@ pub fn lef_macro(cell: &Cell, role: Role) -> LefMacro {
     }
     let obstructions: Vec<Rect> = cell
         .on(Layer::Metal1)
-        .filter(|s| !s.net.as_deref().map_or(false, |n| cell.is_port(n)))
+        .filter(|s| !s.net.as_deref().is_some_and(|n| cell.is_port(n)))
         .map(|s| s.rect)
         .collect();
     if !obstructions.is_empty() {

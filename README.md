@@ -48,6 +48,16 @@ av_decap_6, av_decap_24 and av_antenna_2 are not in the library yet and stand in
 
 The ties use two transistors. In av_tiehi a diode-connected n-channel device (0.30 um) holds the gate of a 0.90 um p-channel pull-up near VSS, and av_tielo mirrors this with a 0.30 um p-channel diode and a 0.50 um n-channel pull-down. Neither output drives a gate straight from a rail. The tap deepens both tie strips inside the cell, adds a second row of contacts on each and widens the rails over them. Its `ntap1` and `ptap1` are recognised by the kit's texts `well` and `sub!` on the TEXT layer and a Substrate shape over the p+ tie.
 
+The deepened n+ tie (y = 3.29 to 3.63 um) starts 0.33 um from each side. Some kit cells draw pSD over their p-channel rows up to 0.30 um past their sides (sg13g2_ebufn_2 and sg13g2_slgcp_1), and n+ diffusion must keep pSD.d1 (0.03 um) from it, or the kit's DRC reads a butted tie and flags pSD.e. `avrow tech` reads that reach from the kit's GDS as `psd_reach`. The earlier tap started the deepened n+ 0.105 um from each side and failed signoff's abutment item beside those cells. With the narrower strip the deepened row holds two contacts instead of three.
+
+The tap's tie resistances below are calculated by hand. Each tie is the kit's `ntap1` or `ptap1` formula (980 ohm um2 over the tie's area in parallel with 980 ohm um over its perimeter, as the kit's schematic symbols compute it) on the area and perimeter that the kit's LVS deck extracts (the netlist in `cells/av_tap/av_tap.cdl`), in series with its contacts in parallel at 17 ohm each (contact to diffusion in the kit's Magic extraction rules, typical).
+
+| tie | contacts | area (um2) | perimeter (um) | tie (ohm) | contacts (ohm) | total (ohm) |
+|---|---|---|---|---|---|---|
+| well (`ntap1`), before | 6 | 0.8502 | 4.16 | 195.6 | 2.8 | 198.4 |
+| well (`ntap1`), now | 5 | 0.6972 | 4.16 | 201.8 | 3.4 | 205.2 |
+| substrate (`ptap1`), before and now | 6 | 0.7958 | 4.16 | 197.7 | 2.8 | 200.6 |
+
 ### Pin access
 
 | cell | pin | access points | where (x in um, Metal1 tracks) |
@@ -80,7 +90,9 @@ row nmos w=0.30 from=0 VSS X X
 
 ## Template
 
-`tech/sg13g2.toml` is written by `avrow tech -o tech/sg13g2.toml` (`make tech`) from the kit's technology and standard-cell LEF, the kit's DRC rule values and the platform's `make_tracks.tcl`. A test fails when it differs from a fresh read. The well and tie-strip extents are the ones most of the kit's cells draw (NWell from y = 1.75 to 4.17 um and 0.24 um past each side).
+`tech/sg13g2.toml` is written by `avrow tech -o tech/sg13g2.toml` (`make tech`) from the kit's technology and standard-cell LEF, the kit's DRC rule values and the platform's `make_tracks.tcl`. A test fails when it differs from a fresh read. The well and tie-strip extents are the ones most of the kit's cells draw (NWell from y = 1.75 to 4.17 um and 0.24 um past each side). `psd_reach` is the farthest that any of them draws pSD past a side.
+
+`tech/kit_reach.py` lists how far each of the kit's cells draws pSD, NWell and Activ past the left and right side of its prBoundary, and `--abuts` prints the cells of farthest reach as the `library.abuts` list of `signoff/avrow.toml`, so signoff's abutment item places avrow's cells beside them. A test fails when that list differs from the script's output. On the kit here the script read pSD 0.30 um past both sides in sg13g2_ebufn_2 and sg13g2_slgcp_1, NWell 0.30 um past the left side in sg13g2_slgcp_1 and the right in sg13g2_dlhq_1, and no Activ past either side. Most cells draw pSD 0.07 um past each side.
 
 The platform's track file gives Metal1 a 0.48 um pitch and Metal2 0.42 um, which does not fit the kit's cells. avrow uses the technology LEF's pitches instead (Metal1 horizontal at 0.42 um, Metal2 vertical at 0.48 um, both from the cell origin). Access points use Metal1 tracks 2 to 7, because tracks 0, 1, 8 and 9 are too close to the rails for a Via1 landing, and never the Metal2 tracks on the cell's edges.
 
@@ -98,7 +110,7 @@ avrow cell --help
 avrow route --help
 ```
 
-`avrow cell` writes `<cell>.gds` and `<cell>.lef` into DIR, making DIR if needed, and `--report FILE` the access report: a line for the cell and its size, one line per distinct access point (cell, pin, x and y in um, Metal1 and Metal2 track) and one per signal pin with its count. `--sites` sets the tap's width, 2 or 3 sites, and the decap's, 5 to 45 sites; the ties and the spare have a fixed width. `avrow route` places and routes any stick layout and writes its report, and with `-o` its views. An unknown cell, a site count out of range, a `.sym` that does not parse, a net that cannot be connected, a pin with fewer than two access points, a report path that names one of the views or lies in a folder that does not exist, or a view whose place holds a folder stops the tool with an error. The views and the report are first written into a private temporary folder beside their targets and moved into place together under a lock on the folder, so a run leaves its whole set or nothing, and two runs into one folder leave a matching set from one of them.
+`avrow cell` writes `<cell>.gds` and `<cell>.lef` into DIR, making DIR if needed, and `--report FILE` the access report: a line for the cell and its size, one line per distinct access point (cell, pin, x and y in um, Metal1 and Metal2 track) and one per signal pin with its count. `--sites` sets the tap's width, 2 or 3 sites, and the decap's, 5 to 45 sites; the ties and the spare have a fixed width. `avrow route` places and routes any stick layout and writes its report, and with `-o` its views. An unknown cell, a site count out of range, a `.sym` that does not parse, a net that cannot be connected, a pin with fewer than two access points, a report path that names one of the views or lies in a folder that does not exist, or a view whose place holds a folder stops the tool with an error. The views and the report are first written into a private temporary folder beside their targets and moved into place together under a lock on the folder, so a run leaves its whole set or nothing, and two runs into one folder leave a matching set from one of them. A run that is killed leaves its private folder, `.avrow-<pid>-<n>`, behind. At its start, under the same lock, each run removes every such folder in its target folders whose process no longer exists, and leaves alone those of live processes, which may be writing. What it cannot remove, or an entry of that name that is not a folder, it names on standard error and goes on.
 
 `--corner C` then characterises the drawn cell (see Characterisation). The corner is checked before anything is drawn. A characterisation that fails after drawing leaves the views in DIR, writes no Liberty or datasheet, and keeps its runs in `DIR/.char-<cell>-<corner>` for their logs. Only cells listed in `signoff/avrow.toml` can be characterised, because signoff extracts them.
 
@@ -130,7 +142,7 @@ The transient runs use gear integration with a truncation-error limit of 0.15, b
 
 The spare's Verilog model `cells/av_spare_x2n2/av_spare_x2n2.v` carries a `specify` block that `char/specify.py` writes from the typical Liberty, each delay taken at the table point of 96.6 ps and 23.4 fF. A test fails when the committed block differs from the committed Liberty.
 
-`avrow cell KIND -o DIR --corner C` draws the cell, extracts it from DIR with `signoff extract`, characterises it at corner C and writes `<cell>_<corner>.lib` and the datasheet `<cell>.md` into DIR.
+`avrow cell KIND -o DIR --corner C` draws the cell, then runs `char/cell.py`, which extracts it from DIR with `signoff extract`, characterises it at corner C and writes `<cell>_<corner>.lib` and the datasheet `<cell>.md` into DIR. `char/cell.py` sits above the characteriser (`char/characterise.py`) and the datasheet writer (`char/datasheet.py`). The datasheet writer reads LEF and the cell table through the characteriser, and the characteriser imports neither, which a test confirms.
 
 The characteriser's tests (`tests/test_char.py`) run it on stand-ins whose figures are known by hand: an output driven through 2.5 kohm up and 5 kohm down, so a swapped edge reads twice or half the delay, with 3 fF and 2 fF on the inputs, and a tie whose leakage is a resistor's. The leakage of the ties and the decap, which signoff does not simulate again because they have no arcs, is compared with the leakage that the tie_dc and decap_ac benches print. One test runs a ring oscillator through the characteriser's ngspice call and fails when the CPU time exceeds 1.25 times the wall time. With `set num_threads=2` in its place, the same test measured 10.0 s of CPU in 5.1 s.
 
