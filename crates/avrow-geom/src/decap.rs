@@ -95,7 +95,11 @@ pub fn draw_decap(tech: &Tech, sites: u32) -> Result<Cell, Error> {
     let nmos = Rect::new(active_inset, limits.nmos_bottom, width - past_riser, limits.nmos_bottom + NMOS_WIDTH);
     let pmos = Rect::new(past_riser, limits.pmos_bottom, width - active_inset, limits.pmos_top);
     if nmos.y1 > limits.nmos_top {
-        return Err(Error(format!("{}: the n-channel gate is wider than the {} nm its row allows", name, limits.nmos_top - limits.nmos_bottom)));
+        return Err(Error(format!(
+            "{}: the n-channel gate is wider than the {} nm its row allows",
+            name,
+            limits.nmos_top - limits.nmos_bottom
+        )));
     }
     let n_gates = fingers(nmos.x0, nmos.x1, end, column);
     let p_gates = fingers(pmos.x0, pmos.x1, end, column);
@@ -131,7 +135,10 @@ pub fn draw_decap(tech: &Tech, sites: u32) -> Result<Cell, Error> {
     }
     cell.add(Layer::GatPoly, Rect::new(p_gates[0].0, strap_low_p, width - riser_inset, strap_high_p));
     let contact_bottom = (nm(w.ptie_top) + tech.rule("Cnt.e")).max(nm(w.ptie_top) + to_active + poly_enclosure);
-    cell.add(Layer::GatPoly, Rect::new(width - riser_outer, contact_bottom - poly_enclosure, width - riser_inset, strap_high_p));
+    cell.add(
+        Layer::GatPoly,
+        Rect::new(width - riser_outer, contact_bottom - poly_enclosure, width - riser_inset, strap_high_p),
+    );
     let x = width - (riser_inset + riser_outer) / 2;
     cell.add(Layer::Cont, Rect::new(x - half, contact_bottom, x + half, contact_bottom + contact));
     vss.push(Rect::new(x - half - tab_side, 0, x + half + tab_side, contact_bottom + contact + metal_endcap));

@@ -184,9 +184,7 @@ impl Cell {
                 .collect();
             let Some(first) = metal.first() else { continue };
             let anchor = match pin.direction {
-                Direction::Power | Direction::Ground => {
-                    *metal.iter().max_by_key(|r| r.width()).unwrap_or(first)
-                }
+                Direction::Power | Direction::Ground => *metal.iter().max_by_key(|r| r.width()).unwrap_or(first),
                 _ => *metal.iter().max_by_key(|r| r.width() * r.height()).unwrap_or(first),
             };
             for rect in &metal {
@@ -367,7 +365,14 @@ pub fn place(tech: &Tech, stick: &Stick) -> Result<Placed, Error> {
 
     for (i, pair) in stick.columns.windows(2).enumerate() {
         if pair[1] - pair[0] < least_pitch {
-            return Err(Error(format!("{}: columns {} and {} are {} nm apart, less than the {} nm two gate contact pads need", name, i, i + 1, pair[1] - pair[0], least_pitch)));
+            return Err(Error(format!(
+                "{}: columns {} and {} are {} nm apart, less than the {} nm two gate contact pads need",
+                name,
+                i,
+                i + 1,
+                pair[1] - pair[0],
+                least_pitch
+            )));
         }
     }
 
@@ -383,7 +388,10 @@ pub fn place(tech: &Tech, stick: &Stick) -> Result<Placed, Error> {
             MosKind::Pmos => limits.pmos_top - limits.pmos_bottom,
         };
         if row.width_nm > room {
-            return Err(Error(format!("{}: the row on line {} is wider than the {} nm its side allows", name, row.line, room)));
+            return Err(Error(format!(
+                "{}: the row on line {} is wider than the {} nm its side allows",
+                name, row.line, room
+            )));
         }
         let gates = &stick.columns[row.from..row.from + row.gates.len()];
         let count = row.gates.len();
@@ -401,10 +409,20 @@ pub fn place(tech: &Tech, stick: &Stick) -> Result<Placed, Error> {
             } else {
                 let pitch = gates[i] - gates[i - 1];
                 if stick.contacted(row, i) && pitch < 2 * offset {
-                    return Err(Error(format!("{}: the contact of {} on line {} needs columns {} nm apart, not {}", name, row.terminals[i], row.line, 2 * offset, pitch)));
+                    return Err(Error(format!(
+                        "{}: the contact of {} on line {} needs columns {} nm apart, not {}",
+                        name,
+                        row.terminals[i],
+                        row.line,
+                        2 * offset,
+                        pitch
+                    )));
                 }
                 if (gates[i] + gates[i - 1]) % 10 != 0 {
-                    return Err(Error(format!("{}: the contact of {} on line {} falls off the 5 nm grid", name, row.terminals[i], row.line)));
+                    return Err(Error(format!(
+                        "{}: the contact of {} on line {} falls off the 5 nm grid",
+                        name, row.terminals[i], row.line
+                    )));
                 }
                 (gates[i] + gates[i - 1]) / 2
             };
@@ -416,7 +434,10 @@ pub fn place(tech: &Tech, stick: &Stick) -> Result<Placed, Error> {
         }
         for (kind, other, line) in &islands {
             if *kind == row.kind && diffusion.gap(other) < tech.rule("Act.b") {
-                return Err(Error(format!("{}: the rows on lines {} and {} are closer than Act.b", name, line, row.line)));
+                return Err(Error(format!(
+                    "{}: the rows on lines {} and {} are closer than Act.b",
+                    name, line, row.line
+                )));
             }
         }
         islands.push((row.kind, diffusion, row.line));
@@ -433,7 +454,13 @@ pub fn place(tech: &Tech, stick: &Stick) -> Result<Placed, Error> {
         }
         if let Some(count) = row.contacts {
             if count > rows.len() {
-                return Err(Error(format!("{}: the row on line {} has room for {} contact rows, not {}", name, row.line, rows.len(), count)));
+                return Err(Error(format!(
+                    "{}: the row on line {} has room for {} contact rows, not {}",
+                    name,
+                    row.line,
+                    rows.len(),
+                    count
+                )));
             }
             match row.kind {
                 MosKind::Nmos => rows.truncate(count),

@@ -7,7 +7,10 @@ fn tech() -> Tech {
 }
 
 fn stick(name: &str) -> Stick {
-    avrow_stick::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("../../cells").join(name).join(format!("{}.sym", name))).unwrap()
+    avrow_stick::read(
+        &Path::new(env!("CARGO_MANIFEST_DIR")).join("../../cells").join(name).join(format!("{}.sym", name)),
+    )
+    .unwrap()
 }
 
 #[test]
@@ -26,7 +29,8 @@ fn contacts_sit_between_and_beside_the_gates() {
     let text = "cell t\nsites 6\nport A input\nport Y output\nport VDD power\nport VSS ground\n\
         columns 0.96 1.92\nrow nmos w=0.64 from=0 contacts=1 VSS A m A Y\nrow pmos w=1.00 from=0 right=0.48 Y A VDD A Y\n";
     let placed = place(&tech, &avrow_stick::parse(text).unwrap()).unwrap();
-    let contacts: Vec<(i64, i64)> = placed.cell.on(Layer::Cont).map(|s| ((s.rect.x0 + s.rect.x1) / 2, (s.rect.y0 + s.rect.y1) / 2)).collect();
+    let contacts: Vec<(i64, i64)> =
+        placed.cell.on(Layer::Cont).map(|s| ((s.rect.x0 + s.rect.x1) / 2, (s.rect.y0 + s.rect.y1) / 2)).collect();
     // n-channel: one contact row each at the ends, none on the series node
     assert!(contacts.contains(&(705, 630)) && contacts.contains(&(2175, 630)));
     assert!(!contacts.iter().any(|c| c.0 == 1440 && c.1 < 1000));
@@ -48,7 +52,8 @@ fn placement_refuses_what_the_rules_refuse() {
     assert!(err("columns 0.96\nrow nmos w=0.97 from=0 VSS A Y\n").contains("wider than the 960 nm"));
     assert!(err("columns 0.96\nrow nmos w=0.64 from=0 left=0.25 VSS A Y\n").contains("closer than the 255 nm"));
     assert!(err("columns 0.96\nrow nmos w=0.64 from=0 contacts=3 VSS A Y\n").contains("room for 2 contact rows"));
-    assert!(err("columns 0.96 1.92\nrow nmos w=0.64 from=0 VSS A Y\nrow nmos w=0.64 from=1 Y B VSS\n").contains("closer than Act.b"));
+    assert!(err("columns 0.96 1.92\nrow nmos w=0.64 from=0 VSS A Y\nrow nmos w=0.64 from=1 Y B VSS\n")
+        .contains("closer than Act.b"));
 }
 
 #[test]

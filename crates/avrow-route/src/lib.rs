@@ -143,7 +143,17 @@ impl<'a> Router<'a> {
         ys.sort();
         ys.dedup();
         let placed = vec![Vec::new(); gates.len()];
-        Router { tech, cell, gates, placed, xs, ys, half: tech.rule("M1.a") / 2, space: tech.rule("M1.b"), banned: BTreeSet::new() }
+        Router {
+            tech,
+            cell,
+            gates,
+            placed,
+            xs,
+            ys,
+            half: tech.rule("M1.a") / 2,
+            space: tech.rule("M1.b"),
+            banned: BTreeSet::new(),
+        }
     }
 
     fn metal(&self, net: &str) -> Vec<Rect> {
@@ -156,9 +166,7 @@ impl<'a> Router<'a> {
         if rect.x0 < side || rect.x1 > self.cell.width - side {
             return false;
         }
-        self.cell
-            .on(Layer::Metal1)
-            .all(|s| s.net.as_deref() == Some(net) || s.rect.gap(rect) >= self.space)
+        self.cell.on(Layer::Metal1).all(|s| s.net.as_deref() == Some(net) || s.rect.gap(rect) >= self.space)
     }
 
     fn square(&self, ix: usize, iy: usize) -> Rect {
@@ -250,7 +258,8 @@ impl<'a> Router<'a> {
             let (Some((_, _, goal)), Some(added)) = (found, added) else {
                 let what = match open.first() {
                     Some(group) => {
-                        let columns: Vec<String> = self.gates.iter().filter(|g| g.group == *group).map(|g| g.column.to_string()).collect();
+                        let columns: Vec<String> =
+                            self.gates.iter().filter(|g| g.group == *group).map(|g| g.column.to_string()).collect();
                         format!("the gate on column {}", columns.join(" and "))
                     }
                     None => "a piece of its Metal1".to_string(),
@@ -287,7 +296,8 @@ impl<'a> Router<'a> {
             }
             Goal::Metal(_) => {}
         }
-        let added: Vec<Rect> = self.cell.shapes[mark..].iter().filter(|s| s.layer == Layer::Metal1).map(|s| s.rect).collect();
+        let added: Vec<Rect> =
+            self.cell.shapes[mark..].iter().filter(|s| s.layer == Layer::Metal1).map(|s| s.rect).collect();
         let faults = notch::faults(self.tech, &self.metal(net));
         let mut fresh = faults.iter().filter(|(a, b)| added.contains(a) || added.contains(b)).peekable();
         if fresh.peek().is_none() {
@@ -326,8 +336,8 @@ impl<'a> Router<'a> {
         let mut rects = Vec::new();
         let mut start = 0;
         for i in 1..=path.len() {
-            let turn = i == path.len()
-                || (i >= start + 2 && (path[i].0 == path[i - 1].0) != (path[i - 1].0 == path[i - 2].0));
+            let turn =
+                i == path.len() || (i >= start + 2 && (path[i].0 == path[i - 1].0) != (path[i - 1].0 == path[i - 2].0));
             if turn {
                 let (a, b) = (path[start], path[i - 1]);
                 let rect = self.square(a.0, a.1).union(&self.square(b.0, b.1));
@@ -359,7 +369,9 @@ impl<'a> Router<'a> {
         let waiting = self.waiting(net);
         let mut node_ok: BTreeMap<(usize, usize), bool> = BTreeMap::new();
         let mut ok = |ix: usize, iy: usize, router: &Router| -> bool {
-            *node_ok.entry((ix, iy)).or_insert_with(|| !router.banned.contains(&(ix, iy)) && router.legal(&router.square(ix, iy), net))
+            *node_ok
+                .entry((ix, iy))
+                .or_insert_with(|| !router.banned.contains(&(ix, iy)) && router.legal(&router.square(ix, iy), net))
         };
         for ix in 0..nx {
             for iy in 0..ny {
@@ -368,7 +380,10 @@ impl<'a> Router<'a> {
                 for source in sources {
                     match source {
                         Source::Tree => {
-                            if tree.iter().any(|r| overlaps(r, &square) && notch::firmly_joined(r, &square, self.half * 2)) {
+                            if tree
+                                .iter()
+                                .any(|r| overlaps(r, &square) && notch::firmly_joined(r, &square, self.half * 2))
+                            {
                                 start = Some(*source);
                                 break;
                             }
@@ -454,7 +469,8 @@ impl<'a> Router<'a> {
     fn waiting(&self, net: &str) -> Vec<Vec<Rect>> {
         let mut groups: BTreeMap<usize, Vec<Rect>> = BTreeMap::new();
         for (site, gate) in self.gates.iter().enumerate() {
-            let group_placed = self.gates.iter().enumerate().any(|(other, g)| g.group == gate.group && !self.placed[other].is_empty());
+            let group_placed =
+                self.gates.iter().enumerate().any(|(other, g)| g.group == gate.group && !self.placed[other].is_empty());
             if gate.net == net || group_placed {
                 continue;
             }
@@ -468,7 +484,9 @@ impl<'a> Router<'a> {
         let square = self.square(ix, iy);
         let (x, y) = (self.xs[ix], self.ys[iy]);
         goals.iter().copied().find(|goal| match goal {
-            Goal::Metal(i) => pieces[*i].iter().any(|r| overlaps(r, &square) && notch::firmly_joined(r, &square, self.half * 2)),
+            Goal::Metal(i) => {
+                pieces[*i].iter().any(|r| overlaps(r, &square) && notch::firmly_joined(r, &square, self.half * 2))
+            }
             Goal::Gate(g, gy) => self.gates[*g].x == x && *gy == y,
             Goal::Access(ax, ay) => *ax == x && *ay == y,
         })
@@ -484,14 +502,23 @@ impl<'a> Router<'a> {
         let mut crossings: Vec<AccessPoint> = Vec::new();
         for j in self.tech.access_tracks() {
             for k in (1..self.cell.width / m2).filter(|k| k * m2 < self.cell.width) {
-                crossings.push(AccessPoint { pin: net.into(), x: metal2_x(self.tech, k), y: j * m1, metal1: j, metal2: k });
+                crossings.push(AccessPoint {
+                    pin: net.into(),
+                    x: metal2_x(self.tech, k),
+                    y: j * m1,
+                    metal1: j,
+                    metal2: k,
+                });
             }
         }
         let landing = |point: &AccessPoint| Rect::centred(point.x, point.y, half_x, half_y);
         let metal = self.metal(net);
         for point in &crossings {
             let rect = landing(point);
-            if metal.iter().any(|r| notch::firmly_joined(r, &rect, 2 * self.half)) && self.legal(&rect, net) && self.fits(net, &rect) {
+            if metal.iter().any(|r| notch::firmly_joined(r, &rect, 2 * self.half))
+                && self.legal(&rect, net)
+                && self.fits(net, &rect)
+            {
                 self.cell.metal(net, rect);
                 self.cell.add_access(point.clone());
             }
@@ -499,7 +526,8 @@ impl<'a> Router<'a> {
         let mut retries = 0;
         while self.count(net) < 2 {
             let tree = self.metal(net);
-            let taken: Vec<(i64, i64)> = self.cell.access().iter().filter(|a| a.pin == net).map(|a| (a.x, a.y)).collect();
+            let taken: Vec<(i64, i64)> =
+                self.cell.access().iter().filter(|a| a.pin == net).map(|a| (a.x, a.y)).collect();
             let open: Vec<&AccessPoint> = crossings
                 .iter()
                 .filter(|p| !taken.contains(&(p.x, p.y)))
@@ -550,7 +578,13 @@ impl<'a> Router<'a> {
     /// Final checks on the whole cell, then pin shapes and labels.
     fn finish(&mut self) -> Result<Cell, Error> {
         for gate in &self.gates {
-            let contacts = self.gates.iter().enumerate().filter(|(_, g)| g.group == gate.group).map(|(site, _)| self.placed[site].len()).sum::<usize>();
+            let contacts = self
+                .gates
+                .iter()
+                .enumerate()
+                .filter(|(_, g)| g.group == gate.group)
+                .map(|(site, _)| self.placed[site].len())
+                .sum::<usize>();
             if contacts == 0 {
                 return Err(Error(format!("{}: the gate on column {} has no contact", self.cell.name, gate.column)));
             }
@@ -574,7 +608,10 @@ impl<'a> Router<'a> {
         for piece in &pieces {
             let area = union_area(piece);
             if area < self.tech.rule("M1.d") * 1000 {
-                return Err(Error(format!("{}: a piece of {} covers {} nm2 of Metal1, less than M1.d", self.cell.name, net, area)));
+                return Err(Error(format!(
+                    "{}: a piece of {} covers {} nm2 of Metal1, less than M1.d",
+                    self.cell.name, net, area
+                )));
             }
         }
         let mut links: Vec<Vec<usize>> = Vec::new();

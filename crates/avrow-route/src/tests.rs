@@ -7,7 +7,10 @@ fn tech() -> Tech {
 }
 
 fn stick(name: &str) -> Stick {
-    avrow_stick::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("../../cells").join(name).join(format!("{}.sym", name))).unwrap()
+    avrow_stick::read(
+        &Path::new(env!("CARGO_MANIFEST_DIR")).join("../../cells").join(name).join(format!("{}.sym", name)),
+    )
+    .unwrap()
 }
 
 const CELLS: [&str; 3] = ["av_tiehi", "av_tielo", "av_spare_x2n2"];
@@ -25,11 +28,27 @@ fn every_signal_pin_has_two_points_on_the_grid() {
         for point in cell.access() {
             assert_eq!((point.x % tech.m2_pitch(), point.y % tech.m1_pitch()), (0, 0), "{} {}", name, point.pin);
             assert!(point.x > 0 && point.x < cell.width, "edge track in {}", name);
-            assert!(tech.access_tracks().contains(&point.metal1), "{} {} on Metal1 track {}", name, point.pin, point.metal1);
+            assert!(
+                tech.access_tracks().contains(&point.metal1),
+                "{} {} on Metal1 track {}",
+                name,
+                point.pin,
+                point.metal1
+            );
             let landing = Rect::centred(point.x, point.y, half_x, half_y);
-            let pin_metal: Vec<Rect> =
-                cell.on(Layer::Metal1).filter(|s| s.net.as_deref() == Some(point.pin.as_str())).map(|s| s.rect).collect();
-            assert!(covered(&landing, &pin_metal), "{} {} landing at {} {} is not in the pin", name, point.pin, point.x, point.y);
+            let pin_metal: Vec<Rect> = cell
+                .on(Layer::Metal1)
+                .filter(|s| s.net.as_deref() == Some(point.pin.as_str()))
+                .map(|s| s.rect)
+                .collect();
+            assert!(
+                covered(&landing, &pin_metal),
+                "{} {} landing at {} {} is not in the pin",
+                name,
+                point.pin,
+                point.x,
+                point.y
+            );
         }
     }
 }
@@ -44,7 +63,8 @@ fn metal_keeps_its_rules() {
         nets.sort();
         nets.dedup();
         for net in nets {
-            let rects: Vec<Rect> = cell.on(Layer::Metal1).filter(|s| s.net.as_deref() == Some(net)).map(|s| s.rect).collect();
+            let rects: Vec<Rect> =
+                cell.on(Layer::Metal1).filter(|s| s.net.as_deref() == Some(net)).map(|s| s.rect).collect();
             assert!(notch::faults(&tech, &rects).is_empty(), "{} {}", name, net);
         }
     }

@@ -69,7 +69,8 @@ impl Stick {
     pub fn contacted(&self, row: &Row, index: usize) -> bool {
         let net = &row.terminals[index];
         let inner = index > 0 && index + 1 < row.terminals.len();
-        let uses = self.rows.iter().flat_map(|r| r.terminals.iter().chain(r.gates.iter())).filter(|n| *n == net).count();
+        let uses =
+            self.rows.iter().flat_map(|r| r.terminals.iter().chain(r.gates.iter())).filter(|n| *n == net).count();
         !(inner && uses == 1 && self.port(net).is_none())
     }
 
@@ -121,9 +122,8 @@ fn at(line: usize, message: String) -> Fault {
 fn fields(words: &[&str], line: usize) -> Result<BTreeMap<String, String>, Fault> {
     let mut map = BTreeMap::new();
     for word in words {
-        let (key, value) = word
-            .split_once('=')
-            .ok_or_else(|| at(line, format!("expected key=value, found '{}'", word)))?;
+        let (key, value) =
+            word.split_once('=').ok_or_else(|| at(line, format!("expected key=value, found '{}'", word)))?;
         if map.insert(key.to_string(), value.to_string()).is_some() {
             return Err(at(line, format!("'{}' is given twice", key)));
         }
@@ -223,7 +223,8 @@ fn parse_lines(text: &str) -> Result<Stick, Fault> {
                 let from = whole(&take(&mut map, "from", line)?, "column", line)? as usize;
                 let left_nm = map.remove("left").map(|v| length(&v, "left end", line)).transpose()?;
                 let right_nm = map.remove("right").map(|v| length(&v, "right end", line)).transpose()?;
-                let contacts = map.remove("contacts").map(|v| whole(&v, "contact count", line)).transpose()?.map(|c| c as usize);
+                let contacts =
+                    map.remove("contacts").map(|v| whole(&v, "contact count", line)).transpose()?.map(|c| c as usize);
                 if contacts == Some(0) {
                     return Err(at(line, "a row needs at least one contact row".into()));
                 }
@@ -258,12 +259,23 @@ fn check(stick: &Stick) -> Result<(), Fault> {
     for row in &stick.rows {
         let last = row.from + row.gates.len();
         if last > stick.columns.len() {
-            return fail(row.line, format!("the row needs columns {} to {}, but only {} are given", row.from, last - 1, stick.columns.len()));
+            return fail(
+                row.line,
+                format!(
+                    "the row needs columns {} to {}, but only {} are given",
+                    row.from,
+                    last - 1,
+                    stick.columns.len()
+                ),
+            );
         }
         for (i, gate) in row.gates.iter().enumerate() {
             match nets[row.from + i] {
                 Some(other) if other != gate => {
-                    return fail(row.line, format!("column {} carries gate {} here and {} in another row", row.from + i, gate, other));
+                    return fail(
+                        row.line,
+                        format!("column {} carries gate {} here and {} in another row", row.from + i, gate, other),
+                    );
                 }
                 _ => nets[row.from + i] = Some(gate),
             }
@@ -278,7 +290,10 @@ fn check(stick: &Stick) -> Result<(), Fault> {
         for other in &stick.rows[..i] {
             let overlap = row.from < other.from + other.gates.len() && other.from < row.from + row.gates.len();
             if other.kind == row.kind && overlap {
-                return fail(row.line, format!("the row shares a column with the {} row on line {}", kind_name(row.kind), other.line));
+                return fail(
+                    row.line,
+                    format!("the row shares a column with the {} row on line {}", kind_name(row.kind), other.line),
+                );
             }
         }
     }

@@ -29,9 +29,7 @@ impl KitFiles {
             tech_lef: cells.join("lef/sg13g2_tech.lef"),
             stdcell_lef: cells.join("lef/sg13g2_stdcell.lef"),
             stdcell_gds: cells.join("gds/sg13g2_stdcell.gds"),
-            drc_rules: pdk_root
-                .join(kit)
-                .join("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"),
+            drc_rules: pdk_root.join(kit).join("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"),
             tracks: flow_home.join("platforms").join(kit).join("make_tracks.tcl"),
         };
         for path in files.all() {
@@ -84,7 +82,10 @@ fn read_lef(path: &Path) -> Result<String> {
         .map(|line| line.split('#').next().unwrap_or("").split_whitespace().collect::<Vec<_>>())
         .rfind(|words| !words.is_empty());
     if last.as_deref() != Some(&["END", "LIBRARY"][..]) {
-        return error(format!("{} does not end with END LIBRARY: the LEF file is cut short or is not a LEF library", path.display()));
+        return error(format!(
+            "{} does not end with END LIBRARY: the LEF file is cut short or is not a LEF library",
+            path.display()
+        ));
     }
     Ok(text)
 }
@@ -103,14 +104,30 @@ fn gds_complete(bytes: &[u8], path: &Path) -> Result<()> {
     let mut at = 0;
     while at < bytes.len() {
         if at + 4 > bytes.len() {
-            return error(format!("{} is cut short: {} bytes are left at byte {}, less than a record header", path.display(), bytes.len() - at, at));
+            return error(format!(
+                "{} is cut short: {} bytes are left at byte {}, less than a record header",
+                path.display(),
+                bytes.len() - at,
+                at
+            ));
         }
         let length = u16::from_be_bytes([bytes[at], bytes[at + 1]]) as usize;
         if length < 4 || !length.is_multiple_of(2) {
-            return error(format!("{} is not a whole GDS file: the record at byte {} gives length {}", path.display(), at, length));
+            return error(format!(
+                "{} is not a whole GDS file: the record at byte {} gives length {}",
+                path.display(),
+                at,
+                length
+            ));
         }
         if at + length > bytes.len() {
-            return error(format!("{} is cut short: the record at byte {} needs {} bytes, {} are left", path.display(), at, length, bytes.len() - at));
+            return error(format!(
+                "{} is cut short: the record at byte {} needs {} bytes, {} are left",
+                path.display(),
+                at,
+                length,
+                bytes.len() - at
+            ));
         }
         if bytes[at + 2] == ENDLIB {
             if bytes[at + length..].iter().any(|b| *b != 0) {
@@ -139,7 +156,9 @@ fn gds_error(error: &gds21::GdsError) -> String {
         RecordLen(length) => format!("a record has the wrong length {}", length),
         InvalidDataType(kind) => format!("a record has unknown data type {}", kind),
         InvalidRecordType(kind) => format!("a record has unknown record type {}", kind),
-        RecordDecode(record, data, length) => format!("a {:?} record of {:?} data and length {} cannot be decoded", record, data, length),
+        RecordDecode(record, data, length) => {
+            format!("a {:?} record of {:?} data and length {} cannot be decoded", record, data, length)
+        }
         Unsupported(..) => "it uses a GDSII feature gds21 does not read".into(),
         Boxed(inner) => inner.to_string(),
         Str(text) => text.clone(),
@@ -149,13 +168,12 @@ fn gds_error(error: &gds21::GdsError) -> String {
 fn read_gds(path: &Path) -> Result<GdsLibrary> {
     let bytes = std::fs::read(path).map_err(|e| Error(format!("cannot read {}: {}", path.display(), e)))?;
     gds_complete(&bytes, path)?;
-    GdsLibrary::from_bytes(&bytes).map_err(|e| Error(format!("cannot read {} as a GDS library: {}", path.display(), gds_error(&e))))
+    GdsLibrary::from_bytes(&bytes)
+        .map_err(|e| Error(format!("cannot read {} as a GDS library: {}", path.display(), gds_error(&e))))
 }
 
 fn number(token: &str, path: &Path, line: usize) -> Result<f64> {
-    token
-        .parse::<f64>()
-        .map_err(|_| Error(format!("{}:{}: '{}' is not a number", path.display(), line, token)))
+    token.parse::<f64>().map_err(|_| Error(format!("{}:{}: '{}' is not a number", path.display(), line, token)))
 }
 
 /// Lines of the block that opens with `KEYWORD NAME` and closes with `END NAME`, numbered from 1.
@@ -182,15 +200,12 @@ fn lef_block<'a>(text: &'a str, keyword: &str, name: &str) -> Option<Vec<(usize,
 }
 
 fn statement<'a>(block: &'a [(usize, Vec<&'a str>)], keyword: &str) -> Option<(usize, &'a [&'a str])> {
-    block
-        .iter()
-        .find(|(_, words)| words.first() == Some(&keyword))
-        .map(|(line, words)| (*line, &words[1..]))
+    block.iter().find(|(_, words)| words.first() == Some(&keyword)).map(|(line, words)| (*line, &words[1..]))
 }
 
 fn routing_layer(text: &str, name: &str, path: &Path) -> Result<Routing> {
-    let block = lef_block(text, "LAYER", name)
-        .ok_or_else(|| Error(format!("{}: layer {} not found", path.display(), name)))?;
+    let block =
+        lef_block(text, "LAYER", name).ok_or_else(|| Error(format!("{}: layer {} not found", path.display(), name)))?;
     let value = |keyword: &str| -> Result<f64> {
         match statement(&block, keyword) {
             Some((line, words)) if !words.is_empty() => number(words[0], path, line),

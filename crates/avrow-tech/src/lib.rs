@@ -95,10 +95,10 @@ pub struct Wells {
 
 /// Rule values the geometry uses, named as in the kit's DRC deck.
 pub const RULES: &[&str] = &[
-    "Act.a", "Act.b", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d",
-    "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2", "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e",
-    "M1.e.w", "M1.e.cr", "V1.a", "V1.b", "V1.c", "V1.c1", "M2.a", "M2.b", "M2.c",
-    "NW.a", "NW.c", "NW.d", "NW.e", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j",
+    "Act.a", "Act.b", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
+    "Cnt.g1", "Cnt.g2", "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e", "M1.e.w", "M1.e.cr", "V1.a", "V1.b", "V1.c",
+    "V1.c1", "M2.a", "M2.b", "M2.c", "NW.a", "NW.c", "NW.d", "NW.e", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1",
+    "pSD.i", "pSD.j",
 ];
 
 /// Micrometres to database units (1 nm).
@@ -112,8 +112,8 @@ pub fn um(nm: i64) -> f64 {
 
 impl Tech {
     pub fn load(path: &Path) -> Result<Tech> {
-        let text = std::fs::read_to_string(path)
-            .map_err(|e| Error(format!("cannot read {}: {}", path.display(), e)))?;
+        let text =
+            std::fs::read_to_string(path).map_err(|e| Error(format!("cannot read {}: {}", path.display(), e)))?;
         Tech::parse(&text).map_err(|e| Error(format!("{}: {}", path.display(), e)))
     }
 

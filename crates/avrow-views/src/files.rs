@@ -17,9 +17,7 @@ static RUNS: AtomicUsize = AtomicUsize::new(0);
 /// The path made absolute, with `.` and `..` taken out and the symbolic links of its
 /// longest existing folder resolved, so two spellings of one file compare equal.
 pub fn resolved(path: &Path) -> Result<PathBuf, String> {
-    let absolute = std::env::current_dir()
-        .map_err(|e| format!("cannot read the working folder: {}", e))?
-        .join(path);
+    let absolute = std::env::current_dir().map_err(|e| format!("cannot read the working folder: {}", e))?.join(path);
     let mut lexical = PathBuf::new();
     for component in absolute.components() {
         match component {
@@ -179,7 +177,11 @@ pub fn write_set(files: &[(PathBuf, Vec<u8>)], make: Option<&Path>) -> Result<()
             return Err(format!("{} does not name a file", given.display()));
         }
         if let Some((other, _)) = paths.iter().find(|(_, p)| *p == path) {
-            return Err(format!("{} is the same file as {}; a run writes each file once", given.display(), other.display()));
+            return Err(format!(
+                "{} is the same file as {}; a run writes each file once",
+                given.display(),
+                other.display()
+            ));
         }
         paths.push((given.clone(), path));
     }

@@ -1,9 +1,11 @@
 use avrow_geom::{Cell, Layer, Rect};
 use avrow_stick::Direction;
-use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{
+    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits,
+};
 use lef21::{
-    LefCoreClassType, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro,
-    LefMacroClass, LefPin, LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
+    LefCoreClassType, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass,
+    LefPin, LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
 };
 
 pub mod files;
@@ -37,7 +39,8 @@ pub fn gds(cell: &Cell) -> GdsLibrary {
     shapes.dedup();
     for (layer, rect) in shapes {
         let (number, datatype) = layer.gds();
-        let points = [(rect.x0, rect.y0), (rect.x1, rect.y0), (rect.x1, rect.y1), (rect.x0, rect.y1), (rect.x0, rect.y0)];
+        let points =
+            [(rect.x0, rect.y0), (rect.x1, rect.y0), (rect.x1, rect.y1), (rect.x0, rect.y1), (rect.x0, rect.y0)];
         structure.elems.push(GdsElement::GdsBoundary(GdsBoundary {
             layer: number,
             datatype,
@@ -64,7 +67,10 @@ fn decimal(nm: i64) -> LefDecimal {
 }
 
 fn rect(r: &Rect) -> LefGeometry {
-    LefGeometry::Shape(LefShape::Rect(LefPoint::new(decimal(r.x0), decimal(r.y0)), LefPoint::new(decimal(r.x1), decimal(r.y1))))
+    LefGeometry::Shape(LefShape::Rect(
+        LefPoint::new(decimal(r.x0), decimal(r.y0)),
+        LefPoint::new(decimal(r.x1), decimal(r.y1)),
+    ))
 }
 
 fn metal1(rects: &[Rect]) -> LefLayerGeometries {
@@ -99,16 +105,17 @@ pub fn lef_macro(cell: &Cell, role: Role) -> LefMacro {
     };
     lef.class = Some(LefMacroClass::Core { tp });
     lef.origin = Some(LefPoint::new(decimal(0), decimal(0)));
-    lef.foreign = Some(LefForeign { cell_name: cell.name.clone(), pt: Some(LefPoint::new(decimal(0), decimal(0))), orient: None });
+    lef.foreign = Some(LefForeign {
+        cell_name: cell.name.clone(),
+        pt: Some(LefPoint::new(decimal(0), decimal(0))),
+        orient: None,
+    });
     lef.size = Some((decimal(cell.width), decimal(cell.height)));
     lef.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
     lef.site = Some("CoreSite".into());
     for pin in &cell.pins {
-        let rects: Vec<Rect> = cell
-            .on(Layer::Metal1)
-            .filter(|s| s.net.as_deref() == Some(pin.name.as_str()))
-            .map(|s| s.rect)
-            .collect();
+        let rects: Vec<Rect> =
+            cell.on(Layer::Metal1).filter(|s| s.net.as_deref() == Some(pin.name.as_str())).map(|s| s.rect).collect();
         let (direction, use_, shape) = match pin.direction {
             Direction::Input => (LefPinDirection::Input, LefPinUse::Signal, None),
             Direction::Output => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal, None),
@@ -124,11 +131,8 @@ pub fn lef_macro(cell: &Cell, role: Role) -> LefMacro {
             ..Default::default()
         });
     }
-    let obstructions: Vec<Rect> = cell
-        .on(Layer::Metal1)
-        .filter(|s| !s.net.as_deref().is_some_and(|n| cell.is_port(n)))
-        .map(|s| s.rect)
-        .collect();
+    let obstructions: Vec<Rect> =
+        cell.on(Layer::Metal1).filter(|s| !s.net.as_deref().is_some_and(|n| cell.is_port(n))).map(|s| s.rect).collect();
     if !obstructions.is_empty() {
         lef.obs.push(metal1(&distinct(obstructions)));
     }
@@ -148,7 +152,15 @@ pub fn lef(cell: &Cell, role: Role) -> Result<String, String> {
     let heading = format!("MACRO {} ;", cell.name);
     let lines: Vec<String> = text
         .lines()
-        .map(|line| if line.trim_end() == heading { format!("MACRO {}", cell.name) } else { line.trim_end().to_string() })
+        .map(
+            |line| {
+                if line.trim_end() == heading {
+                    format!("MACRO {}", cell.name)
+                } else {
+                    line.trim_end().to_string()
+                }
+            },
+        )
         .collect();
     Ok(lines.join("\n") + "\n")
 }

@@ -7,7 +7,8 @@ fn main() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
     let tech = avrow_tech::Tech::load(&root.join("tech/sg13g2.toml")).expect("tech/sg13g2.toml");
     let cells = root.join("cells");
-    let kinds: [(&str, Option<u32>); 5] = [("tap", None), ("tiehi", None), ("tielo", None), ("decap", Some(12)), ("spare", None)];
+    let kinds: [(&str, Option<u32>); 5] =
+        [("tap", None), ("tiehi", None), ("tielo", None), ("decap", Some(12)), ("spare", None)];
     for (kind, sites) in kinds {
         let start = Instant::now();
         let mut bytes = 0;

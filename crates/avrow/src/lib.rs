@@ -125,8 +125,10 @@ mod tests {
     #[test]
     fn a_repeated_point_counts_once() {
         let mut cell = Cell::new("av_probe", 1440, 3780);
-        cell.pins = ["A", "B"].iter().map(|n| avrow_geom::Pin { name: n.to_string(), direction: Direction::Output }).collect();
-        for p in [point("A", 960, 2520, 6), point("A", 960, 2520, 6), point("A", 960, 2940, 7), point("B", 960, 840, 2)] {
+        cell.pins =
+            ["A", "B"].iter().map(|n| avrow_geom::Pin { name: n.to_string(), direction: Direction::Output }).collect();
+        for p in [point("A", 960, 2520, 6), point("A", 960, 2520, 6), point("A", 960, 2940, 7), point("B", 960, 840, 2)]
+        {
             cell.add_access(p);
         }
         let report = access_report(&cell);
@@ -135,4 +137,3 @@ mod tests {
         assert_eq!(report.matches("point av_probe A 0.960 2.520").count(), 1, "{}", report);
     }
 }
-

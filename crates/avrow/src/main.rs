@@ -116,7 +116,9 @@ impl Options {
 }
 
 fn environment(name: &str) -> Result<PathBuf, String> {
-    std::env::var_os(name).map(PathBuf::from).ok_or_else(|| format!("{} is not set; give it or the matching option", name))
+    std::env::var_os(name)
+        .map(PathBuf::from)
+        .ok_or_else(|| format!("{} is not set; give it or the matching option", name))
 }
 
 /// Reads `--sites`: a number past every generator's range is out of range, not garbled;
@@ -127,7 +129,11 @@ fn site_count(text: &str) -> Result<u32, String> {
     }
     match text.parse::<u32>() {
         Ok(sites) if sites <= avrow_stick::MAX_SITES => Ok(sites),
-        _ => Err(format!("--sites {} is out of range: no avrow cell is wider than {} sites", text, avrow_stick::MAX_SITES)),
+        _ => Err(format!(
+            "--sites {} is out of range: no avrow cell is wider than {} sites",
+            text,
+            avrow_stick::MAX_SITES
+        )),
     }
 }
 
@@ -136,7 +142,10 @@ fn hint(error: String, given: bool, option: &str) -> String {
     if given {
         return error;
     }
-    format!("{}\n(the default is relative to the working folder: run avrow from the repository root or give {})", error, option)
+    format!(
+        "{}\n(the default is relative to the working folder: run avrow from the repository root or give {})",
+        error, option
+    )
 }
 
 fn load_tech(given: Option<String>) -> Result<avrow_tech::Tech, String> {
@@ -197,17 +206,26 @@ fn cell(mut options: Options) -> Result<(), String> {
         return Err(format!("avrow cell needs exactly one cell kind ({})", avrow::KINDS));
     };
     let tech = load_tech(given_tech)?;
-    let characteriser = Characteriser { script: PathBuf::from(given_char.clone().unwrap_or_else(|| "char/cell.py".into())) };
+    let characteriser =
+        Characteriser { script: PathBuf::from(given_char.clone().unwrap_or_else(|| "char/cell.py".into())) };
     let corner = match corner {
         None => None,
         Some(corner) => Some(characteriser.corner(&corner).map_err(|e| {
-            if e.starts_with("cannot read") { hint(e, given_char.is_some(), "--char FILE") } else { e }
+            if e.starts_with("cannot read") {
+                hint(e, given_char.is_some(), "--char FILE")
+            } else {
+                e
+            }
         })?),
     };
     let folder = PathBuf::from(output);
     let output = Output { folder: folder.clone(), report: report.map(PathBuf::from) };
     let drawn = draw(&tech, kind, sites, &PathBuf::from(cells)).map_err(|e| {
-        if e.starts_with("cannot read") { hint(e, given_cells.is_some(), "--cells DIR") } else { e }
+        if e.starts_with("cannot read") {
+            hint(e, given_cells.is_some(), "--cells DIR")
+        } else {
+            e
+        }
     })?;
     output.write(&drawn)?;
     match corner {
@@ -233,7 +251,11 @@ impl Characteriser {
             .map_err(|e| format!("cannot run {}: {}", python, e))?;
         let said = String::from_utf8_lossy(&result.stderr).trim().to_string();
         if !result.status.success() {
-            return Err(if said.is_empty() { format!("{} {} failed", self.script.display(), arguments.join(" ")) } else { said });
+            return Err(if said.is_empty() {
+                format!("{} {} failed", self.script.display(), arguments.join(" "))
+            } else {
+                said
+            });
         }
         Ok(String::from_utf8_lossy(&result.stdout).trim().to_string())
     }
@@ -273,7 +295,9 @@ fn route(mut options: Options) -> Result<(), String> {
     let drawn = avrow::route_file(&tech, &PathBuf::from(sym))?;
     match folder {
         Some(folder) => Output { folder: PathBuf::from(folder), report: Some(PathBuf::from(report)) }.write(&drawn),
-        None => avrow_views::write_set(&[(PathBuf::from(report), avrow::access_report(&drawn.cell).into_bytes())], None),
+        None => {
+            avrow_views::write_set(&[(PathBuf::from(report), avrow::access_report(&drawn.cell).into_bytes())], None)
+        }
     }
 }
 

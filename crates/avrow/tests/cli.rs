@@ -58,8 +58,16 @@ fn draws_each_cell() {
     assert_eq!(
         listing(&out),
         [
-            "av_decap_12.gds", "av_decap_12.lef", "av_spare_x2n2.gds", "av_spare_x2n2.lef", "av_tap.gds", "av_tap.lef",
-            "av_tiehi.gds", "av_tiehi.lef", "av_tielo.gds", "av_tielo.lef"
+            "av_decap_12.gds",
+            "av_decap_12.lef",
+            "av_spare_x2n2.gds",
+            "av_spare_x2n2.lef",
+            "av_tap.gds",
+            "av_tap.lef",
+            "av_tiehi.gds",
+            "av_tiehi.lef",
+            "av_tielo.gds",
+            "av_tielo.lef"
         ]
     );
 }
@@ -99,10 +107,19 @@ fn wrong_kit_writes_nothing() {
     let (ok, err) = avrow(&["tech", "-o", file.to_str().unwrap(), "--kit", "nokit"]);
     assert!(!ok && err.contains("nokit"), "{}", err);
     // the name is refused before the environment is read
-    let (ok, err) = avrow_in(&root(), &["tech", "-o", file.to_str().unwrap(), "--kit", "nokit"], &["PDK_ROOT", "FLOW_HOME"]);
+    let (ok, err) =
+        avrow_in(&root(), &["tech", "-o", file.to_str().unwrap(), "--kit", "nokit"], &["PDK_ROOT", "FLOW_HOME"]);
     assert!(!ok && err.contains("kit 'nokit' is not known"), "{}", err);
     let empty = root().join("tests/cases/empty_pdk");
-    let (ok, err) = avrow(&["tech", "-o", file.to_str().unwrap(), "--pdk-root", empty.to_str().unwrap(), "--flow-home", empty.to_str().unwrap()]);
+    let (ok, err) = avrow(&[
+        "tech",
+        "-o",
+        file.to_str().unwrap(),
+        "--pdk-root",
+        empty.to_str().unwrap(),
+        "--flow-home",
+        empty.to_str().unwrap(),
+    ]);
     assert!(!ok && err.contains("is missing"), "{}", err);
     assert!(listing(&out).is_empty());
 }
@@ -202,7 +219,10 @@ fn route_reports_every_pin() {
     assert!(ok, "{}", err);
     let text = std::fs::read_to_string(&report).unwrap();
     for pin in ["A", "B", "C", "D", "X", "Y", "L_LO"] {
-        let line = text.lines().find(|l| l.starts_with(&format!("pin av_spare_x2n2 {} ", pin))).unwrap_or_else(|| panic!("no pin {}", pin));
+        let line = text
+            .lines()
+            .find(|l| l.starts_with(&format!("pin av_spare_x2n2 {} ", pin)))
+            .unwrap_or_else(|| panic!("no pin {}", pin));
         let count: usize = line.rsplit(' ').next().unwrap().parse().unwrap();
         assert!(count >= 2, "{}", line);
         assert_eq!(text.lines().filter(|l| l.starts_with(&format!("point av_spare_x2n2 {} ", pin))).count(), count);
@@ -254,10 +274,21 @@ fn report_over_a_view_is_refused() {
 
 #[test]
 fn cell_and_tech_have_help() {
-    for command in [vec!["cell", "--help"], vec!["tech", "--help"], vec!["help", "cell"], vec!["route", "--help"], vec!["help", "route"]] {
+    for command in [
+        vec!["cell", "--help"],
+        vec!["tech", "--help"],
+        vec!["help", "cell"],
+        vec!["route", "--help"],
+        vec!["help", "route"],
+    ] {
         let (ok, text) = avrow(&command);
         let name = format!("avrow {}", if command[0] == "help" { command[1] } else { command[0] });
-        assert!(ok && text.starts_with("usage:") && text.contains(&name) && text.contains("-o "), "{:?}: {}", command, text);
+        assert!(
+            ok && text.starts_with("usage:") && text.contains(&name) && text.contains("-o "),
+            "{:?}: {}",
+            command,
+            text
+        );
     }
 }
 
@@ -305,7 +336,13 @@ fn truncated_kit_files_stop_tech() {
         }
         let file = out.join("tech.toml");
         let arguments = [
-            "tech", "-o", file.to_str().unwrap(), "--pdk-root", copy_pdk.to_str().unwrap(), "--flow-home", copy_flow.to_str().unwrap(),
+            "tech",
+            "-o",
+            file.to_str().unwrap(),
+            "--pdk-root",
+            copy_pdk.to_str().unwrap(),
+            "--flow-home",
+            copy_flow.to_str().unwrap(),
         ];
         let (ok, err) = avrow(&arguments);
         let name = Path::new(files[*which].1).file_name().unwrap().to_str().unwrap();
@@ -324,7 +361,10 @@ fn corner_is_checked_before_drawing() {
     let cases: Vec<(Vec<&str>, &str)> = vec![
         (vec!["cell", "tiehi", "--corner", "nokit", "-o", target], "unknown corner 'nokit'"),
         (vec!["cell", "tiehi", "--corner", "typ,slow", "-o", target], "one corner"),
-        (vec!["cell", "tiehi", "--corner", "typ", "--char", "tests/cases/no_such_char.py", "-o", target], "cannot read the characteriser"),
+        (
+            vec!["cell", "tiehi", "--corner", "typ", "--char", "tests/cases/no_such_char.py", "-o", target],
+            "cannot read the characteriser",
+        ),
         (vec!["cell", "tiehi", "-o", target, "--corner"], "--corner needs a value"),
     ];
     refused_writing_nothing(&cases, &out);
@@ -337,7 +377,11 @@ fn corner_writes_liberty_and_datasheet() {
     assert!(ok, "{}", err);
     assert_eq!(listing(&out), ["av_tielo.gds", "av_tielo.lef", "av_tielo.md", "av_tielo_slow_1p08V_125C.lib"]);
     let liberty = std::fs::read_to_string(out.join("av_tielo_slow_1p08V_125C.lib")).unwrap();
-    assert!(liberty.contains("library (avrow_slow_1p08V_125C)") && liberty.contains("function : \"0\";"), "{}", liberty);
+    assert!(
+        liberty.contains("library (avrow_slow_1p08V_125C)") && liberty.contains("function : \"0\";"),
+        "{}",
+        liberty
+    );
 }
 
 /// The id of a process that has ended: a child started and waited for.
@@ -373,4 +417,3 @@ fn a_leftover_name_that_is_a_file_is_named_and_kept() {
     assert!(err.contains("could not remove") && err.contains(&name), "{}", err);
     assert_eq!(listing(&out), [name.as_str(), "av_tap.gds", "av_tap.lef"]);
 }
-
