@@ -18,7 +18,7 @@ AVROW := target/release/avrow
 CORNERS ?= typ,slow,fast
 JOBS ?= $(shell nproc)
 
-.PHONY: all avrow cells lef liberty lib datasheets tech test cargo-test unittest tapcheck accesscheck tielevel bench signoff clean
+.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck tielevel bench signoff clean
 
 all: cells liberty
 
@@ -61,7 +61,11 @@ datasheets:
 tech: avrow
 	$(AVROW) tech -o tech/sg13g2.toml
 
-test: cargo-test unittest tapcheck accesscheck tielevel
+test: lint cargo-test unittest tapcheck accesscheck tielevel
+
+lint:
+	cargo fmt --check
+	cargo clippy --release --locked --all-targets -- -D warnings
 
 cargo-test:
 	cargo test --release --locked
