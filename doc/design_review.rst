@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, and DR15 from the characterisation. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
+Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, and DR16 from the kit's DRC on rows of kit cells with avrow cells between them. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,8 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - medium
      - The arc decks use gear integration with a truncation-error limit of 0.15 and a 100 ps step ceiling, which reads 21.8 ps.
      - signoff's arcs check at every corner in ``.ci/run``; the RC stand-in test in ``tests/test_char.py``.
+   * - DR16
+     - av_tap deepened its n+ tie to 0.105 um from each side, clear of the 0.07 um of pSD that most kit cells draw past their sides. sg13g2_ebufn_2 and sg13g2_slgcp_1 draw it 0.30 um past both sides, sg13g2_buf_8 0.24 um and sg13g2_decap_4 and sg13g2_buf_2 0.16 um on one side, so beside them the kit's DRC read a butted tie and flagged pSD.e and pSD.d1. signoff's abutment item passed, because its default kit cells reach no farther than 0.07 um.
+     - high
+     - ``avrow tech`` reads the farthest pSD reach of the kit's cells (``psd_reach``, 0.30 um), and the deepened n+ starts pSD.d1 beyond it, 0.33 um from each side. ``library.abuts`` names the kit cells of farthest pSD and NWell reach, from ``tech/kit_reach.py``.
+     - signoff's abutment item with that list, which failed on the earlier tap (pSD.e, 9 places); the ``avrow-geom`` test of the tap's clearance; ``tests/test_kit_reach.py``.
