@@ -151,7 +151,7 @@ fn sweep_leftovers(
     notes
 }
 
-/// Takes the folder's lock and sweeps it, so no run is between writing and moving there.
+/// Sweeps under the folder's lock, so two runs that start together never remove one folder at once.
 fn sweep_locked(folder: &Path) -> Vec<String> {
     let lock = File::open(folder).and_then(|f| f.lock().map(|()| f));
     match lock {
