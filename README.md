@@ -202,4 +202,4 @@ signoff takes these figures from the benches alone, so the bench tests in `make 
 | drawing a cell to GDS and LEF | 0.05 ms (av_tap) to 127 ms (av_spare_x2n2, routed) | `make bench` on 8 cores, 20 rounds each, 2026-12-19 |
 | one tap check | about 9 s | `make tapcheck` on 8 cores |
 | `make lib` on a clean clone, five cells at three corners (33 ngspice runs) | 100 s, 9.2 min of CPU | 8 cores, 2026-12-19, commit f4ab868, crates from an existing cargo folder; the rebuilt Liberty and specify block were byte for byte the committed ones |
-| `.ci/run` on a clean clone with an empty HOME | 208 and 211 s | 8 cores, 2026-12-19, commits 2532a7d and 836e9ad, verdict SIGNOFF OPEN with every open item on the pending list |
+| `.ci/run` on a clean clone with an empty HOME | 540 s | 8 cores, 2026-12-20, commit 36cbcc5, verdict SIGNOFF OPEN with every open item on the pending list; on the same machine and day commit ec35c7b took 454 s, where on 2026-12-19 commits 2532a7d and 836e9ad had taken 208 and 211 s |
