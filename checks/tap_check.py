@@ -75,7 +75,8 @@ def run_lvs(run_lvs_py, gds, cdl, cell, run_dir, run_mode):
         f"--run_mode={run_mode}",
     ]
     output_path = run_dir / "run_lvs.out"
-    # no time limit here: the deck runs to its end, and CI's own limit stops a run that hangs
+    # run_lvs.py starts klayout through a shell, so paths must not contain spaces. The run has
+    # no time limit: CI's own limit stops one that hangs.
     with open(output_path, "w") as output:
         returncode = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT,
                                     stdin=subprocess.DEVNULL).returncode

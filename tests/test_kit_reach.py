@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 import unittest
 from pathlib import Path
 
@@ -110,6 +111,12 @@ class KitReach(unittest.TestCase):
         code, out, err = run_script("--gds", str(gds), "--layers", "Metal9")
         self.assertNotEqual(code, 0)
         self.assertIn("unknown layer Metal9", err)
+
+    def test_farthest_psd_is_the_templates_psd_reach(self):
+        worst = kit_reach.farthest(kit_reach.read_reach(Path(os.environ["PDK_ROOT"]) / kit_reach.KIT_GDS, ["pSD"]))
+        template = tomllib.loads((ROOT / "tech" / "sg13g2.toml").read_text())
+        reach = max(worst[("pSD", side)][0] for side in kit_reach.SIDES)
+        self.assertEqual(reach, template["wells"]["psd_reach"])
 
     def test_signoff_abuts_the_kit_cells_of_farthest_reach(self):
         code, out, err = run_script("--abuts")

@@ -153,32 +153,11 @@ class NoTimeLimit(unittest.TestCase):
         self.module = tap_check
 
     def test_lvs_run_has_no_time_limit(self):
-        limits = []
-
-        class Finished:
-            pid = 1
-            returncode = 0
-
-            def wait(self, timeout=None):
-                limits.append(timeout)
-                return 0
-
-        def popen(*args, **kwargs):
-            limits.append(kwargs.get("timeout"))
-            return Finished()
-
-        def run(*args, **kwargs):
-            limits.append(kwargs.get("timeout"))
-            return Finished()
-
-        original = (self.module.subprocess.Popen, self.module.subprocess.run)
-        self.module.subprocess.Popen, self.module.subprocess.run = popen, run
-        try:
+        finished = subprocess.CompletedProcess([], 0)
+        with unittest.mock.patch.object(self.module.subprocess, "run", return_value=finished) as run:
             self.module.run_lvs(Path("run_lvs.py"), Path("a.gds"), Path("a.cdl"), "av_tap", self.tmp, "flat")
-        finally:
-            self.module.subprocess.Popen, self.module.subprocess.run = original
-        self.assertTrue(limits, "the deck was not started")
-        self.assertEqual(set(limits), {None})
+        run.assert_called_once()
+        self.assertNotIn("timeout", run.call_args.kwargs)
 
     def test_log_without_the_match_line_fails(self):
         log = self.tmp / "av_tap.log"

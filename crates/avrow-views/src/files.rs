@@ -151,10 +151,16 @@ fn sweep_leftovers(
     notes
 }
 
+/// An exclusive lock on a folder, held until the file is dropped.
+fn lock_folder(folder: &Path) -> io::Result<File> {
+    let file = File::open(folder)?;
+    file.lock()?;
+    Ok(file)
+}
+
 /// Sweeps under the folder's lock, so two runs that start together never remove one folder at once.
 fn sweep_locked(folder: &Path) -> Vec<String> {
-    let lock = File::open(folder).and_then(|f| f.lock().map(|()| f));
-    match lock {
+    match lock_folder(folder) {
         Ok(_held) => sweep_leftovers(folder, &process_alive, &|path| fs::remove_dir_all(path)),
         Err(e) => vec![format!("cannot lock {} to remove leftover folders: {}", folder.display(), e)],
     }
@@ -248,8 +254,7 @@ fn write_and_move(files: &[(PathBuf, Vec<u8>)], targets: &[Target], folders: &[P
     }
     let mut locks = Vec::new();
     for folder in folders {
-        let lock = File::open(folder).and_then(|f| f.lock().map(|()| f));
-        locks.push(lock.map_err(|e| format!("cannot lock {}: {}", folder.display(), e))?);
+        locks.push(lock_folder(folder).map_err(|e| format!("cannot lock {}: {}", folder.display(), e))?);
     }
     let mut moved: Vec<(&Target, bool)> = Vec::new();
     for target in targets {
