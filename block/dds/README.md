@@ -1,6 +1,6 @@
 # DDS front end
 
-The block is the CMOS front end of a ROM-less direct digital synthesizer, after "Sinusoidal and Gaussian phase/amplitude converter for an ultra-fast low-power direct digital synthesizer" (Borr, Juyon and Tournier, 17th Journées Nationales Microondes, 2011, section 2, translated from the French). A 9-bit phase accumulator is split into a 1-bit segment for the MSB and two 4-bit segments, each of which registers its carry. The frequency control word is skewed in and the phase is deskewed out, so all nine phase bits belong to the same sample. The MSB then controls an inverter that folds the ramp into an 8-bit triangle (`tri = phase[8] ? ~phase[7:0] : phase[7:0]`), as in the complementer of "A 6-GHz Low-Power BiCMOS SiGe:C 0.25 um Direct Digital Synthesizer" (Thuries et al., IEEE Microwave and Wireless Components Letters, 2008, section II.A). The block proves the avrow cells in a placed and routed design. It is not built yet.
+The block is the CMOS front end of a ROM-less direct digital synthesizer, after "Sinusoidal and Gaussian phase/amplitude converter for an ultra-fast low-power direct digital synthesizer" (Borr, Juyon and Tournier, 17th Journées Nationales Microondes, 2011, section 2, translated from the French). A 9-bit phase accumulator is split into a 1-bit segment for the MSB and two 4-bit segments, each of which registers its carry. The frequency control word is skewed in and the phase is deskewed out, so all nine phase bits belong to the same sample. The MSB then controls an inverter that folds the ramp into an 8-bit triangle (`tri = phase[8] ? ~phase[7:0] : phase[7:0]`), as in the complementer of "A 6-GHz Low-Power BiCMOS SiGe:C 0.25 um Direct Digital Synthesizer" (Thuries et al., IEEE Microwave and Wireless Components Letters, 2008, section II.A). The block proves the avrow cells in a placed and routed design. Its RTL, model and testbench are built and synthesised. Placement and routing are not built yet.
 
 ## Ports
 
@@ -14,6 +14,46 @@ The block is the CMOS front end of a ROM-less direct digital synthesizer, after 
 
 msb must be registered in the same stage as tri. Taking it from the accumulator before that register would make it lead tri by one clock, and the shaper would invert every sample around each half cycle.
 
+`tri` is a keyword of Verilog, so the RTL, the netlists and the testbench spell the port as the escaped identifier `\tri `. OpenROAD, OpenSTA and the SDC name it `tri`.
+
+## Timing
+
+tri and msb follow fcw by four clocks. A value of fcw sampled at a rising edge of clk is first included in the sample that tri and msb show after the fourth rising edge that follows. After rst_n rises, the third rising edge of clk is the first to sample fcw. Every value of fcw from 0 to 511 is legal, and a change takes effect at that latency with no other transient.
+
+## Registers
+
+The stage is the number of clocks after fcw is sampled. Every register is cleared by the synchronised reset.
+
+| register | bits | stage | contents |
+|---|---|---|---|
+| fcw_in | 9 | 0 | fcw |
+| acc_low, carry_low | 4 + 1 | 1 | phase[3:0] and its carry |
+| fcw_skew | 5 | 1 | fcw[8:4] |
+| acc_mid, carry_mid | 4 + 1 | 2 | phase[7:4] and its carry |
+| fcw_msb_skew | 1 | 2 | fcw[8] |
+| low_deskew_1 | 4 | 2 | phase[3:0] |
+| acc_msb | 1 | 3 | phase[8] |
+| low_deskew_2, mid_deskew | 4 + 4 | 3 | phase[3:0] and phase[7:4] |
+| tri, msb | 8 + 1 | 4 | the folded sample and phase[8] |
+| reset_sync.stage, reset_sync.rst_sync_n | 1 + 1 | | reset synchroniser |
+
+rst_n clears both synchroniser stages at once, and with them every other register. The first stage takes a constant 1, which synthesis maps to av_tiehi.
+
 ## Verification
 
-The signoff testbench and the routed-netlist simulation compare tri and msb with the model on every clock, at the latency fixed in the RTL. Both drive FCW 1, 3, 255, 257 and 511 after reset, and change FCW from 1 to 257 and from 257 back to 1 while running, so that fcw[8] is exercised.
+The model (`model/dds_model.py`) works from the rule above and not from the registers: the phase is the sum of every sampled fcw since the last reset, modulo 512, and tri and msb show the folded phase four clocks after the edge that sampled it. It writes the testbench's vectors into `tb/vectors/`, one line per rising edge with rst_n and fcw before the edge and tri and msb after it:
+
+```
+python3 block/dds/model/dds_model.py --write block/dds/tb/vectors
+python3 block/dds/model/dds_model.py --check block/dds/tb/vectors
+```
+
+The testbench (`tb/dds_tb.sv`, Verilator) reads the run named by `+vectors=NAME`, and compares tri and msb with the vectors after every rising edge. While rst_n is low it also requires both outputs at 0 before the next edge. Each run holds fcw at the complement of its first value during reset.
+
+| run | fcw after reset |
+|---|---|
+| fcw_1, fcw_3, fcw_255, fcw_257, fcw_511 | the one value for 522 clocks, a full period and the wrap from 511 to 0 |
+| workload | 1, then 257, then 1, 300 clocks each, so that fcw[8] changes while running |
+| reset | 5, then a reset one clock long, 130, a reset three clocks long, 0 and 200 |
+
+The routed-netlist simulation follows with placement and routing.
