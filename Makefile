@@ -18,7 +18,7 @@ AVROW := target/release/avrow
 CORNERS ?= typ,slow,fast
 JOBS ?= $(shell nproc)
 
-.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck tielevel bench signoff clean
+.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck tielevel bench signoff block-synth tiehigh clean
 
 all: cells liberty
 
@@ -61,7 +61,7 @@ datasheets:
 tech: avrow
 	$(AVROW) tech -o tech/sg13g2.toml
 
-test: lint cargo-test unittest tapcheck accesscheck tielevel
+test: lint cargo-test unittest tapcheck accesscheck tielevel tiehigh
 
 lint:
 	cargo fmt --check
@@ -98,5 +98,20 @@ bench: avrow
 signoff: cells
 	signoff run signoff/avrow.toml
 
+# DDS block through the OpenROAD flow scripts, outputs under build/dds
+FLOW_HOME ?= /opt/orfs/flow
+DDS_FLOW := -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/dds/flow/config.mk WORK_HOME=$(abspath $(BUILD)/dds)
+
+# the flow remakes synthesis only when the RTL, Liberty or clock period change, and would keep
+# the old netlist after a change to config.mk alone, so synthesis is cleared first
+block-synth:
+	rm -f $(BUILD)/dds/synth.v
+	$(MAKE) $(DDS_FLOW) clean_synth
+	$(MAKE) $(DDS_FLOW) synth
+	cp $(BUILD)/dds/results/ihp-sg13g2/dds/base/1_2_yosys.v $(BUILD)/dds/synth.v
+
+tiehigh: block-synth
+	$(PYTHON) checks/cell_count.py $(BUILD)/dds/synth.v --require av_tiehi
+
 clean:
-	rm -rf $(BUILD)/cells $(BUILD)/char $(BUILD)/lib $(BUILD)/tapcheck $(BUILD)/tielevel $(BUILD)/tests $(BUILD)/signoff target
+	rm -rf $(BUILD)/cells $(BUILD)/char $(BUILD)/lib $(BUILD)/tapcheck $(BUILD)/tielevel $(BUILD)/tests $(BUILD)/signoff $(BUILD)/dds target
