@@ -8,7 +8,7 @@ avrow is a library of row infrastructure cells for the IHP SG13G2 process: well 
 make        # builds avrow, draws every built cell's GDS, LEF and access report into build/cells
             # and characterises the cells into build/lib
 make test   # cargo fmt --check, cargo clippy, cargo test, the Python unittest tests, the tap check,
-            # the access check and the tie level
+            # the access check, the tie level, and the DDS block's synthesis with its av_tiehi count
 ```
 
 Both run from the repository root of a clean clone, with an empty HOME and nothing else set beyond what the machine gives: Rust through rustup, KLayout with its Python module for `python3`, the kit under `$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`. When HOME holds no `.rustup`, the Makefile takes rustup's toolchains from the `.rustup` folder beside the cargo that PATH gives (rustup installs the two side by side); set `RUSTUP_HOME` to choose another. The first build fetches the crates that `Cargo.lock` names from crates.io into `build/cargo`, so it needs the registry once; later builds do not. The Python tests use only the standard library and the kit's `klayout` module. `.ci/run` runs the same two commands and then the sign-off.
