@@ -105,9 +105,10 @@ DDS_FLOW := -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/dds/flow/config.mk WOR
 # the flow remakes synthesis only when the RTL, Liberty or clock period change, and would keep
 # the old netlist after a change to config.mk alone, so synthesis is cleared first
 block-synth:
-	rm -f $(BUILD)/dds/synth.v
+	rm -f $(BUILD)/dds/synth.v $(BUILD)/dds/synth.odb
 	$(MAKE) $(DDS_FLOW) clean_synth
 	$(MAKE) $(DDS_FLOW) synth
+	cp $(BUILD)/dds/results/ihp-sg13g2/dds/base/1_synth.odb $(BUILD)/dds/synth.odb
 	cp $(BUILD)/dds/results/ihp-sg13g2/dds/base/1_2_yosys.v $(BUILD)/dds/synth.v
 
 tiehigh: block-synth

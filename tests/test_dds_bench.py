@@ -59,12 +59,12 @@ class Bench(unittest.TestCase):
         # line 40 of the file is edge 37, which shows phase 87 at fcw 3
         code, printed = self.run_bench(self.changed(39, 2, 88))
         self.assertNotEqual(code, 0)
-        self.assertIn("BENCH FAIL trial, edge 37: fcw 3: tri 87 msb 0, expected tri 88 msb 0", printed)
+        self.assertIn("BENCH FAIL trial, edge 37: fcw 3: triangle 87 msb 0, expected triangle 88 msb 0", printed)
 
     def test_one_msb_flipped_fails(self):
         code, printed = self.run_bench(self.changed(39, 3, 1))
         self.assertNotEqual(code, 0)
-        self.assertIn("BENCH FAIL trial, edge 37: fcw 3: tri 87 msb 0, expected tri 87 msb 1", printed)
+        self.assertIn("BENCH FAIL trial, edge 37: fcw 3: triangle 87 msb 0, expected triangle 87 msb 1", printed)
 
     def test_a_sample_a_clock_late_fails(self):
         lines = self.fcw_3[:2] + [" ".join(line.split()[:2] + previous.split()[2:])

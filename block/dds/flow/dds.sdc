@@ -13,6 +13,6 @@ set_input_delay -clock clk -max 0.625 [get_ports {fcw[*]}]
 set_false_path -from [get_ports rst_n]
 
 # outputs
-set_output_delay -clock clk -min 0 [get_ports {tri[*] msb}]
-set_output_delay -clock clk -max 0.625 [get_ports {tri[*] msb}]
+set_output_delay -clock clk -min 0 [get_ports {triangle[*] msb}]
+set_output_delay -clock clk -max 0.625 [get_ports {triangle[*] msb}]
 set_load 0.010 [all_outputs]

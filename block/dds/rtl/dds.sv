@@ -1,9 +1,8 @@
-// tri is a Verilog keyword, so the port is spelled as the escaped identifier \tri
 module dds (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [8:0] fcw,
-    output logic [7:0] \tri ,
+    output logic [7:0] triangle,
     output logic       msb
 );
 
@@ -43,7 +42,7 @@ module dds (
             low_deskew_1 <= '0;
             low_deskew_2 <= '0;
             mid_deskew   <= '0;
-            \tri         <= '0;
+            triangle     <= '0;
             msb          <= 1'b0;
         end else begin
             fcw_in <= fcw;
@@ -61,8 +60,8 @@ module dds (
             mid_deskew   <= acc_mid;
 
             // complementer; msb leaves with the sample it folded
-            \tri <= phase[8] ? ~phase[7:0] : phase[7:0];
-            msb  <= phase[8];
+            triangle <= phase[8] ? ~phase[7:0] : phase[7:0];
+            msb      <= phase[8];
         end
 
     assign phase = {acc_msb, mid_deskew, low_deskew_2};

@@ -17,14 +17,14 @@ module dds_tb;
     int         vectors;
     int         fields;
     int         edges = 0;
-    int         rst_level, fcw_value, tri_expected, msb_expected;
+    int         rst_level, fcw_value, triangle_expected, msb_expected;
 
     dds dut (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .fcw  (fcw),
-        .\tri (triangle),
-        .msb  (msb)
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .fcw     (fcw),
+        .triangle(triangle),
+        .msb     (msb)
     );
 
     always #(period_ns / 2.0) clk = ~clk;
@@ -53,7 +53,7 @@ module dds_tb;
         #(period_ns / 4.0);
         while ($fgets(line, vectors) != 0) begin
             if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
-            fields = $sscanf(line, "%d %d %d %d", rst_level, fcw_value, tri_expected, msb_expected);
+            fields = $sscanf(line, "%d %d %d %d", rst_level, fcw_value, triangle_expected, msb_expected);
             if (fields != 4) fail({"unreadable vector line: ", line});
 
             rst_n = rst_level[0];
@@ -62,13 +62,13 @@ module dds_tb;
             // asserted reset must clear the outputs before any clock edge
             #(period_ns / 8.0);
             if (!rst_n && (triangle != 8'd0 || msb != 1'b0))
-                fail($sformatf("rst_n is low but tri %0d msb %0d", triangle, msb));
+                fail($sformatf("rst_n is low but triangle %0d msb %0d", triangle, msb));
 
             @(posedge clk);
             @(negedge clk);
-            if (triangle !== tri_expected[7:0] || msb !== msb_expected[0])
-                fail($sformatf("fcw %0d: tri %0d msb %0d, expected tri %0d msb %0d",
-                               fcw, triangle, msb, tri_expected, msb_expected));
+            if (triangle !== triangle_expected[7:0] || msb !== msb_expected[0])
+                fail($sformatf("fcw %0d: triangle %0d msb %0d, expected triangle %0d msb %0d",
+                               fcw, triangle, msb, triangle_expected, msb_expected));
             edges++;
         end
         $fclose(vectors);

@@ -1,6 +1,6 @@
 # DDS front end
 
-The block is the CMOS front end of a ROM-less direct digital synthesizer, after "Sinusoidal and Gaussian phase/amplitude converter for an ultra-fast low-power direct digital synthesizer" (Borr, Juyon and Tournier, 17th Journées Nationales Microondes, 2011, section 2, translated from the French). A 9-bit phase accumulator is split into a 1-bit segment for the MSB and two 4-bit segments, each of which registers its carry. The frequency control word is skewed in and the phase is deskewed out, so all nine phase bits belong to the same sample. The MSB then controls an inverter that folds the ramp into an 8-bit triangle (`tri = phase[8] ? ~phase[7:0] : phase[7:0]`), as in the complementer of "A 6-GHz Low-Power BiCMOS SiGe:C 0.25 um Direct Digital Synthesizer" (Thuries et al., IEEE Microwave and Wireless Components Letters, 2008, section II.A). The block proves the avrow cells in a placed and routed design. Its RTL, model and testbench are built and synthesised. Placement and routing are not built yet.
+The block is the CMOS front end of a ROM-less direct digital synthesizer, after "Sinusoidal and Gaussian phase/amplitude converter for an ultra-fast low-power direct digital synthesizer" (Borr, Juyon and Tournier, 17th Journées Nationales Microondes, 2011, section 2, translated from the French). A 9-bit phase accumulator is split into a 1-bit segment for the MSB and two 4-bit segments, each of which registers its carry. The frequency control word is skewed in and the phase is deskewed out, so all nine phase bits belong to the same sample. The MSB then controls an inverter that folds the ramp into an 8-bit triangle (`triangle = phase[8] ? ~phase[7:0] : phase[7:0]`), as in the complementer of "A 6-GHz Low-Power BiCMOS SiGe:C 0.25 um Direct Digital Synthesizer" (Thuries et al., IEEE Microwave and Wireless Components Letters, 2008, section II.A). The block proves the avrow cells in a placed and routed design. Its RTL, model and testbench are built and synthesised. Placement and routing are not built yet.
 
 ## Ports
 
@@ -9,16 +9,16 @@ The block is the CMOS front end of a ROM-less direct digital synthesizer, after 
 | clk | input | 1 | clock |
 | rst_n | input | 1 | reset, active low, asserted asynchronously and released synchronously |
 | fcw | input | 9 | frequency control word, every value from 0 to 511 |
-| tri | output | 8 | triangle sample to the DAC |
-| msb | output | 1 | phase MSB of the same sample as tri, for the shaper's polarity |
+| triangle | output | 8 | triangle sample to the DAC |
+| msb | output | 1 | phase MSB of the same sample as triangle, for the shaper's polarity |
 
-msb must be registered in the same stage as tri. Taking it from the accumulator before that register would make it lead tri by one clock, and the shaper would invert every sample around each half cycle.
+msb must be registered in the same stage as triangle. Taking it from the accumulator before that register would make it lead triangle by one clock, and the shaper would invert every sample around each half cycle.
 
-`tri` is a keyword of Verilog, so the RTL, the netlists and the testbench spell the port as the escaped identifier `\tri `. OpenROAD, OpenSTA and the SDC name it `tri`.
+The output is named triangle and not tri, because tri is a keyword of Verilog. An escaped `\tri ` passes Verilator and Yosys, but OpenROAD writes the netlist with a bare `tri`, which Yosys then cannot read (review row DR17).
 
 ## Timing
 
-tri and msb follow fcw by four clocks. A value of fcw sampled at a rising edge of clk is first included in the sample that tri and msb show after the fourth rising edge that follows. After rst_n rises, the third rising edge of clk is the first to sample fcw. Every value of fcw from 0 to 511 is legal, and a change takes effect at that latency with no other transient.
+triangle and msb follow fcw by four clocks. A value of fcw sampled at a rising edge of clk is first included in the sample that triangle and msb show after the fourth rising edge that follows. After rst_n rises, the third rising edge of clk is the first to sample fcw. Every value of fcw from 0 to 511 is legal, and a change takes effect at that latency with no other transient.
 
 ## Registers
 
@@ -34,21 +34,21 @@ The stage is the number of clocks after fcw is sampled. Every register is cleare
 | low_deskew_1 | 4 | 2 | phase[3:0] |
 | acc_msb | 1 | 3 | phase[8] |
 | low_deskew_2, mid_deskew | 4 + 4 | 3 | phase[3:0] and phase[7:4] |
-| tri, msb | 8 + 1 | 4 | the folded sample and phase[8] |
+| triangle, msb | 8 + 1 | 4 | the folded sample and phase[8] |
 | reset_sync.stage, reset_sync.rst_sync_n | 1 + 1 | | reset synchroniser |
 
 rst_n clears both synchroniser stages at once, and with them every other register. The first stage takes a constant 1, which synthesis maps to av_tiehi.
 
 ## Verification
 
-The model (`model/dds_model.py`) works from the rule above and not from the registers: the phase is the sum of every sampled fcw since the last reset, modulo 512, and tri and msb show the folded phase four clocks after the edge that sampled it. It writes the testbench's vectors into `tb/vectors/`, one line per rising edge with rst_n and fcw before the edge and tri and msb after it:
+The model (`model/dds_model.py`) works from the rule above and not from the registers: the phase is the sum of every sampled fcw since the last reset, modulo 512, and triangle and msb show the folded phase four clocks after the edge that sampled it. It writes the testbench's vectors into `tb/vectors/`, one line per rising edge with rst_n and fcw before the edge and triangle and msb after it:
 
 ```
 python3 block/dds/model/dds_model.py --write block/dds/tb/vectors
 python3 block/dds/model/dds_model.py --check block/dds/tb/vectors
 ```
 
-The testbench (`tb/dds_tb.sv`, Verilator) reads the run named by `+vectors=NAME`, and compares tri and msb with the vectors after every rising edge. While rst_n is low it also requires both outputs at 0 before the next edge. Each run holds fcw at the complement of its first value during reset.
+The testbench (`tb/dds_tb.sv`, Verilator) reads the run named by `+vectors=NAME`, and compares triangle and msb with the vectors after every rising edge. While rst_n is low it also requires both outputs at 0 before the next edge. Each run holds fcw at the complement of its first value during reset.
 
 | run | fcw after reset |
 |---|---|
