@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, and DR16 from the kit's DRC on rows of kit cells with avrow cells between them. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
+Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, DR16 from the kit's DRC on rows of kit cells with avrow cells between them, and DR17 from the DDS block's sign-off. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
 
 .. list-table::
    :header-rows: 1
@@ -60,13 +60,13 @@ Each row is a failing case found against the plan, with its severity, the fix an
    * - DR10
      - msb is defined only as the phase MSB. Taken before the triangle register it leads tri by one clock (at FCW 64 the sample for phase 192 arrives with the MSB of phase 256), so the shaper inverts samples at every half cycle. Benches that compare tri alone pass.
      - high
-     - msb is registered in the same stage as tri, and both benches compare msb with the model on every clock. The block's README states the rule.
-     - Not built yet (pending ``plan:dds:msb_same_sample``).
+     - msb is registered in the same stage as the triangle output, and both benches compare msb with the model on every clock. The block's README states the rule.
+     - The signoff testbench, whose seven runs compare msb and the triangle output with the model after every rising edge, in signoff's bench, gatesim and mutants items of ``signoff run signoff/dds.toml`` (commit 8a45422, 2026-12-20). The planted ``dds_msb_early`` fault, msb taken from the phase before the output register, fails every run and is caught in signoff's faults check. The routed-netlist simulation is not built yet (pending ``plan:dds``).
    * - DR11
      - The benches use FCW 1, 3 and 255 only, so fcw[8] is never set and a top bit that is delayed wrongly or left unconnected passes.
      - medium
      - Both benches add FCW 257 and 511 and the changes 1 to 257 and 257 to 1 while running, at the fixed latency.
-     - Not built yet (pending ``plan:dds:fcw_bit8``).
+     - The signoff testbench's runs fcw_257, fcw_511 and workload in ``signoff run signoff/dds.toml`` (commit 8a45422, 2026-12-20). The planted ``dds_fcw_bit8_cut`` fault, fcw[8] dropped at the skew register, passes the runs at FCW 1, 3 and 255 and fails those three, and is caught in signoff's faults check. The routed-netlist simulation is not built yet (pending ``plan:dds``).
    * - DR12
      - gds21 stamps the current time into every GDS, so two runs of one cell differ byte for byte. The test of two runs writing into one folder failed in round 30 of 50 under ``cargo test``, when a round crossed a second, although the views were whole and from one run.
      - medium
@@ -92,3 +92,8 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - high
      - ``avrow tech`` reads the farthest pSD reach of the kit's cells (``psd_reach``, 0.30 um), and the deepened n+ starts pSD.d1 beyond it, 0.33 um from each side. ``library.abuts`` names the kit cells of farthest pSD and NWell reach, from ``tech/kit_reach.py``.
      - signoff's abutment item with that list, which failed on the earlier tap (pSD.e, 9 places); the ``avrow-geom`` test of the tap's clearance; ``tests/test_kit_reach.py``.
+   * - DR17
+     - The plan names the triangle output ``tri``, a keyword of Verilog. Written as the escaped identifier ``\tri``, the RTL passed Verilator, Yosys and the testbench, but OpenROAD's ``write_verilog`` wrote the port bare, and signoff's final netlist stopped Yosys with a syntax error, so gatesim on the final netlist, equiv, rtl, structure, crossings, power and ir could not run.
+     - high
+     - The port is named ``triangle``. The block's README gives the reason.
+     - signoff's equiv, rtl, structure, crossings and gatesim items on the final netlist written from synthesis's database, which failed with the escaped name and pass with ``triangle``.

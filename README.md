@@ -17,7 +17,7 @@ The tool is `target/release/avrow`. Run it from the repository root: its default
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. `signoff run signoff/avrow.toml` judges the library: DRC and abutment in the kit's KLayout deck, LVS, extraction, the LEF, originality against the kit's cells, and the specification's limits in `signoff/avrow.limits.toml`. Only the last line decides. A library is signed off only when that line reads SIGNOFF PASS. Every item that does not pass yet stands in `signoff/pending` with its reason, and CI prints that list.
+The project needs the machine's `signoff` command. `signoff run signoff/avrow.toml` judges the library: DRC and abutment in the kit's KLayout deck, LVS, extraction, the LEF, originality against the kit's cells, and the specification's limits in `signoff/avrow.limits.toml`. `signoff run signoff/dds.toml` judges the DDS proving block (`block/dds/README.md`) from its RTL, testbench and synthesis, with the limits of `signoff/dds.limits.toml`. Only the last line decides. A library or block is signed off only when that line reads SIGNOFF PASS. Every item that does not pass yet stands in `signoff/pending` with its reason, and CI prints that list.
 
 Three checks of the project's own stand where signoff cannot judge. Each is run by `make test`.
 
@@ -27,7 +27,7 @@ Three checks of the project's own stand where signoff cannot judge. Each is run 
 | access check, `make accesscheck` | OpenROAD finds valid access points on a pin moved off its track (review row DR1) | reads every cell's access report and LEF and fails on a point off the grid or on an edge or rail track, a landing outside its pin's Metal1, a signal pin with fewer than two points, or a report or LEF that is missing or does not parse |
 | tie level, `make tielevel` | its logic check asks every output of a cell with inputs for two levels, and the spare's L_LO is a constant 0 | holds all 16 input states of the spare's extracted netlist at each 1.2 V corner in ngspice and fails unless L_LO stays within 10% of the supply of VSS |
 
-signoff's LVS reads the kit's `ntap1` and `ptap1` as wires, so it cannot show that av_tap really contains them. The project's tap check (`make tapcheck`, `checks/tap_check.py`) runs the kit's own KLayout LVS deck on av_tap against `cells/av_tap/av_tap.cdl` and fails unless both devices are extracted and the netlists match. The planted faults are patches under `tests/faults`, each a `[[fault]]` of `signoff/avrow.toml` that signoff applies to a copy of the project.
+signoff's LVS reads the kit's `ntap1` and `ptap1` as wires, so it cannot show that av_tap really contains them. The project's tap check (`make tapcheck`, `checks/tap_check.py`) runs the kit's own KLayout LVS deck on av_tap against `cells/av_tap/av_tap.cdl` and fails unless both devices are extracted and the netlists match. The planted faults are patches under `tests/faults`, each a `[[fault]]` of `signoff/avrow.toml` that signoff applies to a copy of the project. The DDS block's two are described in its README.
 
 | fault | patch | caught by |
 |---|---|---|
@@ -202,4 +202,6 @@ signoff takes these figures from the benches alone, so the bench tests in `make 
 | drawing a cell to GDS and LEF | 0.05 ms (av_tap) to 127 ms (av_spare_x2n2, routed) | `make bench` on 8 cores, 20 rounds each, 2026-12-19 |
 | one tap check | about 9 s | `make tapcheck` on 8 cores |
 | `make lib` on a clean clone, five cells at three corners (33 ngspice runs) | 100 s, 9.2 min of CPU | 8 cores, 2026-12-19, commit f4ab868, crates from an existing cargo folder; the rebuilt Liberty and specify block were byte for byte the committed ones |
+| `make block-synth`, the DDS block's synthesis | 8.4 s | 8 cores, 2026-12-20, commit 6f42789 |
+| `signoff run signoff/dds.toml`, with its seven bench runs, gate simulation, coverage, mutants and two planted faults | 46 s, 2.8 min of CPU | 8 cores, 2026-12-20, commit 8a45422, verdict SIGNOFF OPEN with every layout item on the pending list |
 | `.ci/run` on a clean clone with an empty HOME | 540 s | 8 cores, 2026-12-20, commit 36cbcc5, verdict SIGNOFF OPEN with every open item on the pending list; on the same machine and day commit ec35c7b took 454 s, where on 2026-12-19 commits 2532a7d and 836e9ad had taken 208 and 211 s |

@@ -56,4 +56,38 @@ The testbench (`tb/dds_tb.sv`, Verilator) reads the run named by `+vectors=NAME`
 | workload | 1, then 257, then 1, 300 clocks each, so that fcw[8] changes while running |
 | reset | 5, then a reset one clock long, 130, a reset three clocks long, 0 and 200 |
 
-The routed-netlist simulation follows with placement and routing.
+`signoff run signoff/dds.toml` builds the testbench as above and runs it on the RTL (bench), on the synthesised netlist from three random starts and from all ones (gatesim), with coverage, and with mutants of the RTL. Two planted faults, patches under `tests/faults`, must each fail a run: `dds_msb_early` takes msb from the phase before the output register, and `dds_fcw_bit8_cut` drops fcw[8] at the skew register, which the runs at fcw 1, 3 and 255 alone would not notice.
+
+| item | result |
+|---|---|
+| bench | 7 of 7 runs pass, 137 to 903 clocks |
+| coverage | 100% of 34 lines and of 6 branches |
+| mutants | 30 of 30 caught, 5 others proved equivalent; 20 of 20 in control logic, 2 others proved equivalent |
+| gatesim | 14 of 14 runs pass |
+| faults | both caught |
+
+The results are from `signoff run signoff/dds.toml` at commit 8a45422 (2026-12-20). The mutants proved equivalent are lost resets of registers that only take values from registers that are reset (fcw_skew, fcw_msb_skew, carry_low, carry_mid, low_deskew_1, low_deskew_2, mid_deskew). The routed-netlist simulation follows with placement and routing.
+
+## Synthesis
+
+`make block-synth` runs the synthesis step of the OpenROAD flow scripts with `flow/config.mk` and `flow/dds.sdc` into `build/dds/`, and copies the netlist to `build/dds/synth.v` and the database to `build/dds/synth.odb`. avrow's LEF and Liberty are added to the kit's, av_tiehi and av_tielo are the tie cells, and av_spare_x2n2, av_tap and av_decap_12 are kept out of mapping. The platform's `config.mk` is read after the design's and sets the kit's tie cells, so the design's assignment uses `override`. `make tiehigh` (in `make test`) fails unless synth.v holds an av_tiehi.
+
+The SDC gives clk a period of 2.5 ns with 0.1 ns of uncertainty, fcw an input delay of 0.125 to 0.625 ns behind an sg13g2_buf_4, and triangle and msb an output delay of 0 to 0.625 ns into 10 fF. rst_n is a false path.
+
+| cell | count |
+|---|---|
+| sg13g2_dfrbpq_1 | 49 |
+| sg13g2_xnor2_1 | 14 |
+| sg13g2_xor2_1 | 11 |
+| sg13g2_nand2_1 | 8 |
+| sg13g2_o21ai_1 | 5 |
+| sg13g2_a21oi_1 | 3 |
+| sg13g2_nor2_1 | 3 |
+| sg13g2_a21o_1, sg13g2_a21oi_2, sg13g2_a22oi_1, sg13g2_or2_1 | 1 each |
+| av_tiehi | 1 |
+| sg13g2_buf_1 | 1 |
+| total | 99, or 97 with ties and buffers aside |
+
+The counts are from `checks/cell_count.py build/dds/synth.v` after `make block-synth` at commit 6f42789 (2026-12-20). The specification plans 200 cells and allows 300.
+
+Until the block is placed and routed, `signoff/dds.toml` gives synthesis's database as the final layout. The logic checks then read the synthesised netlist as the final one, and every layout check stands on the pending list.
