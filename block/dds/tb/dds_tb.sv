@@ -15,7 +15,7 @@ module dds_tb;
     string      path;
     string      line;
     int         vectors;
-    int         fields;
+    int         fields[4];
     int         edges = 0;
     int         rst_level, fcw_value, triangle_expected, msb_expected;
 
@@ -33,6 +33,24 @@ module dds_tb;
         $display("BENCH FAIL %s, edge %0d: %s", run, edges, message);
         $fatal(1);
     endtask
+
+    // four unsigned decimal fields and nothing else
+    function automatic bit parse(input string text, output int values[4]);
+        int count = 0;
+        int start = -1;
+        for (int i = 0; i <= text.len(); i++) begin
+            if (i < text.len() && !(text[i] inside {" ", "\t", "\n", "\r"})) begin
+                if (text[i] < "0" || text[i] > "9") return 0;
+                if (start < 0) start = i;
+            end else if (start >= 0) begin
+                if (count == 4) return 0;
+                values[count] = text.substr(start, i - 1).atoi();
+                count++;
+                start = -1;
+            end
+        end
+        return count == 4;
+    endfunction
 
     initial begin
         #(period_ns * WATCHDOG_EDGES);
@@ -53,8 +71,10 @@ module dds_tb;
         #(period_ns / 4.0);
         while ($fgets(line, vectors) != 0) begin
             if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
-            fields = $sscanf(line, "%d %d %d %d", rst_level, fcw_value, triangle_expected, msb_expected);
-            if (fields != 4) fail({"unreadable vector line: ", line});
+            if (!parse(line, fields)) fail({"unreadable vector line: ", line});
+            {rst_level, fcw_value, triangle_expected, msb_expected} = {fields[0], fields[1], fields[2], fields[3]};
+            if (rst_level > 1 || fcw_value > 511 || triangle_expected > 255 || msb_expected > 1)
+                fail({"vector out of range: ", line});
 
             rst_n = rst_level[0];
             fcw = fcw_value[8:0];
