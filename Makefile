@@ -95,8 +95,9 @@ tielevel: cells
 bench: avrow
 	cargo bench --locked --bench draw
 
-signoff: cells
+signoff: cells block-synth
 	signoff run signoff/avrow.toml
+	signoff run signoff/dds.toml
 
 # DDS block through the OpenROAD flow scripts, outputs under build/dds
 FLOW_HOME ?= /opt/orfs/flow

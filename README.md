@@ -195,6 +195,10 @@ The kit's figures check the method. Its ties drop 17, 25 and 11 mV and rise 8, 1
 
 signoff takes these figures from the benches alone, so the bench tests in `make test` (`tests/test_benches.py`) measure them again in separate ngspice runs on the same extracted netlists at the typical corner. The tie levels are compared with a DC sweep of the load current, the capacitances with the charge that a 20 mV supply ramp in 10 ns draws, and the leakages and their ratios with runs of each cell alone that read the current at VSS. The choice of the worst arc is run on RC stand-ins whose slower inputs are A and C, and then B and D. A deck with an unknown cell, a deck with a line that does not parse and a missing layout must each leave the rows unmeasured and `signoff sim` failing.
 
+## DDS block
+
+The proving block is the front end of a ROM-less DDS in `block/dds/`, whose README gives its design, latency and verification. `make block-synth` synthesises it through the OpenROAD flow scripts into `build/dds/synth.v`, with av_tiehi and av_tielo as its tie cells, and `make signoff` runs signoff on the library and then on the block. Placement and routing are not built yet.
+
 ## Figures
 
 | figure | value | run |
