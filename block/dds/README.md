@@ -18,7 +18,7 @@ The output is named triangle and not tri, because tri is a keyword of Verilog. A
 
 ## Timing
 
-triangle and msb follow fcw by four clocks. A value of fcw sampled at a rising edge of clk is first included in the sample that triangle and msb show after the fourth rising edge that follows. After rst_n rises, the third rising edge of clk is the first to sample fcw. Every value of fcw from 0 to 511 is legal, and a change takes effect at that latency with no other transient.
+A value of fcw sampled at a rising edge of clk is first included in the sample that triangle and msb show after the fourth rising edge that follows, a latency of four clocks. After rst_n rises, the third rising edge of clk is the first to sample fcw. Every value of fcw from 0 to 511 is legal, and a change takes effect at that latency with no other transient.
 
 ## Registers
 
@@ -41,7 +41,7 @@ rst_n clears both synchroniser stages at once, and with them every other registe
 
 ## Verification
 
-The model (`model/dds_model.py`) works from the rule above and not from the registers: the phase is the sum of every sampled fcw since the last reset, modulo 512, and triangle and msb show the folded phase four clocks after the edge that sampled it. It writes the testbench's vectors into `tb/vectors/`, one line per rising edge with rst_n and fcw before the edge and triangle and msb after it:
+The model (`model/dds_model.py`) works from the rule above and not from the registers: the phase is the sum of every sampled fcw since the last reset, modulo 512, and triangle and msb show the folded phase at the latency above. It writes the testbench's vectors into `tb/vectors/`, one line per rising edge with rst_n and fcw before the edge and triangle and msb after it:
 
 ```
 python3 block/dds/model/dds_model.py --write block/dds/tb/vectors
