@@ -91,13 +91,13 @@ class Timing(unittest.TestCase):
         self.assertEqual(outputs[changed + 4], dds_model.fold(18 + 257))
 
     def test_the_third_edge_after_release_is_the_first_to_sample(self):
-        stimulus = dds_model.reset(3, 0) + [(1, 7)] * 2 + [(1, 1)] * 10
+        stimulus = dds_model.reset(0, 3) + [(1, 7)] * 2 + [(1, 1)] * 10
         outputs = dds_model.expected(stimulus)
         # the two edges at fcw 7 fall in the synchroniser's release
         self.assertEqual(outputs[8:11], [(0, 0), (1, 0), (2, 0)])
 
     def test_a_reset_while_running_clears_at_once_and_restarts(self):
-        stimulus = dds_model.after_reset((5, 20)) + dds_model.reset(1, 9) + dds_model.hold(5, 12)
+        stimulus = dds_model.after_reset((5, 20)) + dds_model.reset(9, 1) + dds_model.hold(5, 12)
         outputs = dds_model.expected(stimulus)
         self.assertNotEqual(outputs[22], (0, 0))
         self.assertEqual(outputs[23:30], [(0, 0)] * 7)
@@ -121,7 +121,7 @@ class BadInput(unittest.TestCase):
 
     def test_too_many_edges_fail(self):
         with self.assertRaisesRegex(ValueError, "more than"):
-            dds_model.expected(dds_model.reset(dds_model.MAX_EDGES + 1, 0))
+            dds_model.expected(dds_model.reset(0, dds_model.MAX_EDGES + 1))
 
     def test_an_unwritable_folder_fails_and_writes_nothing(self):
         with tempfile.TemporaryDirectory(prefix="avrow-dds-model-") as folder:

@@ -69,7 +69,7 @@ def expected(stimulus):
     return outputs
 
 
-def reset(edges, fcw):
+def reset(fcw, edges):
     return [(0, fcw)] * edges
 
 
@@ -80,7 +80,7 @@ def hold(fcw, edges):
 def after_reset(*segments):
     """A run that starts in reset, with fcw held at the complement of its first value meanwhile."""
     first = segments[0][0]
-    stimulus = reset(RESET_EDGES, first ^ (PHASE_STEPS - 1))
+    stimulus = reset(first ^ (PHASE_STEPS - 1), RESET_EDGES)
     for fcw, edges in segments:
         stimulus += hold(fcw, edges)
     return stimulus
@@ -88,6 +88,7 @@ def after_reset(*segments):
 
 def runs():
     """Every run of the testbench, by the name its +vectors= plusarg gives."""
+    # a full period and the wrap, after the synchroniser and the pipeline have filled
     full = PHASE_STEPS + SYNC_STAGES + LATENCY + 4
     table = {f"fcw_{fcw}": after_reset((fcw, full)) for fcw in (1, 3, 255, 257, 511)}
 
@@ -96,8 +97,8 @@ def runs():
 
     # resets while running, one edge and three edges long, with fcw moving under them
     table["reset"] = (after_reset((5, 40))
-                      + reset(1, 130 ^ (PHASE_STEPS - 1)) + hold(130, 40)
-                      + reset(3, 200 ^ (PHASE_STEPS - 1)) + hold(0, 10) + hold(200, 40))
+                      + reset(130 ^ (PHASE_STEPS - 1), 1) + hold(130, 40)
+                      + reset(200 ^ (PHASE_STEPS - 1), 3) + hold(0, 10) + hold(200, 40))
     return table
 
 
