@@ -208,4 +208,4 @@ The proving block is the front end of a ROM-less DDS in `block/dds/`, whose READ
 | `make lib` on a clean clone, five cells at three corners (33 ngspice runs) | 100 s, 9.2 min of CPU | 8 cores, 2026-12-19, commit f4ab868, crates from an existing cargo folder; the rebuilt Liberty and specify block were byte for byte the committed ones |
 | `make block-synth`, the DDS block's synthesis | 8.4 s | 8 cores, 2026-12-20, commit 6f42789 |
 | `signoff run signoff/dds.toml`, with its seven bench runs, gate simulation, coverage, mutants and two planted faults | 46 s, 2.8 min of CPU | 8 cores, 2026-12-20, commit 8a45422, verdict SIGNOFF OPEN with every layout item on the pending list |
-| `.ci/run` on a clean clone with an empty HOME | 540 s | 8 cores, 2026-12-20, commit 36cbcc5, verdict SIGNOFF OPEN with every open item on the pending list; on the same machine and day commit ec35c7b took 454 s, where on 2026-12-19 commits 2532a7d and 836e9ad had taken 208 and 211 s |
+| `.ci/run` on a clean clone with an empty HOME, the library's and the DDS block's sign-off included | 494 s | 8 cores, 2026-12-20, commit a43f933, verdicts SIGNOFF OPEN for both with every open item on the pending list; commit 36cbcc5, without the block, took 540 s on the same machine the same day, where on 2026-12-19 commits 2532a7d and 836e9ad had taken 208 and 211 s |
