@@ -100,12 +100,12 @@ signoff: cells block-synth
 	signoff run signoff/dds.toml
 
 # DDS block through the OpenROAD flow scripts, outputs under build/dds
-FLOW_HOME ?= /opt/orfs/flow
-DDS_FLOW := -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/dds/flow/config.mk WORK_HOME=$(abspath $(BUILD)/dds)
+DDS_FLOW = -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/dds/flow/config.mk WORK_HOME=$(abspath $(BUILD)/dds)
 
 # the flow remakes synthesis only when the RTL, Liberty or clock period change, and would keep
 # the old netlist after a change to config.mk alone, so synthesis is cleared first
 block-synth:
+	@test -n "$(FLOW_HOME)" || { echo "block-synth: FLOW_HOME is not set" >&2; exit 1; }
 	rm -f $(BUILD)/dds/synth.v $(BUILD)/dds/synth.odb
 	$(MAKE) $(DDS_FLOW) clean_synth
 	$(MAKE) $(DDS_FLOW) synth

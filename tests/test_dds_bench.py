@@ -73,28 +73,21 @@ class Bench(unittest.TestCase):
         self.assertNotEqual(code, 0)
         self.assertTrue(any(line.startswith("BENCH FAIL trial, edge 8:") for line in printed), printed)
 
-    def test_a_garbled_line_fails(self):
+    def assert_line_fails(self, text, message):
         lines = list(self.fcw_3)
-        lines[30] = "1 3 x7"
+        lines[39] = text
         code, printed = self.run_bench(lines)
-        self.assertNotEqual(code, 0)
-        self.assertIn("BENCH FAIL trial, edge 28: unreadable vector line: 1 3 x7", printed)
+        self.assertNotEqual(code, 0, text)
+        # line 40 of the file is edge 37
+        self.assertIn(f"BENCH FAIL trial, edge 37: {message}: {text}", printed)
 
     def test_a_field_too_many_or_too_few_or_not_decimal_fails(self):
-        for garbled in ("1 3 87 0 0", "1 3 87", "1 3 87 x", "1 3 87 -1"):
-            lines = list(self.fcw_3)
-            lines[39] = garbled
-            code, printed = self.run_bench(lines)
-            self.assertNotEqual(code, 0, garbled)
-            self.assertIn(f"BENCH FAIL trial, edge 37: unreadable vector line: {garbled}", printed)
+        for garbled in ("1 3 x7", "1 3 87 0 0", "1 3 87", "1 3 87 x", "1 3 87 -1", "1 3 87 4294967297"):
+            self.assert_line_fails(garbled, "unreadable vector line")
 
     def test_a_value_just_out_of_range_fails(self):
         for wrong in ("2 3 87 0", "1 512 87 0", "1 3 256 0", "1 3 87 2"):
-            lines = list(self.fcw_3)
-            lines[39] = wrong
-            code, printed = self.run_bench(lines)
-            self.assertNotEqual(code, 0, wrong)
-            self.assertIn(f"BENCH FAIL trial, edge 37: vector out of range: {wrong}", printed)
+            self.assert_line_fails(wrong, "vector out of range")
 
     def test_a_missing_file_fails(self):
         code, printed = self.run_bench(None, name="absent")

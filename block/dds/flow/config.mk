@@ -8,8 +8,6 @@ export VERILOG_FILES = $(AVROW_ROOT)/block/dds/rtl/dds.sv \
 export SDC_FILE = $(AVROW_ROOT)/block/dds/flow/dds.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-export WORK_HOME = $(AVROW_ROOT)/build/dds
-
 # avrow cells
 AVROW_CELLS = av_tap av_tiehi av_tielo av_decap_12 av_spare_x2n2
 export ADDITIONAL_LEFS += $(foreach cell,$(AVROW_CELLS),$(AVROW_ROOT)/lef/$(cell).lef)

@@ -34,7 +34,7 @@ module dds_tb;
         $fatal(1);
     endtask
 
-    // four unsigned decimal fields and nothing else
+    // four unsigned decimal fields of at most three digits, and nothing else
     function automatic bit parse(input string text, output int values[4]);
         int count = 0;
         int start = -1;
@@ -42,6 +42,7 @@ module dds_tb;
             if (i < text.len() && !(text[i] inside {" ", "\t", "\n", "\r"})) begin
                 if (text[i] < "0" || text[i] > "9") return 0;
                 if (start < 0) start = i;
+                if (i - start >= 3) return 0;
             end else if (start >= 0) begin
                 if (count == 4) return 0;
                 values[count] = text.substr(start, i - 1).atoi();
