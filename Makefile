@@ -18,7 +18,7 @@ AVROW := target/release/avrow
 CORNERS ?= typ,slow,fast
 JOBS ?= $(shell nproc)
 
-.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck tielevel bench signoff block-synth tiehigh clean
+.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck tielevel bench signoff block-synth block access tiehigh clean
 
 all: cells liberty
 
@@ -95,7 +95,7 @@ tielevel: cells
 bench: avrow
 	cargo bench --locked --bench draw
 
-signoff: cells block-synth
+signoff: cells block
 	signoff run signoff/avrow.toml
 	signoff run signoff/dds.toml
 
@@ -112,8 +112,24 @@ block-synth:
 	cp $(BUILD)/dds/results/ihp-sg13g2/dds/base/1_synth.odb $(BUILD)/dds/synth.odb
 	cp $(BUILD)/dds/results/ihp-sg13g2/dds/base/1_2_yosys.v $(BUILD)/dds/synth.v
 
+# the rest of the flow to the routed, filled and streamed block, after synthesis afresh; every
+# later stage is cleared first for the same reason as synthesis, and the copies under build/dds
+# are removed first so that a failed run leaves none of them behind
+DDS_RESULTS = $(BUILD)/dds/results/ihp-sg13g2/dds/base
+block: cells block-synth
+	rm -f $(BUILD)/dds/6_final.odb $(BUILD)/dds/6_final.gds $(BUILD)/dds/6_final.v
+	$(MAKE) $(DDS_FLOW) clean_floorplan clean_place clean_cts clean_route clean_finish
+	$(MAKE) $(DDS_FLOW) finish
+	cp $(DDS_RESULTS)/6_final.odb $(DDS_RESULTS)/6_final.gds $(DDS_RESULTS)/6_final.v $(BUILD)/dds/
+
+# on-grid access points of every avrow signal pin in the routed block, and a count of every drawn
+# avrow master there; block/dds/access.txt is a copy of the report
+access:
+	$(PYTHON) checks/block_access.py --odb $(BUILD)/dds/6_final.odb --pending signoff/pending --masters "$(CELLS)" \
+	  --run-dir $(BUILD)/access --out $(BUILD)/access/access.txt
+
 tiehigh: block-synth
 	$(PYTHON) checks/cell_count.py $(BUILD)/dds/synth.v --require av_tiehi
 
 clean:
-	rm -rf $(BUILD)/cells $(BUILD)/char $(BUILD)/lib $(BUILD)/tapcheck $(BUILD)/tielevel $(BUILD)/tests $(BUILD)/signoff $(BUILD)/dds target
+	rm -rf $(BUILD)/cells $(BUILD)/char $(BUILD)/lib $(BUILD)/tapcheck $(BUILD)/tielevel $(BUILD)/tests $(BUILD)/signoff $(BUILD)/dds $(BUILD)/access target

@@ -6,6 +6,7 @@ AVROW_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))../../..)
 export VERILOG_FILES = $(AVROW_ROOT)/block/dds/rtl/dds.sv \
                        $(AVROW_ROOT)/block/dds/rtl/dds_reset_sync.sv
 export SDC_FILE = $(AVROW_ROOT)/block/dds/flow/dds.sdc
+export DDS_SDC_FILE = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang
 
 # avrow cells
@@ -14,8 +15,8 @@ export ADDITIONAL_LEFS += $(foreach cell,$(AVROW_CELLS),$(AVROW_ROOT)/lef/$(cell
 export ADDITIONAL_TYP_LIBS += $(AVROW_ROOT)/lib/avrow_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS += $(AVROW_ROOT)/lib/avrow_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS += $(AVROW_ROOT)/lib/avrow_fast_1p32V_m40C.lib
-# no ADDITIONAL_GDS yet, because the cells' GDS is built into build/cells by make cells and is
-# first needed when the layout is streamed out
+# the cells' GDS as `make cells` draws it; the Makefile's block target builds the cells first
+export ADDITIONAL_GDS += $(foreach cell,$(AVROW_CELLS),$(AVROW_ROOT)/build/cells/$(cell).gds)
 
 # the spare's X and Y are logic functions in its Liberty, so ABC must be kept off it
 export DONT_USE_CELLS += av_tap av_decap_12 av_spare_x2n2
@@ -24,3 +25,28 @@ export DONT_USE_CELLS += av_tap av_decap_12 av_spare_x2n2
 # assignment, so override is needed for avrow's to win
 override export TIEHI_CELL_AND_PORT = av_tiehi L_HI
 override export TIELO_CELL_AND_PORT = av_tielo L_LO
+
+# Floorplan. The core's origin (20.16, 20.16) um is a multiple of both 0.48 um and 0.42 um, and
+# the row height of 3.78 um is nine Metal1 pitches, so every site sees the same access grid. The
+# core is 210 sites (100.8 um) by 26 rows (98.28 um); the platform's power ring wants a core of
+# about 100 um and 20 um between core and die.
+export DIE_AREA = 0 0 141.12 138.6
+export CORE_AREA = 20.16 20.16 120.96 118.44
+export MAKE_TRACKS = $(AVROW_ROOT)/block/dds/flow/make_tracks.tcl
+
+# insertion of the avrow cells that the netlist does not place (the block's README has the table)
+export TAPCELL_TCL = $(AVROW_ROOT)/block/dds/flow/tapcell.tcl
+export POST_TAPCELL_TCL = $(AVROW_ROOT)/block/dds/flow/insert_spares.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(AVROW_ROOT)/block/dds/flow/insert_decaps.tcl
+
+# fill after routing takes the kit's plain fill cells only: decap cells placed there can break
+# rule M1.b against the wires
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# the Liberty's fanout limit of 8 binds the clock tree's leaves too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# timing repair after the tree, with the SDC read again (post_cts.tcl)
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(AVROW_ROOT)/block/dds/flow/post_cts.tcl

@@ -4,15 +4,31 @@ set clk_period 2.5
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
-# inputs
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs -no_clocks]
-set_input_delay -clock clk -min 0.125 [get_ports {fcw[*]}]
-set_input_delay -clock clk -max 0.625 [get_ports {fcw[*]}]
+# on-chip variation
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -net_delay
 
-# rst_n is asserted asynchronously and released through the synchroniser, so it is a false path
-set_false_path -from [get_ports rst_n]
+# drivers and loads
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+# Port budgets count from the mean clock arrival at the registers. Before the clock tree is built
+# this is plain -clock clk; the flow reads this file again after the tree (post_cts.tcl).
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+
+# inputs
+set_input_delay {*}$outside -min 0.125 [get_ports {fcw[*] rst_n}]
+set_input_delay {*}$outside -max 0.625 [get_ports {fcw[*] rst_n}]
+
+# rst_n is asserted asynchronously and released through the two-stage synchroniser, so its
+# recovery and removal at the synchroniser are not timed as a clocked path; its delay from the
+# pin is held within one period instead, and it has no hold check
+set_max_delay -ignore_clock_latency -from [get_ports rst_n] $clk_period
+set_false_path -hold -from [get_ports rst_n]
 
 # outputs
-set_output_delay -clock clk -min 0 [get_ports {triangle[*] msb}]
-set_output_delay -clock clk -max 0.625 [get_ports {triangle[*] msb}]
-set_load 0.010 [all_outputs]
+set_output_delay {*}$outside -min 0 [get_ports {triangle[*] msb}]
+set_output_delay {*}$outside -max 0.625 [get_ports {triangle[*] msb}]

@@ -1,0 +1,78 @@
+# Spare cells and reserve ties of the DDS block, sourced after the tapcell step (POST_TAPCELL_TCL).
+#
+# Four av_spare_x2n2 are placed at the quarter points of the core, fixed. Each spare's inputs A
+# to D sit on the spare's own tie-low output L_LO (net spare_<i>_lo), so the inputs never float,
+# and X and Y are left without a net for a later metal-only change. The netlist has no constant
+# 0, so hilomap places no av_tielo; one av_tielo is placed beside each spare as a reserve for
+# such a change, its L_LO without a net. The block's README lists the nets.
+
+set block [ord::get_db_block]
+set db [ord::get_db]
+set spare_master [$db findMaster av_spare_x2n2]
+set tie_master [$db findMaster av_tielo]
+if { $spare_master == "NULL" || $tie_master == "NULL" } {
+  error "insert_spares: av_spare_x2n2 or av_tielo is not in the loaded LEF"
+}
+
+set core [$block getCoreArea]
+set site_w [[[lindex [$block getRows] 0] getSite] getWidth]
+
+# the row whose span holds y
+proc avrow_row_at { block y } {
+  foreach row [$block getRows] {
+    set box [$row getBBox]
+    if { $y >= [$box yMin] && $y < [$box yMax] } {
+      return $row
+    }
+  }
+  error "insert_spares: no row at y = $y"
+}
+
+# true when [x0, x1) in row overlaps no placed instance
+proc avrow_free { block row x0 x1 } {
+  set box [$row getBBox]
+  foreach inst [$block getInsts] {
+    if { ![$inst isPlaced] } {
+      continue
+    }
+    set ib [$inst getBBox]
+    if { [$ib yMin] < [$box yMax] && [$ib yMax] > [$box yMin]
+         && [$ib xMin] < $x1 && [$ib xMax] > $x0 } {
+      return 0
+    }
+  }
+  return 1
+}
+
+set spare_w [$spare_master getWidth]
+set tie_w [$tie_master getWidth]
+set i 0
+foreach fy {0.25 0.75} {
+  foreach fx {0.25 0.75} {
+    set y [expr { [$core yMin] + int($fy * [$core dy]) }]
+    set row [avrow_row_at $block $y]
+    set rbox [$row getBBox]
+    # the first site at or right of the quarter point where spare and tie both fit
+    set x [expr { [$rbox xMin] + (int($fx * [$core dx]) / $site_w) * $site_w }]
+    while { ![avrow_free $block $row $x [expr { $x + $spare_w + $tie_w }]] } {
+      set x [expr { $x + $site_w }]
+      if { $x + $spare_w + $tie_w > [$rbox xMax] } {
+        error "insert_spares: no room for spare $i in row [$row getName]"
+      }
+    }
+    set spare [odb::dbInst_create $block $spare_master spare_$i]
+    $spare setOrient [$row getOrient]
+    $spare setLocation $x [$rbox yMin]
+    $spare setPlacementStatus FIRM
+    set net [odb::dbNet_create $block spare_${i}_lo]
+    foreach pin {L_LO A B C D} {
+      odb::dbITerm_connect [$spare findITerm $pin] $net
+    }
+    set tie [odb::dbInst_create $block $tie_master spare_${i}_tielo]
+    $tie setOrient [$row getOrient]
+    $tie setLocation [expr { $x + $spare_w }] [$rbox yMin]
+    $tie setPlacementStatus FIRM
+    incr i
+  }
+}
+puts "insert_spares: $i av_spare_x2n2 with an av_tielo beside each"
