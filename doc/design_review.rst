@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, DR16 from the kit's DRC on rows of kit cells with avrow cells between them, and DR17 from the DDS block's sign-off. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
+Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, DR16 from the kit's DRC on rows of kit cells with avrow cells between them, DR17 from the DDS block's sign-off, and DR18 from its pin-access check. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - OpenROAD's ``pin_access`` still finds three valid points on a pin bar moved off its Metal2 track, at the bar's centre, and the block routes cleanly. A gate that only counts points passes the planted off-track fault.
      - high
      - The pin's Metal1 encloses the Via1 landing of each access point, so the points are part of the layout and the LEF. A cell-level access check rejects any reported point off x = k * 0.48 um or y = j * 0.42 um. The block script counts only points whose low and high types are on grid.
-     - The cell-level access check, ``checks/access_check.py``, run by ``make accesscheck`` in ``make test`` on the reports and LEF of all five central cells, with its tests in ``tests/test_access_check.py`` (a point 0.005 um off each track, a pin with one point, the least pin in both orders, edge and rail tracks, a landing outside its pin, an empty, garbled or missing report or LEF). The planted ``access_off_track`` fault, a ``command`` fault on that check in signoff's faults check, caught in ``.ci/run`` on 2026-12-19. The ``avrow-route`` tests (every landing inside its pin and on both grids, a pin shut in with one crossing refused).
+     - The cell-level access check, ``checks/access_check.py``, run by ``make accesscheck`` in ``make test`` on the reports and LEF of all five central cells, with its tests in ``tests/test_access_check.py`` (a point 0.005 um off each track, a pin with one point, the least pin in both orders, edge and rail tracks, a landing outside its pin, an empty, garbled or missing report or LEF). The planted ``access_off_track`` fault, a ``command`` fault on that check in signoff's faults check, caught in ``.ci/run`` on 2026-12-19. The ``avrow-route`` tests (every landing inside its pin and on both grids, a pin shut in with one crossing refused). In the routed DDS block, ``checks/block_access.py`` (``make access``) counts only points on both grids, with its tests in ``tests/test_block_access.py``; every signal pin of every avrow instance had two or more at commit 6b5e485.
    * - DR2
      - The DDS netlist has no constant 0, so hilomap places no tie, and ``repair_antennas`` picks the kit's antenna cell and only where a net breaks the rule. signoff ``routed`` then finds av_tielo and av_antenna_2 unused.
      - high
      - An insertion script places every avrow master by name on a real net, and a test counts each master in the final database.
-     - Not built yet (pending ``plan:dds`` and ``avrow:routed:run``).
+     - The flow's insertion scripts in ``block/dds/flow`` and ``make access``, which fails when a drawn avrow cell has no instance in the routed block or an avrow input has no net (tests in ``tests/test_block_access.py``); signoff's routed item, which passed for the five drawn cells at commit 6b5e485. av_decap_6, av_decap_24 and av_antenna_2 are not drawn yet (pending ``avrow:routed:*``).
    * - DR3
      - ``pin_access`` skips a pin without a net, so spare outputs and a reserve tie read zero access points even when they are good.
      - high
      - The block script gives every avrow signal pin a temporary net on a copy of the final database before ``pin_access``.
-     - Not built yet (pending ``plan:dds``).
+     - ``checks/block_access.py`` (``make access`` in ``.ci/run``), which gives the temporary nets and reported two or more on-grid points on the spare's X and Y and the reserve ties' L_LO at commit 6b5e485.
    * - DR4
      - NWell drawn 0.24 um above the top edge ends short of the kit's cells, whose n+ strip ends at 3.93 um and needs NW.e beyond it.
      - medium
@@ -97,3 +97,8 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - high
      - The port is named ``triangle``. The block's README gives the reason.
      - signoff's equiv, rtl, structure, crossings and gatesim items on the final netlist written from synthesis's database, which failed with the escaped name and pass with ``triangle``.
+   * - DR18
+     - OpenROAD 26Q2's Python API returns an instance pin's access points only as the one preferred point. The full list, ``dbMPin.getPinAccess()``, and each point's low and high types come back as bare SWIG pointers, and the block's list of points does not say which class of instances (master, orientation and track offset) a point belongs to, so points of a mirrored class could be counted for the wrong instance.
+     - medium
+     - The probe reads the vector of classes and the types through ctypes, and stops unless every pointer is a point of the block and each instance's preferred point lies in its own class. The check then holds every point's types to its coordinates against the track grids and fails where they disagree, or where a point lies outside its pin.
+     - ``make access`` on the routed block at commit 6b5e485, where the types and coordinates agreed on all points; ``tests/test_block_access.py`` (types that disagree with the tracks, a point outside its pin).

@@ -26,12 +26,13 @@ export DONT_USE_CELLS += av_tap av_decap_12 av_spare_x2n2
 override export TIEHI_CELL_AND_PORT = av_tiehi L_HI
 override export TIELO_CELL_AND_PORT = av_tielo L_LO
 
-# Floorplan. The core's origin (20.16, 20.16) um is a multiple of both 0.48 um and 0.42 um, and
-# the row height of 3.78 um is nine Metal1 pitches, so every site sees the same access grid. The
-# core is 210 sites (100.8 um) by 26 rows (98.28 um); the platform's power ring wants a core of
-# about 100 um and 20 um between core and die.
+# Floorplan. The core's origin (20.16, 22.68) um lies on both access grids: 42 sites of 0.48 um
+# in x, and six rows of 3.78 um (54 Metal1 pitches) in y. initialize_floorplan starts the rows at
+# a multiple of the row height from the die's origin, so a core edge between two such multiples
+# would move. The core is 210 sites (100.8 um) by 25 rows (94.5 um), and the platform's power
+# ring needs about 20 um between core and die.
 export DIE_AREA = 0 0 141.12 138.6
-export CORE_AREA = 20.16 20.16 120.96 118.44
+export CORE_AREA = 20.16 22.68 120.96 117.18
 export MAKE_TRACKS = $(AVROW_ROOT)/block/dds/flow/make_tracks.tcl
 
 # insertion of the avrow cells that the netlist does not place (the block's README has the table)

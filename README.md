@@ -17,15 +17,16 @@ The tool is `target/release/avrow`. Run it from the repository root: its default
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. `signoff run signoff/avrow.toml` judges the library: DRC and abutment in the kit's KLayout deck, LVS, extraction, the LEF, originality against the kit's cells, and the specification's limits in `signoff/avrow.limits.toml`. `signoff run signoff/dds.toml` judges the DDS proving block (`block/dds/README.md`) from its RTL, testbench and synthesis, with the limits of `signoff/dds.limits.toml`. Only the last line decides. A library or block is signed off only when that line reads SIGNOFF PASS. Every item that does not pass yet stands in `signoff/pending` with its reason, and CI prints that list.
+The project needs the machine's `signoff` command. `signoff run signoff/avrow.toml` judges the library: DRC and abutment in the kit's KLayout deck, LVS, extraction, the LEF, originality against the kit's cells, and the specification's limits in `signoff/avrow.limits.toml`. `signoff run signoff/dds.toml` judges the DDS proving block (`block/dds/README.md`) from its RTL, testbench, synthesis and routed layout, with the limits of `signoff/dds.limits.toml`, and the library's own run takes the same routed block as the proof that every drawn cell places, routes and passes the kit's DRC and LVS. Only the last line decides. A library or block is signed off only when that line reads SIGNOFF PASS. Every item that does not pass yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-Three checks of the project's own stand where signoff cannot judge. Each is run by `make test`.
+Four checks of the project's own stand where signoff cannot judge. The first three are run by `make test`, the fourth by `make access` after `make block`.
 
 | check | why signoff does not serve | what it does |
 |---|---|---|
 | tap check, `make tapcheck` | its LVS reads `ntap1` and `ptap1` as wires | runs the kit's LVS deck on av_tap and fails unless both devices are extracted |
 | access check, `make accesscheck` | OpenROAD finds valid access points on a pin moved off its track (review row DR1) | reads every cell's access report and LEF and fails on a point off the grid or on an edge or rail track, a landing outside its pin's Metal1, a signal pin with fewer than two points, or a report or LEF that is missing or does not parse |
 | tie level, `make tielevel` | its logic check asks every output of a cell with inputs for two levels, and the spare's L_LO is a constant 0 | holds all 16 input states of the spare's extracted netlist at each 1.2 V corner in ngspice and fails unless L_LO stays within 10% of the supply of VSS |
+| block pin access, `make access` | it does not count access points, and OpenROAD falls back to points off the tracks (review rows DR1 and DR3) | runs `pin_access` on a copy of the routed DDS block with a temporary net on every pin that has none, and fails when a signal pin of an avrow cell has fewer than two points on both grids and `signoff/pending` does not list it, or when a drawn cell has no instance or a spare input no net |
 
 signoff's LVS reads the kit's `ntap1` and `ptap1` as wires, so it cannot show that av_tap really contains them. The project's tap check (`make tapcheck`, `checks/tap_check.py`) runs the kit's own KLayout LVS deck on av_tap against `cells/av_tap/av_tap.cdl` and fails unless both devices are extracted and the netlists match. The planted faults are patches under `tests/faults`, each a `[[fault]]` of `signoff/avrow.toml` that signoff applies to a copy of the project. The DDS block's two are described in its README.
 
@@ -197,7 +198,9 @@ signoff takes these figures from the benches alone, so the bench tests in `make 
 
 ## DDS block
 
-The proving block is the front end of a ROM-less DDS in `block/dds/`, whose README gives its design, latency and verification. `make block-synth` synthesises it through the OpenROAD flow scripts into `build/dds/synth.v`, with av_tiehi and av_tielo as its tie cells, and `make signoff` runs signoff on the library and then on the block. Placement and routing are not built yet.
+The proving block is the front end of a ROM-less DDS in `block/dds/`, whose README gives its design, latency, layout and verification. `make block` takes it through the OpenROAD flow scripts from synthesis to a routed and streamed layout in `build/dds/`, with av_tiehi from synthesis and av_tap, av_spare_x2n2, av_tielo and av_decap_12 inserted by the flow's own scripts. `make block-synth` runs synthesis alone. `make signoff` runs signoff on the library and then on the block.
+
+The block does not use the platform's track file, `make_tracks.tcl` of the flow's ihp-sg13g2 platform. That file gives Metal1 a pitch of 0.48 um and Metal2 one of 0.42 um, the two swapped against the technology LEF and the pins of the kit's cells and of avrow's. On those tracks a pin's access points depend on where its cell sits, and routed Via1s missed avrow's landings. The block's own file, `block/dds/flow/make_tracks.tcl`, puts Metal1 at y = j * 0.42 um and Metal2 at x = k * 0.48 um and keeps the platform's lines from Metal3 up, and the core's origin lies on both grids.
 
 ## Figures
 
