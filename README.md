@@ -200,7 +200,7 @@ signoff takes these figures from the benches alone, so the bench tests in `make 
 
 The proving block is the front end of a ROM-less DDS in `block/dds/`, whose README gives its design, latency, layout and verification. `make block` takes it through the OpenROAD flow scripts from synthesis to a routed and streamed layout in `build/dds/`, with av_tiehi from synthesis and av_tap, av_spare_x2n2, av_tielo and av_decap_12 inserted by the flow's own scripts. `make block-synth` runs synthesis alone. `make signoff` runs signoff on the library and then on the block.
 
-The block does not use the platform's track file, `make_tracks.tcl` of the flow's ihp-sg13g2 platform. That file gives Metal1 a pitch of 0.48 um and Metal2 one of 0.42 um, the two swapped against the technology LEF and the pins of the kit's cells and of avrow's. On those tracks a pin's access points depend on where its cell sits, and routed Via1s missed avrow's landings. The block's own file, `block/dds/flow/make_tracks.tcl`, puts Metal1 at y = j * 0.42 um and Metal2 at x = k * 0.48 um and keeps the platform's lines from Metal3 up, and the core's origin lies on both grids.
+The block does not use the platform's track file, `make_tracks.tcl` of the flow's ihp-sg13g2 platform. That file gives Metal1 a pitch of 0.48 um and Metal2 one of 0.42 um, the two swapped against the technology LEF and the pins of the kit's cells and of avrow's. On those tracks the block still routes with no violation, but its avrow pins keep at most two on-grid access points and most keep none (the planted fault `dds_platform_tracks`). The block's own file, `block/dds/flow/make_tracks.tcl`, puts Metal1 at y = j * 0.42 um and Metal2 at x = k * 0.48 um and keeps the platform's lines from Metal3 up, and the core's origin lies on both grids.
 
 ## Figures
 

@@ -120,7 +120,7 @@ The counts are from `make access` after `make block` at commit 6b5e485 (2026-12-
 
 ## Pin access
 
-`make access` (`checks/block_access.py`) counts the access points of every signal pin in the routed block. It works on a copy of `build/dds/6_final.odb`, where every signal pin without a net (the spare's X and Y and the reserve ties' L_LO) gets a temporary net, because OpenROAD makes no access points for a pin without one. It then runs OpenROAD's `pin_access` and counts, for each pin of each instance, the points whose low and high coordinates both lie on a track (Metal1 in y, Metal2 in x). OpenROAD falls back to points off the tracks where it finds too few on them, so only the points on both count. It also holds each point's coordinates to OpenROAD's own access types and fails where they disagree. Every signal pin of an avrow cell needs two or more such points. A pin with fewer fails the check unless `signoff/pending` lists it as `access:<master>/<pin>` with its reason, and a listed pin that has two or more fails it too. The report, `access.txt`, is a copy of the one that `make access` writes to `build/access/access.txt`.
+`make access` (`checks/block_access.py`) counts the access points of every signal pin in the routed block. It works on a copy of `build/dds/6_final.odb`, where every signal pin without a net (the spare's X and Y and the reserve ties' L_LO) gets a temporary net, because OpenROAD makes no access points for a pin without one. It then runs OpenROAD's `pin_access` and counts, for each pin of each instance, the points whose low and high coordinates both lie on a track (Metal1 in y, Metal2 in x). OpenROAD falls back to points off the tracks where it finds too few on them, so only the points on both count. It also holds each point's coordinates to OpenROAD's own access types and fails where they disagree. Every signal pin of an avrow cell needs two or more such points. A pin with fewer fails the check unless `signoff/pending` lists it as `access:<master>/<pin>` with its reason, and a listed pin that has two or more fails it too. The report, `access.txt`, is a copy of the one that `make access` writes to `build/access/access.txt`. Two planted faults, each a patch under `tests/faults` that signoff's faults check applies to a copy of the project before `make block`, must make it fail. `dds_platform_tracks` gives Metal1 and Metal2 the platform's pitches, after which the block still routes with no violation while most avrow pins keep no on-grid point, and `dds_spare_input_open` leaves each spare's D without a net.
 
 | avrow cell | pin | instances | on-grid points, least | median |
 |---|---|---|---|---|
