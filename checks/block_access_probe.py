@@ -130,7 +130,7 @@ def main():
             mterm = iterm.getMTerm()
             points = []
             for mpin in mterm.getMPins():
-                key = (master, mterm.getName(), id(mpin))
+                key = (master, mterm.getName(), mpin.getId())
                 if key not in classes:
                     classes[key] = pin_access_classes(mpin, known)
                 if index >= len(classes[key]):

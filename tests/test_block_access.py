@@ -64,12 +64,12 @@ class BlockAccess(unittest.TestCase):
     # the worst pin in either order
     def test_worst_named_when_it_comes_second(self):
         code, lines, _ = self.run_check("worst_second.raw")
-        self.assertEqual(code, 0, lines)
+        self.assertEqual((code, lines[-1]), (0, "ACCESS PASS: 2 avrow signal pins, the least with 2 on-grid points"), lines)
         self.assertEqual(self.summary_row(lines, "av_spare_x2n2", "A"), ["2", "2", "2.5", "3", "spare_1"])
 
     def test_worst_named_when_it_comes_first(self):
         code, lines, _ = self.run_check("worst_first.raw")
-        self.assertEqual(code, 0, lines)
+        self.assertEqual((code, lines[-1]), (0, "ACCESS PASS: 2 avrow signal pins, the least with 2 on-grid points"), lines)
         self.assertEqual(self.summary_row(lines, "av_spare_x2n2", "A"), ["2", "2", "2.5", "3", "spare_1"])
 
     # cells in the block
