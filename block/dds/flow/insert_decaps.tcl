@@ -1,9 +1,5 @@
-# Decoupling cells of the DDS block, sourced before global routing (PRE_GLOBAL_ROUTE_TCL), that
-# is after the last detailed placement of the clock-tree step and before any wire is routed.
-#
-# In each row, every gap between placed instances takes as many av_decap_12 as fit with at least
-# four free sites left at each end of the gap, so the repairs after global routing can still
-# resize or buffer and legalise. Later the fill step closes the rest with the kit's fill cells.
+# Sourced before global routing, after the last detailed placement. Each gap takes as many
+# av_decap_12 as fit with four free sites left at each end, for the repairs after global routing.
 
 set block [ord::get_db_block]
 set master [[ord::get_db] findMaster av_decap_12]

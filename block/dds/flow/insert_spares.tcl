@@ -1,10 +1,5 @@
-# Spare cells and reserve ties of the DDS block, sourced after the tapcell step (POST_TAPCELL_TCL).
-#
-# Four av_spare_x2n2 are placed at the quarter points of the core, fixed. Each spare's inputs A
-# to D sit on the spare's own tie-low output L_LO (net spare_<i>_lo), so the inputs never float,
-# and X and Y are left without a net for a later metal-only change. The netlist has no constant
-# 0, so hilomap places no av_tielo; one av_tielo is placed beside each spare as a reserve for
-# such a change, its L_LO without a net. The block's README lists the nets.
+# Four spares, fixed at the core's quarter points, with A to D on their own L_LO and X and Y free
+# for a metal-only change. The netlist has no constant 0, so a reserve av_tielo goes beside each.
 
 set block [ord::get_db_block]
 set db [ord::get_db]

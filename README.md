@@ -210,5 +210,7 @@ The block does not use the platform's track file, `make_tracks.tcl` of the flow'
 | one tap check | about 9 s | `make tapcheck` on 8 cores |
 | `make lib` on a clean clone, five cells at three corners (33 ngspice runs) | 100 s, 9.2 min of CPU | 8 cores, 2026-12-19, commit f4ab868, crates from an existing cargo folder; the rebuilt Liberty and specify block were byte for byte the committed ones |
 | `make block-synth`, the DDS block's synthesis | 8.4 s | 8 cores, 2026-12-20, commit 6f42789 |
-| `signoff run signoff/dds.toml`, with its seven bench runs, gate simulation, coverage, mutants and two planted faults | 46 s, 2.8 min of CPU | 8 cores, 2026-12-20, commit 8a45422, verdict SIGNOFF OPEN with every layout item on the pending list |
-| `.ci/run` on a clean clone with an empty HOME, the library's and the DDS block's sign-off included | 494 s | 8 cores, 2026-12-20, commit a43f933, verdicts SIGNOFF OPEN for both with every open item on the pending list; commit 36cbcc5, without the block, took 540 s on the same machine the same day, where on 2026-12-19 commits 2532a7d and 836e9ad had taken 208 and 211 s |
+| `make block`, the DDS block from synthesis to the routed and streamed layout | 85 s, 1.8 min of CPU | 8 cores, 2026-12-20, commit de37500 |
+| `make access`, the block's pin access | 11 s, one thread | 8 cores, 2026-12-20, commit de37500 |
+| `signoff run signoff/dds.toml`, its faults check alone (two planted RTL faults and two that rebuild the block) | 395 s | `.ci/run` on 8 cores, 2026-12-20, commit 4bfdaa9 |
+| `.ci/run` on a clean clone with an empty HOME, the block's place and route, pin access and both sign-offs included | 1002 s | 8 cores, 2026-12-20, commit 4bfdaa9, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block; commit a43f933, before the block was routed, took 494 s |

@@ -94,7 +94,7 @@ The counts are from `checks/cell_count.py build/dds/synth.v` after `make block-s
 
 `make block` runs synthesis and then the rest of the OpenROAD flow scripts to the routed, filled and streamed block, and copies `6_final.odb`, `6_final.gds` and `6_final.v` to `build/dds/`. Every stage is cleared first, because the flow would otherwise keep older results after a change to the configuration. The die is 141.12 by 138.6 um. The core starts at (20.16, 22.68) um, which is 42 sites in x and six rows in y, and holds 25 rows of 210 sites. Routing uses Metal2 to Metal5.
 
-The block uses its own track file, `flow/make_tracks.tcl`. Metal1 has horizontal tracks at y = j * 0.42 um and Metal2 vertical tracks at x = k * 0.48 um, the technology LEF's pitches, which are also the grid of the pins of the kit's cells and of avrow's. The platform's track file gives Metal1 a pitch of 0.48 um and Metal2 one of 0.42 um, swapped against the cells, so a pin's access points there depend on where its cell sits. From Metal3 up the tracks are the platform's. With the core's origin on both grids, every site sees the same tracks.
+The block uses its own track file, `flow/make_tracks.tcl`. Metal1 has horizontal tracks at y = j * 0.42 um and Metal2 vertical tracks at x = k * 0.48 um, the technology LEF's pitches, which are also the grid of the pins of the kit's cells and of avrow's. The platform's track file gives Metal1 a pitch of 0.48 um and Metal2 one of 0.42 um, swapped against the cells' pins (see the planted fault `dds_platform_tracks` below). From Metal3 up the tracks are the platform's. With the core's origin on both grids, every site sees the same tracks.
 
 The netlist places only av_tiehi, so the flow inserts the other avrow cells.
 
@@ -157,7 +157,7 @@ The figures are from `make access` on the block of `make block` at commit 6b5e48
 
 ## Sign-off
 
-`signoff run signoff/dds.toml` reads the synthesised netlist and the routed database and GDS, and its last line at commit 6b5e485 read SIGNOFF PASS, with every check passed or not applicable. The DRC of the block in the kit's deck found no marker, and LVS compared avrow's cells at transistor level with their schematics.
+`signoff run signoff/dds.toml` reads the synthesised netlist and the routed database and GDS. In `.ci/run` on a clean clone at commit 4bfdaa9 its last line read SIGNOFF PASS, with every check passed or not applicable, and the library's run passed its routed item for the five drawn cells. The DRC of the block in the kit's deck found no marker, and LVS compared avrow's cells at transistor level with their schematics.
 
 | figure | value |
 |---|---|
@@ -168,4 +168,4 @@ The figures are from `make access` on the block of `make block` at commit 6b5e48
 | hold slack, worst corner | 0.015 ns |
 | power on the workload | 1.63 mW |
 
-The figures are those of `signoff run signoff/dds.toml --record` at commit 6b5e485 (2026-12-20), which wrote them to `runs/signoff.csv`. The clock target from the project's own timing run and the routed-netlist simulation (`make block-sim`) are not built yet and stand in `signoff/pending` under `plan:dds`.
+The figures are those of `signoff run signoff/dds.toml --record` on the tree of commit 6b5e485 (2026-12-20), which wrote them to `runs/signoff.csv`, and the run at commit 4bfdaa9 gave the same within signoff's record check. The clock target from the project's own timing run and the routed-netlist simulation (`make block-sim`) are not built yet and stand in `signoff/pending` under `plan:dds`.
