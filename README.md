@@ -212,5 +212,5 @@ The block does not use the platform's track file, `make_tracks.tcl` of the flow'
 | `make block-synth`, the DDS block's synthesis | 8.4 s | 8 cores, 2026-12-20, commit 6f42789 |
 | `make block`, the DDS block from synthesis to the routed and streamed layout | 85 s, 1.8 min of CPU | 8 cores, 2026-12-20, commit de37500 |
 | `make access`, the block's pin access | 11 s, one thread | 8 cores, 2026-12-20, commit de37500 |
-| `signoff run signoff/dds.toml`, its faults check alone (two planted RTL faults and two that rebuild the block) | 395 s | `.ci/run` on 8 cores, 2026-12-20, commit 4bfdaa9 |
-| `.ci/run` on a clean clone with an empty HOME, the block's place and route, pin access and both sign-offs included | 1002 s | 8 cores, 2026-12-20, commit 4bfdaa9, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block; commit a43f933, before the block was routed, took 494 s |
+| `signoff run signoff/dds.toml`, its faults check alone (two planted RTL faults and two that rebuild the block) | 395 s and 504 s | `.ci/run` on 8 cores, 2026-12-20, commits 4bfdaa9 and 8d0cafa |
+| `.ci/run` on a clean clone with an empty HOME, the block's place and route, pin access and both sign-offs included | 1002 s and 1104 s | 8 cores, 2026-12-20, commits 4bfdaa9 and 8d0cafa, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block; commit a43f933, before the block was routed, took 494 s |
