@@ -95,7 +95,7 @@ tielevel: cells
 bench: avrow
 	cargo bench --locked --bench draw
 
-signoff: cells block
+signoff: block
 	signoff run signoff/avrow.toml
 	signoff run signoff/dds.toml
 

@@ -214,18 +214,18 @@ def verdict(report, masters, pending):
             listed.append(line)
         else:
             problems.append(f"{line}, and signoff/pending has no row access:{pin.master}/{pin.name}")
+    present = {(pin.master, pin.name) for pin in own}
     for key in sorted(set(pending) - missed):
-        problems.append(f"signoff/pending row access:{key[0]}/{key[1]}: every such pin has {NEEDED} or more on-grid points")
+        if key in present:
+            problems.append(f"signoff/pending row access:{key[0]}/{key[1]}: every such pin has {NEEDED} or more on-grid points")
+        else:
+            problems.append(f"signoff/pending row access:{key[0]}/{key[1]}: the block has no such pin")
     return problems, listed
 
 
 def table(rows, header):
     widths = [max(len(str(row[i])) for row in rows + [header]) for i in range(len(header))]
     return ["  ".join(str(value).ljust(width) for value, width in zip(row, widths)).rstrip() for row in [header] + rows]
-
-
-def median_text(value):
-    return f"{value:g}"
 
 
 def render(report, source, masters, problems, listed):
@@ -247,7 +247,7 @@ def render(report, source, masters, problems, listed):
         lines.append("")
     lines.append("## on-grid points by master and pin")
     rows = [
-        [master, pin, count, low, median_text(mid), high, worst]
+        [master, pin, count, low, f"{mid:g}", high, worst]
         for (master, pin), (count, low, mid, high, worst) in summary(report.pins).items()
     ]
     own_rows = [row for row in rows if row[0].startswith("av_")]

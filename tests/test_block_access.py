@@ -56,6 +56,11 @@ class BlockAccess(unittest.TestCase):
         self.assertEqual(code, 1, lines)
         self.assertIn("FAIL signoff/pending row access:av_tielo/L_LO: every such pin has 2 or more on-grid points", lines)
 
+    def test_row_for_a_pin_not_in_the_block_fails(self):
+        code, lines, _ = self.run_check("kit_beside.raw", pending="pending_spare.txt")
+        self.assertEqual(code, 1, lines)
+        self.assertIn("FAIL signoff/pending row access:av_spare_x2n2/A: the block has no such pin", lines)
+
     def test_access_row_without_a_pin_fails(self):
         code, lines, error = self.run_check("two_points.raw", pending="pending_garbled.txt")
         self.assertEqual((code, lines[-1]), (1, "ACCESS FAIL"), lines)
