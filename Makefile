@@ -110,27 +110,55 @@ signoff: block
 	signoff run signoff/dds.toml
 
 # DDS block through the OpenROAD flow scripts, outputs under build/dds
-DDS_FLOW = -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/dds/flow/config.mk WORK_HOME=$(abspath $(BUILD)/dds)
+DDS_FLOW = -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/dds/flow/config.mk WORK_HOME=$(abspath $(BUILD)/dds) \
+  AVROW_GDS_DIR=$(abspath $(BUILD)/cells)
+
+# one run at a time writes $(BUILD)/dds. block and block-synth run their steps under a kernel
+# lock on $(BUILD)/dds.lock, which a second run finds taken and then stops at once, naming the
+# holder. Every process of the run keeps the lock until it ends, and block's own call of
+# block-synth shares it.
+DDS_LOCK = $(PYTHON) checks/block_lock.py $(BUILD)/dds.lock
+DDS_COPIES = $(addprefix $(BUILD)/dds/,synth.v synth.odb 6_final.odb 6_final.gds 6_final.v)
+FLOW_HOME_CHECK = test -n "$(FLOW_HOME)" || { echo "$(1): FLOW_HOME is not set" >&2; exit 1; }; \
+  grep -qs '^clean_synth:' "$(FLOW_HOME)/Makefile" || \
+  { echo "$(1): FLOW_HOME ($(FLOW_HOME)) holds no Makefile of the OpenROAD flow scripts (one with a clean_synth target)" >&2; exit 1; }
+.PHONY: block-synth-steps block-steps
 
 # the flow remakes synthesis only when the RTL, Liberty or clock period change, and would keep
 # the old netlist after a change to config.mk alone, so synthesis is cleared first
 block-synth:
-	@test -n "$(FLOW_HOME)" || { echo "block-synth: FLOW_HOME is not set" >&2; exit 1; }
+	@$(DDS_LOCK) --name block-synth -- $(MAKE) --no-print-directory block-synth-steps
+
+block-synth-steps:
+	@$(DDS_LOCK) --name $@ --held
 	rm -f $(BUILD)/dds/synth.v $(BUILD)/dds/synth.odb
+	@$(call FLOW_HOME_CHECK,block-synth)
 	$(MAKE) $(DDS_FLOW) clean_synth
 	$(MAKE) $(DDS_FLOW) synth
-	cp $(BUILD)/dds/results/ihp-sg13g2/dds/base/1_synth.odb $(BUILD)/dds/synth.odb
-	cp $(BUILD)/dds/results/ihp-sg13g2/dds/base/1_2_yosys.v $(BUILD)/dds/synth.v
+	cp $(BUILD)/dds/results/ihp-sg13g2/dds/base/1_synth.odb $(BUILD)/dds/synth.odb.part
+	cp $(BUILD)/dds/results/ihp-sg13g2/dds/base/1_2_yosys.v $(BUILD)/dds/synth.v.part
+	mv $(BUILD)/dds/synth.odb.part $(BUILD)/dds/synth.odb
+	mv $(BUILD)/dds/synth.v.part $(BUILD)/dds/synth.v
 
-# the rest of the flow to the routed, filled and streamed block, after synthesis afresh; every
-# later stage is cleared first for the same reason as synthesis, and the copies under build/dds
-# are removed first so that a failed run leaves none of them behind
+# the rest of the flow to the routed, filled and streamed block, after the cells and synthesis
+# afresh; every later stage is cleared first for the same reason as synthesis. The copies under
+# build/dds go before any step, and each comes back whole at the end only, so that a failed or
+# stopped run leaves none of them behind.
 DDS_RESULTS = $(BUILD)/dds/results/ihp-sg13g2/dds/base
-block: cells block-synth
-	rm -f $(BUILD)/dds/6_final.odb $(BUILD)/dds/6_final.gds $(BUILD)/dds/6_final.v
+block:
+	@$(DDS_LOCK) --name block -- $(MAKE) --no-print-directory block-steps
+
+block-steps:
+	@$(DDS_LOCK) --name $@ --held
+	rm -f $(DDS_COPIES)
+	@$(call FLOW_HOME_CHECK,block)
+	$(MAKE) --no-print-directory cells
+	$(MAKE) --no-print-directory block-synth
 	$(MAKE) $(DDS_FLOW) clean_floorplan clean_place clean_cts clean_route clean_finish
 	$(MAKE) $(DDS_FLOW) finish
-	cp $(DDS_RESULTS)/6_final.odb $(DDS_RESULTS)/6_final.gds $(DDS_RESULTS)/6_final.v $(BUILD)/dds/
+	for file in 6_final.odb 6_final.gds 6_final.v; do \
+	  cp $(DDS_RESULTS)/$$file $(BUILD)/dds/$$file.part && mv $(BUILD)/dds/$$file.part $(BUILD)/dds/$$file || exit 1; \
+	done
 
 # on-grid access points of every avrow signal pin in the routed block, and a count of every drawn
 # avrow master there; block/dds/access.txt is a copy of the report

@@ -7,6 +7,8 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
+from text_input import InputError, read_text
+
 TOLERANCE = Decimal("0.0005")
 NUMBER = re.compile(r"-?\d+(\.\d+)?")
 TRACK = re.compile(r"(m1|m2)=(-?\d+)")
@@ -61,11 +63,10 @@ def plural(count, word):
 
 def read_tech(path):
     try:
-        with open(path, "rb") as file:
-            data = tomllib.load(file, parse_float=Decimal)
-    except OSError as error:
-        raise TechError(f"cannot read tech file {path} ({error.strerror or error})")
-    except ValueError as error:
+        data = tomllib.loads(read_text(path, "tech file"), parse_float=Decimal)
+    except InputError as error:
+        raise TechError(str(error))
+    except tomllib.TOMLDecodeError as error:
         raise TechError(f"tech file {path} is not valid TOML ({error})")
 
     values = []
@@ -93,10 +94,16 @@ def read_tech(path):
 def read_lef(path, cell, faults):
     """Signal pins of the cell's macro and their Metal1 rectangles."""
     try:
-        words = path.read_text(encoding="utf-8").replace(";", " ; ").split()
-    except (OSError, UnicodeDecodeError) as error:
-        faults.append(f"{path}: cannot read LEF ({getattr(error, 'strerror', None) or error})")
+        text = read_text(path, "LEF")
+    except InputError as error:
+        faults.append(str(error))
         return None
+    words = []
+    lines = []
+    for number, line in enumerate(text.split("\n"), 1):
+        found = line.replace(";", " ; ").split()
+        words += found
+        lines += [number] * len(found)
     pins = {}
     inside = False
     pin = use = layer = None
@@ -104,6 +111,9 @@ def read_lef(path, cell, faults):
     index = 0
     while index < len(words):
         word = words[index]
+        if word in ("MACRO", "PIN", "USE", "LAYER") and index + 1 == len(words):
+            faults.append(f"{path} line {lines[index]}: the LEF ends after {word}")
+            return None
         if word == "MACRO":
             inside = words[index + 1] == cell
         elif inside and word == "PIN":
@@ -114,10 +124,13 @@ def read_lef(path, cell, faults):
             layer = words[index + 1]
         elif inside and pin and word == "RECT" and layer == "Metal1":
             try:
-                rects.append(tuple(Decimal(v) for v in words[index + 1:index + 5]))
+                rect = tuple(Decimal(v) for v in words[index + 1:index + 5])
             except ArithmeticError:
-                faults.append(f"{path}: a RECT of pin {pin} does not parse")
+                rect = ()
+            if len(rect) != 4 or not all(value.is_finite() for value in rect):
+                faults.append(f"{path} line {lines[index]}: a RECT of pin {pin} does not parse")
                 return None
+            rects.append(rect)
         elif inside and pin and word == "END" and index + 1 < len(words) and words[index + 1] == pin:
             if use == "SIGNAL":
                 pins[pin] = rects
@@ -160,12 +173,9 @@ def check_lef(report, pins, grid, faults):
 
 def read_lines(path, faults):
     try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        faults.append(f"{path}: cannot read report ({error.strerror or error})")
-        return None
-    except UnicodeDecodeError:
-        faults.append(f"{path}: report is not UTF-8 text")
+        text = read_text(path, "report")
+    except InputError as error:
+        faults.append(str(error))
         return None
 
     lines = [(number, line.split()) for number, line in enumerate(text.split("\n"), 1) if line.strip()]

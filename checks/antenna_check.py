@@ -5,6 +5,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from text_input import InputError, read_text
+
 GATE_TOLERANCE = 0.05
 DIFFUSION_TOLERANCE = 0.10
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -47,10 +49,7 @@ def value(text, where):
 
 def read_lef(path, cell):
     """Signal pins of one macro with their antenna statements; areas in um2."""
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise CheckError(f"cannot read LEF {path}: {error.strerror}")
+    lines = read_text(path, "LEF").splitlines()
     pins = {}
     in_macro = False
     pin = None
@@ -71,6 +70,8 @@ def read_lef(path, cell):
         elif pin is not None and words[:2] == ["END", pin.name]:
             pins[pin.name] = pin
             pin = None
+        elif pin is not None and words[0] in ("DIRECTION", "USE", "ANTENNAMODEL") and len(words) < 2:
+            raise CheckError(f"{where}: cannot read '{line.strip()}'")
         elif pin is not None and words[0] == "DIRECTION":
             pin.direction = words[1]
         elif pin is not None and words[0] == "USE":
@@ -101,10 +102,7 @@ def read_lef(path, cell):
 
 def read_netlist(path, cell):
     """MOS devices of one subcircuit, by its pins' and nodes' names, upper-cased as SPICE reads them."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CheckError(f"cannot read netlist {path}: {error.strerror}")
+    text = read_text(path, "netlist")
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
         if line.startswith("+") and lines:
@@ -237,7 +235,7 @@ def main():
         paths = [Path(template.replace("{cell}", cell)) for template in (args.lef, args.schematic, args.extracted)]
         try:
             check_cell(cell, *paths, lines)
-        except CheckError as error:
+        except (CheckError, InputError) as error:
             lines.append(f"FAIL {cell}: {error}")
         except Exception as error:
             lines.append(f"FAIL {cell}: the check crashed: {type(error).__name__}: {error}")

@@ -2,6 +2,7 @@
 import argparse
 import os
 import shutil
+import signal
 import statistics
 import subprocess
 import sys
@@ -9,7 +10,21 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from text_input import InputError, read_text
+
 PROBE = Path(__file__).with_name("block_access_probe.py")
+# the probe's exit status when its own read of the database fails
+PROBE_UNREADABLE = 3
+# the database read alone, ahead of the probe, so that a damaged file is told from a crash of the probe
+READ_TCL = """\
+read_db $::env(AVROW_ACCESS_DB)
+set block [ord::get_db_block]
+if {$block == "NULL"} {
+  puts "AVROW_ACCESS_READ no block"
+} else {
+  puts "AVROW_ACCESS_READ block [$block getName]"
+}
+"""
 NEEDED = 2
 ON_GRID = 0
 TYPES = range(5)
@@ -60,7 +75,15 @@ def integers(fields, line_number, what):
         raise ReportError(f"line {line_number}: {what} is not a whole number") from None
 
 
-def parse(text):
+def parse(text, source):
+    try:
+        return parse_lines(text)
+    except ReportError as error:
+        message = str(error)
+        raise ReportError(f"{source} {message}" if message.startswith("line ") else f"{source}: {message}") from None
+
+
+def parse_lines(text):
     report = Report()
     pin = None
     expected = 0
@@ -105,10 +128,12 @@ def parse(text):
             ended = True
         else:
             raise ReportError(f"line {number}: does not parse: {line.strip()}")
+    last = len(text.splitlines())
     if pin is not None and len(pin.points) < expected:
-        raise ReportError(f"{pin.instance}/{pin.name} has {len(pin.points)} of its {expected} points")
+        raise ReportError(f"line {last}: the report ends while {pin.instance}/{pin.name} has "
+                          f"{len(pin.points)} of its {expected} points")
     if not ended:
-        raise ReportError("the report ends before its END line")
+        raise ReportError(f"line {last}: the report ends before its END line")
     if report.dbu <= 0:
         raise ReportError("the report gives no database unit")
     return report
@@ -179,7 +204,7 @@ def summary(pins):
 def read_pending(path):
     """access:<master>/<pin> rows of the pending list"""
     rows = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for number, line in enumerate(read_text(path, "pending list").splitlines(), 1):
         fields = line.split(None, 1)
         if not fields or not fields[0].startswith("access:"):
             continue
@@ -266,28 +291,79 @@ def render(report, source, masters, problems, listed):
     return "\n".join(lines) + "\n"
 
 
+def ending(returncode):
+    if returncode < 0:
+        try:
+            return f"killed by {signal.Signals(-returncode).name}"
+        except ValueError:
+            return f"killed by signal {-returncode}"
+    return f"exit {returncode}"
+
+
+def first_line(log, starts):
+    try:
+        text = log.read_text(errors="replace")
+    except OSError:
+        return None
+    for line in text.splitlines():
+        if line.strip().startswith(starts):
+            return line.strip()
+    return None
+
+
+def read_alone(copy, odb, run_dir, openroad):
+    script = run_dir / "read.tcl"
+    script.write_text(READ_TCL)
+    log = run_dir / "read.log"
+    env = dict(os.environ, AVROW_ACCESS_DB=str(copy))
+    with open(log, "w") as handle:
+        result = subprocess.run([openroad, "-no_init", "-exit", "-threads", "1", str(script)], env=env,
+                                stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=run_dir)
+    marker = first_line(log, "AVROW_ACCESS_READ")
+    if result.returncode != 0 or marker is None:
+        error = first_line(log, ("[ERROR", "Error"))
+        cause = f"{error}; {ending(result.returncode)}" if error else ending(result.returncode)
+        raise ReportError(f"{odb}: OpenROAD cannot read the database, which is damaged or cut short ({cause}); see {log}")
+    if marker.endswith(" no block"):
+        raise ReportError(f"{odb}: the database holds no block")
+
+
 def run_probe(odb, run_dir, openroad):
-    """the probe's report, from a copy of the database"""
+    """the probe's report and its path, from a copy of the database"""
     if not odb.is_file():
         raise ReportError(f"{odb}: no such database")
     with odb.open("rb") as handle:
         if not handle.read(1):
             raise ReportError(f"{odb}: the database is empty")
+    if shutil.which(openroad) is None:
+        raise ReportError(f"{openroad} not found on PATH")
     run_dir.mkdir(parents=True, exist_ok=True)
     run_dir = run_dir.resolve()
     copy = run_dir / "copy.odb"
     raw = run_dir / "access.raw"
     raw.unlink(missing_ok=True)
     shutil.copyfile(odb, copy)
+    read_alone(copy, odb, run_dir, openroad)
+
     env = dict(os.environ, AVROW_ACCESS_DB=str(copy), AVROW_ACCESS_OUT=str(raw))
-    with open(run_dir / "probe.log", "w") as log:
+    log = run_dir / "probe.log"
+    with open(log, "w") as handle:
         result = subprocess.run(
             [openroad, "-python", "-exit", "-no_init", "-threads", "1", str(PROBE)],
-            env=env, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir,
+            env=env, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=run_dir,
         )
-    if result.returncode != 0 or not raw.is_file():
-        raise ReportError(f"the OpenROAD probe failed (exit {result.returncode}); see {run_dir / 'probe.log'}")
-    return raw.read_text()
+    said = first_line(log, "block_access_probe:")
+    if result.returncode == PROBE_UNREADABLE:
+        raise ReportError(f"{odb}: the probe cannot read the database, which OpenROAD read alone without error "
+                          f"({said}); see {log}")
+    if result.returncode != 0 and said:
+        raise ReportError(f"the OpenROAD probe failed ({ending(result.returncode)}): {said}; see {log}")
+    if result.returncode != 0:
+        raise ReportError(f"the OpenROAD probe crashed ({ending(result.returncode)}) on a database that OpenROAD "
+                          f"reads alone without error; see {log}")
+    if not raw.is_file():
+        raise ReportError(f"the OpenROAD probe wrote no report; see {log}")
+    return read_text(raw, "probe report"), raw
 
 
 def write_atomic(path, text):
@@ -309,16 +385,19 @@ def main(argv=None):
     parser.add_argument("--openroad", default="openroad")
     args = parser.parse_args(argv)
 
+    # an earlier report goes first, so that a run that fails leaves none behind
     try:
+        if args.out:
+            args.out.unlink(missing_ok=True)
         pending = read_pending(args.pending)
         if args.raw:
-            text = args.raw.read_text()
+            text, source = read_text(args.raw, "probe report"), args.raw
         else:
-            text = run_probe(args.odb, args.run_dir, args.openroad)
-        report = parse(text)
+            text, source = run_probe(args.odb, args.run_dir, args.openroad)
+        report = parse(text, source)
         judge(report)
         problems, listed = verdict(report, args.masters.split(), pending)
-    except (ReportError, OSError) as error:
+    except (ReportError, InputError, OSError) as error:
         print(f"block_access: {error}", file=sys.stderr)
         print("ACCESS FAIL")
         return 1

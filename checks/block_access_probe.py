@@ -17,6 +17,8 @@ from openroad import Design, Tech
 
 PTR = ctypes.sizeof(ctypes.c_void_p)
 POWER = ("POWER", "GROUND")
+# block_access.py's PROBE_UNREADABLE
+UNREADABLE = 3
 
 
 def fail(message):
@@ -67,7 +69,14 @@ def main():
         fail("AVROW_ACCESS_DB and AVROW_ACCESS_OUT must be set")
     tech = Tech()
     design = Design(tech)
-    design.readDb(path)
+    try:
+        design.readDb(path)
+    except Exception as error:
+        # OpenROAD 26Q2 crashes as it tears down a database that it read in part, so the probe
+        # leaves at once with its own status, which block_access.py reports as an unreadable file
+        print(f"block_access_probe: cannot read the database {path} ({type(error).__name__}: {error})",
+              file=sys.stderr, flush=True)
+        os._exit(UNREADABLE)
     block = design.getBlock()
     if block is None:
         fail(f"{path} holds no block")

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tap_check import MATCH_LINE, CheckError, find_deck, load_klayout, open_report, read_layout, read_verdict, run_check, run_lvs
+from text_input import InputError, read_text as read_utf8
 
 KIT_CDL = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
 RUN_MODE = "deep"
@@ -94,9 +95,9 @@ def read_text(path, what):
     if not path.is_file():
         raise CheckError(f"{what} not found: {path}")
     try:
-        return path.read_text(errors="replace")
-    except OSError as error:
-        raise CheckError(f"cannot read {what} {path}: {error}")
+        return read_utf8(path, what)
+    except InputError as error:
+        raise CheckError(str(error)) from None
 
 
 def check_inputs(db, odb, gds, cdls, top):
@@ -131,11 +132,14 @@ def export_block(openroad, odb, masters, run_dir):
         returncode = subprocess.run([openroad, "-no_init", "-exit", str(script)], env=env, cwd=run_dir,
                                     stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
     if returncode != 0:
-        raise CheckError(f"OpenROAD export exited with code {returncode} (see {log_path})")
+        said = next((line.strip() for line in log_path.read_text(errors="replace").splitlines()
+                     if line.startswith(("[ERROR", "Error"))), None)
+        cause = f", {said}" if said else ""
+        raise CheckError(f"OpenROAD export exited with code {returncode}{cause} (see {log_path})")
     return netlist, pins
 
 
-def parse_pins(text):
+def parse_pins(text, source="pin list"):
     shapes = []
     ports = 0
     dbu = None
@@ -147,20 +151,20 @@ def parse_pins(text):
         if not fields:
             continue
         if ended:
-            raise CheckError(f"pin list line {number}: text after END")
+            raise CheckError(f"{source} line {number}: text after END")
         kind = fields[0]
         if kind != "BOX" and expected:
-            raise CheckError(f"pin list line {number}: port {port} lacks {expected} pin shapes")
+            raise CheckError(f"{source} line {number}: port {port} lacks {expected} pin shapes")
         try:
             if kind == "DBU" and len(fields) == 2 and dbu is None:
                 dbu = int(fields[1])
                 if dbu <= 0:
-                    raise CheckError(f"pin list line {number}: a database unit of {dbu}")
+                    raise CheckError(f"{source} line {number}: a database unit of {dbu}")
             elif kind == "PORT" and len(fields) == 3 and dbu is not None:
                 port = fields[1]
                 expected = int(fields[2])
                 if expected < 1:
-                    raise CheckError(f"port {port} has no pin shape in the database")
+                    raise CheckError(f"{source} line {number}: port {port} has no pin shape in the database")
                 ports += 1
             elif kind == "BOX" and len(fields) == 6 and expected:
                 x1, y1, x2, y2 = (int(value) / dbu for value in fields[2:])
@@ -168,16 +172,16 @@ def parse_pins(text):
                 expected -= 1
             elif kind == "END" and len(fields) == 2:
                 if int(fields[1]) != ports:
-                    raise CheckError(f"pin list line {number}: END counts {fields[1]} ports, the list has {ports}")
+                    raise CheckError(f"{source} line {number}: END counts {fields[1]} ports, the list has {ports}")
                 ended = True
             else:
-                raise CheckError(f"pin list line {number} does not parse: {line.strip()}")
+                raise CheckError(f"{source} line {number} does not parse: {line.strip()}")
         except ValueError:
-            raise CheckError(f"pin list line {number}: a number does not parse: {line.strip()}") from None
+            raise CheckError(f"{source} line {number}: a number does not parse: {line.strip()}") from None
     if not ended:
-        raise CheckError("pin list ends before its END line")
+        raise CheckError(f"{source} line {len(text.splitlines())}: the list ends before its END line")
     if not shapes:
-        raise CheckError("the database has no block pins")
+        raise CheckError(f"{source}: the database has no block pins")
     return shapes
 
 
@@ -264,7 +268,7 @@ def check(args):
     print(f"run folder: {run_dir}")
 
     block_netlist, pin_list = export_block(openroad, odb, [kit_cdl, *cdls], run_dir)
-    shapes = parse_pins(read_text(pin_list, "pin list"))
+    shapes = parse_pins(read_text(pin_list, "pin list"), pin_list)
     ports = sorted({shape.port for shape in shapes})
     print(f"ports: {len(ports)} labelled from {len(shapes)} pin shapes")
 

@@ -5,6 +5,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from text_input import InputError, read_text
+
 TOKEN = re.compile(
     r"""(?P<space>\s+)
       | (?P<comment>//[^\n]*|/\*.*?\*/)
@@ -57,13 +59,16 @@ class Parser:
     def __init__(self, tokens, lines):
         self.tokens, self.lines, self.index = tokens, lines, 0
 
+    def last(self):
+        return self.tokens[-1].line if self.tokens else 1
+
     def peek(self):
         return self.tokens[self.index] if self.index < len(self.tokens) else None
 
     def take(self):
         token = self.peek()
         if token is None:
-            raise CountError("the netlist ends inside a statement")
+            raise CountError(f"line {self.last()}: the netlist ends inside a statement")
         self.index += 1
         return token
 
@@ -179,7 +184,7 @@ class Parser:
         while True:
             token = self.peek()
             if token is None:
-                raise CountError("the netlist ends inside a connection")
+                raise CountError(f"line {self.last()}: the netlist ends inside a connection")
             if braces == 0 and token.kind == "symbol" and token.text in ends:
                 return
             if token.kind not in PLAIN and token.text not in PLAIN_SYMBOLS:
@@ -192,11 +197,15 @@ def count(path):
     if not path.is_file():
         raise CountError(f"netlist {path} not found")
     try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise CountError(f"cannot read {path}: {error.strerror}")
+        text = read_text(path, "netlist")
+    except InputError as error:
+        raise CountError(str(error)) from None
     lines = text.split("\n")
-    modules = Parser(tokenize(text, lines), lines).modules()
+    try:
+        modules = Parser(tokenize(text, lines), lines).modules()
+    except CountError as error:
+        message = str(error)
+        raise CountError(f"{path} {message}" if message.startswith("line ") else f"{path}: {message}") from None
     if not modules:
         raise CountError(f"{path} holds no module")
     if len(modules) > 1:

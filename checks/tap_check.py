@@ -8,6 +8,8 @@ import tempfile
 import time
 from pathlib import Path
 
+from text_input import InputError, read_text
+
 DEVICES = ("ntap1", "ptap1")
 DECK_DIR = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs")
 MATCH_LINE = "Congratulations! Netlists match."
@@ -54,6 +56,10 @@ def check_inputs(db, gds, cdl, cell):
         raise CheckError(f"GDS not found: {gds}")
     if not cdl.is_file():
         raise CheckError(f"CDL not found: {cdl}")
+    try:
+        read_text(cdl, "CDL")
+    except InputError as error:
+        raise CheckError(str(error)) from None
 
     # the layout is read here first to give a clear message for a damaged file rather than a deck backtrace
     read_layout(db, gds, cell)
@@ -93,9 +99,9 @@ def run_lvs(run_lvs_py, gds, cdl, cell, run_dir, run_mode):
 
 def read_verdict(log_path):
     try:
-        text = log_path.read_text(errors="replace")
-    except OSError as error:
-        raise CheckError(f"cannot read LVS log {log_path}: {error}")
+        text = read_text(log_path, "LVS log")
+    except InputError as error:
+        raise CheckError(str(error)) from None
     if MISMATCH_LINE in text:
         return False
     if MATCH_LINE in text:

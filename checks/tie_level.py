@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from text_input import InputError, read_text
+
 CORNERS = {
     "typ_1p20V_25C": ("mos_tt", 1.20, 25),
     "slow_1p08V_125C": ("mos_ss", 1.08, 125),
@@ -30,7 +32,7 @@ def spiceinit(run_dir):
     if not kit.is_file():
         raise CheckError(f"the kit's ngspice setup {kit} is missing")
     # the kit's setup keeps two threads busy; one run is one thread here
-    (run_dir / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
+    (run_dir / ".spiceinit").write_text(read_text(kit, "ngspice setup") + "\nset num_threads=1\n")
 
 
 def deck(netlist, cell, ports, inputs, pin, corner):
@@ -95,6 +97,8 @@ def parse_args():
 def run(args):
     if not args.netlist.is_file():
         raise CheckError(f"netlist {args.netlist} not found")
+    # read here only to name a byte that is not UTF-8 by its line, ahead of ngspice
+    read_text(args.netlist, "netlist")
     if shutil.which("ngspice") is None:
         raise CheckError("ngspice not found on PATH")
     ports, inputs = args.ports.split(), args.inputs.split()
@@ -105,10 +109,14 @@ def run(args):
     text, vdd = deck(args.netlist, args.cell, ports, inputs, args.pin, args.corner)
     (args.run_dir / "level.cir").write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "level.cir"], cwd=args.run_dir, capture_output=True, text=True, env=environment)
+    result = subprocess.run(["ngspice", "-b", "level.cir"], cwd=args.run_dir, capture_output=True, text=True,
+                            errors="replace", env=environment)
     (args.run_dir / "level.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise CheckError(f"ngspice exited with {result.returncode}; see {args.run_dir / 'level.log'}")
+        said = next((line.strip() for line in (result.stdout + result.stderr).splitlines()
+                     if line.strip().lower().startswith("error")), "no error line")
+        raise CheckError(f"ngspice exited with {result.returncode} on {args.netlist} ({said}); "
+                         f"see {args.run_dir / 'level.log'}")
     found = levels(result.stdout, 2 ** len(inputs))
     return judge(found, args.level, vdd, args.pin)
 
@@ -117,7 +125,7 @@ def main():
     args = parse_args()
     try:
         faults, (state, value) = run(args)
-    except CheckError as error:
+    except (CheckError, InputError) as error:
         print(f"tie level: {error}")
         print("LEVEL FAIL")
         return 1

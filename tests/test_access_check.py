@@ -25,6 +25,14 @@ def probe(*lines):
 PIN_A = [point("A", "0.960", "2.520", 6, 2), point("A", "0.960", "2.940", 7, 2)]
 
 
+def with_bad_byte(text, path, line):
+    """text written to path with a byte that is not UTF-8 at the start of the given line"""
+    lines = text.encode().split(b"\n")
+    lines[line - 1] = b"\xff" + lines[line - 1]
+    path.write_bytes(b"\n".join(lines))
+    return path
+
+
 class AccessCheck(unittest.TestCase):
     """The access check run as a program on small reports."""
 
@@ -123,6 +131,27 @@ class AccessCheck(unittest.TestCase):
             with self.subTest(report.name):
                 self.assert_fails(start, report)
 
+    def test_report_not_utf8_fails(self):
+        report = with_bad_byte(probe(*PIN_A, pin("A", 2)), self.tmp / "av_probe.access", 3)
+        self.assert_fails(f"{report} line 3: report is not UTF-8 text (byte 0xff at column 1)", report)
+
+    def test_tech_file_not_utf8_or_not_toml_fails(self):
+        report = CASES / "av_tiehi.access"
+        text = TECH.read_text()
+        for name, says, write in (
+            ("not_utf8.toml", "line 2: tech file is not UTF-8 text", lambda path: with_bad_byte(text, path, 2)),
+            ("garbled.toml", "is not valid TOML", lambda path: path.write_text("[metal1\npitch = 0.42\n")),
+        ):
+            with self.subTest(name):
+                tech = self.tmp / name
+                write(tech)
+                code, lines, message = self.run_check("--tech", tech, report)
+                self.assertEqual((code, lines), (2, []))
+                self.assertIn(str(tech), message)
+                self.assertIn(says, message)
+                self.assertIn("line 1" if name == "garbled.toml" else "line 2", message)
+                self.assertNotIn("Traceback", message)
+
     def test_metal1_index_disagrees(self):
         report = self.write(probe(point("A", "0.960", "2.520", 5, 2), PIN_A[1], pin("A", 2)))
         self.assert_fails("track index: av_probe A 0.960 2.520, m1=5", report)
@@ -191,6 +220,21 @@ class AccessAgainstLef(unittest.TestCase):
         code, lines = self.run_check(CASES / "av_tiehi.access", self.tmp)
         self.assertEqual(code, 1, lines)
         self.assertTrue(any("cannot read LEF" in line for line in lines), lines)
+
+    def test_lef_not_utf8_or_cut_short_fails(self):
+        text = (CASES / "lef" / "av_tiehi.lef").read_text()
+        lef = self.tmp / "av_tiehi.lef"
+        for name, says, write in (
+            ("not UTF-8", f"{lef} line 17: LEF is not UTF-8 text (byte 0xff at column 1)", lambda: with_bad_byte(text, lef, 17)),
+            ("ends after PIN", f"{lef} line 12: the LEF ends after PIN", lambda: lef.write_text(text.split(" L_HI\n")[0])),
+            ("short RECT", f"{lef} line 18: a RECT of pin L_HI does not parse",
+             lambda: lef.write_text(text.replace("RECT 0.815 2.835 1.105 3.045 ;", "RECT 0.815 2.835 ;"))),
+        ):
+            with self.subTest(name):
+                write()
+                code, lines = self.run_check(CASES / "av_tiehi.access", self.tmp)
+                self.assertEqual((code, lines[-1]), (1, "ACCESS FAIL"), lines)
+                self.assertIn(says, lines)
 
     def test_lef_of_another_cell_fails(self):
         (self.tmp / "av_tiehi.lef").write_text((CASES / "lef" / "av_tiehi.lef").read_text().replace("av_tiehi", "av_other"))

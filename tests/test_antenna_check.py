@@ -19,6 +19,14 @@ def set_area(text, pin, key, area):
     return changed
 
 
+def with_bad_byte(text, path, line):
+    """text written to path with a byte that is not UTF-8 at the start of the given line"""
+    lines = text.encode().split(b"\n")
+    lines[line - 1] = b"\xff" + lines[line - 1]
+    path.write_bytes(b"\n".join(lines))
+    return path
+
+
 class AntennaCheck(unittest.TestCase):
     """The antenna check run as a program on a probe cell, by hand: A 0.2132, B 0.0832 and Y 0.3 um2."""
 
@@ -99,6 +107,20 @@ class AntennaCheck(unittest.TestCase):
         self.assert_fails("is not a number", extracted=extracted)
         extracted.write_text((CASES / "av_probe.spice").read_text().replace("X1 n1 B VSS VSS", "X1 n1 B VSS"))
         self.assert_fails("four terminals", extracted=extracted)
+
+    def test_inputs_not_utf8_fail(self):
+        lef = with_bad_byte(PROBE_LEF, self.tmp / "av_probe.lef", 13)
+        code, lines = self.run_check(lef_text=None)
+        self.assertEqual((code, lines[-1]), (1, "ANTENNA FAIL"), lines)
+        self.assertIn(f"FAIL av_probe: {lef} line 13: LEF is not UTF-8 text (byte 0xff at column 1)", lines)
+        for name, source, line in (("schematic", CASES / "av_probe.cdl", 5), ("extracted", CASES / "av_probe.spice", 4)):
+            with self.subTest(name):
+                netlist = with_bad_byte(source.read_text(), self.tmp / source.name, line)
+                self.assert_fails(f"{netlist} line {line}: netlist is not UTF-8 text", **{name: netlist})
+
+    def test_lef_statement_without_its_value_fails(self):
+        lef_text = PROBE_LEF.replace("DIRECTION INPUT ;", "DIRECTION", 1)
+        self.assert_fails("av_probe.lef:12: cannot read 'DIRECTION'", lef_text=lef_text)
 
     def test_missing_inputs_fail(self):
         self.assert_fails("cannot read LEF", lef_text=None)

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -9,6 +10,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "checks" / "block_access.py"
 CASES = ROOT / "tests" / "cases" / "block_access"
+STUB = CASES / "openroad_stub"
+KIT_LEF = Path(os.environ.get("PDK_ROOT", "/nokit"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef")
+
+
+def with_bad_byte(source, target, line):
+    """a copy of source with a byte that is not UTF-8 at the start of the given line"""
+    lines = Path(source).read_bytes().split(b"\n")
+    lines[line - 1] = b"\xff" + lines[line - 1]
+    Path(target).write_bytes(b"\n".join(lines))
+    return target
 
 
 class BlockAccess(unittest.TestCase):
@@ -114,7 +125,7 @@ class BlockAccess(unittest.TestCase):
     def test_line_that_does_not_parse_fails(self):
         code, lines, error = self.run_check("garbled.raw")
         self.assertEqual((code, lines), (1, ["ACCESS FAIL"]))
-        self.assertIn("line 11: does not parse", error)
+        self.assertIn(f"{CASES / 'garbled.raw'} line 11: does not parse", error)
 
     def test_report_without_end_fails(self):
         code, lines, error = self.run_check("no_end.raw")
@@ -135,6 +146,87 @@ class BlockAccess(unittest.TestCase):
         code, _, error = self.run_check("outside_pin.raw")
         self.assertEqual(code, 1)
         self.assertIn("a point at (1440, 1260) lies outside the pin", error)
+
+
+class Inputs(unittest.TestCase):
+    """Inputs that are not UTF-8, and a database that OpenROAD cannot read told from a crash of the
+    probe, with tests/cases/block_access/openroad_stub standing in for openroad where it can."""
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory(prefix="avrow-block-access-")
+        self.addCleanup(folder.cleanup)
+        self.tmp = Path(folder.name)
+        self.odb = self.tmp / "6_final.odb"
+        self.odb.write_bytes(b"stand-in database\n")
+        self.out = self.tmp / "access.txt"
+        self.out.write_text("ACCESS PASS: 1 avrow signal pins, the least with 2 on-grid points\n")
+
+    def run_check(self, read="ok", probe="ok", pending=CASES / "pending_none.txt", raw=None, openroad=STUB):
+        env = dict(os.environ, AVROW_STUB_READ=read, AVROW_STUB_PROBE=probe, AVROW_STUB_RAW=str(CASES / "two_points.raw"))
+        arguments = [sys.executable, str(CHECK), "--odb", str(self.odb), "--pending", str(pending),
+                     "--run-dir", str(self.tmp / "run"), "--out", str(self.out), "--openroad", str(openroad)]
+        if raw is not None:
+            arguments += ["--raw", str(raw)]
+        result = subprocess.run(arguments, cwd=ROOT, env=env, capture_output=True, text=True)
+        self.assertNotIn("Traceback", result.stderr)
+        return result.returncode, result.stdout.splitlines(), result.stderr
+
+    def assert_fails(self, says, **arguments):
+        code, lines, error = self.run_check(**arguments)
+        self.assertEqual((code, lines), (1, ["ACCESS FAIL"]), error)
+        self.assertIn(says, error)
+        self.assertEqual(len(error.splitlines()), 1, error)
+        self.assertFalse(self.out.exists(), "the earlier report is still there")
+        return error
+
+    def test_stand_in_passes_and_writes_the_report(self):
+        code, lines, _ = self.run_check()
+        self.assertEqual(code, 0, lines)
+        self.assertEqual(self.out.read_text().splitlines()[-1], lines[-1])
+
+    def test_database_that_does_not_read_is_named(self):
+        for read, ending in (("crash", "killed by SIGSEGV"), ("error", "exit 1")):
+            with self.subTest(read=read):
+                self.out.write_text("ACCESS PASS\n")
+                error = self.assert_fails("OpenROAD cannot read the database, which is damaged or cut short", read=read)
+                self.assertIn(ending, error)
+
+    def test_crash_of_the_probe_is_its_own(self):
+        error = self.assert_fails("the OpenROAD probe crashed (killed by SIGSEGV) on a database that OpenROAD reads "
+                                  "alone without error", probe="crash")
+        self.assertNotIn("damaged", error)
+
+    def test_probe_that_cannot_read_the_database_says_so(self):
+        self.assert_fails("the probe cannot read the database, which OpenROAD read alone without error",
+                          probe="unreadable")
+
+    def test_missing_openroad_fails(self):
+        self.assert_fails("not found on PATH", openroad=self.tmp / "noopenroad")
+
+    def test_half_length_database_is_named(self):
+        # a small block of the kit's inverters, written by OpenROAD and cut to half its length
+        definition = self.tmp / "small.def"
+        definition.write_text("\n".join(
+            ["VERSION 5.8 ;", "DESIGN dds ;", "UNITS DISTANCE MICRONS 1000 ;", "DIEAREA ( 0 0 ) ( 20000 20000 ) ;",
+             "COMPONENTS 40 ;", *(f"- i{n} sg13g2_inv_1 ;" for n in range(40)), "END COMPONENTS", "END DESIGN", ""]))
+        script = self.tmp / "write.tcl"
+        whole = self.tmp / "whole.odb"
+        script.write_text(f"read_lef {KIT_LEF / 'sg13g2_tech.lef'}\nread_lef {KIT_LEF / 'sg13g2_stdcell.lef'}\n"
+                          f"read_def {definition}\nwrite_db {whole}\n")
+        written = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+        self.assertEqual(written.returncode, 0, written.stdout + written.stderr)
+        data = whole.read_bytes()
+        self.odb.write_bytes(data[:len(data) // 2])
+        error = self.assert_fails("OpenROAD cannot read the database, which is damaged or cut short", openroad="openroad")
+        self.assertIn("ORD-0054", error)
+
+    def test_pending_list_not_utf8_fails(self):
+        pending = with_bad_byte(CASES / "pending_tielo.txt", self.tmp / "pending", 1)
+        self.assert_fails(f"{pending} line 1: pending list is not UTF-8 text (byte 0xff at column 1)", pending=pending)
+
+    def test_probe_report_not_utf8_fails(self):
+        raw = with_bad_byte(CASES / "two_points.raw", self.tmp / "bad.raw", 10)
+        self.assert_fails(f"{raw} line 10: probe report is not UTF-8 text", raw=raw)
 
 
 class CommittedReport(unittest.TestCase):

@@ -117,6 +117,14 @@ class CommandLine(Inputs, unittest.TestCase):
     def test_missing_cdl_fails(self):
         self.assertIn("absent.cdl", self.run_check(cdl=self.tmp / "absent.cdl"))
 
+    def test_cdl_not_utf8_fails(self):
+        cdl = self.tmp / "not_utf8.cdl"
+        lines = CELL_CDL.encode().split(b"\n")
+        lines[2] = b"\xff" + lines[2]
+        cdl.write_bytes(b"\n".join(lines))
+        self.assertEqual(self.run_check(cdl=cdl),
+                         f"block LVS: FAIL: {cdl} line 3: CDL is not UTF-8 text (byte 0xff at column 1)")
+
     def test_garbled_gds_fails(self):
         garbled = self.tmp / "garbled.gds"
         garbled.write_bytes(b"this is not a stream file\n" * 40)
@@ -199,6 +207,10 @@ class Steps(Inputs, unittest.TestCase):
     def test_port_without_shape_fails(self):
         with self.assertRaisesRegex(self.module.CheckError, "clk has no pin shape"):
             self.module.parse_pins("DBU 1000\nPORT clk 0\nEND 1\n")
+
+    def test_pin_list_line_that_does_not_parse_names_the_file(self):
+        with self.assertRaisesRegex(self.module.CheckError, r"^/run/pins.txt line 2: a number does not parse: PORT clk one$"):
+            self.module.parse_pins("DBU 1000\nPORT clk one\nEND 1\n", "/run/pins.txt")
 
     def test_truncated_pin_list_fails(self):
         with self.assertRaisesRegex(self.module.CheckError, "before its END"):

@@ -1,5 +1,6 @@
 import subprocess
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -50,7 +51,7 @@ class CellCount(unittest.TestCase):
             ("no_such.v", "not found"),
             ("no_module.v", "holds no module"),
             ("outside_module.v", "line 3 is outside every module"),
-            ("garbled.v", "line 12 cannot be parsed: '.Q(q),'"),
+            ("garbled.v", f"{CASES / 'garbled.v'} line 12 cannot be parsed: '.Q(q),'"),
             ("stray_text.v", "line 8 cannot be parsed"),
             ("truncated.v", "module sync on line 1 has no endmodule"),
             ("two_modules.v", "holds 2 modules (inner, outer)"),
@@ -60,6 +61,16 @@ class CellCount(unittest.TestCase):
                 self.assertEqual((code, lines[-1]), (1, "COUNT FAIL"), lines)
                 self.assertIn(message, lines[0])
                 self.assertEqual(len(lines), 2, lines)
+
+    def test_netlist_not_utf8_fails(self):
+        lines = (CASES / "one_tiehi.v").read_bytes().split(b"\n")
+        lines[14] = lines[14].replace(b"_1_", b"_\xff_")
+        with tempfile.TemporaryDirectory(prefix="avrow-cell-count-") as folder:
+            netlist = Path(folder) / "not_utf8.v"
+            netlist.write_bytes(b"\n".join(lines))
+            code, out = self.run_check(netlist, "av_tiehi")
+        self.assertEqual((code, out[-1]), (1, "COUNT FAIL"), out)
+        self.assertEqual(out[0], f"cell count: {netlist} line 15: netlist is not UTF-8 text (byte 0xff at column 13)")
 
 
 if __name__ == "__main__":

@@ -165,6 +165,20 @@ class NoTimeLimit(unittest.TestCase):
         with self.assertRaisesRegex(self.module.CheckError, "no comparison verdict"):
             self.module.read_verdict(log)
 
+    def test_log_not_utf8_fails(self):
+        log = self.tmp / "av_tap.log"
+        log.write_bytes(b"Extracting ntap1 device\n\xff" + self.module.MATCH_LINE.encode() + b"\n")
+        with self.assertRaisesRegex(self.module.CheckError, "av_tap.log line 2: LVS log is not UTF-8 text"):
+            self.module.read_verdict(log)
+
+    def test_cdl_not_utf8_fails(self):
+        gds = self.tmp / "av_tap.gds"
+        gds.write_bytes(b"")
+        cdl = self.tmp / "av_tap.cdl"
+        cdl.write_bytes(CDL.encode().replace(b".SUBCKT", b"\xff.SUBCKT"))
+        with self.assertRaisesRegex(self.module.CheckError, "av_tap.cdl line 2: CDL is not UTF-8 text"):
+            self.module.check_inputs(None, gds, cdl, "av_tap")
+
     def test_missing_deck_fails(self):
         with unittest.mock.patch.dict(os.environ, {"PDK_ROOT": str(self.tmp / "nokit")}):
             with self.assertRaisesRegex(self.module.CheckError, "LVS deck file run_lvs.py not found"):

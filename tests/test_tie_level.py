@@ -59,6 +59,21 @@ class TieLevel(unittest.TestCase):
                 code, lines = self.run_check(netlist)
                 self.assertEqual((code, lines[-1]), (1, "LEVEL FAIL"), lines)
 
+    def test_netlist_not_utf8_fails(self):
+        lines = (CASES / "divider_9pct.spice").read_bytes().split(b"\n")
+        lines[1] = b"\xff" + lines[1]
+        netlist = self.tmp / "not_utf8.spice"
+        netlist.write_bytes(b"\n".join(lines))
+        code, out = self.run_check(netlist)
+        self.assertEqual(out, [f"tie level: {netlist} line 2: netlist is not UTF-8 text (byte 0xff at column 1)",
+                               "LEVEL FAIL"])
+        self.assertEqual(code, 1)
+
+    def test_netlist_that_ngspice_cannot_read_is_named(self):
+        code, out = self.run_check(CASES / "garbled.spice")
+        self.assertEqual(code, 1)
+        self.assertIn(f"on {CASES / 'garbled.spice'} (Error: Mismatch of .subckt ... .ends statements!)", out[0])
+
     def test_an_input_that_is_no_port_fails(self):
         code, lines = self.run_check(CASES / "divider_9pct.spice", inputs="A C")
         self.assertEqual((code, lines[-1]), (1, "LEVEL FAIL"), lines)

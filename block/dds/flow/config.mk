@@ -16,7 +16,9 @@ export ADDITIONAL_TYP_LIBS += $(AVROW_ROOT)/lib/avrow_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS += $(AVROW_ROOT)/lib/avrow_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS += $(AVROW_ROOT)/lib/avrow_fast_1p32V_m40C.lib
 # the cells' GDS as `make cells` draws it; the Makefile's block target builds the cells first
-export ADDITIONAL_GDS += $(foreach cell,$(AVROW_CELLS),$(AVROW_ROOT)/build/cells/$(cell).gds)
+# and names its own folder, since BUILD can move them
+AVROW_GDS_DIR ?= $(AVROW_ROOT)/build/cells
+export ADDITIONAL_GDS += $(foreach cell,$(AVROW_CELLS),$(AVROW_GDS_DIR)/$(cell).gds)
 
 # the spare's X and Y are logic functions in its Liberty, so ABC must be kept off it
 export DONT_USE_CELLS += av_tap av_decap_12 av_spare_x2n2

@@ -227,6 +227,10 @@ signoff takes these figures from the benches alone, so the bench tests in `make 
 
 The proving block is the front end of a ROM-less DDS in `block/dds/`, whose README gives its design, latency, layout and verification. `make block` takes it through the OpenROAD flow scripts from synthesis to a routed and streamed layout in `build/dds/`, with av_tiehi from synthesis and av_tap, av_spare_x2n2, av_tielo and av_decap_12 inserted by the flow's own scripts. `make block-synth` runs synthesis alone. `make signoff` runs signoff on the library and then on the block.
 
+One run at a time writes the block of a BUILD folder. `make block` and `make block-synth` hold an exclusive kernel lock on `$(BUILD)/dds.lock` (`checks/block_lock.py`) for the whole run, and the synthesis that `make block` starts shares it. A second run in the same folder, the `make tiehigh` of `make test` included, stops at once and prints the process ID, start time and command of the run that holds the lock. Every process of the run keeps the lock, so it is released when the last of them ends, however that happens. A `kill -9` of the first `make` alone leaves the flow running and holding the lock, and the message then names the steps still running. The whole run stops with Ctrl-C or a signal to its process group (`kill -- -PID`). The lock file stays in place and means nothing while no process holds it.
+
+`make block` removes `synth.v`, `synth.odb`, `6_final.odb`, `6_final.gds` and `6_final.v` under `$(BUILD)/dds` before any step, and copies each back whole only when the flow has finished, and `make block-synth` treats its two files the same way. A failed or stopped run therefore leaves none of them, and a later `make access`, `make blocklvs` or signoff run fails on a missing file instead of passing on an old block. `make access` removes its report before it reads the database, and it tells a database that OpenROAD cannot read from a crash of its own probe. `make block` and `make block-synth` check that `FLOW_HOME` holds the flow's Makefile. The flow's own logs, reports and results under `$(BUILD)/dds` keep what the failed stage left. Every input file of the project's checks is read as UTF-8, and a bad byte or a line that does not parse stops the check with the file and the line named.
+
 The block does not use the platform's track file, `make_tracks.tcl` of the flow's ihp-sg13g2 platform. That file gives Metal1 a pitch of 0.48 um and Metal2 one of 0.42 um, the two swapped against the technology LEF and the pins of the kit's cells and of avrow's. On those tracks the block still routes with no violation, but its avrow pins keep at most two on-grid access points and most keep none (the planted fault `dds_platform_tracks`). The block's own file, `block/dds/flow/make_tracks.tcl`, puts Metal1 at y = j * 0.42 um and Metal2 at x = k * 0.48 um and keeps the platform's lines from Metal3 up, and the core's origin lies on both grids.
 
 ## Figures
