@@ -18,7 +18,7 @@ AVROW := target/release/avrow
 CORNERS ?= typ,slow,fast
 JOBS ?= $(shell nproc)
 
-.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck antennacheck tielevel bench signoff block-synth block access blocklvs tiehigh clean
+.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck bench signoff block-synth block access blocklvs tiehigh clean
 
 all: cells liberty
 
@@ -61,7 +61,7 @@ datasheets:
 tech: avrow
 	$(AVROW) tech -o tech/sg13g2.toml
 
-test: lint cargo-test unittest tapcheck accesscheck antennacheck tielevel tiehigh
+test: lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck tiehigh
 
 lint:
 	cargo fmt --check
@@ -101,6 +101,11 @@ tielevel: cells
 	    --ports "A B C D X Y L_LO VDD VSS" --inputs "A B C D" --pin L_LO --level 0 \
 	    --corner $$corner --run-dir $(BUILD)/tielevel/$$corner || exit 1; \
 	done
+
+# the spare's model annotated in Icarus with OpenSTA's SDF at the slow corner, each edge timed
+sdfcheck:
+	$(PYTHON) checks/sdf_check.py --lib lib/avrow_slow_1p08V_125C.lib --verilog cells/av_spare_x2n2/av_spare_x2n2.v \
+	  --cell av_spare_x2n2 --run-dir $(BUILD)/sdfcheck
 
 bench: avrow
 	cargo bench --locked --bench draw
@@ -176,4 +181,4 @@ tiehigh: block-synth
 	$(PYTHON) checks/cell_count.py $(BUILD)/dds/synth.v --require av_tiehi
 
 clean:
-	rm -rf $(BUILD)/cells $(BUILD)/char $(BUILD)/lib $(BUILD)/tapcheck $(BUILD)/antenna $(BUILD)/blocklvs $(BUILD)/tielevel $(BUILD)/tests $(BUILD)/signoff $(BUILD)/dds $(BUILD)/access target
+	rm -rf $(BUILD)/cells $(BUILD)/char $(BUILD)/lib $(BUILD)/tapcheck $(BUILD)/antenna $(BUILD)/blocklvs $(BUILD)/tielevel $(BUILD)/sdfcheck $(BUILD)/tests $(BUILD)/signoff $(BUILD)/dds $(BUILD)/access target

@@ -37,6 +37,13 @@ START = 1.0
 SETTLED = 0.02
 RESULT = re.compile(r"^result (\S+) (\S+)\s*$")
 
+# physical cells by footprint, marked as the kit marks sg13g2_decap_8 so that no flow sizes,
+# maps or removes them
+PHYSICAL = {
+    "tap": ("dont_touch", "dont_use"),
+    "decap": ("dont_touch", "dont_use", "is_decap_cell"),
+}
+
 
 class CharError(Exception):
     pass
@@ -106,7 +113,12 @@ class Cell:
         self.width, self.height, pins = read_lef(lef, name)
         self.ports = read_subckt(netlist, name)
         self.footprint = entry.get("footprint", name)
-        self.dont_use = bool(entry.get("dont_use", False))
+        dont_use = entry.get("dont_use", False)
+        if not isinstance(dont_use, bool):
+            raise CharError(f"{name}: dont_use in char/cells.toml must be true or false")
+        self.marks = list(PHYSICAL.get(self.footprint, ()))
+        if dont_use and "dont_use" not in self.marks:
+            self.marks.insert(0, "dont_use")
         signals = {pin: direction for pin, (direction, use) in pins.items() if use == "signal"}
         for pin, direction in signals.items():
             if direction not in ("input", "output"):

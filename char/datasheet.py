@@ -13,6 +13,7 @@ from specify import POINT  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SITE = (0.48, 3.78)
+MARKS = ("dont_touch", "dont_use", "is_decap_cell")
 
 
 class DatasheetError(Exception):
@@ -89,6 +90,13 @@ def write(name, libraries, values_path, output, run, bench_run=None, table_path=
         "",
         f"{name} gives {entry['about']}.",
         "",
+    ]
+    marks = [mark for mark in MARKS if typical.attributes.get(mark) == "true"]
+    if marks:
+        shown = [f"`{mark}`" for mark in marks]
+        listed = shown[0] if len(shown) == 1 else ", ".join(shown[:-1]) + f" and {shown[-1]}"
+        lines += [f"Its Liberty marks it {listed}.", ""]
+    lines += [
         "## Pins",
         "",
         "| pin | direction | function | capacitance at " + corners[0][0] + " (fF) |",
@@ -140,8 +148,15 @@ def write(name, libraries, values_path, output, run, bench_run=None, table_path=
                 rise = match[0].one("cell_rise").values()[POINT[0]][POINT[1]] * 1000
                 fall = match[0].one("cell_fall").values()[POINT[0]][POINT[1]] * 1000
                 cells_at.append(f"{rise:.1f} / {fall:.1f}")
-            lines.append(f"| {related} to {pin_name} | {when} | " + " | ".join(cells_at) + " |")
+            shown = when
+            if not when and any(other is not timing and other.attributes["related_pin"] == related
+                                and other.attributes.get("when") for pin, other in arcs if pin == pin_name):
+                shown = "any (the slowest)"
+            lines.append(f"| {related} to {pin_name} | {shown} | " + " | ".join(cells_at) + " |")
         lines.append("")
+
+    if entry.get("use"):
+        lines += ["## Use", "", entry["use"].strip(), ""]
 
     rows = entry.get("rows", [])
     if rows:

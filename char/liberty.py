@@ -92,8 +92,7 @@ def cell_group(cell, results, slews, loads, point):
         f"    area : {number(cell.area)};",
         f'    cell_footprint : "{cell.footprint}";',
     ]
-    if cell.dont_use:
-        lines.append("    dont_use : true;")
+    lines += [f"    {mark} : true;" for mark in cell.marks]
     lines.append(f"    cell_leakage_power : {number(sum(powers) / len(powers))};")
     if cell.inputs:
         for state, power in zip(leak["states"], powers):
@@ -113,7 +112,7 @@ def cell_group(cell, results, slews, loads, point):
         own = [arc for arc in arcs if arc["output"] == output]
         if own:
             lines.append(f"      max_capacitance : {number(loads[-1])};")
-        for arc in own:
+        for arc in with_unconditional(own):
             lines += [
                 "      timing () {",
                 f'        related_pin : "{arc["pin"]}";',
@@ -155,6 +154,41 @@ def cell_group(cell, results, slews, loads, point):
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+def with_unconditional(arcs):
+    """each pin's conditional arcs, then one that holds in every side state for tools that drop
+    when and COND: the slowest delay at each table point, with that arc's transition"""
+    found = []
+    pins = list(dict.fromkeys(arc["pin"] for arc in arcs))
+    for pin in pins:
+        group = [arc for arc in arcs if arc["pin"] == pin]
+        found += group
+        if len(group) < 2 or not all(arc["when"] for arc in group):
+            continue
+        senses = {arc["sense"] for arc in group}
+        tables = {}
+        for sense in ("rise", "fall"):
+            delays, transitions = [], []
+            for row_index, row in enumerate(group[0]["tables"][f"cell_{sense}"]):
+                delay_row, transition_row = [], []
+                for column in range(len(row)):
+                    slowest = max(group, key=lambda arc: arc["tables"][f"cell_{sense}"][row_index][column])
+                    delay_row.append(slowest["tables"][f"cell_{sense}"][row_index][column])
+                    transition_row.append(slowest["tables"][f"{sense}_transition"][row_index][column])
+                delays.append(delay_row)
+                transitions.append(transition_row)
+            tables[f"cell_{sense}"] = delays
+            tables[f"{sense}_transition"] = transitions
+        found.append({
+            "output": group[0]["output"],
+            "pin": pin,
+            "side": {},
+            "sense": senses.pop() if len(senses) == 1 else "non_unate",
+            "when": None,
+            "tables": tables,
+        })
+    return found
 
 
 def sdf(side):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, DR16 from the kit's DRC on rows of kit cells with avrow cells between them, DR17 from the DDS block's sign-off, DR18 from its pin-access check, and DR19 and DR20 from running the library's views in the kit's LVS deck and in OpenROAD on whole blocks, DR21 from an SDF-annotated simulation in Icarus, and DR22 from a second reading of the plan's block simulation. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
+Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, DR16 from the kit's DRC on rows of kit cells with avrow cells between them, DR17 from the DDS block's sign-off, DR18 from its pin-access check, and DR19 and DR20 from running the library's views in the kit's LVS deck and in OpenROAD on whole blocks, DR21 from an SDF-annotated simulation in Icarus, DR22 from a second reading of the plan's block simulation, DR23 from reading the views beside the kit's in OpenSTA and Yosys, and DR24 from following the READMEs on a fresh clone. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
 
 .. list-table::
    :header-rows: 1
@@ -115,10 +115,20 @@ Each row is a failing case found against the plan, with its severity, the fix an
    * - DR21
      - The spare's XOR has only ``when``-conditioned arcs, so OpenSTA's SDF for X holds only COND IOPATHs, which Icarus drops without a message. An annotated run kept the Verilog model's typical 0.253 ns where the slow corner gives 1.221 ns.
      - medium
-     - An unconditional ``non_unate`` arc beside the conditional ones, as sg13g2_xor2_1 has, and a plain path in the Verilog model.
-     - Not built yet (pending ``plan:xor_arc``).
+     - An unconditional ``non_unate`` arc beside the conditional ones, as sg13g2_xor2_1 has, at each table point the slower of the two conditional delays, and a plain path in the Verilog model. Icarus 13 applies a plain IOPATH to the conditional paths as well, so there the Liberty arc alone brings X to its corner, and the model's plain path serves simulators that match paths exactly. ``write_sdf`` leaves the typical value empty, so Icarus needs ``-Tmax`` or ``-Tmin``.
+     - ``make sdfcheck`` in ``make test``: every edge of X and Y within 1 ps of the slow corner's annotation (2026-12-20). ``tests/test_sdf_check.py`` runs it on a copy of the slow Liberty without the unconditional arcs, where it fails naming A to X and B to X, and holds its 10% limit from both sides. On a copy of the model without its plain path the check passes, as above.
    * - DR22
      - The plan's ``make block-sim`` would simulate the final netlist with the testbench's vectors, which signoff's gatesim already does from random starts.
      - low
      - Dropped from the plan. The clock target alone stays on the pending row ``plan:dds``.
      - signoff's gatesim item of ``signoff run signoff/dds.toml``, 14 of 14 runs on the synthesised and the routed netlists in ``.ci/run``.
+   * - DR23
+     - av_tap and av_decap_12 carried no Liberty marks, so every design had to list them in ``DONT_USE_CELLS`` by hand. A spare with X and Y open is removed by Yosys in synthesis and by ``eliminate_dead_logic`` at the floorplan, and no document said how to keep one.
+     - medium
+     - The characteriser marks the physical cells by footprint as the kit marks sg13g2_decap_8 (``dont_touch``, ``dont_use``, and ``is_decap_cell`` for decaps), and the DDS flow drops its list. The spare's README and datasheet give the two ways to keep it: insertion after the floorplan, or ``(* keep *)`` in the RTL with ``set_dont_touch`` before ``eliminate_dead_logic``.
+     - ``tests/test_char.py`` (the marks of each footprint), ``tests/test_spare_keep.py`` (OpenROAD's ``report_dont_use`` from the Liberty alone, and a one-spare design through the flow's synthesis and floorplan four ways), and signoff's liberty and rebuilt items.
+   * - DR24
+     - A failed ``make block`` left the last block's ``6_final`` copies in place, and ``make access`` and signoff then passed on them. ``make access`` on a damaged database left its last report. Two block runs in one folder broke each other without saying why, an empty ``FLOW_HOME`` gave ``No rule to make target 'clean_synth'``, and a byte that is not UTF-8 in ``signoff/pending`` gave a traceback.
+     - high
+     - ``make block`` removes its copies before any step and brings each back whole at the end, ``make access`` removes its report first and reads the database alone before the probe, both block targets run under a kernel lock on ``$(BUILD)/dds.lock`` and check ``FLOW_HOME``, and every check reads its inputs through one UTF-8 reader that names the file and the line.
+     - ``tests/test_block_flow.py`` (each failure with planted old copies, a second run refused while the first goes on, the lock free after its holder is killed) and the tests of each check for bad bytes and lines that do not parse.

@@ -273,9 +273,54 @@ class Liberty(unittest.TestCase):
         cell = self.write((2e-15, 2e-15))
         self.assertEqual(cell.attributes["dont_use"], "true")
         self.assertEqual(cell.one("pin", "X").attributes["function"], "(A^B)")
-        self.assertEqual(len(cell.one("pin", "X").find("timing")), 4)
+        self.assertEqual(len(cell.one("pin", "X").find("timing")), 6)
         self.assertEqual(len(cell.find("leakage_power")), 16)
         self.assertAlmostEqual(cell.one("pin", "Y").find("timing")[0].one("cell_rise").values()[0][0], 0.1)
+
+    def test_physical_cells_carry_the_kits_marks(self):
+        table = characterise.cell_table()
+        for name, marks in (("av_decap_12", ["dont_touch", "dont_use", "is_decap_cell"]),
+                            ("av_tap", ["dont_touch", "dont_use"])):
+            cell = characterise.Cell(name, ROOT / "lef" / f"{name}.lef", CASES / "supply_only.spice", table)
+            text = liberty.library(TYP, 1.2, 25, characterise.SLEWS, characterise.LOADS, (1, 1),
+                                   [(cell, [fake_leak([{"state": {}, "power_w": 1e-10}])])])
+            read = liberty.parse(text).one("cell", name)
+            self.assertEqual(sorted(key for key, value in read.attributes.items() if value == "true"), marks)
+        self.assertEqual(self.write((2e-15, 2e-15)).attributes.get("dont_touch"), None)
+
+    def test_dont_use_that_is_no_boolean_fails(self):
+        table = characterise.cell_table(CASES / "dont_use_word.toml")
+        with self.assertRaisesRegex(characterise.CharError, "dont_use .* must be true or false"):
+            spare(table=table)
+
+    def test_unconditional_arc_takes_the_slowest_side_state_either_way(self):
+        cell = spare()
+        first, second = [arc for arc in cell.arcs if arc["pin"] == "A"]
+        for slow, fast in ((first, second), (second, first)):
+            arcs_written = [fake_arc(arc, 2e-15) for arc in cell.arcs]
+            for arc in arcs_written:
+                if (arc["pin"], arc["when"]) == ("A", slow["when"]):
+                    arc["tables"] = dict(arc["tables"], cell_rise=[[3e-10] * 7 for _ in range(7)],
+                                         rise_transition=[[5e-10] * 7 for _ in range(7)])
+                    arc["tables"]["cell_fall"] = [[1e-10] * 7 for _ in range(6)] + [[4e-10] * 7]
+            states = [{"state": state, "power_w": 1e-10} for state in characterise.states(cell.inputs)]
+            text = liberty.library(TYP, 1.2, 25, characterise.SLEWS, characterise.LOADS, (1, 1),
+                                   [(cell, [fake_leak(states)] + arcs_written)])
+            timings = liberty.parse(text).one("cell", "av_spare_x2n2").one("pin", "X").find("timing")
+            plain = [timing for timing in timings if timing.attributes["related_pin"] == "A" and "when" not in timing.attributes]
+            self.assertEqual(len(plain), 1, slow["when"])
+            self.assertEqual(plain[0].attributes["timing_sense"], "non_unate")
+            self.assertNotIn("sdf_cond", plain[0].attributes)
+            self.assertAlmostEqual(plain[0].one("cell_rise").values()[2][3], 0.3)
+            self.assertAlmostEqual(plain[0].one("rise_transition").values()[2][3], 0.5)
+            self.assertAlmostEqual(plain[0].one("cell_fall").values()[6][0], 0.4)
+            self.assertAlmostEqual(plain[0].one("cell_fall").values()[0][0], 0.1)
+            powers = liberty.parse(text).one("cell", "av_spare_x2n2").one("pin", "X").find("internal_power")
+            self.assertTrue(all("when" in power.attributes for power in powers))
+
+    def test_nand_gets_no_second_arc(self):
+        timings = self.write((2e-15, 2e-15)).one("pin", "Y").find("timing")
+        self.assertEqual([timing.attributes["related_pin"] for timing in timings], ["C", "D"])
 
     def test_unclosed_liberty_fails(self):
         with self.assertRaisesRegex(liberty.LibertyError, "unclosed.lib"):
@@ -368,6 +413,16 @@ class Views(unittest.TestCase):
             states = [float(group.attributes["value"]) for group in cell.find("leakage_power")]
             self.assertIn(f"| {datasheet.number(min(states))} | {datasheet.number(max(states))} |", text)
         self.assertIn("| A to X | !B |", text)
+        self.assertIn("| A to X | any (the slowest) |", text)
+        self.assertIn("| C to Y |  |", text)
+        self.assertIn("Its Liberty marks it `dont_use`.", text)
+        self.assertIn("## Use", text)
+
+    def test_datasheet_names_the_decaps_marks(self):
+        output = fresh("datasheet_decap") / "av_decap_12.md"
+        libraries = [ROOT / "lib" / f"avrow_{corner}.lib" for corner in characterise.CORNERS]
+        datasheet.write("av_decap_12", libraries, None, output, run="make lib")
+        self.assertIn("Its Liberty marks it `dont_touch`, `dont_use` and `is_decap_cell`.", output.read_text())
 
     def test_datasheet_shows_bench_values_by_corner(self):
         output = fresh("datasheet_values") / "av_tiehi.md"

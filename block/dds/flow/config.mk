@@ -20,9 +20,6 @@ export ADDITIONAL_FAST_LIBS += $(AVROW_ROOT)/lib/avrow_fast_1p32V_m40C.lib
 AVROW_GDS_DIR ?= $(AVROW_ROOT)/build/cells
 export ADDITIONAL_GDS += $(foreach cell,$(AVROW_CELLS),$(AVROW_GDS_DIR)/$(cell).gds)
 
-# the spare's X and Y are logic functions in its Liberty, so ABC must be kept off it
-export DONT_USE_CELLS += av_tap av_decap_12 av_spare_x2n2
-
 # the platform's config is read after this file and sets the kit's tie cells with a plain
 # assignment, so override is needed for avrow's to win
 override export TIEHI_CELL_AND_PORT = av_tiehi L_HI

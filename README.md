@@ -8,8 +8,8 @@ avrow is a library of row infrastructure cells for the IHP SG13G2 process: well 
 make        # builds avrow, draws every built cell's GDS, LEF and access report into build/cells
             # and characterises the cells into build/lib
 make test   # cargo fmt --check, cargo clippy, cargo test, the Python unittest tests, the tap check,
-            # the access check, the antenna check, the tie level, and the DDS block's synthesis
-            # with its av_tiehi count
+            # the access check, the antenna check, the tie level, the spare's SDF check, and the
+            # DDS block's synthesis with its av_tiehi count
 ```
 
 Both run from the repository root of a clean clone, with an empty HOME and nothing else set beyond what the machine gives: Rust through rustup, KLayout with its Python module for `python3`, the kit under `$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`. When HOME holds no `.rustup`, the Makefile takes rustup's toolchains from the `.rustup` folder beside the cargo that PATH gives (rustup installs the two side by side); set `RUSTUP_HOME` to choose another. The first build fetches the crates that `Cargo.lock` names from crates.io into `build/cargo`, so it needs the registry once; later builds do not. The Python tests use only the standard library and the kit's `klayout` module. `.ci/run` runs the same two commands and then the sign-off.
@@ -20,7 +20,7 @@ The tool is `target/release/avrow`. Run it from the repository root: its default
 
 The project needs the machine's `signoff` command. `signoff run signoff/avrow.toml` judges the library: DRC and abutment in the kit's KLayout deck, LVS, extraction, the LEF, originality against the kit's cells, and the specification's limits in `signoff/avrow.limits.toml`. `signoff run signoff/dds.toml` judges the DDS proving block (`block/dds/README.md`) from its RTL, testbench, synthesis and routed layout, with the limits of `signoff/dds.limits.toml`, and the library's own run takes the same routed block as the proof that every drawn cell places, routes and passes the kit's DRC and LVS. Only the last line decides. A library or block is signed off only when that line reads SIGNOFF PASS. Every item that does not pass yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-Six checks of the project's own stand where signoff cannot judge. The first four are run by `make test`, the last two by `make access` and `make blocklvs` after `make block`.
+Seven checks of the project's own stand where signoff cannot judge. The first five are run by `make test`, the last two by `make access` and `make blocklvs` after `make block`.
 
 | check | why signoff does not serve | what it does |
 |---|---|---|
@@ -28,6 +28,7 @@ Six checks of the project's own stand where signoff cannot judge. The first four
 | access check, `make accesscheck` | OpenROAD finds valid access points on a pin moved off its track (review row DR1) | reads every cell's access report and LEF and fails on a point off the grid or on an edge or rail track, a landing outside its pin's Metal1, a signal pin with fewer than two points, or a report or LEF that is missing or does not parse |
 | antenna check, `make antennacheck` | it takes the LEF's antenna figures as given | holds every input's ANTENNAGATEAREA within 5% of W times L of the gates on its net in the cell's CDL, and every output's ANTENNADIFFAREA within 10% of the drain and source areas on its net in the netlist that `signoff extract` writes, and fails on a signal pin without them or on a LEF or netlist that is missing or does not parse |
 | tie level, `make tielevel` | its logic check asks every output of a cell with inputs for two levels, and the spare's L_LO is a constant 0 | holds all 16 input states of the spare's extracted netlist at each 1.2 V corner in ngspice and fails unless L_LO stays within 10% of the supply of VSS |
+| SDF check, `make sdfcheck` | it leaves SDF and the Verilog models' use of it to the project | writes OpenSTA's SDF for one av_spare_x2n2 at the slow corner, annotates the cell's Verilog model with it in Icarus, drives each input through every state of the others, and fails when an output edge lands more than 10% from its IOPATH's delay, when a path has only COND entries (which Icarus drops), when a path shows no edge, or when Icarus reports an SDF error |
 | block pin access, `make access` | it does not count access points, and OpenROAD falls back to points off the tracks (review rows DR1 and DR3) | runs `pin_access` on a copy of the routed DDS block with a temporary net on every pin that has none, and fails when a signal pin of an avrow cell has fewer than two points on both grids and `signoff/pending` does not list it, or when a drawn cell has no instance or a spare input no net |
 | block LVS, `make blocklvs` | its LVS reads the tap devices as wires, so it cannot see a tap that the kit's deck extracts wrongly (review row DR19) | writes the routed DDS block's netlist with OpenROAD's `write_cdl` and the kit's and avrow's CDL, labels the block's ports in a copy of its GDS, runs the kit's KLayout LVS deck on the copy, and fails unless the deck prints its match line |
 
@@ -158,7 +159,7 @@ make datasheets               # datasheets/<cell>.md from lib/ and the last sign
 
 `make` runs `make liberty`, and signoff's rebuilt check compares `lib/` with `build/lib/`, so a committed Liberty that no longer follows the layouts fails CI. Each ngspice run is one job of `char/char.mk`, with a folder of its own under `build/char/runs/<corner>/<cell>/<deck>`, and make runs them in parallel on every core (`JOBS=N` sets fewer). The project's `char/.spiceinit` is the kit's with `set num_threads=1` added, because the kit's setting keeps two threads busy in every run (review row DR9). A run that fails, prints no figure that the deck asks for, or prints one that does not parse stops the build with the cell, corner and deck named, and each result and Liberty file is written to a temporary name and then renamed, so nothing is left half written.
 
-The cells' functions, footprints and the kit's nearest cells are listed in `char/cells.toml`, and the pins come from each cell's LEF. For every output the characteriser finds each input that can switch it and each state of the other inputs that lets it. The XOR's arcs carry `when` conditions (A to X when B is 0, positive unate, and when B is 1, negative unate), and the NAND's need none.
+The cells' functions, footprints and the kit's nearest cells are listed in `char/cells.toml`, and the pins come from each cell's LEF. For every output the characteriser finds each input that can switch it and each state of the other inputs that lets it. The XOR's arcs carry `when` conditions (A to X when B is 0, positive unate, and when B is 1, negative unate), and the NAND's need none. Beside its conditional arcs each XOR input has an unconditional `non_unate` arc, as sg13g2_xor2_1 has, for the tools that drop conditions. At every table point it takes the slower of the two conditional delays, with the transition of that arc, and it has no energy table of its own, so power is read from the conditional arcs alone.
 
 | figure | how it is measured |
 |---|---|
@@ -167,9 +168,9 @@ The cells' functions, footprints and the kit's nearest cells are listed in `char
 | internal energy | the charge that the cell's supply delivers over an edge, less the settled leakage and, for a rising output, the load's C V^2 |
 | pin capacitance | the input source's charge over an edge divided by the supply, at 96.6 ps and 23.4 fF, averaged over the side states, with the range over them |
 
-The transient runs use gear integration with a truncation-error limit of 0.15, because with the default limit the 20 ps edges at 1 fF were measured up to 5 ps late at the fast corner. Each output must settle within 2% of its rail before the next edge, or the run fails. The spare is marked `dont_use`, so synthesis never picks it, and the ties have the functions "1" and "0". av_tap's leakage reads 0 pW, because its extracted netlist holds no device (its ties are wires to every extraction, the kit's deck and signoff's alike), so the reverse-biased well diodes are not in its figure.
+The transient runs use gear integration with a truncation-error limit of 0.15, because with the default limit the 20 ps edges at 1 fF were measured up to 5 ps late at the fast corner. Each output must settle within 2% of its rail before the next edge, or the run fails. The ties have the functions "1" and "0". The physical cells are marked by their footprint as the kit marks sg13g2_decap_8: av_tap with `dont_touch` and `dont_use`, and av_decap_12 with these and `is_decap_cell`. The spare is marked `dont_use` in `char/cells.toml`. OpenSTA and Yosys read the three attributes without a warning. Yosys's ABC maps to no `dont_use` cell (tried on a copy of the kit's typical Liberty with sg13g2_xor2_1 marked, where an XOR became an XNOR and an inverter). OpenROAD's `report_dont_use`, the list that its resizer consults in every repair of the flow, holds av_tap, av_decap_12 and av_spare_x2n2 from the Liberty alone (`tests/test_spare_keep.py`). The DDS flow therefore sets no `DONT_USE_CELLS` of its own. av_tap's leakage reads 0 pW, because its extracted netlist holds no device (its ties are wires to every extraction, the kit's deck and signoff's alike), so the reverse-biased well diodes are not in its figure.
 
-The spare's Verilog model `cells/av_spare_x2n2/av_spare_x2n2.v` carries a `specify` block that `char/specify.py` writes from the typical Liberty, each delay taken at the table point of 96.6 ps and 23.4 fF. A test fails when the committed block differs from the committed Liberty.
+The spare's Verilog model `cells/av_spare_x2n2/av_spare_x2n2.v` carries a `specify` block that `char/specify.py` writes from the typical Liberty, each delay taken at the table point of 96.6 ps and 23.4 fF, with a plain path for each unconditional arc beside the conditional paths. A test fails when the committed block differs from the committed Liberty. Without the unconditional arcs, OpenSTA's `write_sdf` gives X only COND IOPATHs, and Icarus 13 drops these (it says so only under `-sdf-verbose`), so X kept the model's typical delays of 180 to 253 ps at the slow corner (`make sdfcheck` on a copy of the slow Liberty without them, 2026-12-20). With them, every edge of X and Y lands within 1 ps of its annotation. Icarus applies a plain IOPATH to the conditional paths as well, so in Icarus the model's plain path changes nothing: the check passes on a copy of the model without it, and unannotated runs of both copies give the same delays. The plain path is there for simulators that match IOPATH entries to paths exactly, none of which is on this machine. `write_sdf` leaves the typical value of each triple empty, and Icarus with its default typical delays then prints `Chosen value not defined` and annotates nothing, so compile with `iverilog -Tmax` (or `-Tmin`).
 
 `avrow cell KIND -o DIR --corner C` draws the cell, then runs `char/cell.py`, which extracts it from DIR with `signoff extract`, characterises it at corner C and writes `<cell>_<corner>.lib` and the datasheet `<cell>.md` into DIR. `char/cell.py` sits above the characteriser (`char/characterise.py`) and the datasheet writer (`char/datasheet.py`). The datasheet writer reads LEF and the cell table through the characteriser, and the characteriser imports neither, which a test confirms.
 

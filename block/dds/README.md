@@ -70,7 +70,7 @@ The results are from `signoff run signoff/dds.toml` at commit 6b5e485 (2026-12-2
 
 ## Synthesis
 
-`make block-synth` runs the synthesis step of the OpenROAD flow scripts with `flow/config.mk` and `flow/dds.sdc` into `build/dds/`, and copies the netlist to `build/dds/synth.v` and the database to `build/dds/synth.odb`. avrow's LEF and Liberty are added to the kit's, av_tiehi and av_tielo are the tie cells, and av_spare_x2n2, av_tap and av_decap_12 are kept out of mapping. The platform's `config.mk` is read after the design's and sets the kit's tie cells, so the design's assignment uses `override`. `make tiehigh` (in `make test`) fails unless synth.v holds an av_tiehi.
+`make block-synth` runs the synthesis step of the OpenROAD flow scripts with `flow/config.mk` and `flow/dds.sdc` into `build/dds/`, and copies the netlist to `build/dds/synth.v` and the database to `build/dds/synth.odb`. avrow's LEF and Liberty are added to the kit's, av_tiehi and av_tielo are the tie cells, and av_spare_x2n2, av_tap and av_decap_12 are kept out of mapping by the `dont_use` of their Liberty, so the configuration lists no `DONT_USE_CELLS` of its own. Without that list the block of `make block` (2026-12-20) held the same count of every master as before. The platform's `config.mk` is read after the design's and sets the kit's tie cells, so the design's assignment uses `override`. `make tiehigh` (in `make test`) fails unless synth.v holds an av_tiehi.
 
 The SDC gives clk a period of 2.5 ns with 0.1 ns of uncertainty and derates of 5% early and late on cells and nets. fcw has an input delay of 0.125 to 0.625 ns behind an sg13g2_buf_4, and triangle and msb an output delay of 0 to 0.625 ns into 10 fF. These budgets count from the mean clock arrival at the registers, which the flow knows once the clock tree is built, so the SDC is read again after the tree (`flow/post_cts.tcl`) before timing repair. rst_n has the same input budget, a maximum delay of one period from the pin, and no hold check.
 

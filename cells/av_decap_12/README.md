@@ -1,6 +1,6 @@
 # av_decap_12
 
-av_decap_12 is a decoupling capacitor of 12 sites (5.76 x 3.78 um, 21.77 um2) made of two thin-oxide MOS gates between the rails. It is drawn by `avrow cell decap --sites 12` and has the LEF class CORE SPACER, as the kit's decaps do.
+av_decap_12 is a decoupling capacitor of 12 sites (5.76 x 3.78 um, 21.77 um2) made of two thin-oxide MOS gates between the rails. It is drawn by `avrow cell decap --sites 12` and has the LEF class CORE SPACER, as the kit's decaps do. Its Liberty marks it `dont_touch`, `dont_use` and `is_decap_cell`, as the kit marks sg13g2_decap_8, so no flow maps to it, sizes it or lists it by hand. It is placed by the flow's insertion scripts.
 
 | pin | direction | use |
 |---|---|---|

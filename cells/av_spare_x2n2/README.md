@@ -27,6 +27,22 @@ The outputs X and Y each run in Metal1 from the n-channel row to the p-channel r
 
 The goal for this cell was 12 sites, and it is 16. The contacted poly pitch of the kit's rules (0.51 um, the 0.13 um gate, two Cnt.f and the contact) is wider than the 0.48 um site, and Metal1 beside a gate column closer than 0.34 um shuts out that gate's contact. The XOR's output X and the NAND's output Y each run from the n-channel row to the p-channel row, and no Metal1 net can cross them, so the order of the columns is fixed by which nets must reach which gates, and three breaks in the diffusion rows follow. Two searches moved the columns and end contacts left while the cell still routed at the width its diffusion needed, one in 0.03 um steps from each column and one in random steps of 0.01 to 0.10 um (scripts kept outside the repository, run on 2026-12-19). The closest brought the right edge of the last diffusion to 7.10 um, 5 nm past the 7.095 um that 15 sites allow, so the cell keeps the spacing it was drawn with. A narrower cell would need a poly strap under the n-channel row, as sg13g2_xor2_1 has, which the generator does not draw yet.
 
+## Keeping the spare
+
+A spare whose X and Y are open is dead logic to the flow. Yosys removes it in synthesis, and OpenROAD's `eliminate_dead_logic` removes it at the floorplan. The Liberty's `dont_use` keeps synthesis from choosing the cell but keeps no instance. The DDS flow places its spares after the floorplan, with `block/dds/flow/insert_spares.tcl` as the flow's `POST_TAPCELL_TCL`, and no later step removes them. A spare written into the RTL needs two marks:
+
+```
+(* keep *) av_spare_x2n2 spare (.A(lo), .B(lo), .C(lo), .D(lo), .X(), .Y(), .L_LO(lo));
+```
+
+and, before `eliminate_dead_logic`, in a `PRE_FLOORPLAN_TCL` hook of the OpenROAD flow scripts:
+
+```
+set_dont_touch [get_cells -filter "ref_name == av_spare_x2n2"]
+```
+
+`tests/test_spare_keep.py` (`make unittest`, 2026-12-20) runs a one-spare design through the flow's synthesis and floorplan four ways. Without `(* keep *)` synthesis removes the spare. With it alone the spare reaches the floorplan and `eliminate_dead_logic` removes it. With both marks it stays, and with the DDS flow's insertion script four spares stand in the floorplan.
+
 ## Verification
 
-signoff drc, abutment, lvs, pex, lef and original pass on this cell in `.ci/run` (2026-12-19). signoff's logic check agrees with the Verilog model on X and Y at the three 1.2 V corners. It cannot judge L_LO, a constant output of a cell with inputs, so `make tielevel` holds all 16 input states of the extracted netlist in ngspice instead, and L_LO stays within 25 nV of VSS at each corner (`make tielevel`, 2026-12-19). The delays against sg13g2_xor2_1 and sg13g2_nand2_1 come with the characterisation step.
+signoff drc, abutment, lvs, pex, lef and original pass on this cell in `.ci/run` (2026-12-19). signoff's logic check agrees with the Verilog model on X and Y at the three 1.2 V corners. It cannot judge L_LO, a constant output of a cell with inputs, so `make tielevel` holds all 16 input states of the extracted netlist in ngspice instead, and L_LO stays within 25 nV of VSS at each corner (`make tielevel`, 2026-12-19). The delays against sg13g2_xor2_1 and sg13g2_nand2_1 are in the datasheet. `make sdfcheck` annotates the Verilog model with OpenSTA's SDF of the slow corner in Icarus and holds every edge of X and Y within 10% of its annotation (see the library's README, Characterisation).
