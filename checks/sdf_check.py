@@ -53,8 +53,11 @@ def sdf_paths(text, instance):
     cell = re.search(rf"\(INSTANCE\s+{re.escape(instance)}\s*\)(.*?)(?=\(CELL\b|\Z)", text, re.S)
     if not cell:
         raise CheckError(f"the SDF has no cell for instance {instance}")
+    found = IOPATH.findall(cell.group(1))
+    if len(found) != len(re.findall(r"\bIOPATH\b", cell.group(1))):
+        raise CheckError(f"an IOPATH of instance {instance} does not parse as a path with a rise and a fall delay")
     plain, conditional = {}, set()
-    for condition, source, sink, rise, fall in IOPATH.findall(cell.group(1)):
+    for condition, source, sink, rise, fall in found:
         where = f"IOPATH {source} {sink}"
         if condition:
             conditional.add((source, sink))
@@ -173,6 +176,8 @@ def measure(log_text):
             continue
         match = EVENT.match(line)
         if not match:
+            if line.startswith(("drive ", "edge ")):
+                raise CheckError(f"cannot read the testbench's line '{line}'")
             continue
         kind, pin, level, time = match.group(1), match.group(2), match.group(3), int(match.group(4))
         if kind == "drive":

@@ -142,6 +142,11 @@ class Sdf(unittest.TestCase):
         with self.assertRaisesRegex(sdf_check.CheckError, "an empty delay"):
             sdf_check.sdf_paths(self.text("spare.sdf").replace("(0.1835::0.1835)", "()"), "u")
 
+    def test_an_iopath_that_does_not_parse_fails(self):
+        with self.assertRaisesRegex(sdf_check.CheckError, "an IOPATH of instance u does not parse"):
+            sdf_check.sdf_paths(self.text("spare.sdf").replace("(IOPATH D Y (0.1782::0.1782) (0.2611::0.2611))",
+                                                               "(IOPATH D Y (0.1782::0.1782))"), "u")
+
     def test_missing_instance_fails(self):
         with self.assertRaisesRegex(sdf_check.CheckError, "no cell for instance v"):
             sdf_check.sdf_paths(self.text("spare.sdf"), "v")
@@ -163,6 +168,10 @@ class Measure(unittest.TestCase):
     def test_edges_after_a_side_change_are_not_counted(self):
         log = "drive A 1 20000\nedge X 1 20253\nside\nedge Y 0 30100\ndrive C 1 40000\nedge Y 0 40270\n"
         self.assertEqual(sdf_check.measure(log), [("A", "X", "rise", 253), ("C", "Y", "fall", 270)])
+
+    def test_a_garbled_event_fails(self):
+        with self.assertRaisesRegex(sdf_check.CheckError, "cannot read the testbench's line 'edge X 1 later'"):
+            sdf_check.measure("drive A 1 20000\nedge X 1 later\n")
 
     def test_annotation_error_fails(self):
         with self.assertRaisesRegex(sdf_check.CheckError, "could not annotate"):

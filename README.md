@@ -242,7 +242,8 @@ The block does not use the platform's track file, `make_tracks.tcl` of the flow'
 | one tap check | about 9 s | `make tapcheck` on 8 cores |
 | the antenna check of the five cells, their extraction included | 3.1 s | `make antennacheck` on 8 cores, 2026-12-20 |
 | the block LVS check, the kit's deck on the routed DDS block | 14 s, 13 s of it the deck's run, and the deck's run 17 s in CI | `make blocklvs` on 8 cores, 2026-12-20, and `.ci/run` at commit c8f2e21 |
-| `make lib` on a clean clone, five cells at three corners (33 ngspice runs) | 100 s, 9.2 min of CPU | 8 cores, 2026-12-19, commit f4ab868, crates from an existing cargo folder; the rebuilt Liberty and specify block were byte for byte the committed ones |
+| `make lib` on a clean clone, five cells at three corners (33 ngspice runs) | 213 s, 21 min of CPU, of which about 6 min is the release build of avrow | 8 cores, 2026-12-20, commit 8b506b2, crates from an existing cargo folder; the rebuilt Liberty and specify block were byte for byte the committed ones |
+| `make lib` with avrow already built, the extraction and the 33 runs | 158 s, 15.1 min of CPU | 8 cores shared with other runs, 2026-12-20, the tree of commit 8b506b2 before it was committed |
 | `make block-synth`, the DDS block's synthesis | 8.4 s | 8 cores, 2026-12-20, commit 6f42789 |
 | `make block`, the DDS block from synthesis to the routed and streamed layout | 85 s, 1.8 min of CPU | 8 cores, 2026-12-20, commit de37500 |
 | `make access`, the block's pin access | 11 s, one thread | 8 cores, 2026-12-20, commit de37500 |
