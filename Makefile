@@ -1,4 +1,5 @@
-CELLS := av_tap av_tiehi av_tielo av_decap_12 av_spare_x2n2
+CELLS := av_tap av_tiehi av_tielo av_decap_6 av_decap_12 av_decap_24 av_antenna_2 av_spare_x2n2
+DECAPS := av_decap_6 av_decap_12 av_decap_24
 BUILD := build
 # crates fetched from crates.io on the first build go under build/, not under HOME
 export CARGO_HOME ?= $(CURDIR)/$(BUILD)/cargo
@@ -18,7 +19,7 @@ AVROW := target/release/avrow
 CORNERS ?= typ,slow,fast
 JOBS ?= $(shell nproc)
 
-.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck bench signoff block-synth block access blocklvs tiehigh clean
+.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck bench signoff block-synth block access blocklvs tiehigh decapfreq clean
 
 all: cells liberty
 
@@ -31,7 +32,10 @@ cells: avrow
 	$(AVROW) cell tap -o $(BUILD)/cells --report $(BUILD)/cells/av_tap.access
 	$(AVROW) cell tiehi -o $(BUILD)/cells --report $(BUILD)/cells/av_tiehi.access
 	$(AVROW) cell tielo -o $(BUILD)/cells --report $(BUILD)/cells/av_tielo.access
-	$(AVROW) cell decap --sites 12 -o $(BUILD)/cells --report $(BUILD)/cells/av_decap_12.access
+	for sites in 6 12 24; do \
+	  $(AVROW) cell decap --sites $$sites -o $(BUILD)/cells --report $(BUILD)/cells/av_decap_$$sites.access || exit 1; \
+	done
+	$(AVROW) cell antenna -o $(BUILD)/cells --report $(BUILD)/cells/av_antenna_2.access
 	$(AVROW) cell spare -o $(BUILD)/cells --report $(BUILD)/cells/av_spare_x2n2.access
 
 # committed LEF follows the built one; signoff's rebuilt check compares the two
@@ -61,7 +65,7 @@ datasheets:
 tech: avrow
 	$(AVROW) tech -o tech/sg13g2.toml
 
-test: lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck tiehigh
+test: lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck decapfreq tiehigh
 
 lint:
 	cargo fmt --check
@@ -107,6 +111,13 @@ sdfcheck:
 	$(PYTHON) checks/sdf_check.py --lib lib/avrow_slow_1p08V_125C.lib --verilog cells/av_spare_x2n2/av_spare_x2n2.v \
 	  --cell av_spare_x2n2 --run-dir $(BUILD)/sdfcheck
 
+# each decap and sg13g2_decap_8 at 1 MHz and 1 GHz, typical corner, with every channel cut into
+# 8 segments and in the kit's RF mode, on the netlists that signoff extracts
+decapfreq: cells
+	signoff extract signoff/avrow.toml $(DECAPS) sg13g2_decap_8 --to $(BUILD)/decapfreq/netlists --out $(BUILD)/decapfreq/extract
+	$(PYTHON) checks/decap_freq.py --netlists $(BUILD)/decapfreq/netlists --cells "$(DECAPS) sg13g2_decap_8" --kit sg13g2_decap_8 \
+	  --pending signoff/pending --run-dir $(BUILD)/decapfreq/runs -j $(JOBS)
+
 bench: avrow
 	cargo bench --locked --bench draw
 
@@ -146,7 +157,10 @@ block-synth-steps:
 	mv $(BUILD)/dds/synth.v.part $(BUILD)/dds/synth.v
 
 # the rest of the flow to the routed, filled and streamed block, after the cells and synthesis
-# afresh; every later stage is cleared first for the same reason as synthesis. The copies under
+# afresh; every later stage is cleared first for the same reason as synthesis. The flow writes
+# KLayout's technology file, which lists the LEF that streaming reads, only when it is missing,
+# so a master added to ADDITIONAL_LEFS would be streamed without its LEF and its flipped
+# instances one row off; the file is removed to be written again. The copies under
 # build/dds go before any step, and each comes back whole at the end only, so that a failed or
 # stopped run leaves none of them behind.
 DDS_RESULTS = $(BUILD)/dds/results/ihp-sg13g2/dds/base
@@ -160,6 +174,7 @@ block-steps:
 	$(MAKE) --no-print-directory cells
 	$(MAKE) --no-print-directory block-synth
 	$(MAKE) $(DDS_FLOW) clean_floorplan clean_place clean_cts clean_route clean_finish
+	rm -f $(BUILD)/dds/objects/ihp-sg13g2/dds/base/klayout.lyt
 	$(MAKE) $(DDS_FLOW) finish
 	for file in 6_final.odb 6_final.gds 6_final.v; do \
 	  cp $(DDS_RESULTS)/$$file $(BUILD)/dds/$$file.part && mv $(BUILD)/dds/$$file.part $(BUILD)/dds/$$file || exit 1; \
@@ -181,4 +196,4 @@ tiehigh: block-synth
 	$(PYTHON) checks/cell_count.py $(BUILD)/dds/synth.v --require av_tiehi
 
 clean:
-	rm -rf $(BUILD)/cells $(BUILD)/char $(BUILD)/lib $(BUILD)/tapcheck $(BUILD)/antenna $(BUILD)/blocklvs $(BUILD)/tielevel $(BUILD)/sdfcheck $(BUILD)/tests $(BUILD)/signoff $(BUILD)/dds $(BUILD)/access target
+	rm -rf $(BUILD)/cells $(BUILD)/char $(BUILD)/lib $(BUILD)/tapcheck $(BUILD)/antenna $(BUILD)/blocklvs $(BUILD)/tielevel $(BUILD)/sdfcheck $(BUILD)/decapfreq $(BUILD)/tests $(BUILD)/signoff $(BUILD)/dds $(BUILD)/access target

@@ -42,6 +42,7 @@ RESULT = re.compile(r"^result (\S+) (\S+)\s*$")
 PHYSICAL = {
     "tap": ("dont_touch", "dont_use"),
     "decap": ("dont_touch", "dont_use", "is_decap_cell"),
+    "antenna": ("dont_touch", "dont_use"),
 }
 
 
@@ -145,8 +146,11 @@ class Cell:
                 if read not in self.inputs:
                     raise CharError(f"{name}: the function of {pin} reads {read}, which is no input")
         self.arcs = [arc for pin, function in self.outputs.items() for arc in arcs(pin, function, self.inputs)]
+        # a cell with outputs reads its inputs' capacitance from its arcs; one without (an antenna
+        # diode) has a capacitance deck for each input
+        self.loads = [] if self.outputs else list(self.inputs)
         for pin in self.inputs:
-            if not any(arc["pin"] == pin for arc in self.arcs):
+            if self.outputs and not any(arc["pin"] == pin for arc in self.arcs):
                 raise CharError(f"{name}: input {pin} switches no output, so its capacitance would go unmeasured")
 
     @property
@@ -154,7 +158,7 @@ class Cell:
         return round(self.width * self.height, 6)
 
     def decks(self):
-        return ["leak"] + [arc_name(arc) for arc in self.arcs]
+        return ["leak"] + [arc_name(arc) for arc in self.arcs] + [f"cap_{pin}" for pin in self.loads]
 
     def arc(self, deck):
         for arc in self.arcs:
@@ -269,6 +273,55 @@ def arc_deck(cell, corner, arc):
     return "\n".join(lines) + "\n"
 
 
+# an input without arcs is read at these biases, in steps of a tenth of the supply
+CAP_STEPS = 10
+CAP_HZ = 1e6
+
+
+def cap_deck(cell, corner, pin):
+    """an input that drives no output (an antenna diode's) held at each step from 0 to the
+    supply, with its small-signal capacitance read at 1 MHz; the charge over the swing is the
+    sum of these, so the capacitance does not hang on how a transient run steps past a diode"""
+    _, vdd, _ = CORNERS[corner]
+    lines = header(cell, corner, f"cap_{pin}")
+    lines.append("vin in 0 dc 0 ac 1")
+    lines.append(f"vdd vdd 0 {vdd}")
+    nodes = []
+    for port in cell.ports:
+        if port == pin:
+            nodes.append("in")
+        elif port == "VDD":
+            nodes.append("vdd")
+        elif port == "VSS":
+            nodes.append("0")
+        elif port in cell.inputs:
+            nodes.append(f"side_{port}")
+            lines.append(f"v{port} side_{port} 0 0")
+        else:
+            nodes.append(f"open_{port}")
+    lines.append(f"x1 {' '.join(nodes)} {cell.name}")
+    lines.append(".control")
+    for step in range(CAP_STEPS + 1):
+        lines += [
+            f"alter vin dc = {vdd * step / CAP_STEPS:.6f}",
+            f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}",
+            f"let cap{step} = -imag(i(vin)) / (2 * pi * {CAP_HZ:g})",
+            f"echo result cap{step} $&cap{step}",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def cap_result(cell, corner, pin, values, label, run_dir):
+    """the charge from 0 to the supply over the supply, by the trapezoid rule; a slow input sees
+    the same charge on either edge"""
+    steps = [need(values, f"cap{step}", label, run_dir) for step in range(CAP_STEPS + 1)]
+    if min(steps) <= 0:
+        raise CharError(f"{label}: a capacitance at or below zero on {pin}")
+    capacitance = (sum(steps) - (steps[0] + steps[-1]) / 2) / CAP_STEPS
+    return {"kind": "cap", "pin": pin, "rise": capacitance, "fall": capacitance}
+
+
 def spiceinit(run_dir):
     text = (CHAR / ".spiceinit").read_text()
     if "set num_threads=1" not in text:
@@ -364,6 +417,10 @@ def run_job(cell, corner, deck, work):
     if deck == "leak":
         values = ngspice(run_dir, leak_deck(cell, corner), label)
         data = leak_result(cell, corner, values, label, run_dir)
+    elif deck.startswith("cap_") and deck[4:] in cell.loads:
+        pin = deck[4:]
+        values = ngspice(run_dir, cap_deck(cell, corner, pin), label)
+        data = cap_result(cell, corner, pin, values, label, run_dir)
     else:
         arc = cell.arc(deck)
         values = ngspice(run_dir, arc_deck(cell, corner, arc), label)

@@ -139,10 +139,13 @@ def cell_group(cell, results, slews, loads, point):
 
     for pin in cell.inputs:
         own = [arc for arc in arcs if arc["pin"] == pin]
+        loads_read = [result for result in results if result["kind"] == "cap" and result["pin"] == pin]
         lines += [f"    pin ({pin}) {{", '      direction : "input";', f"      max_transition : {number(slews[-1])};"]
-        if own:
+        if own or loads_read:
             rises = [arc["tables"]["capacitance_rise"][point[0]][point[1]] * 1e12 for arc in own]
             falls = [arc["tables"]["capacitance_fall"][point[0]][point[1]] * 1e12 for arc in own]
+            rises += [result["rise"] * 1e12 for result in loads_read]
+            falls += [result["fall"] * 1e12 for result in loads_read]
             rise, fall = sum(rises) / len(rises), sum(falls) / len(falls)
             lines += [
                 f"      capacitance : {number((rise + fall) / 2)};",

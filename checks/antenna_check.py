@@ -10,6 +10,9 @@ from text_input import InputError, read_text
 GATE_TOLERANCE = 0.05
 DIFFUSION_TOLERANCE = 0.10
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+# the kit's antenna diodes by the terminal that is diffusion: dantenna's n+ is its cathode (second),
+# dpantenna's p+ its anode (first)
+DIODE_MODELS = {"dantenna": 1, "dpantenna": 0}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 DECIMAL = re.compile(r"^\d+(\.\d+)?$")
@@ -35,6 +38,12 @@ class Device:
     drain: str
     gate: str
     source: str
+    parameters: dict = field(default_factory=dict)
+
+
+@dataclass
+class Diode:
+    diffusion: str
     parameters: dict = field(default_factory=dict)
 
 
@@ -101,7 +110,8 @@ def read_lef(path, cell):
 
 
 def read_netlist(path, cell):
-    """MOS devices of one subcircuit, by its pins' and nodes' names, upper-cased as SPICE reads them."""
+    """MOS devices and antenna diodes of one subcircuit, by its pins' and nodes' names, upper-cased
+    as SPICE reads them."""
     text = read_text(path, "netlist")
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -126,20 +136,26 @@ def read_netlist(path, cell):
             if inside:
                 break
             continue
-        if not inside or keyword[0] not in "mx":
+        if not inside or keyword[0] not in "mxd":
             continue
-        model = next((word for word in words[1:] if word.lower() in MOS_MODELS), None)
+        diode = next((word for word in words[1:] if word.lower() in DIODE_MODELS), None)
+        model = diode or next((word for word in words[1:] if word.lower() in MOS_MODELS), None)
         if model is None:
             continue
         terminals = words[1:words.index(model)]
-        if len(terminals) != 4:
-            raise CheckError(f"{where}: a MOS device needs four terminals, not {len(terminals)}")
         parameters = {}
         for word in words[words.index(model) + 1:]:
             if "=" not in word:
                 raise CheckError(f"{where}: cannot read '{word}'")
             key, text_value = word.split("=", 1)
             parameters[key.lower()] = value(text_value, where)
+        if diode is not None:
+            if len(terminals) != 2:
+                raise CheckError(f"{where}: a diode needs two terminals, not {len(terminals)}")
+            devices.append(Diode(terminals[DIODE_MODELS[diode.lower()]].upper(), parameters))
+            continue
+        if len(terminals) != 4:
+            raise CheckError(f"{where}: a MOS device needs four terminals, not {len(terminals)}")
         drain, gate, source, _ = (terminal.upper() for terminal in terminals)
         devices.append(Device(drain, gate, source, parameters))
     if not found:
@@ -149,7 +165,8 @@ def read_netlist(path, cell):
 
 def parameter(device, key, where):
     if key not in device.parameters:
-        raise CheckError(f"{where}: a device on {device.gate} has no {key}")
+        net = device.diffusion if isinstance(device, Diode) else device.gate
+        raise CheckError(f"{where}: a device on {net} has no {key}")
     return device.parameters[key]
 
 
@@ -157,17 +174,21 @@ def gate_area(devices, net, where):
     """W times L of every gate on the net, in um2."""
     total = 0.0
     for device in devices:
-        if device.gate == net:
+        if isinstance(device, Device) and device.gate == net:
             multiplier = device.parameters.get("m", 1.0)
             total += parameter(device, "w", where) * parameter(device, "l", where) * multiplier * 1e12
     return total
 
 
 def diffusion_area(devices, net, where):
-    """Drain and source area on the net, in um2."""
+    """Drain and source area on the net, and the diffusion of every antenna diode on it, in um2."""
     total = 0.0
     for device in devices:
         multiplier = device.parameters.get("m", 1.0)
+        if isinstance(device, Diode):
+            if device.diffusion == net:
+                total += parameter(device, "w", where) * parameter(device, "l", where) * multiplier * 1e12
+            continue
         if device.drain == net:
             total += parameter(device, "ad", where) * multiplier * 1e12
         if device.source == net:
@@ -201,8 +222,13 @@ def check_cell(cell, lef, schematic, extracted, lines):
     if inputs:
         devices = read_netlist(schematic, cell)
         for pin in inputs:
+            # an input on diffusion alone, such as an antenna diode's, is judged with the outputs
+            if pin.gate is None and pin.diffusion is None:
+                lines.append(f"FAIL {cell} {pin.name}: no ANTENNAGATEAREA or ANTENNADIFFAREA in {lef}")
+                continue
             if pin.gate is None:
-                lines.append(f"FAIL {cell} {pin.name}: no ANTENNAGATEAREA in {lef}")
+                if gate_area(devices, pin.name.upper(), schematic) > 0:
+                    lines.append(f"FAIL {cell} {pin.name}: drives gates in the schematic but has no ANTENNAGATEAREA in {lef}")
                 continue
             if pin.model != "OXIDE1":
                 lines.append(f"FAIL {cell} {pin.name}: ANTENNAMODEL is '{pin.model}', not OXIDE1")

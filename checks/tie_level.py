@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from kit_spice import spiceinit
 from text_input import InputError, read_text
 
 CORNERS = {
@@ -22,17 +23,6 @@ LINE = re.compile(r"^level (\d+) (\S+)$")
 
 class CheckError(Exception):
     pass
-
-
-def spiceinit(run_dir):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CheckError("PDK_ROOT is not set")
-    kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit.is_file():
-        raise CheckError(f"the kit's ngspice setup {kit} is missing")
-    # the kit's setup keeps two threads busy; one run is one thread here
-    (run_dir / ".spiceinit").write_text(read_text(kit, "ngspice setup") + "\nset num_threads=1\n")
 
 
 def deck(netlist, cell, ports, inputs, pin, corner):

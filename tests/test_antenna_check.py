@@ -122,6 +122,30 @@ class AntennaCheck(unittest.TestCase):
         lef_text = PROBE_LEF.replace("DIRECTION INPUT ;", "DIRECTION", 1)
         self.assert_fails("av_probe.lef:12: cannot read 'DIRECTION'", lef_text=lef_text)
 
+    def diode(self, **arguments):
+        arguments.setdefault("lef_text", (CASES / "av_diode.lef").read_text())
+        arguments.setdefault("schematic", CASES / "av_diode.cdl")
+        arguments.setdefault("extracted", CASES / "av_diode.spice")
+        return dict(arguments, cell="av_diode")
+
+    def test_antenna_diode_input_passes_on_its_diffusion(self):
+        lines = self.assert_passes(**self.diode())
+        # 0.75 x 1.08 um of n+ on A
+        self.assertIn("ok   av_diode A diffusion area 0.8100 um2, extracted 0.8100 um2 (+0.0%)", lines)
+
+    def test_antenna_diode_area_just_inside_and_past_ten_percent(self):
+        lef = (CASES / "av_diode.lef").read_text()
+        self.assert_passes(**self.diode(lef_text=set_area(lef, "A", "ANTENNADIFFAREA", "0.8900")))
+        self.assert_fails("more than 10% apart", **self.diode(lef_text=set_area(lef, "A", "ANTENNADIFFAREA", "0.8920")))
+        self.assert_fails("more than 10% apart", **self.diode(lef_text=set_area(lef, "A", "ANTENNADIFFAREA", "0.7280")))
+
+    def test_a_diode_with_a_on_its_substrate_side_fails(self):
+        self.assert_fails("A diffusion area: no diffusion on the net", **self.diode(extracted=CASES / "av_diode_reversed.spice"))
+
+    def test_an_input_on_gates_with_diffusion_alone_fails(self):
+        self.assert_fails("A: drives gates in the schematic but has no ANTENNAGATEAREA",
+                          **self.diode(schematic=CASES / "av_diode_gate.cdl"))
+
     def test_missing_inputs_fail(self):
         self.assert_fails("cannot read LEF", lef_text=None)
         self.assert_fails("cannot read netlist", schematic=self.tmp / "none.cdl")

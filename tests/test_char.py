@@ -181,6 +181,29 @@ class Runs(unittest.TestCase):
             for edge in ("rise", "fall"):
                 self.assertAlmostEqual(tables[f"capacitance_{edge}"][1][1] / pin_capacitance, 1, delta=0.02)
 
+    def antenna(self, netlist):
+        return characterise.Cell("av_antenna_2", ROOT / "lef" / "av_antenna_2.lef", CASES / netlist, characterise.cell_table())
+
+    def test_capacitance_of_an_input_without_arcs(self):
+        cell = self.antenna("av_antenna_2.spice")
+        self.assertEqual(cell.decks(), ["leak", "cap_A"])
+        result = json.loads(characterise.run_job(cell, TYP, "cap_A", fresh("cap")).read_text())
+        for edge in ("rise", "fall"):
+            self.assertAlmostEqual(result[edge] / 4e-15, 1, delta=0.01)
+
+    def test_capacitance_of_the_antenna_diode_by_hand(self):
+        # the kit's darea (cj0 0.937 fF/um2, vj 0.696 V, m 0.3036) over 0.75 x 1.08 um and its
+        # dperim (0.0182 fF/um, m 0.019) over 3.66 um of half-perimeter units, each charged
+        # from 0 to 1.2 V, Q / V = cj0 vj ((1 + V / vj)^(1 - m) - 1) / ((1 - m) V), and the 0.2 fF
+        def charge(cj0, vj, m, v=1.2):
+            return cj0 * vj * ((1 + v / vj) ** (1 - m) - 1) / ((1 - m) * v)
+        hand = charge(0.9371e-15 * 0.81, 0.696, 0.3036) + charge(1.821e-17 * 3.66, 0.598, 0.01923) + 0.2e-15
+        self.assertAlmostEqual(hand, 0.904e-15, delta=0.002e-15)
+        cell = self.antenna("av_antenna_2_diode.spice")
+        result = json.loads(characterise.run_job(cell, TYP, "cap_A", fresh("cap_diode")).read_text())
+        for edge in ("rise", "fall"):
+            self.assertAlmostEqual(result[edge] / hand, 1, delta=0.05)
+
     def test_an_output_that_never_switches_fails(self):
         cell = spare(CASES / "stuck.spice")
         with self.assertRaisesRegex(characterise.CharError, "av_spare_x2n2 at typ_1p20V_25C, deck arc_X_A_B0: "):
@@ -280,8 +303,9 @@ class Liberty(unittest.TestCase):
     def test_physical_cells_carry_the_kits_marks(self):
         table = characterise.cell_table()
         for name, marks in (("av_decap_12", ["dont_touch", "dont_use", "is_decap_cell"]),
-                            ("av_tap", ["dont_touch", "dont_use"])):
-            cell = characterise.Cell(name, ROOT / "lef" / f"{name}.lef", CASES / "supply_only.spice", table)
+                            ("av_tap", ["dont_touch", "dont_use"]), ("av_antenna_2", ["dont_touch", "dont_use"])):
+            netlist = CASES / ("av_antenna_2.spice" if name == "av_antenna_2" else "supply_only.spice")
+            cell = characterise.Cell(name, ROOT / "lef" / f"{name}.lef", netlist, table)
             text = liberty.library(TYP, 1.2, 25, characterise.SLEWS, characterise.LOADS, (1, 1),
                                    [(cell, [fake_leak([{"state": {}, "power_w": 1e-10}])])])
             read = liberty.parse(text).one("cell", name)

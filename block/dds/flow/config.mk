@@ -10,7 +10,7 @@ export DDS_SDC_FILE = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang
 
 # avrow cells
-AVROW_CELLS = av_tap av_tiehi av_tielo av_decap_12 av_spare_x2n2
+AVROW_CELLS = av_tap av_tiehi av_tielo av_decap_6 av_decap_12 av_decap_24 av_antenna_2 av_spare_x2n2
 export ADDITIONAL_LEFS += $(foreach cell,$(AVROW_CELLS),$(AVROW_ROOT)/lef/$(cell).lef)
 export ADDITIONAL_TYP_LIBS += $(AVROW_ROOT)/lib/avrow_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS += $(AVROW_ROOT)/lib/avrow_slow_1p08V_125C.lib
@@ -37,7 +37,7 @@ export MAKE_TRACKS = $(AVROW_ROOT)/block/dds/flow/make_tracks.tcl
 # insertion of the avrow cells that the netlist does not place (the block's README has the table)
 export TAPCELL_TCL = $(AVROW_ROOT)/block/dds/flow/tapcell.tcl
 export POST_TAPCELL_TCL = $(AVROW_ROOT)/block/dds/flow/insert_spares.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(AVROW_ROOT)/block/dds/flow/insert_decaps.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(AVROW_ROOT)/block/dds/flow/pre_global_route.tcl
 
 # fill after routing takes the kit's plain fill cells only: decap cells placed there can break
 # rule M1.b against the wires

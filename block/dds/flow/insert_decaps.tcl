@@ -1,13 +1,17 @@
-# Sourced before global routing, after the last detailed placement. Each gap takes as many
-# av_decap_12 as fit with four free sites left at each end, for the repairs after global routing.
+# Sourced before global routing, after the last detailed placement. Each gap keeps four free
+# sites at each end for the repairs after global routing, and the rest takes av_decap_24, then
+# av_decap_12, then av_decap_6, each as many as fit, widest first.
 
 set block [ord::get_db_block]
-set master [[ord::get_db] findMaster av_decap_12]
-if { $master == "NULL" } {
-  error "insert_decaps: av_decap_12 is not in the loaded LEF"
+set masters {}
+foreach name {av_decap_24 av_decap_12 av_decap_6} {
+  set master [[ord::get_db] findMaster $name]
+  if { $master == "NULL" } {
+    error "insert_decaps: $name is not in the loaded LEF"
+  }
+  lappend masters $master
 }
 set site_w [[[lindex [$block getRows] 0] getSite] getWidth]
-set decap_w [$master getWidth]
 set margin [expr { 4 * $site_w }]
 
 # placed instances by row, as sorted {xMin xMax} spans
@@ -30,6 +34,10 @@ foreach inst [$block getInsts] {
 }
 
 set count 0
+set placed [dict create]
+foreach master $masters {
+  dict set placed [$master getName] 0
+}
 foreach row $rows {
   set rb [$row getBBox]
   set x [$rb xMin]
@@ -38,15 +46,25 @@ foreach row $rows {
   foreach span $taken {
     lassign $span x0 x1
     set gap [expr { $x0 - $x }]
-    set n [expr { ($gap - 2 * $margin) / $decap_w }]
-    if { $n > 0 } {
+    set room [expr { $gap - 2 * $margin }]
+    set fill {}
+    set width 0
+    foreach master $masters {
+      while { $room - $width >= [$master getWidth] } {
+        lappend fill $master
+        incr width [$master getWidth]
+      }
+    }
+    if { $fill != {} } {
       # centred in the gap, on the site grid
-      set left [expr { $x + (($gap - $n * $decap_w) / 2 / $site_w) * $site_w }]
-      for { set k 0 } { $k < $n } { incr k } {
+      set left [expr { $x + (($gap - $width) / 2 / $site_w) * $site_w }]
+      foreach master $fill {
         set inst [odb::dbInst_create $block $master decap_$count]
         $inst setOrient [$row getOrient]
-        $inst setLocation [expr { $left + $k * $decap_w }] [$rb yMin]
+        $inst setLocation $left [$rb yMin]
         $inst setPlacementStatus PLACED
+        incr left [$master getWidth]
+        dict incr placed [$master getName]
         incr count
       }
     }
@@ -57,4 +75,4 @@ foreach row $rows {
 }
 # the cells' VDD and VSS join the grid's nets
 global_connect
-puts "insert_decaps: $count av_decap_12"
+puts "insert_decaps: $count decaps ([join [lmap {name n} $placed {list $n $name}] {, }])"

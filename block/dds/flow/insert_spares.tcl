@@ -23,21 +23,7 @@ proc avrow_row_at { block y } {
   error "insert_spares: no row at y = $y"
 }
 
-# true when [x0, x1) in row overlaps no placed instance
-proc avrow_free { block row x0 x1 } {
-  set box [$row getBBox]
-  foreach inst [$block getInsts] {
-    if { ![$inst isPlaced] } {
-      continue
-    }
-    set ib [$inst getBBox]
-    if { [$ib yMin] < [$box yMax] && [$ib yMax] > [$box yMin]
-         && [$ib xMin] < $x1 && [$ib xMax] > $x0 } {
-      return 0
-    }
-  }
-  return 1
-}
+source [file join [file dirname [file normalize [info script]]] free_sites.tcl]
 
 set spare_w [$spare_master getWidth]
 set tie_w [$tie_master getWidth]

@@ -3,7 +3,7 @@ use avrow_stick::Direction;
 use avrow_tech::{nm, Tech};
 
 /// Sites a decap may take: from 5, the narrowest cell that holds more capacitance per um2
-/// than the kit's sg13g2_decap_8, to 45, the widest whose gates need no more than two fingers.
+/// than the kit's sg13g2_decap_8, to 45 (21.6 um), past which a gap takes two cells.
 pub const DECAP_SITES: std::ops::RangeInclusive<u32> = 5..=45;
 
 /// Longest channel the kit's lv MOS models are valid for.
@@ -13,12 +13,25 @@ pub const MAX_GATE_LENGTH: i64 = 10_000;
 /// held to 0.60 um wide to keep the cell's leakage per fF under that of the kit's decap.
 pub const NMOS_WIDTH: i64 = 600;
 
-/// Gate columns along a diffusion from `low` to `high`, with `end` of source/drain at each end
-/// and `column` between fingers, each finger no longer than the models allow.
-fn fingers(low: i64, high: i64, end: i64, column: i64) -> Vec<(i64, i64)> {
+/// Share of the 1 MHz capacitance that the cell must keep at 1 GHz.
+pub const MIN_SHARE: f64 = 0.90;
+
+/// Finger lengths in nm at which a channel would keep half its capacitance at 1 GHz, typical
+/// corner: the least of `checks/decap_freq.py --sweep` over 1.0 to 3.5 um fingers, segmented and
+/// in the kit's RF mode. The charge reaches the middle of a finger through the channel, so the
+/// lost share grows as the fourth power of the length.
+pub const HALF_SHARE_LENGTH_N: i64 = 5084;
+pub const HALF_SHARE_LENGTH_P: i64 = 2896;
+
+/// Share of its 1 MHz capacitance that a finger keeps at 1 GHz.
+pub fn finger_share(length: i64, half: i64) -> f64 {
+    1.0 / (1.0 + (length as f64 / half as f64).powi(4))
+}
+
+/// `count` gate columns along a diffusion from `low` to `high`, with `end` of source/drain at
+/// each end and `column` between fingers.
+fn fingers(low: i64, high: i64, end: i64, column: i64, count: i64) -> Vec<(i64, i64)> {
     let room = high - low - 2 * end;
-    let pitch = MAX_GATE_LENGTH + column;
-    let count = ((room + column + pitch - 1) / pitch).max(1);
 
     // lengths stay on the 5 nm grid, and what is left over widens the far source/drain
     let length = (room - (count - 1) * column) / count / 5 * 5;
@@ -28,6 +41,32 @@ fn fingers(low: i64, high: i64, end: i64, column: i64) -> Vec<(i64, i64)> {
             (x0, x0 + length)
         })
         .collect()
+}
+
+/// Fingers of each device, n-channel then p-channel, on diffusions `room` long and `widths`
+/// wide: of the counts whose gates keep MIN_SHARE of the cell's gate area at 1 GHz, the one
+/// with the most gate area, and of equal areas the fewest fingers. Gate area stands in for
+/// capacitance, because both devices hold close to 12.5 fF per um2.
+pub fn finger_counts(room: i64, widths: (i64, i64), end: i64, column: i64, min_length: i64) -> Option<(i64, i64)> {
+    let length = |count: i64| (room - 2 * end - (count - 1) * column) / count / 5 * 5;
+    let usable = |count: i64| (min_length..=MAX_GATE_LENGTH).contains(&length(count));
+    let most = (1..=room / column.max(1)).filter(|&count| usable(count)).max()?;
+    let mut best: Option<(i64, (i64, i64))> = None;
+    for n in (1..=most).filter(|&count| usable(count)) {
+        for p in (1..=most).filter(|&count| usable(count)) {
+            let n_area = widths.0 * n * length(n);
+            let p_area = widths.1 * p * length(p);
+            let kept = n_area as f64 * finger_share(length(n), HALF_SHARE_LENGTH_N)
+                + p_area as f64 * finger_share(length(p), HALF_SHARE_LENGTH_P);
+            if kept < MIN_SHARE * (n_area + p_area) as f64 {
+                continue;
+            }
+            if best.is_none_or(|(area, _)| n_area + p_area > area) {
+                best = Some((n_area + p_area, (n, p)));
+            }
+        }
+    }
+    best.map(|(_, counts)| counts)
 }
 
 /// Source/drain contact columns: one at each end of the diffusion and one between fingers.
@@ -101,11 +140,16 @@ pub fn draw_decap(tech: &Tech, sites: u32) -> Result<Cell, Error> {
             limits.nmos_top - limits.nmos_bottom
         )));
     }
-    let n_gates = fingers(nmos.x0, nmos.x1, end, column);
-    let p_gates = fingers(pmos.x0, pmos.x1, end, column);
-    if n_gates.iter().chain(&p_gates).any(|(x0, x1)| x1 - x0 < tech.rule("Gat.a")) {
-        return Err(Error(format!("{}: no room for a gate", name)));
-    }
+    let widths = (nmos.height(), pmos.height());
+    let Some((n_count, p_count)) = finger_counts(nmos.width(), widths, end, column, tech.rule("Gat.a")) else {
+        return Err(Error(format!(
+            "{}: no finger count keeps {:.0}% of the capacitance at 1 GHz",
+            name,
+            MIN_SHARE * 100.0
+        )));
+    };
+    let n_gates = fingers(nmos.x0, nmos.x1, end, column, n_count);
+    let p_gates = fingers(pmos.x0, pmos.x1, end, column, p_count);
     cell.add(Layer::Activ, nmos);
     cell.add(Layer::Activ, pmos);
     let mut vdd = Vec::new();
@@ -170,11 +214,7 @@ pub fn draw_decap(tech: &Tech, sites: u32) -> Result<Cell, Error> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use std::path::Path;
-
-    fn tech() -> Tech {
-        Tech::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tech/sg13g2.toml")).unwrap()
-    }
+    use crate::tests::tech;
 
     /// Poly over diffusion.
     fn gates(cell: &Cell) -> Vec<Rect> {
@@ -224,17 +264,73 @@ mod tests {
         }
     }
 
+    /// Fingers of the n-channel and the p-channel device, by the rows their gates lie in.
+    fn counts(cell: &Cell) -> (usize, usize) {
+        let gates = gates(cell);
+        let n = gates.iter().filter(|g| g.y1 <= 1750).count();
+        (n, gates.len() - n)
+    }
+
+    fn share(cell: &Cell) -> f64 {
+        let (mut kept, mut total) = (0.0, 0.0);
+        for gate in gates(cell) {
+            let half = if gate.y1 <= 1750 { HALF_SHARE_LENGTH_N } else { HALF_SHARE_LENGTH_P };
+            let area = (gate.width() * gate.height()) as f64;
+            kept += area * finger_share(gate.width(), half);
+            total += area;
+        }
+        kept / total
+    }
+
     #[test]
     fn fingers_stay_within_the_models() {
         let tech = tech();
         for sites in DECAP_SITES {
             let cell = draw_decap(&tech, sites).unwrap();
             let gates = gates(&cell);
-            assert!(gates.len() >= 2 && gates.len() <= 4, "{}", cell.name);
             assert!(gates.iter().all(|g| g.width() <= MAX_GATE_LENGTH), "{}", cell.name);
+            assert!(gates.iter().all(|g| g.width() >= tech.rule("Gat.a")), "{}", cell.name);
+            assert!(share(&cell) >= MIN_SHARE, "{}", cell.name);
         }
-        assert_eq!(fingers(0, 10_680, 340, 380), vec![(340, 10_340)]);
-        assert_eq!(fingers(0, 10_690, 340, 380).len(), 2);
+        assert_eq!(fingers(0, 10_680, 340, 380, 1), vec![(340, 10_340)]);
+        assert_eq!(fingers(0, 10_690, 340, 380, 2), vec![(340, 5_155), (5_535, 10_350)]);
+    }
+
+    /// Where a count goes up, the cell one site narrower with the larger count would hold less
+    /// gate area, and the wider one with the smaller count keeps too little at 1 GHz.
+    #[test]
+    fn finger_choice_where_it_changes() {
+        let tech = tech();
+        let steps = [(6, (1, 1)), (7, (1, 2)), (9, (1, 2)), (10, (2, 2)), (11, (2, 2)), (12, (2, 3)), (24, (4, 5))];
+        for (sites, expected) in steps {
+            assert_eq!(counts(&draw_decap(&tech, sites).unwrap()), expected, "{} sites", sites);
+        }
+        let single = fingers(0, 7 * 480 - 570, 340, 380, 1);
+        let length = single[0].1 - single[0].0;
+        assert_eq!(length, 2110);
+        assert!(finger_share(length, HALF_SHARE_LENGTH_P) < MIN_SHARE);
+    }
+
+    #[test]
+    fn the_most_gate_area_that_keeps_its_share() {
+        let (room, widths, end, column) = (5190, (600, 1240), 340, 380);
+        let (n, p) = finger_counts(room, widths, end, column, 130).unwrap();
+        let length = |count: i64| (room - 2 * end - (count - 1) * column) / count / 5 * 5;
+        let chosen = widths.0 * n * length(n) + widths.1 * p * length(p);
+        for other_n in 1..=6 {
+            for other_p in 1..=6 {
+                let (ln, lp) = (length(other_n), length(other_p));
+                let (an, ap) = (widths.0 * other_n * ln, widths.1 * other_p * lp);
+                let kept = an as f64 * finger_share(ln, HALF_SHARE_LENGTH_N)
+                    + ap as f64 * finger_share(lp, HALF_SHARE_LENGTH_P);
+                if kept >= MIN_SHARE * (an + ap) as f64 {
+                    assert!(an + ap <= chosen, "{} {}", other_n, other_p);
+                }
+            }
+        }
+        assert_eq!((n, p), (2, 3));
+        assert!((finger_share(HALF_SHARE_LENGTH_P, HALF_SHARE_LENGTH_P) - 0.5).abs() < 1e-12);
+        assert_eq!(finger_counts(600, widths, end, column, 130), None);
     }
 
     /// sg13g2_decap_8 holds 35.5 fF on 2.84 um2 of gate (w 0.84 + 2.0 um at l 1 um), 12.5 fF
@@ -244,6 +340,6 @@ mod tests {
         let cell = draw_decap(&tech(), 12).unwrap();
         let area = crate::antenna::union_area(&gates(&cell));
         assert!(area > 4_880_000, "{} nm2", area);
-        assert_eq!(area, (600 + 1240) * 4510);
+        assert_eq!(area, 2 * 600 * 2065 + 3 * 1240 * 1250);
     }
 }

@@ -4,9 +4,14 @@ use std::collections::BTreeMap;
 
 mod antenna;
 mod decap;
+mod diode;
 mod tap;
 pub use antenna::{antenna, Antenna};
 pub use decap::{draw_decap, DECAP_SITES};
+pub use diode::{
+    antenna_name, draw_antenna, largest_diode, Diode, ANTENNA_MAX_SITES, ANTENNA_SITES, DANTENNA_MAX, DANTENNA_MIN,
+    RECOG_OVERHANG,
+};
 pub use tap::{draw_tap, TapForm, TAP_SITES};
 
 pub use avrow_tech::Error;
@@ -23,6 +28,7 @@ pub enum Layer {
     PSD,
     NWell,
     PrBoundary,
+    RecogDiode,
     Substrate,
     Text,
 }
@@ -39,6 +45,7 @@ impl Layer {
             Layer::PSD => (14, 0),
             Layer::NWell => (31, 0),
             Layer::PrBoundary => (189, 4),
+            Layer::RecogDiode => (99, 31),
             Layer::Substrate => (40, 0),
             Layer::Text => (63, 0),
         }
@@ -60,6 +67,10 @@ impl Rect {
 
     pub fn centred(x: i64, y: i64, half_x: i64, half_y: i64) -> Rect {
         Rect::new(x - half_x, y - half_y, x + half_x, y + half_y)
+    }
+
+    pub fn grown(&self, by: i64) -> Rect {
+        Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
     }
 
     pub fn union(&self, other: &Rect) -> Rect {
@@ -287,7 +298,8 @@ pub(crate) fn half_up(value: i64) -> i64 {
     (value + 9) / 10 * 5
 }
 
-/// Contact centres along a diffusion of this extent, spaced Cnt.b and centred.
+/// Contact centres along a diffusion of this extent, spaced Cnt.b and centred as near as the
+/// 5 nm grid allows.
 pub(crate) fn contact_row(tech: &Tech, low: i64, high: i64) -> Vec<i64> {
     let size = tech.rule("Cnt.a");
     let pitch = size + tech.rule("Cnt.b");
@@ -297,7 +309,7 @@ pub(crate) fn contact_row(tech: &Tech, low: i64, high: i64) -> Vec<i64> {
     }
     let count = (inner - size) / pitch + 1;
     let span = size + (count - 1) * pitch;
-    let start = low + tech.rule("Cnt.c") + (inner - span) / 2 + size / 2;
+    let start = low + tech.rule("Cnt.c") + (inner - span) / 2 / 5 * 5 + size / 2;
     (0..count).map(|i| start + i * pitch).collect()
 }
 

@@ -2,7 +2,7 @@ use super::*;
 use avrow_tech::Tech;
 use std::path::Path;
 
-fn tech() -> Tech {
+pub(crate) fn tech() -> Tech {
     Tech::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tech/sg13g2.toml")).unwrap()
 }
 
@@ -93,6 +93,8 @@ fn contact_rows() {
     assert_eq!(contact_row(&tech, 0, 299), Vec::<i64>::new());
     assert_eq!(contact_row(&tech, 0, 640).len(), 2);
     assert_eq!(contact_row(&tech, 0, 639).len(), 1);
+    assert_eq!(contact_row(&tech, 0, 305), vec![150]);
+    assert_eq!(contact_row(&tech, 0, 485), vec![240]);
 }
 
 #[test]

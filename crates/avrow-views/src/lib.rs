@@ -16,6 +16,7 @@ pub use files::{resolved, write_set};
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub enum Role {
     Plain,
+    Antenna,
     Decap,
     TieHigh,
     TieLow,
@@ -106,15 +107,22 @@ fn antenna_attribute(key: &str, nm2: i64) -> LefPinAntennaAttr {
 
 /// Antenna data of a signal pin, as the kit's cells give it: the gate area an input drives
 /// (oxide model 1) and the diffusion an output contacts. An input on no gate or an output on
-/// no diffusion is an error, because the router would judge its net as bare metal.
+/// no diffusion is an error, because the router would judge its net as bare metal. The input
+/// of an antenna cell is on diffusion alone, as in sg13g2_antennanp.
 fn antenna_data(
     cell: &Cell,
+    role: Role,
     pin: &avrow_geom::Pin,
     areas: &std::collections::BTreeMap<String, Antenna>,
 ) -> Result<(Option<LefAntennaModel>, Vec<LefPinAntennaAttr>), String> {
     let found = areas.get(&pin.name).copied().unwrap_or_default();
     match pin.direction {
-        Direction::Input if found.gate == 0 => Err(format!("{}: input {} drives no gate", cell.name, pin.name)),
+        Direction::Input if role == Role::Antenna && found.diffusion == 0 => {
+            Err(format!("{}: antenna input {} is on no diffusion", cell.name, pin.name))
+        }
+        Direction::Input if role != Role::Antenna && found.gate == 0 => {
+            Err(format!("{}: input {} drives no gate", cell.name, pin.name))
+        }
         Direction::Output if found.diffusion == 0 => {
             Err(format!("{}: output {} contacts no diffusion", cell.name, pin.name))
         }
@@ -138,6 +146,7 @@ pub fn lef_macro(cell: &Cell, role: Role) -> Result<LefMacro, String> {
     let mut lef = LefMacro::new(cell.name.clone());
     let tp = match role {
         Role::Plain => None,
+        Role::Antenna => Some(LefCoreClassType::AntennaCell),
         Role::Decap => Some(LefCoreClassType::Spacer),
         Role::TieHigh => Some(LefCoreClassType::TieHigh),
         Role::TieLow => Some(LefCoreClassType::TieLow),
@@ -162,7 +171,7 @@ pub fn lef_macro(cell: &Cell, role: Role) -> Result<LefMacro, String> {
             Direction::Power => (LefPinDirection::Inout, LefPinUse::Power, Some(LefPinShape::Abutment)),
             Direction::Ground => (LefPinDirection::Inout, LefPinUse::Ground, Some(LefPinShape::Abutment)),
         };
-        let (antenna_model, antenna_attrs) = antenna_data(cell, pin, &areas)?;
+        let (antenna_model, antenna_attrs) = antenna_data(cell, role, pin, &areas)?;
         lef.pins.push(LefPin {
             name: pin.name.clone(),
             direction: Some(direction),
@@ -249,6 +258,37 @@ mod tests {
         let mut bare = cell();
         bare.shapes.retain(|s| s.layer != Layer::Cont);
         assert_eq!(lef(&bare, Role::Plain).unwrap_err(), "av_probe: input A drives no gate");
+    }
+
+    /// A on a diffusion 0.75 by 1.08 um through one contact, and on no gate.
+    fn antenna_probe() -> Cell {
+        let mut cell = cell();
+        cell.shapes.retain(|s| s.layer != Layer::GatPoly && s.layer != Layer::Cont && s.layer != Layer::Activ);
+        cell.add(Layer::Activ, Rect::new(105, 360, 855, 1440));
+        cell.add(Layer::Cont, Rect::centred(480, 840, 80, 80));
+        cell
+    }
+
+    #[test]
+    fn antenna_cell_gives_its_input_the_diffusion_alone() {
+        let text = lef(&antenna_probe(), Role::Antenna).unwrap();
+        assert!(text.contains("CLASS CORE ANTENNACELL ;"), "{}", text);
+        assert!(
+            text.contains("DIRECTION INPUT ;\n        USE SIGNAL ;\n        ANTENNADIFFAREA 0.81 LAYER Metal1 ;"),
+            "{}",
+            text
+        );
+        assert!(!text.contains("ANTENNAMODEL") && !text.contains("ANTENNAGATEAREA"), "{}", text);
+
+        // the diffusion alone does not make a plain cell's input
+        assert_eq!(lef(&antenna_probe(), Role::Plain).unwrap_err(), "av_probe: input A drives no gate");
+    }
+
+    #[test]
+    fn antenna_cell_refuses_an_input_on_no_diffusion() {
+        let mut bare = antenna_probe();
+        bare.shapes.retain(|s| s.layer != Layer::Cont);
+        assert_eq!(lef(&bare, Role::Antenna).unwrap_err(), "av_probe: antenna input A is on no diffusion");
     }
 
     #[test]

@@ -1,4 +1,4 @@
-use avrow_geom::{Cell, TapForm};
+use avrow_geom::{Cell, Diode, TapForm};
 use avrow_stick::Direction;
 use avrow_tech::{um, Tech};
 use avrow_views::Role;
@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 pub const LIBRARY_TAP_SITES: u32 = 3;
 
 /// Cell kinds that `avrow cell` draws.
-pub const KINDS: &str = "tap, decap, tiehi, tielo or spare";
+pub const KINDS: &str = "tap, decap, antenna, tiehi, tielo or spare";
 
 pub struct Drawn {
     pub cell: Cell,
@@ -40,8 +40,23 @@ pub fn route_file(tech: &Tech, path: &Path) -> Result<Drawn, String> {
 }
 
 pub fn draw(tech: &Tech, kind: &str, sites: Option<u32>, labelled: bool, cells: &Path) -> Result<Drawn, String> {
+    draw_sized(tech, kind, sites, labelled, None, cells)
+}
+
+/// `draw` with the size of the antenna's diode, which no other kind takes.
+pub fn draw_sized(
+    tech: &Tech,
+    kind: &str,
+    sites: Option<u32>,
+    labelled: bool,
+    diode: Option<Diode>,
+    cells: &Path,
+) -> Result<Drawn, String> {
     if labelled && kind != "tap" {
         return Err(format!("--labelled is for the tap, not {}", kind));
+    }
+    if diode.is_some() && kind != "antenna" {
+        return Err(format!("--w and --l are for the antenna, not {}", kind));
     }
     let fixed = |name: &str| -> Result<Drawn, String> {
         if sites.is_some() {
@@ -65,6 +80,18 @@ pub fn draw(tech: &Tech, kind: &str, sites: Option<u32>, labelled: bool, cells: 
             let sites = sites.ok_or("avrow cell decap needs --sites N")?;
             let cell = avrow_geom::draw_decap(tech, sites).map_err(|e| e.to_string())?;
             Ok(Drawn { cell, role: Role::Decap, command: format!("avrow cell decap --sites {}", sites) })
+        }
+        "antenna" => {
+            // the diode sets the width, so --sites could only repeat or contradict it
+            if sites.is_some() {
+                return Err("the antenna's width follows its diode: give --w and --l, not --sites".into());
+            }
+            let cell = avrow_geom::draw_antenna(tech, diode).map_err(|e| e.to_string())?;
+            let command = match diode {
+                None => "avrow cell antenna".into(),
+                Some(d) => format!("avrow cell antenna --w {} --l {}", um(d.w), um(d.l)),
+            };
+            Ok(Drawn { cell, role: Role::Antenna, command })
         }
         "tiehi" => fixed("av_tiehi"),
         "tielo" => fixed("av_tielo"),

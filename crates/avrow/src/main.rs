@@ -1,4 +1,4 @@
-use avrow::{draw, Output};
+use avrow::{draw_sized, Output};
 use avrow_tech::kit::KitFiles;
 use std::path::PathBuf;
 use std::process::ExitCode;
@@ -6,6 +6,7 @@ use std::process::ExitCode;
 const TECH_USAGE: &str = "avrow tech -o FILE [--kit ihp-sg13g2] [--pdk-root DIR] [--flow-home DIR]";
 const CELL_USAGE: &str = "avrow cell tap [--sites N] [--labelled] -o DIR [--tech FILE] [--report FILE] [--corner C]
   avrow cell decap --sites N -o DIR [--tech FILE] [--report FILE] [--corner C]
+  avrow cell antenna [--w W --l L] -o DIR [--tech FILE] [--report FILE] [--corner C]
   avrow cell tiehi|tielo|spare -o DIR [--tech FILE] [--cells DIR] [--report FILE] [--corner C]";
 
 const ROUTE_USAGE: &str = "avrow route SYM --grid m1m2 --report FILE [-o DIR] [--tech FILE]";
@@ -67,6 +68,13 @@ Draws one cell and writes <cell>.gds and <cell>.lef into DIR, making DIR if need
                    makes a whole NWell with such a text one ntap1 and drops the other ties in it
   decap            av_decap_<N>, MOS gate capacitance between VDD and VSS; --sites N is
                    needed, {} to {} sites
+  antenna          av_antenna_{}, a dantenna diode from A to the substrate (VSS), the
+                   largest that {} sites hold
+  --w W --l L      draw the antenna's diode W um along the row and L um across it instead,
+                   in the fewest sites that hold it (at most {}), named
+                   av_antenna_<N>_w<W>_l<L> with p for the point and at least two decimals
+                   (av_antenna_4_w1p20_l0p80); each size is on the 5 nm grid and at least
+                   {} um, and L no more than the row holds below its NWell
   tiehi, tielo     av_tiehi and av_tielo, drawn from cells/<cell>/<cell>.sym; fixed width
   spare            av_spare_x2n2, the spare XOR2, NAND2 and tie-low; fixed width
   -o DIR           the folder for the views
@@ -89,7 +97,11 @@ drawing. A characterisation that fails after drawing leaves the views and no Lib
         sites.end(),
         avrow::LIBRARY_TAP_SITES,
         decap.start(),
-        decap.end()
+        decap.end(),
+        avrow_geom::ANTENNA_SITES,
+        avrow_geom::ANTENNA_SITES,
+        avrow_geom::ANTENNA_MAX_SITES,
+        avrow_tech::um(avrow_geom::DANTENNA_MIN)
     )
 }
 
@@ -142,6 +154,31 @@ fn site_count(text: &str) -> Result<u32, String> {
             "--sites {} is out of range: no avrow cell is wider than {} sites",
             text,
             avrow_stick::MAX_SITES
+        )),
+    }
+}
+
+/// Reads a diode size in um into nm. A value finer than 1 nm is off the grid here; the
+/// generator checks the 5 nm grid and the range.
+fn diode_length(flag: &str, text: &str) -> Result<i64, String> {
+    let (whole, fraction) = text.split_once('.').unwrap_or((text, ""));
+    let digits = |part: &str| part.bytes().all(|b| b.is_ascii_digit());
+    if (whole.is_empty() && fraction.is_empty()) || !digits(whole) || !digits(fraction) {
+        return Err(format!("{} '{}' is not a length in um", flag, text));
+    }
+    if fraction.bytes().skip(3).any(|b| b != b'0') {
+        return Err(format!("{} {} um is off the 5 nm grid", flag, text));
+    }
+    let micrometres = if whole.is_empty() { Some(0) } else { whole.parse::<i64>().ok() };
+    let thousandths: i64 = format!("{:0<3}", &fraction[..fraction.len().min(3)]).parse().unwrap_or(0);
+    match micrometres.and_then(|value| value.checked_mul(1000)).and_then(|value| value.checked_add(thousandths)) {
+        Some(value) => Ok(value),
+        None => Err(format!(
+            "{} {} um is outside the kit's dantenna range ({} to {} um)",
+            flag,
+            text,
+            avrow_tech::um(avrow_geom::DANTENNA_MIN),
+            avrow_tech::um(avrow_geom::DANTENNA_MAX)
         )),
     }
 }
@@ -209,6 +246,11 @@ fn cell(mut options: Options) -> Result<(), String> {
         Some(text) => Some(site_count(&text)?),
     };
     let labelled = options.flag("--labelled");
+    let diode = match (options.take("--w")?, options.take("--l")?) {
+        (None, None) => None,
+        (Some(w), Some(l)) => Some(avrow_geom::Diode { w: diode_length("--w", &w)?, l: diode_length("--l", &l)? }),
+        _ => return Err("--w and --l go together: give both or neither".into()),
+    };
     let corner = options.take("--corner")?;
     let given_char = options.take("--char")?;
     let rest = options.finish()?;
@@ -230,7 +272,7 @@ fn cell(mut options: Options) -> Result<(), String> {
     };
     let folder = PathBuf::from(output);
     let output = Output { folder: folder.clone(), report: report.map(PathBuf::from) };
-    let drawn = draw(&tech, kind, sites, labelled, &PathBuf::from(cells)).map_err(|e| {
+    let drawn = draw_sized(&tech, kind, sites, labelled, diode, &PathBuf::from(cells)).map_err(|e| {
         if e.starts_with("cannot read") {
             hint(e, given_cells.is_some(), "--cells DIR")
         } else {

@@ -1,0 +1,5 @@
+`timescale 1ns/1ps
+`celldefine
+module av_decap_6 ();
+endmodule
+`endcelldefine

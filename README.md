@@ -8,8 +8,8 @@ avrow is a library of row infrastructure cells for the IHP SG13G2 process: well 
 make        # builds avrow, draws every built cell's GDS, LEF and access report into build/cells
             # and characterises the cells into build/lib
 make test   # cargo fmt --check, cargo clippy, cargo test, the Python unittest tests, the tap check,
-            # the access check, the antenna check, the tie level, the spare's SDF check, and the
-            # DDS block's synthesis with its av_tiehi count
+            # the access check, the antenna check, the tie level, the spare's SDF check, the decaps
+            # at 1 GHz, and the DDS block's synthesis with its av_tiehi count
 ```
 
 Both run from the repository root of a clean clone, with an empty HOME and nothing else set beyond what the machine gives: Rust through rustup, KLayout with its Python module for `python3`, the kit under `$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`. When HOME holds no `.rustup`, the Makefile takes rustup's toolchains from the `.rustup` folder beside the cargo that PATH gives (rustup installs the two side by side); set `RUSTUP_HOME` to choose another. The first build fetches the crates that `Cargo.lock` names from crates.io into `build/cargo`, so it needs the registry once; later builds do not. The Python tests use only the standard library and the kit's `klayout` module. `.ci/run` runs the same two commands and then the sign-off.
@@ -20,7 +20,7 @@ The tool is `target/release/avrow`. Run it from the repository root: its default
 
 The project needs the machine's `signoff` command. `signoff run signoff/avrow.toml` judges the library: DRC and abutment in the kit's KLayout deck, LVS, extraction, the LEF, originality against the kit's cells, and the specification's limits in `signoff/avrow.limits.toml`. `signoff run signoff/dds.toml` judges the DDS proving block (`block/dds/README.md`) from its RTL, testbench, synthesis and routed layout, with the limits of `signoff/dds.limits.toml`, and the library's own run takes the same routed block as the proof that every drawn cell places, routes and passes the kit's DRC and LVS. Only the last line decides. A library or block is signed off only when that line reads SIGNOFF PASS. Every item that does not pass yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-Seven checks of the project's own stand where signoff cannot judge. The first five are run by `make test`, the last two by `make access` and `make blocklvs` after `make block`.
+Eight checks of the project's own stand where signoff cannot judge. The first six are run by `make test`, the last two by `make access` and `make blocklvs` after `make block`.
 
 | check | why signoff does not serve | what it does |
 |---|---|---|
@@ -29,6 +29,7 @@ Seven checks of the project's own stand where signoff cannot judge. The first fi
 | antenna check, `make antennacheck` | it takes the LEF's antenna figures as given | holds every input's ANTENNAGATEAREA within 5% of W times L of the gates on its net in the cell's CDL, and every output's ANTENNADIFFAREA within 10% of the drain and source areas on its net in the netlist that `signoff extract` writes, and fails on a signal pin without them or on a LEF or netlist that is missing or does not parse |
 | tie level, `make tielevel` | its logic check asks every output of a cell with inputs for two levels, and the spare's L_LO is a constant 0 | holds all 16 input states of the spare's extracted netlist at each 1.2 V corner in ngspice and fails unless L_LO stays within 10% of the supply of VSS |
 | SDF check, `make sdfcheck` | it leaves SDF and the Verilog models' use of it to the project | writes OpenSTA's SDF for one av_spare_x2n2 at the slow corner, annotates the cell's Verilog model with it in Icarus, drives each input through every state of the others, and fails when an output edge lands more than 10% from its IOPATH's delay, when a path has only COND entries (which Icarus drops), when a path shows no edge, or when Icarus reports an SDF error |
+| decap frequency, `make decapfreq` | its decap_ac bench reads the capacitance at 1 MHz, and nothing in it measures how much a decap keeps at clock frequencies | simulates each decap and sg13g2_decap_8 at 1 MHz and 1 GHz on the extracted netlists, with every channel in 8 segments and in the kit's RF mode, and fails when a decap keeps less than 90% in either form without a `decapfreq:<cell>` row in `signoff/pending`, when the two forms differ by more than 15 points, or when the segmented loss is more than twice or less than half a hand estimate (`cells/av_decap_12/README.md`) |
 | block pin access, `make access` | it does not count access points, and OpenROAD falls back to points off the tracks (review rows DR1 and DR3) | runs `pin_access` on a copy of the routed DDS block with a temporary net on every pin that has none, and fails when a signal pin of an avrow cell has fewer than two points on both grids and `signoff/pending` does not list it, or when a drawn cell has no instance or a spare input no net |
 | block LVS, `make blocklvs` | its LVS reads the tap devices as wires, so it cannot see a tap that the kit's deck extracts wrongly (review row DR19) | writes the routed DDS block's netlist with OpenROAD's `write_cdl` and the kit's and avrow's CDL, labels the block's ports in a copy of its GDS, runs the kit's KLayout LVS deck on the copy, and fails unless the deck prints its match line |
 
@@ -39,6 +40,7 @@ signoff's LVS reads the kit's `ntap1` and `ptap1` as wires, so it cannot show wh
 | av_tap_labelled without its `ntap1` recognition | `tap_without_ntap1.patch` | the tap check, which must print "ntap1 not extracted" |
 | every Metal2 access point and its landing moved 0.02 um off its track | `access_off_track.patch` | the access check, which must name the point "av_tiehi L_HI 0.980 2.520" |
 | the Cont of av_tiehi's gate contact dropped, the one link between net X's Metal1 and the pull-up's gate | `dropped_gate_contact.patch` | signoff's lvs on av_tiehi |
+| av_antenna_2 without its Recog.diode, the mark that makes its n+ diffusion a `dantenna` | `antenna_without_recog.patch` | signoff's lvs on av_antenna_2, which then finds no device between A and VSS |
 
 ## Cells
 
@@ -47,10 +49,13 @@ signoff's LVS reads the kit's `ntap1` and `ptap1` as wires, so it cannot show wh
 | av_tap | NWell to VDD, substrate to VSS | 3 | 5.4432 | none | |
 | av_tiehi | constant 1 on L_HI | 3 | 5.4432 | sg13g2_tiehi | 7.2576 |
 | av_tielo | constant 0 on L_LO | 3 | 5.4432 | sg13g2_tielo | 7.2576 |
+| av_decap_6 | MOS gate capacitance between VDD and VSS | 6 | 10.8864 | sg13g2_decap_4 | 7.2576 |
 | av_decap_12 | MOS gate capacitance between VDD and VSS | 12 | 21.7728 | sg13g2_decap_8 | 12.7008 |
+| av_decap_24 | MOS gate capacitance between VDD and VSS | 24 | 43.5456 | sg13g2_decap_8 | 12.7008 |
+| av_antenna_2 | antenna diode (dantenna) from A to VSS | 2 | 3.6288 | sg13g2_antennanp | 5.4432 |
 | av_spare_x2n2 | X = A xor B, Y = !(C & D), constant 0 on L_LO | 16 | 29.0304 | sg13g2_xor2_1, sg13g2_nand2_1 and sg13g2_tielo | 29.0304 |
 
-av_decap_6, av_decap_24 and av_antenna_2 are not in the library yet and stand in `signoff/pending`. The decap generator already draws any width from 5 to 45 sites. `cells/av_decap_12/README.md` and `cells/av_spare_x2n2/README.md` describe those two cells.
+The decap generator draws any width from 5 to 45 sites, and chooses the fingers of each width so that the cell keeps at least 90% of its capacitance at 1 GHz. `cells/av_decap_12/README.md` describes the three decaps, and `cells/av_antenna_2/README.md` and `cells/av_spare_x2n2/README.md` the antenna diode and the spare. `avrow cell antenna --w W --l L` draws an antenna diode of another size.
 
 The ties use two transistors. In av_tiehi a diode-connected n-channel device (0.30 um) holds the gate of a 0.90 um p-channel pull-up near VSS, and av_tielo mirrors this with a 0.30 um p-channel diode and a 0.50 um n-channel pull-down. Neither output drives a gate straight from a rail.
 
@@ -78,6 +83,7 @@ The tap's tie resistances below are calculated by hand. Each tie is the kit's `n
 |---|---|---|---|
 | av_tiehi | L_HI | 2 | 0.96 on tracks 6 and 7 |
 | av_tielo | L_LO | 2 | 0.96 on tracks 2 and 3 |
+| av_antenna_2 | A | 2 | 0.48 on tracks 2 and 3 |
 | av_spare_x2n2 | A | 2 | 6.24 on tracks 4 and 5 |
 | av_spare_x2n2 | B | 7 | 4.32, 4.80, 5.28 and 5.76 on track 5, 5.76, 6.24 and 6.72 on track 6 |
 | av_spare_x2n2 | C | 2 | 1.44 on tracks 3 and 4 |
@@ -86,14 +92,15 @@ The tap's tie resistances below are calculated by hand. Each tie is the kit's `n
 | av_spare_x2n2 | Y | 5 | 1.92 on tracks 3 to 7 |
 | av_spare_x2n2 | L_LO | 2 | 0.48 on tracks 2 and 3 |
 
-The counts are those of the access reports that `make cells` wrote in `.ci/run` on a clean clone (2026-12-19), and the access check passed on them. Each pin's Metal1 encloses the Via1 landing of every point, so the points are in the layout and the LEF, and the access check reads the LEF to confirm it.
+The counts are those of the access reports that `make cells` wrote (2026-12-20), and the access check passed on them. Each pin's Metal1 encloses the Via1 landing of every point, so the points are in the layout and the LEF, and the access check reads the LEF to confirm it.
 
 ### Antenna data
 
-Every signal pin in the LEF carries the antenna figures that the router's antenna check needs, as the kit's pins do. An input has `ANTENNAMODEL OXIDE1` and `ANTENNAGATEAREA`, the GatPoly over Activ of every gate that its net reaches. An output has `ANTENNADIFFAREA`, the Activ of every source and drain region that its net contacts. avrow computes both from the drawn shapes, following each net from its Metal1 through the contacts to the poly and the diffusion, and refuses to write the LEF of an input that reaches no gate or an output that contacts no diffusion.
+Every signal pin in the LEF carries the antenna figures that the router's antenna check needs, as the kit's pins do. An input has `ANTENNAMODEL OXIDE1` and `ANTENNAGATEAREA`, the GatPoly over Activ of every gate that its net reaches. An output has `ANTENNADIFFAREA`, the Activ of every source and drain region that its net contacts, and so does the antenna diode's input, whose net reaches diffusion alone. avrow computes both from the drawn shapes, following each net from its Metal1 through the contacts to the poly and the diffusion, and refuses to write the LEF of an input that reaches no gate (unless the cell is an antenna diode, whose input must reach diffusion) or an output that contacts no diffusion.
 
 | cell | pin | gate area (um2) | diffusion area (um2) | kit's cell and pin | its figure (um2) |
 |---|---|---|---|---|---|
+| av_antenna_2 | A | | 0.8100 | sg13g2_antennanp A | 2.0154 diffusion |
 | av_spare_x2n2 | A, B | 0.4264 | | sg13g2_xor2_1 A, B | 0.4433 gate |
 | av_spare_x2n2 | C, D | 0.2132 | | sg13g2_nand2_1 A, B | 0.2418 gate |
 | av_spare_x2n2 | X | | 1.0458 | sg13g2_xor2_1 X | 0.7064 diffusion |
@@ -134,13 +141,14 @@ lef21 3.0.0-pre.2 cannot read the kit's LEF (it stops at MANUFACTURINGGRID and P
 avrow tech -o tech/sg13g2.toml [--pdk-root DIR] [--flow-home DIR]
 avrow cell tap [--sites N] [--labelled] -o DIR [--report FILE] [--corner C]
 avrow cell decap --sites N -o DIR [--report FILE] [--corner C]
+avrow cell antenna [--w W --l L] -o DIR [--report FILE] [--corner C]
 avrow cell tiehi|tielo|spare -o DIR [--report FILE] [--corner C]
 avrow route cells/av_spare_x2n2/av_spare_x2n2.sym --grid m1m2 --report build/access.txt [-o DIR]
 avrow cell --help
 avrow route --help
 ```
 
-`avrow cell` writes `<cell>.gds` and `<cell>.lef` into DIR, making DIR if needed, and `--report FILE` the access report: a line for the cell and its size, one line per distinct access point (cell, pin, x and y in um, Metal1 and Metal2 track) and one per signal pin with its count. `--sites` sets the tap's width, 2 or 3 sites, and the decap's, 5 to 45 sites, and the ties and the spare have a fixed width. `--labelled` draws av_tap_labelled, the tap with the kit's recognition texts (see Tap). `avrow route` places and routes any stick layout and writes its report, and with `-o` its views. An unknown cell, a site count out of range, a `.sym` that does not parse, a net that cannot be connected, a pin with fewer than two access points, an input that drives no gate or an output that contacts no diffusion, a report path that names one of the views or lies in a folder that does not exist, or a view whose place holds a folder stops the tool with an error. The views and the report are first written into a private temporary folder beside their targets and moved into place together under a lock on the folder, so a run leaves its whole set or nothing, and two runs into one folder leave a matching set from one of them. A run that is killed leaves its private folder, `.avrow-<pid>-<n>`, behind. At its start, under the same lock, each run removes every such folder in its target folders whose process no longer exists, and leaves alone those of live processes, which may be writing. What it cannot remove, or an entry of that name that is not a folder, it names on standard error and goes on.
+`avrow cell` writes `<cell>.gds` and `<cell>.lef` into DIR, making DIR if needed, and `--report FILE` the access report: a line for the cell and its size, one line per distinct access point (cell, pin, x and y in um, Metal1 and Metal2 track) and one per signal pin with its count. `--sites` sets the tap's width, 2 or 3 sites, and the decap's, 5 to 45 sites, and the ties and the spare have a fixed width. `--labelled` draws av_tap_labelled, the tap with the kit's recognition texts (see Tap). `avrow cell antenna` draws av_antenna_2, and with `--w W --l L` (um) a `dantenna` of that size in the fewest sites that hold it, named `av_antenna_<sites>_w<W>_l<L>`. `avrow route` places and routes any stick layout and writes its report, and with `-o` its views. An unknown cell, a site count out of range, a diode size outside the kit's range or one that 45 sites cannot hold, a `.sym` that does not parse, a net that cannot be connected, a pin with fewer than two access points, an input that drives no gate or an output that contacts no diffusion, a report path that names one of the views or lies in a folder that does not exist, or a view whose place holds a folder stops the tool with an error. The views and the report are first written into a private temporary folder beside their targets and moved into place together under a lock on the folder, so a run leaves its whole set or nothing, and two runs into one folder leave a matching set from one of them. A run that is killed leaves its private folder, `.avrow-<pid>-<n>`, behind. At its start, under the same lock, each run removes every such folder in its target folders whose process no longer exists, and leaves alone those of live processes, which may be writing. What it cannot remove, or an entry of that name that is not a folder, it names on standard error and goes on.
 
 `--corner C` then characterises the drawn cell (see Characterisation). The corner is checked before anything is drawn. A characterisation that fails after drawing leaves the views in DIR, writes no Liberty or datasheet, and keeps its runs in `DIR/.char-<cell>-<corner>` for their logs. Only cells listed in `signoff/avrow.toml` can be characterised, because signoff extracts them.
 
@@ -151,7 +159,7 @@ avrow route --help
 The Liberty files `lib/avrow_<corner>.lib` are made by the characteriser in `char/` at the three 1.2 V corners of the specification (typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, with the kit's `mos_tt`, `mos_ss` and `mos_ff` sections). It simulates the netlists that `signoff extract signoff/avrow.toml` writes from the layouts, the same netlists that signoff simulates when it judges the Liberty, and never another extraction.
 
 ```
-make liberty                  # extract, characterise the five cells at three corners into build/lib
+make liberty                  # extract, characterise the eight cells at three corners into build/lib
 make lib                      # the same, then copy into lib/ and rewrite the spare's specify block
 make lib CORNERS=typ,slow     # a subset; a corner is typ, slow, fast or its full name
 make datasheets               # datasheets/<cell>.md from lib/ and the last signoff run's spec values
@@ -167,14 +175,15 @@ The cells' functions, footprints and the kit's nearest cells are listed in `char
 | delay and transition | one transient run an arc, with one instance of the cell for each of the 7 by 7 points of the kit's grid (input transition 18.6 ps to 2.51 ns, load 1 fF to 0.3 pF), each on a supply of its own and driven by a straight ramp whose 20% to 80% time is the index; delay from 50% to 50%, transition from 20% to 80% |
 | internal energy | the charge that the cell's supply delivers over an edge, less the settled leakage and, for a rising output, the load's C V^2 |
 | pin capacitance | the input source's charge over an edge divided by the supply, at 96.6 ps and 23.4 fF, averaged over the side states, with the range over them |
+| capacitance of an input with no arc | the small-signal capacitance at 1 MHz with the input held at 11 biases from 0 to the supply, averaged by the trapezoid rule, which is the charge over the swing divided by the supply (av_antenna_2's A) |
 
-The transient runs use gear integration with a truncation-error limit of 0.15, because with the default limit the 20 ps edges at 1 fF were measured up to 5 ps late at the fast corner. Each output must settle within 2% of its rail before the next edge, or the run fails. The ties have the functions "1" and "0". The physical cells are marked by their footprint as the kit marks sg13g2_decap_8: av_tap with `dont_touch` and `dont_use`, and av_decap_12 with these and `is_decap_cell`. The spare is marked `dont_use` in `char/cells.toml`. OpenSTA and Yosys read the three attributes without a warning. Yosys's ABC maps to no `dont_use` cell (tried on a copy of the kit's typical Liberty with sg13g2_xor2_1 marked, where an XOR became an XNOR and an inverter). OpenROAD's `report_dont_use`, the list that its resizer consults in every repair of the flow, holds av_tap, av_decap_12 and av_spare_x2n2 from the Liberty alone (`tests/test_spare_keep.py`). The DDS flow therefore sets no `DONT_USE_CELLS` of its own. av_tap's leakage reads 0 pW, because its extracted netlist holds no device (its ties are wires to every extraction, the kit's deck and signoff's alike), so the reverse-biased well diodes are not in its figure.
+The transient runs use gear integration with a truncation-error limit of 0.15, because with the default limit the 20 ps edges at 1 fF were measured up to 5 ps late at the fast corner. Each output must settle within 2% of its rail before the next edge, or the run fails. The ties have the functions "1" and "0". The physical cells are marked by their footprint as the kit marks sg13g2_decap_8 and sg13g2_antennanp: av_tap and av_antenna_2 with `dont_touch` and `dont_use`, and the three decaps with these and `is_decap_cell`. The spare is marked `dont_use` in `char/cells.toml`. OpenSTA and Yosys read the three attributes without a warning. Yosys's ABC maps to no `dont_use` cell (tried on a copy of the kit's typical Liberty with sg13g2_xor2_1 marked, where an XOR became an XNOR and an inverter). OpenROAD's `report_dont_use`, the list that its resizer consults in every repair of the flow, holds av_tap, av_decap_12 and av_spare_x2n2 from the Liberty alone (`tests/test_spare_keep.py`). The DDS flow therefore sets no `DONT_USE_CELLS` of its own. av_tap's leakage reads 0 pW, because its extracted netlist holds no device (its ties are wires to every extraction, the kit's deck and signoff's alike), so the reverse-biased well diodes are not in its figure.
 
 The spare's Verilog model `cells/av_spare_x2n2/av_spare_x2n2.v` carries a `specify` block that `char/specify.py` writes from the typical Liberty, each delay taken at the table point of 96.6 ps and 23.4 fF, with a plain path for each unconditional arc beside the conditional paths. A test fails when the committed block differs from the committed Liberty. Without the unconditional arcs, OpenSTA's `write_sdf` gives X only COND IOPATHs, and Icarus 13 drops these (it says so only under `-sdf-verbose`), so X kept the model's typical delays of 180 to 253 ps at the slow corner (`make sdfcheck` on a copy of the slow Liberty without them, 2026-12-20). With them, every edge of X and Y lands within 1 ps of its annotation. Icarus applies a plain IOPATH to the conditional paths as well, so in Icarus the model's plain path changes nothing: the check passes on a copy of the model without it, and unannotated runs of both copies give the same delays. The plain path is there for simulators that match IOPATH entries to paths exactly, none of which is on this machine. `write_sdf` leaves the typical value of each triple empty, and Icarus with its default typical delays then prints `Chosen value not defined` and annotates nothing, so compile with `iverilog -Tmax` (or `-Tmin`).
 
 `avrow cell KIND -o DIR --corner C` draws the cell, then runs `char/cell.py`, which extracts it from DIR with `signoff extract`, characterises it at corner C and writes `<cell>_<corner>.lib` and the datasheet `<cell>.md` into DIR. `char/cell.py` sits above the characteriser (`char/characterise.py`) and the datasheet writer (`char/datasheet.py`). The datasheet writer reads LEF and the cell table through the characteriser, and the characteriser imports neither, which a test confirms.
 
-The characteriser's tests (`tests/test_char.py`) run it on stand-ins whose figures are known by hand: an output driven through 2.5 kohm up and 5 kohm down, so a swapped edge reads twice or half the delay, with 3 fF and 2 fF on the inputs, and a tie whose leakage is a resistor's. The leakage of the ties and the decap, which signoff does not simulate again because they have no arcs, is compared with the leakage that the tie_dc and decap_ac benches print. One test runs a ring oscillator through the characteriser's ngspice call and fails when the CPU time exceeds 1.25 times the wall time. With `set num_threads=2` in its place, the same test measured 10.0 s of CPU in 5.1 s.
+The characteriser's tests (`tests/test_char.py`) run it on stand-ins whose figures are known by hand: an output driven through 2.5 kohm up and 5 kohm down, so a swapped edge reads twice or half the delay, with 3 fF and 2 fF on the inputs, a tie whose leakage is a resistor's, and an antenna cell with 4 fF on A and one with the cell's own diode, held within 5% of the hand figure from the kit's diode model (see `cells/av_antenna_2/README.md`). The leakage of the ties and the decap, which signoff does not simulate again because they have no arcs, is compared with the leakage that the tie_dc and decap_ac benches print. One test runs a ring oscillator through the characteriser's ngspice call and fails when the CPU time exceeds 1.25 times the wall time. With `set num_threads=2` in its place, the same test measured 10.0 s of CPU in 5.1 s.
 
 ## Benches
 
@@ -183,7 +192,7 @@ The specification's limits on the ties, the decap and the spare are judged on th
 | bench | what it does |
 |---|---|
 | tie_dc | An operating point with 10 uA drawn from L_HI and driven into L_LO gives the drop from the rail. A second, unloaded copy of each tie on a supply of its own gives the leakage, the current that this supply delivers. |
-| decap_ac | Each decap has a supply of its own, with AC 1 V. The capacitance is -Im(I) / (2 pi f) at 1 MHz and the leakage is the supply's DC current. Density divides the capacitance by the cell's area (21.7728 um2 for av_decap_12, 12.7008 um2 for sg13g2_decap_8). |
+| decap_ac | Each decap has a supply of its own, with AC 1 V. The capacitance is -Im(I) / (2 pi f) at 1 MHz and the leakage is the supply's DC current. Density divides the capacitance by the cell's area (10.8864, 21.7728 and 43.5456 um2 for av_decap_6, av_decap_12 and av_decap_24, 12.7008 um2 for sg13g2_decap_8). |
 | spare_arcs | Each switching input has an instance of its own for each level of the other input, which gives the arcs of both edges. One source drives every instance with the same ramp, 100 ps from rail to rail. Each output carries 4 fF and a delay runs from the input's 50% point to the output's. The XOR's worst is taken over both inputs, both edges and both levels of the other input (8 arcs), and the NAND's over its 4 arcs with the other input high. |
 
 The ratios divide our cell's figure by the kit cell's. The tie levels and the capacitances have limits of their own, so the benches print no ratio for them.
@@ -202,15 +211,21 @@ The ratios divide our cell's figure by the kit cell's. The tie levels and the ca
 | tie_dc | leakage, av_tielo and sg13g2_tielo (pA) | typical | 9.24 | 45.23 | 0.204 |
 | | | slow | 2.16 | 10.61 | 0.203 |
 | | | fast | 33.20 | 178.13 | 0.186 |
-| decap_ac | capacitance, av_decap_12 and sg13g2_decap_8 (fF) | typical | 104.17 | 35.71 | |
-| | | slow | 99.30 | 34.09 | |
-| | | fast | 108.13 | 37.03 | |
-| decap_ac | density (fF/um2) | typical | 4.785 | 2.811 | 1.702 |
-| | | slow | 4.561 | 2.684 | 1.699 |
-| | | fast | 4.966 | 2.915 | 1.704 |
-| decap_ac | leakage per fF (pA/fF) | typical | 17.38 | 18.33 | 0.948 |
-| | | slow | 5.159 | 5.309 | 0.972 |
-| | | fast | 55.73 | 59.72 | 0.933 |
+| decap_ac | capacitance, av_decap_12 and sg13g2_decap_8 (fF) | typical | 88.79 | 35.71 | |
+| | | slow | 84.62 | 34.09 | |
+| | | fast | 92.22 | 37.03 | |
+| decap_ac | density (fF/um2) | typical | 4.078 | 2.811 | 1.451 |
+| | | slow | 3.887 | 2.684 | 1.448 |
+| | | fast | 4.236 | 2.915 | 1.453 |
+| decap_ac | leakage per fF (pA/fF) | typical | 18.89 | 18.33 | 1.030 |
+| | | slow | 5.528 | 5.309 | 1.041 |
+| | | fast | 61.53 | 59.72 | 1.030 |
+| decap_ac | capacitance, av_decap_6, and density and leakage per fF over sg13g2_decap_8's (fF) | typical | 37.55 | | 1.227 and 0.990 |
+| | | slow | 35.80 | | 1.225 and 0.997 |
+| | | fast | 38.97 | | 1.228 and 0.990 |
+| decap_ac | capacitance, av_decap_24, and density and leakage per fF over sg13g2_decap_8's (fF) | typical | 203.57 | | 1.663 and 0.999 |
+| | | slow | 194.02 | | 1.660 and 1.012 |
+| | | fast | 211.37 | | 1.665 and 0.994 |
 | spare_arcs | worst A/B to X, av_spare_x2n2 and sg13g2_xor2_1 (ps) | typical | 114.70 | 107.05 | 1.071 |
 | | | slow | 175.33 | 161.76 | 1.084 |
 | | | fast | 79.26 | 74.37 | 1.066 |
@@ -218,15 +233,15 @@ The ratios divide our cell's figure by the kit cell's. The tie levels and the ca
 | | | slow | 100.01 | 86.16 | 1.161 |
 | | | fast | 50.08 | 44.81 | 1.118 |
 
-The corners are typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. The figures are those of `signoff run signoff/avrow.toml --only spec -v` (signoff 1.6c, 2026-12-19), and `signoff sim signoff/avrow.toml BENCH --corner CORNER` gave the same at each corner on that date. Every row of these benches was met at every corner. The rows on av_decap_6 and av_decap_24 stay unmeasured until those cells are in the library, so `signoff sim` on decap_ac exits with 1 until then.
+The corners are typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. The tie and spare figures are those of `signoff run signoff/avrow.toml --only spec -v` (signoff 1.6c, 2026-12-19), and `signoff sim signoff/avrow.toml BENCH --corner CORNER` gave the same at each corner on that date. The decap figures are those of `signoff run signoff/avrow.toml` (signoff 1.6c, 2026-12-20) on the decaps whose fingers are chosen for 1 GHz. Every row of these benches was met at every corner. The two stretch rows of av_decap_12 were missed, its density over the kit's at 1.45 against 1.5 and its leakage per fF at 1.03 to 1.04 times the kit's against 1.0, because its fingers now trade capacitance at 1 MHz for capacitance at 1 GHz (review row DR25).
 
-The kit's figures check the method. Its ties drop 17, 25 and 11 mV and rise 8, 12 and 6 mV at the typical, slow and fast corners. sg13g2_decap_8 reads 35.7, 34.1 and 37.0 fF, 0.2 to 0.3 fF above the schematic-level figures in the av_decap_12 description (section Capacitance), because its extracted netlist includes the wiring.
+The kit's figures check the method. Its ties drop 17, 25 and 11 mV and rise 8, 12 and 6 mV at the typical, slow and fast corners. sg13g2_decap_8 reads 35.7, 34.1 and 37.0 fF, against 35.5 fF at the typical corner from its schematic alone, because its extracted netlist includes the wiring.
 
 signoff takes these figures from the benches alone, so the bench tests in `make test` (`tests/test_benches.py`) measure them again in separate ngspice runs on the same extracted netlists at the typical corner. The tie levels are compared with a DC sweep of the load current, the capacitances with the charge that a 20 mV supply ramp in 10 ns draws, and the leakages and their ratios with runs of each cell alone that read the current at VSS. The choice of the worst arc is run on RC stand-ins whose slower inputs are A and C, and then B and D. A deck with an unknown cell, a deck with a line that does not parse and a missing layout must each leave the rows unmeasured and `signoff sim` failing.
 
 ## DDS block
 
-The proving block is the front end of a ROM-less DDS in `block/dds/`, whose README gives its design, latency, layout and verification. `make block` takes it through the OpenROAD flow scripts from synthesis to a routed and streamed layout in `build/dds/`, with av_tiehi from synthesis and av_tap, av_spare_x2n2, av_tielo and av_decap_12 inserted by the flow's own scripts. `make block-synth` runs synthesis alone. `make signoff` runs signoff on the library and then on the block.
+The proving block is the front end of a ROM-less DDS in `block/dds/`, whose README gives its design, latency, layout and verification. `make block` takes it through the OpenROAD flow scripts from synthesis to a routed and streamed layout in `build/dds/`, with av_tiehi from synthesis and av_tap, av_spare_x2n2, av_tielo, av_antenna_2, av_decap_6, av_decap_12 and av_decap_24 inserted by the flow's own scripts. `make block-synth` runs synthesis alone. `make signoff` runs signoff on the library and then on the block.
 
 One run at a time writes the block of a BUILD folder. `make block` and `make block-synth` hold an exclusive kernel lock on `$(BUILD)/dds.lock` (`checks/block_lock.py`) for the whole run, and the synthesis that `make block` starts shares it. A second run in the same folder, the `make tiehigh` of `make test` included, stops at once and prints the process ID, start time and command of the run that holds the lock. Every process of the run keeps the lock, so it is released when the last of them ends, however that happens. A `kill -9` of the first `make` alone leaves the flow running and holding the lock, and the message then names the steps still running. The whole run stops with Ctrl-C or a signal to its process group (`kill -- -PID`). The lock file stays in place and means nothing while no process holds it.
 
@@ -240,7 +255,8 @@ The block does not use the platform's track file, `make_tracks.tcl` of the flow'
 |---|---|---|
 | drawing a cell to GDS and LEF | 0.05 ms (av_tap) to 127 ms (av_spare_x2n2, routed) | `make bench` on 8 cores, 20 rounds each, 2026-12-19 |
 | one tap check | about 9 s | `make tapcheck` on 8 cores |
-| the antenna check of the five cells, their extraction included | 3.1 s | `make antennacheck` on 8 cores, 2026-12-20 |
+| the antenna check of the eight cells, their extraction included | 3.4 s | `make antennacheck` on 8 cores shared with a signoff run, 2026-12-20 |
+| the decap frequency bench, four cells in two forms with their extraction | 5.5 s | `make decapfreq` on 8 cores shared with a signoff run, 2026-12-20 |
 | the block LVS check, the kit's deck on the routed DDS block | 14 s, 13 s of it the deck's run, and the deck's run 17 s in CI | `make blocklvs` on 8 cores, 2026-12-20, and `.ci/run` at commit c8f2e21 |
 | `make lib` on a clean clone, five cells at three corners (33 ngspice runs) | 213 s, 21 min of CPU, of which about 6 min is the release build of avrow | 8 cores, 2026-12-20, commit 8b506b2, crates from an existing cargo folder; the rebuilt Liberty and specify block were byte for byte the committed ones |
 | `make lib` with avrow already built, the extraction and the 33 runs | 158 s, 15.1 min of CPU | 8 cores shared with other runs, 2026-12-20, the tree of commit 8b506b2 before it was committed |

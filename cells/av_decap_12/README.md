@@ -1,80 +1,93 @@
-# av_decap_12
+# av_decap_6, av_decap_12 and av_decap_24
 
-av_decap_12 is a decoupling capacitor of 12 sites (5.76 x 3.78 um, 21.77 um2) made of two thin-oxide MOS gates between the rails. It is drawn by `avrow cell decap --sites 12` and has the LEF class CORE SPACER, as the kit's decaps do. Its Liberty marks it `dont_touch`, `dont_use` and `is_decap_cell`, as the kit marks sg13g2_decap_8, so no flow maps to it, sizes it or lists it by hand. It is placed by the flow's insertion scripts.
+The library's decaps are decoupling capacitors of 6, 12 and 24 sites, each made of thin-oxide MOS gates between the rails. They are drawn by `avrow cell decap --sites N` and have the LEF class CORE SPACER, as the kit's decaps do. Their Liberty marks them `dont_touch`, `dont_use` and `is_decap_cell`, as the kit marks sg13g2_decap_8, so no flow maps to them, sizes them or lists them by hand. They are placed by the flow's insertion scripts. This description covers all three, and av_decap_12 is the one that the specification compares with the kit.
 
 | pin | direction | use |
 |---|---|---|
 | VDD | inout | power |
 | VSS | inout | ground |
 
-| device | model | gate | source, drain and bulk | w (um) | l (um) | gate area (um2) |
-|---|---|---|---|---|---|---|
-| MN0 | sg13_lv_nmos | VDD | VSS | 0.60 | 4.51 | 2.706 |
-| MP0 | sg13_lv_pmos | VSS | VDD | 1.24 | 4.51 | 5.592 |
+| cell | size (um) | area (um2) | n-channel gate (on VDD) | p-channel gate (on VSS) | gate area (um2) |
+|---|---|---|---|---|---|
+| av_decap_6 | 2.88 x 3.78 | 10.8864 | 1 finger, w 0.60, l 1.63 | 1 finger, w 1.24, l 1.63 | 2.999 |
+| av_decap_12 | 5.76 x 3.78 | 21.7728 | 2 fingers, w 0.60, l 2.065 | 3 fingers, w 1.24, l 1.25 | 7.128 |
+| av_decap_24 | 11.52 x 3.78 | 43.5456 | 4 fingers, w 0.60, l 2.28 | 5 fingers, w 1.24, l 1.75 | 16.322 |
+
+Each n-channel device has its source, drain and bulk on VSS, and each p-channel device on VDD.
 
 ## Design
 
-Both devices are in strong inversion with the full supply across the oxide, which gives the most capacitance per um2 that the thin oxide offers. Each gate is tied straight to the opposite rail, as in sg13g2_decap_8. Each device is a single finger as long as the cell allows, with one source/drain contact at each end of its diffusion and none in between.
+Both devices are in strong inversion with the full supply across the oxide, which gives the most capacitance per um2 that the thin oxide offers. Each gate is tied straight to the opposite rail, as in sg13g2_decap_8.
 
-The p-channel diffusion fills the whole height that the rules allow inside the NWell (y = 2.06 to 3.30 um). The n-channel diffusion could be 0.96 um high but is held to 0.60 um (y = 0.48 to 1.08 um). The n-channel gate leaks about six times as much per fF as the p-channel gate, and at 0.96 um the cell would leak about 5% more per fF than sg13g2_decap_8. At 0.60 um it leaks less per fF than the kit's decap at all three 1.2 V corners (see Capacitance).
+The p-channel diffusion fills the whole height that the rules allow inside the NWell (y = 2.06 to 3.30 um). The n-channel diffusion could be 0.96 um high but is held to 0.60 um (y = 0.48 to 1.08 um). The n-channel gate leaks about six times as much per fF as the p-channel gate, and at 0.96 um av_decap_12 would leak more per fF than sg13g2_decap_8.
 
-The n-channel gate is joined by a poly strap above its diffusion and carried up the left side of the cell by a poly riser to a contact just under the VDD rail. The p-channel gate is carried down the right side in the same way to a contact just above the VSS rail. Metal1 is therefore only the rails and short tabs that join them to these two contacts and to the source/drain contacts. The VSS tabs end 0.76 um above the cell's bottom edge and the VDD tabs start 0.76 um below its top edge. Every Metal1 shape is part of the VDD or VSS pin in the LEF, so a router sees all of it. Metal1 tracks 3 to 6 are free across the whole cell, and tracks 2 and 7 are free except within 0.89 um of the cell's sides, where the tabs are.
+The n-channel gates are joined by a poly strap above their diffusion and carried up the left side of the cell by a poly riser to a contact just under the VDD rail. The p-channel gates are joined below theirs and carried down the right side in the same way to a contact just above the VSS rail. Each source/drain column between two fingers has one contact, next to its device's own rail, and a Metal1 tab joins it to the rail. Metal1 is therefore only the rails and short tabs. The VSS tabs end 0.76 um above the cell's bottom edge and the VDD tabs start 0.76 um below its top edge. Every Metal1 shape is part of the VDD or VSS pin in the LEF, so a router sees all of it. Metal1 tracks 3 to 6 are free across the whole cell.
 
 Diffusion keeps 0.11 um and poly 0.09 um from the cell's sides, so the cell abuts itself and the kit's cells in either orientation.
 
-## Other widths
+## Fingers
 
-`avrow cell decap --sites N` draws av_decap_N for N from 5 to 45. A gate of one finger is 1.25 um shorter than the cell. Where that would be longer than 10 um, the upper limit of the kit's lv MOS models, each device is split into two equal fingers with a shared source/drain column between them, which is the case from 24 sites up. Below 5 sites the cell holds less capacitance per um2 than sg13g2_decap_8, and above 45 sites a device would need a third finger. A count outside the range stops the tool with an error that names the range, and nothing is written.
+A decap is there for the clock's edges, so its capacitance must hold at clock frequencies. The charge reaches the middle of a channel through the channel itself, and a long finger loses its capacitance well below 1 GHz. The first av_decap_12, with single fingers 4.51 um long, kept 57% of its 1 MHz capacitance at 1 GHz with its channels in 8 segments and 53% in the kit's RF mode (`checks/decap_freq.py` on its extracted netlist, 2026-12-20), so at 1 GHz it held about as much per um2 of cell as the kit's decap with its 1 um fingers.
 
-| cell | fingers a device | l (um) | C, schematic probe (fF) | density over sg13g2_decap_8 |
-|---|---|---|---|---|
-| 4 sites (not drawn) | 1 | 0.67 | 15.8 | 0.78 |
-| av_decap_5 | 1 | 1.15 | 26.7 | 1.05 |
-| av_decap_6 | 1 | 1.63 | 37.6 | 1.24 |
-| av_decap_12 | 1 | 4.51 | 102.9 | 1.69 |
-| av_decap_24 | 2 | 4.945 | 225.0 | 1.85 |
-| av_decap_45 | 2 | 9.985 | 453.7 | 1.99 |
+The generator therefore chooses, for each width, the number of fingers of each device. The diffusion of either device is 1.25 um shorter than the cell. A device of k fingers has a contact column (0.38 um) between each two, and its fingers share the rest equally on the 5 nm grid. Of every pair of counts whose gates keep at least 90% of their capacitance at 1 GHz, the generator takes the one with the most gate area, and of equal areas the one with the fewest fingers. Gate area stands in for capacitance, because both devices hold close to 12.5 fF per um2 of gate. The share of a finger l long is taken as 1 / (1 + (l / h)^4), with h the length at which a finger would keep half. h is 5.084 um for the n-channel device and 2.896 um for the p-channel one, the least of `checks/decap_freq.py --sweep` over fingers from 1.0 to 3.5 um in both forms (one device of each kind at the library's widths, typical corner, 2026-12-20). A test holds the generator's two lengths to the sweep's.
 
-These figures come from the schematic-level probe described below (typical corner, 2026-12-19), with the devices written at the lengths the generator draws.
+| sites | n-channel fingers | p-channel fingers | why the count changes here |
+|---|---|---|---|
+| 5 and 6 | 1 (1.15 and 1.63 um) | 1 | |
+| 7 | 1 (2.11 um) | 2 (0.865 um) | one p-channel finger of 2.11 um would keep 84% |
+| 10 | 2 (1.585 um) | 2 | the larger n-channel area outweighs its loss |
+| 12 | 2 (2.065 um) | 3 (1.25 um) | |
+| 24 | 4 (2.28 um) | 5 (1.75 um) | |
 
-## Capacitance
+The counts go on rising with the width up to 45 sites, where the cell has 7 and 10 fingers. The generator's tests draw every width from 5 to 45 and hold each cell's share of gate area at 1 GHz, by this model, to at least 90%.
 
-The hand estimate takes the oxide capacitance per um2 as 3.9 e0 / toxo, with toxo from the kit's `sg13g2_moslv_parm.lib` (2.2404 nm for the n-channel and 1.9704 nm for the p-channel model). This gives 15.41 fF/um2 and 17.52 fF/um2. The gate overlap adds Cox x lov on each of the two source/drain edges (lov is 29.4 nm and 25.3 nm).
+## Frequency
+
+`make decapfreq` (`checks/decap_freq.py`, in `make test`) measures each decap of the library and sg13g2_decap_8 at 1 MHz and 1 GHz at the typical corner, on the netlists that `signoff extract` writes. It writes two copies of each netlist into its own run folder. In the segmented copy every device is 8 devices in series along its length, each 1/8 as long, with as = ad = 1e-18 on the inner nodes. In the RF copy every device carries `rfmode=1`, which turns on the kit's non-quasi-static PSP model. Each device is driven on a supply of its own with AC 1 V, and C is -Im(I) / (2 pi f). The two forms read different capacitances at 1 MHz from the plain netlist (each segment loses the model's dlq from its charge length, and RF mode widens the charge by dwq), so only the share kept at 1 GHz is compared.
+
+| cell | segmented, 1 MHz (fF) | 1 GHz (fF) | share | RF mode, 1 MHz (fF) | 1 GHz (fF) | share |
+|---|---|---|---|---|---|---|
+| av_decap_6 | 32.51 | 31.49 | 96.8% | 56.85 | 53.66 | 94.4% |
+| av_decap_12 | 73.20 | 72.18 | 98.6% | 135.65 | 131.66 | 97.1% |
+| av_decap_24 | 179.62 | 171.35 | 95.4% | 309.65 | 284.81 | 92.0% |
+| sg13g2_decap_8 | 26.52 | 26.44 | 99.7% | 59.30 | 58.73 | 99.0% |
+
+The bench fails when a decap of the library keeps less than 90% in either form and `signoff/pending` has no row `decapfreq:<cell>` for it, and when the two forms of one cell differ by more than 15 points.
+
+The hand estimate treats each channel as an RC line reached from both ends, whose lumped resistance is R = R_sheet x (L / W) / 12, with R_sheet = 1 / (mu Cox (Vgs - Vt)). The bench reads R_sheet x L / W, the whole channel's resistance, from each device's drain current at 10 mV in a DC run, with its gate and bulk as in the cell, and C from the segmented run at 1 MHz. The corner is 1 / (2 pi R C), and the share at 1 GHz is that of the line, Re(tanh(t) / t) with t = sqrt(j w R_channel C) / 2, which is 1 / (1 + (f / corner)^2) to first order. The simulated corner is the one at which 1 / (1 + (f / corner)^2) gives the segmented share.
+
+| cell | device | R_sheet (kohm) | channel (kohm) | C (fF) | corner by hand (GHz) | from the segmented share (GHz) | share by hand | segmented | RF mode |
+|---|---|---|---|---|---|---|---|---|---|
+| av_decap_6 | p-channel | 12.8 | 16.86 | 19.74 | 5.74 | 4.45 | 96.5% | 95.2% | 91.2% |
+| av_decap_6 | n-channel | 3.04 | 8.25 | 11.64 | 19.88 | 12.27 | 99.7% | 99.3% | 99.0% |
+| av_decap_12 | p-channel, each finger | 12.9 | 13.03 | 13.62 | 10.76 | 8.22 | 99.0% | 98.5% | 96.7% |
+| av_decap_12 | n-channel, each finger | 3.00 | 10.33 | 14.98 | 12.34 | 8.27 | 99.2% | 98.6% | 97.4% |
+| av_decap_24 | p-channel, each finger | 12.8 | 18.07 | 21.64 | 4.89 | 3.82 | 95.3% | 93.6% | 88.8% |
+| av_decap_24 | n-channel, each finger | 2.99 | 11.35 | 16.63 | 10.11 | 6.98 | 98.8% | 98.0% | 96.3% |
+| sg13g2_decap_8 | p-channel, each finger | 12.8 | 12.79 | 7.65 | 19.50 | 15.20 | 99.7% | 99.6% | 98.5% |
+
+R_sheet for the p-channel device, 12.8 kohm, gives mu (Vgs - Vt) = 1 / (12.8 kohm x 17.5 fF/um2) = 0.0045 m2/Vs x V, or about 56 cm2/Vs at 0.8 V of overdrive. The hand estimate loses 0.6 to 0.7 times what the segmented runs lose at 1 GHz, so the simulated corners lie 1.3 to 1.6 times lower. The bench fails when the simulated loss of a cell is more than twice or less than half the hand estimate's. A factor of 2 in R or in C changes the hand loss about four times, so each fails it, and so does a hand estimate that gives each device the other's channel resistance, or a segmented copy that gives each segment the other device's model. The bench's tests plant each of these in a copy of the bench (`tests/test_decap_freq.py`).
+
+The av_decap_24's p-channel fingers keep 88.8% alone in RF mode, and the cell keeps 92.0% with its n-channel fingers. The figures are those of `make decapfreq` on 8 cores, 2026-12-20, with the layouts of `make cells` of that day.
+
+## Capacitance and leakage
+
+The hand estimate of av_decap_12 takes the oxide capacitance per um2 as 3.9 e0 / toxo, with toxo from the kit's `sg13g2_moslv_parm.lib` (2.2404 nm for the n-channel and 1.9704 nm for the p-channel model). This gives 15.41 fF/um2 and 17.52 fF/um2. The gate overlap adds Cox x lov on both edges of every finger (lov is 29.4 nm and 25.3 nm).
 
 | device | gate area (um2) | Cox (fF/um2) | oxide (fF) | overlap (fF) |
 |---|---|---|---|---|
-| MN0 | 0.60 x 4.51 = 2.706 | 15.41 | 41.7 | 2 x 0.60 x 0.0294 x 15.41 = 0.54 |
-| MP0 | 1.24 x 4.51 = 5.592 | 17.52 | 98.0 | 2 x 1.24 x 0.0253 x 17.52 = 1.10 |
-| total | 8.298 | | 139.7 | 1.64 |
+| MN0, 2 fingers | 2 x 0.60 x 2.065 = 2.478 | 15.41 | 38.2 | 4 x 0.60 x 0.0294 x 15.41 = 1.09 |
+| MP0, 3 fingers | 3 x 1.24 x 1.25 = 4.650 | 17.52 | 81.5 | 6 x 1.24 x 0.0253 x 17.52 = 3.30 |
+| total | 7.128 | | 119.7 | 4.39 |
 
-The sum, 141.4 fF, is an upper bound, because the inversion charge lies below the oxide and the gate poly depletes. The same arithmetic for sg13g2_decap_8 (w = 0.84 and 2.0 um, l = 1 um, two fingers each) gives 50.5 fF against its 35.5 fF, a ratio of 0.70. Scaled by that ratio, av_decap_12 holds 141.4 x 0.70 = 99.3 fF, or 4.56 fF/um2. This is 1.63 times the 2.79 fF/um2 of sg13g2_decap_8, and 1.63 times the 61 fF (2.79 x 21.77) that equal density would give. The unit test in `decap.rs` checks the gate area against the kit decap's own 12.5 fF per um2 of gate (35.5 fF / 2.84 um2), so 61 fF needs 4.88 um2, and the cell has 8.30 um2.
+The sum, 124.1 fF, is an upper bound, because the inversion charge lies below the oxide and the gate poly depletes. The same arithmetic for sg13g2_decap_8 (w = 0.84 and 2.0 um, l = 1 um, two fingers each) gives 50.5 fF against its 35.5 fF, a ratio of 0.70. Scaled by that ratio, av_decap_12 holds 124.1 x 0.70 = 86.9 fF. The decap_ac bench reads 88.8 fF at the typical corner.
 
-A second estimate came from an ngspice AC probe at schematic level. It read this CDL and the kit's `sg13g2_stdcell.spice`, with the CDL's M devices turned into X instances because the kit's MOS models are subcircuits. Each cell was driven by its own 1.2 V source with AC 1 V. C is -Im(I) / (2 pi f) at 1 MHz and the leakage is the DC supply current. The run was `ngspice -b probe.cir` (ngspice-45, the kit's `.spiceinit` with `set num_threads=1`, `.lib cornerMOSlv.lib mos_tt`, `mos_ss` and `mos_ff`, 2026-12-19). The same deck was then run on the netlists that `signoff extract CONFIG av_decap_12 sg13g2_decap_8` wrote from the layouts, which include 2.4 fF of wiring for av_decap_12.
+The specification's figures come from signoff's decap_ac bench, on the extracted netlists at each corner (see the README's Benches section). av_decap_12 meets its capacitance, density and leakage rows. Its density over sg13g2_decap_8 at 1 MHz fell from 1.70 with single fingers to 1.45, below the stretch goal of 1.5, and its leakage per fF rose from 0.95 to 1.03 times the kit's, past the stretch goal of 1.0, because a larger share of its gate area is now the leakier n-channel device. At 1 GHz the same cell holds about 1.4 times the kit decap's capacitance per um2 (0.986 x 88.8 fF against 0.997 x 35.7 fF, over 21.77 and 12.70 um2), where the single-finger cell held about 1.0 times.
 
-| netlist | corner | av_decap_12 (fF) | its leakage (nA) | sg13g2_decap_8 (fF) | its leakage (nA) | density ratio | leakage per fF ratio |
-|---|---|---|---|---|---|---|---|
-| schematic | tt, 1.2 V, 25 C | 102.9 | 1.81 | 35.5 | 0.669 | 1.69 | 0.93 |
-| schematic | ss, 1.08 V, 125 C | 97.9 | 0.513 | 33.8 | 0.185 | 1.69 | 0.96 |
-| schematic | ff, 1.32 V, -40 C | 106.9 | 6.03 | 36.9 | 2.26 | 1.69 | 0.92 |
-| extracted | tt, 1.2 V, 25 C | 104.2 | 1.81 | 35.7 | 0.655 | 1.70 | 0.95 |
-| extracted | ss, 1.08 V, 125 C | 99.3 | 0.512 | 34.1 | 0.181 | 1.70 | 0.97 |
-| extracted | ff, 1.32 V, -40 C | 108.1 | 6.03 | 37.0 | 2.21 | 1.70 | 0.93 |
+## Other widths
 
-The ratios divide av_decap_12's figure by that of sg13g2_decap_8 (12.70 um2). These are not the figures of the specification's decap_ac bench, which is not built yet.
-
-Note that the long channels give the capacitor a higher series resistance than the kit's 1 um channels. The same schematic-level probe with the kit's non-quasi-static models (`rfmode=1` on every device, same date) keeps 96% of the 1 MHz capacitance at 100 MHz, 79% at 316 MHz and 53% at 1 GHz, where sg13g2_decap_8 keeps 99%. Its lead over the kit's decap in capacitance per um2 therefore shrinks above 100 MHz and is about gone at 1 GHz.
+`avrow cell decap --sites N` draws av_decap_N for N from 5 to 45. Below 5 sites the cell holds less capacitance per um2 than sg13g2_decap_8, and a gap wider than 45 sites takes two cells. A count outside the range stops the tool with an error that names the range, and nothing is written.
 
 ## Verification
 
-signoff was run on a configuration that lists av_decap_12 alone, with the layout and LEF from `build/cells` and the typical and slow 1.2 V corners, as `signoff run CONFIG --only drc,abutment,lvs,pex,lef,original -v` (signoff 1.6c, 2026-12-19).
-
-| check | result |
-|---|---|
-| drc | pass, no violation |
-| abutment | pass, no violation on 15 side-by-side junctions in 6 rows |
-| lvs | pass, 2 devices and 2 ports match, port order as the LEF's pins |
-| pex | pass, 2.433 fF and 0 resistors of wiring |
-| lef | pass, size 5.76 by 3.78 um, 2 pins, 0 pieces of metal under no PIN or OBS |
-| original | pass, differs from all 168 kit cells |
-
-av_decap_5, av_decap_6, av_decap_24 and av_decap_45 were drawn into a separate folder and run the same way with drc, abutment, lef, lvs and original (against CDL written for the probe only, not committed). All passed, the abutment on 84 junctions in 13 rows.
+signoff judges the three cells with the rest of the library (`signoff run signoff/avrow.toml`): drc, abutment, lvs, pex, lef, original, logic, liberty, goals and the decap rows of the specification. The DDS block places all three, widest first, in the gaps that placement leaves (block/dds/flow/insert_decaps.tcl).
