@@ -70,7 +70,7 @@ The results are from `signoff run signoff/dds.toml` at commit 6b5e485 (2026-12-2
 
 ## Synthesis
 
-`make block-synth` runs the synthesis step of the OpenROAD flow scripts with `flow/config.mk` and `flow/dds.sdc` into `build/dds/`, and copies the netlist to `build/dds/synth.v` and the database to `build/dds/synth.odb`. avrow's LEF and Liberty are added to the kit's, av_tiehi and av_tielo are the tie cells, and av_spare_x2n2, av_tap and av_decap_12 are kept out of mapping by the `dont_use` of their Liberty, so the configuration lists no `DONT_USE_CELLS` of its own. Without that list the block of `make block` (2026-12-20) held the same count of every master as before. The platform's `config.mk` is read after the design's and sets the kit's tie cells, so the design's assignment uses `override`. `make tiehigh` (in `make test`) fails unless synth.v holds an av_tiehi.
+`make block-synth` runs the synthesis step of the OpenROAD flow scripts with `flow/config.mk` and `flow/dds.sdc` into `build/dds/`, and copies the netlist to `build/dds/synth.v` and the database to `build/dds/synth.odb`. avrow's LEF and Liberty are added to the kit's, av_tiehi and av_tielo are the tie cells, and av_spare_x2n2, av_tap, av_antenna_2 and the decaps are kept out of mapping by the `dont_use` of their Liberty, so the configuration lists no `DONT_USE_CELLS` of its own. Without that list the block of `make block` (2026-12-20) held the same count of every master as before. The platform's `config.mk` is read after the design's and sets the kit's tie cells, so the design's assignment uses `override`. `make tiehigh` (in `make test`) fails unless synth.v holds an av_tiehi.
 
 The SDC gives clk a period of 2.5 ns with 0.1 ns of uncertainty and derates of 5% early and late on cells and nets. fcw has an input delay of 0.125 to 0.625 ns behind an sg13g2_buf_4, and triangle and msb an output delay of 0 to 0.625 ns into 10 fF. These budgets count from the mean clock arrival at the registers, which the flow knows once the clock tree is built, so the SDC is read again after the tree (`flow/post_cts.tcl`) before timing repair. rst_n has the same input budget, a maximum delay of one period from the pin, and no hold check.
 
@@ -104,19 +104,25 @@ The netlist places only av_tiehi, so the flow inserts the other avrow cells.
 | av_spare_x2n2 | `flow/insert_spares.tcl`, after the taps, fixed | four, one at each quarter point of the core | A, B, C and D on spare_N_lo, the spare's own L_LO; X and Y without a net |
 | av_tielo | `flow/insert_spares.tcl`, beside each spare, fixed | four | L_LO without a net, a reserve for a metal-only change |
 | av_tiehi | synthesis (hilomap) | one | L_HI to D of reset_sync's first stage |
-| av_decap_12 | `flow/insert_decaps.tcl`, after the clock tree's detailed placement and before global routing | every gap between placed cells that holds one or more with four free sites at each end | VDD, VSS |
+| av_antenna_2 | `flow/insert_antennas.tcl`, after the clock tree's detailed placement and before global routing, fixed | one for each input port, on the free sites nearest the port's first sink (the input buffer, or for clk the root buffer of its tree) | A on the port's net |
+| av_decap_24, av_decap_12, av_decap_6 | `flow/insert_decaps.tcl`, after the antennas | every gap between placed cells, with four free sites left at each end, filled widest first | VDD, VSS |
 
-The tap distance is the reach of the kit's latch-up rules LU.a and LU.b (20 um). The kit's cells carry their own ties, so the block meets those rules without av_tap. The netlist has no constant 0, so hilomap places no av_tielo. The four free sites beside each decap row leave room for the resizing and buffering that follow global routing. After routing the flow fills the rest of each row with sg13g2_fill_1 and sg13g2_fill_2 only, because decaps placed after routing can break rule M1.b against the wires. av_decap_6, av_decap_24 and av_antenna_2 are not drawn yet, so the block places none of them.
+The tap distance is the reach of the kit's latch-up rules LU.a and LU.b (20 um). The kit's cells carry their own ties, so the block meets those rules without av_tap. The netlist has no constant 0, so hilomap places no av_tielo. The four free sites beside each decap row leave room for the resizing and buffering that follow global routing. After routing the flow fills the rest of each row with sg13g2_fill_1 and sg13g2_fill_2 only, because decaps placed after routing can break rule M1.b against the wires. Both scripts before global routing are sourced by `flow/pre_global_route.tcl`, the antennas first, so that the decaps fill what is left. Ten antennas sit on the site next to their input buffer and the clock's 6.24 um from its root buffer, the nearest free sites to it.
+
+`make block` removes the flow's KLayout technology file before the later stages, because the flow writes it only when it is missing, and it lists the LEF that the streaming step reads. A file left from a run with fewer masters streamed every flipped avrow instance one row low (review row DR26).
 
 | cell | instances |
 |---|---|
-| av_decap_12 | 147 |
 | av_tap | 67 |
+| av_decap_24 | 58 |
+| av_decap_6 | 43 |
+| av_decap_12 | 30 |
+| av_antenna_2 | 11 |
 | av_spare_x2n2 | 4 |
 | av_tielo | 4 |
 | av_tiehi | 1 |
 
-The counts are from `make access` after `make block` at commit 6b5e485 (2026-12-20), which fails when a drawn avrow cell has no instance or an input of an avrow cell has no net. Detailed routing ended with zero violations. Its checker skips the enclosure rules of Via1 and above (DRT-0349), and signoff's DRC of the block covers them.
+The counts are from `make access` after `make block` on the tree of commit 3d15fdc (2026-12-20), which fails when a drawn avrow cell has no instance or an input of an avrow cell has no net. Detailed routing ended with zero violations. Its checker skips the enclosure rules of Via1 and above (DRT-0349), and signoff's DRC of the block covers them.
 
 ## Pin access
 
@@ -124,6 +130,7 @@ The counts are from `make access` after `make block` at commit 6b5e485 (2026-12-
 
 | avrow cell | pin | instances | on-grid points, least | median |
 |---|---|---|---|---|
+| av_antenna_2 | A | 11 | 2 | 2 |
 | av_spare_x2n2 | A | 4 | 2 | 2 |
 | av_spare_x2n2 | B | 4 | 7 | 7 |
 | av_spare_x2n2 | C | 4 | 2 | 2 |
@@ -153,11 +160,11 @@ The kit's cells in the same block have one on-grid point on most inputs, and eve
 | sg13g2_a22oi_1 | 1 | A1 (1), A2 (1), B1 (1), B2 (1), Y (1) |
 | sg13g2_or2_1 | 1 | A (1), B (1) |
 
-The figures are from `make access` on the block of `make block` at commit 6b5e485 (2026-12-20). av_tielo's two points on L_LO agree with a count by hand from its LEF, where the Metal2 track at x = 0.96 um crosses the Metal1 tracks at y = 0.84 and 1.26 um inside the pin, and a test compares the two. On X of av_spare_x2n2 OpenROAD takes five points, one more than the cell's own access report. The fifth is at y = 0.84 um in the cell, where X's Metal1 is a column 0.16 um wide that the cell does not offer as a landing. OpenROAD's pin access skips the Via1 enclosure rules (DRT-0349), so a via placed there would be left to the DRC of the block.
+The figures are from `make access` on the block of `make block` on the tree of commit 3d15fdc (2026-12-20), and the kit's rows are the same as at commit 6b5e485. av_tielo's two points on L_LO agree with a count by hand from its LEF, where the Metal2 track at x = 0.96 um crosses the Metal1 tracks at y = 0.84 and 1.26 um inside the pin, and a test compares the two. On X of av_spare_x2n2 OpenROAD takes five points, one more than the cell's own access report. The fifth is at y = 0.84 um in the cell, where X's Metal1 is a column 0.16 um wide that the cell does not offer as a landing. OpenROAD's pin access skips the Via1 enclosure rules (DRT-0349), so a via placed there would be left to the DRC of the block.
 
 ## LVS in the kit's deck
 
-`make blocklvs` (`checks/block_lvs.py`) runs the kit's KLayout LVS deck on the routed block, because signoff's LVS reads the tap devices as wires (review row DR19). OpenROAD's `write_cdl -include_fillers` writes the block's netlist, which is placed after the kit's CDL and avrow's in the schematic. The block's ports are labelled in a copy of `6_final.gds` from the database's pin shapes, and the deck runs in deep mode with no option that would pass over a port or device mismatch. The check passes only on the deck's match line with every circuit matched in its report. On the block of `make block` (2026-12-20) the deck matched 296 instances and 2,464 devices in 13 s, and on the block built with the earlier, labelled av_tap it failed. The planted fault `dds_tap_labels` puts the recognition texts back on av_tap and must make the check fail.
+`make blocklvs` (`checks/block_lvs.py`) runs the kit's KLayout LVS deck on the routed block, because signoff's LVS reads the tap devices as wires (review row DR19). OpenROAD's `write_cdl -include_fillers` writes the block's netlist, which is placed after the kit's CDL and avrow's in the schematic. The block's ports are labelled in a copy of `6_final.gds` from the database's pin shapes, and the deck runs in deep mode with no option that would pass over a port or device mismatch. The check passes only on the deck's match line with every circuit matched in its report. On the block of `make block` on the tree of commit 3d15fdc (2026-12-20) the deck matched 291 instances and 2,443 devices in 12 s, the 11 `dantenna` of the antenna cells among them, and on the block built with the earlier, labelled av_tap it failed. The planted fault `dds_tap_labels` puts the recognition texts back on av_tap and must make the check fail.
 
 ## Sign-off
 
@@ -166,10 +173,11 @@ The figures are from `make access` on the block of `make block` at commit 6b5e48
 | figure | value |
 |---|---|
 | core area | 9525.6 um2 |
-| cell area, without taps, decaps and fill | 3470.9 um2 |
-| signal wire length | 3140 um |
-| setup slack at 2.5 ns, worst corner | 0.851 ns |
+| cell area, without taps, decaps and fill | 3510.9 um2 |
+| signal wire length | 3142 um |
+| setup slack at 2.5 ns, worst corner | 0.861 ns |
 | hold slack, worst corner | 0.015 ns |
 | power on the workload | 1.63 mW |
+| timed endpoints, and those under an exception | 107 and 6 |
 
-The figures are those of `signoff run signoff/dds.toml --record` on the tree of commit 6b5e485 (2026-12-20), which wrote them to `runs/signoff.csv`, and the run at commit 4bfdaa9 gave the same within signoff's record check. The clock target from the project's own timing run is not built yet and stands in `signoff/pending` under `plan:dds`.
+The figures are those of `signoff run signoff/dds.toml --record` on the tree of commit 3d15fdc (2026-12-20), which ended SIGNOFF PASS and wrote them to `runs/signoff.csv`. The cell area includes the 11 antenna cells (39.9 um2). With an antenna on every input net, the run counts one more timed endpoint and two more under the SDC's exceptions than the block without them (commit 6b5e485). Which pins they are was not looked up. The clock target from the project's own timing run is not built yet and stands in `signoff/pending` under `plan:dds`.
