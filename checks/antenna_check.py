@@ -5,6 +5,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from kit_spice import joined_lines, spice_number
 from text_input import InputError, read_text
 
 GATE_TOLERANCE = 0.05
@@ -13,8 +14,6 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 # the kit's antenna diodes by the terminal that is diffusion: dantenna's n+ is its cathode (second),
 # dpantenna's p+ its anode (first)
 DIODE_MODELS = {"dantenna": 1, "dpantenna": 0}
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 DECIMAL = re.compile(r"^\d+(\.\d+)?$")
 
 
@@ -48,12 +47,10 @@ class Diode:
 
 
 def value(text, where):
-    match = NUMBER.match(text)
-    if not match:
+    number = spice_number(text)
+    if number is None:
         raise CheckError(f"{where}: '{text}' is not a number")
-    number = float(match.group(1))
-    suffix = (match.group(2) or "").lower()
-    return number * SCALE.get(suffix, 1.0)
+    return number
 
 
 def read_lef(path, cell):
@@ -112,13 +109,10 @@ def read_lef(path, cell):
 def read_netlist(path, cell):
     """MOS devices and antenna diodes of one subcircuit, by its pins' and nodes' names, upper-cased
     as SPICE reads them."""
-    text = read_text(path, "netlist")
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
+    try:
+        lines = joined_lines(read_text(path, "netlist"))
+    except InputError as error:
+        raise CheckError(f"{path} {error}") from None
     devices = []
     inside = False
     found = False

@@ -10,7 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kit_spice import spiceinit
+from kit_spice import joined_lines, spice_number, spiceinit
 from text_input import InputError, read_text
 
 VDD = 1.2
@@ -29,8 +29,6 @@ FORMS = ("segmented", "rf")
 # instance parameters that Magic writes on a MOS device, each a number
 PARAMS = {"w", "l", "ad", "as", "pd", "ps", "m", "ng", "pre_layout"}
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
 FIGURE = re.compile(r"^(ac|dc) (\S+) (\S+)(?: (\S+))?$")
 # a length sweep for the generator's fit, one device of each kind at the library's widths
 SWEEP_WIDTHS = {"n": 0.60, "p": 1.24}
@@ -42,10 +40,10 @@ class CheckError(Exception):
 
 
 def number(text, where):
-    match = NUMBER.match(text.strip())
-    if not match:
+    value = spice_number(text)
+    if value is None:
         raise CheckError(f"{where}: cannot read the number '{text}'")
-    return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
+    return value
 
 
 class Device:
@@ -76,16 +74,11 @@ class Netlist:
 
 
 def parse(path, cell):
-    text = read_text(path, "the extracted netlist")
-    lines = []
-    for number_, raw in enumerate(text.splitlines(), 1):
-        stripped = raw.strip()
-        if stripped.startswith("+"):
-            if not lines:
-                raise CheckError(f"{path} line {number_}: a continuation with no line before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
-        elif stripped and not stripped.startswith("*"):
-            lines.append((number_, stripped))
+    try:
+        joined = joined_lines(read_text(path, "the extracted netlist"))
+    except InputError as error:
+        raise CheckError(f"{path} {error}") from None
+    lines = [(number_, line.strip()) for number_, line in joined if line.strip() and not line.strip().startswith("*")]
     ports, devices, passives, ended = None, [], [], False
     for number_, line in lines:
         where = f"{path} line {number_}"
@@ -135,7 +128,7 @@ def segmented(device, rename):
     to no junction, and a zero as is written as 1e-18 because the kit's model card would
     otherwise size both junctions of that segment itself"""
     drain, gate, source, bulk = (rename(node) for node in device.nodes)
-    chain = [drain] + [f"{device.name}_{rename('s')}{index}" for index in range(1, SEGMENTS)] + [source]
+    chain = [drain] + [rename(f"{device.name}_inner{index}") for index in range(1, SEGMENTS)] + [source]
     lines = []
     for index in range(SEGMENTS):
         params = dict(device.params)
