@@ -19,7 +19,7 @@ AVROW := target/release/avrow
 CORNERS ?= typ,slow,fast
 JOBS ?= $(shell nproc)
 
-.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck bench signoff block-synth block access blocklvs tiehigh decapfreq clean
+.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck bench signoff stretchcheck block-synth block access blocklvs tiehigh decapfreq clean
 
 all: cells liberty
 
@@ -123,7 +123,14 @@ bench: avrow
 
 signoff: block
 	signoff run signoff/avrow.toml
+	$(MAKE) --no-print-directory stretchcheck
 	signoff run signoff/dds.toml
+
+# signoff prints the stretch rows and gates none, so a missed one must stand in signoff/pending
+# with the value and corner of the last library run
+stretchcheck:
+	$(PYTHON) checks/stretch_rows.py --report build/signoff/avrow/report.json --limits signoff/avrow.limits.toml \
+	  --pending signoff/pending
 
 # DDS block through the OpenROAD flow scripts, outputs under build/dds
 DDS_FLOW = -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/dds/flow/config.mk WORK_HOME=$(abspath $(BUILD)/dds) \
@@ -141,16 +148,21 @@ FLOW_HOME_CHECK = test -n "$(FLOW_HOME)" || { echo "$(1): FLOW_HOME is not set" 
 .PHONY: block-synth-steps block-steps
 
 # the flow remakes synthesis only when the RTL, Liberty or clock period change, and would keep
-# the old netlist after a change to config.mk alone, so synthesis is cleared first
+# the old netlist after a change to config.mk alone, so synthesis is cleared first, and every
+# copy under build/dds goes with it so that no routed block outlives its netlist. The flow runs
+# yosys at -v 3, which keeps slang's messages out of its numbered logs, so a full log is written
+# beside them for checks/synth_log.py to print the failing lines from.
+DDS_LOGS = $(BUILD)/dds/logs/ihp-sg13g2/dds/base
 block-synth:
 	@$(DDS_LOCK) --name block-synth -- $(MAKE) --no-print-directory block-synth-steps
 
 block-synth-steps:
 	@$(DDS_LOCK) --name $@ --held
-	rm -f $(BUILD)/dds/synth.v $(BUILD)/dds/synth.odb
+	rm -f $(DDS_COPIES)
 	@$(call FLOW_HOME_CHECK,block-synth)
 	$(MAKE) $(DDS_FLOW) clean_synth
-	$(MAKE) $(DDS_FLOW) synth
+	$(MAKE) $(DDS_FLOW) YOSYS_FLAGS='-v 3 -l $(abspath $(DDS_LOGS))/1_yosys_full.log' synth || \
+	  { $(PYTHON) checks/synth_log.py $(DDS_LOGS) --relative-to $(FLOW_HOME); exit 1; }
 	cp $(BUILD)/dds/results/ihp-sg13g2/dds/base/1_synth.odb $(BUILD)/dds/synth.odb.part
 	cp $(BUILD)/dds/results/ihp-sg13g2/dds/base/1_2_yosys.v $(BUILD)/dds/synth.v.part
 	mv $(BUILD)/dds/synth.odb.part $(BUILD)/dds/synth.odb

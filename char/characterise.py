@@ -70,6 +70,34 @@ def cell_table(path=CHAR / "cells.toml"):
         raise CharError(f"cannot read the cell table {path}: {error}")
 
 
+# cells that `avrow cell` draws at any size take the entry of the library's cell of the same
+# kind, with no specification rows; a decap takes the kit cells of the library decap nearest
+# in width
+GENERATED = {
+    "decap": (re.compile(r"av_decap_(\d+)"), ["av_decap_6", "av_decap_12", "av_decap_24"]),
+    "antenna": (re.compile(r"av_antenna_\d+_w\d+p\d+_l\d+p\d+"), ["av_antenna_2"]),
+}
+
+
+def table_entry(table, name):
+    if name in table:
+        return table[name]
+    for pattern, library in GENERATED.values():
+        match = pattern.fullmatch(name)
+        if not match:
+            continue
+        present = [cell for cell in library if cell in table]
+        if not present:
+            break
+        if match.groups():
+            sites = int(match.group(1))
+            present.sort(key=lambda cell: (abs(int(cell.rsplit("_", 1)[1]) - sites), int(cell.rsplit("_", 1)[1])))
+        entry = dict(table[present[0]])
+        entry.pop("rows", None)
+        return entry
+    raise CharError(f"{name} is not in the cell table char/cells.toml")
+
+
 def read_text(path, what):
     try:
         return Path(path).read_text()
@@ -106,9 +134,7 @@ def read_subckt(path, cell):
 
 class Cell:
     def __init__(self, name, lef, netlist, table):
-        if name not in table:
-            raise CharError(f"{name} is not in the cell table char/cells.toml")
-        entry = table[name]
+        entry = table_entry(table, name)
         self.name = name
         self.netlist = Path(netlist)
         self.width, self.height, pins = read_lef(lef, name)
@@ -459,7 +485,7 @@ def write_liberty(cells, corner, work, output):
     os.replace(temporary, output)
 
 
-def extract(cells, gds_dir, netlist_dir, log_dir, cores):
+def extract(cells, gds_dir, netlist_dir, log_dir, cores, config=None):
     """Run signoff extract, then replace only the netlists that changed, so make reruns only what it must."""
     if shutil.which("signoff") is None:
         raise CharError("signoff is not on PATH")
@@ -467,9 +493,9 @@ def extract(cells, gds_dir, netlist_dir, log_dir, cores):
     fresh = Path(log_dir).with_name(f"{Path(log_dir).name}-netlists")
     if fresh.exists():
         shutil.rmtree(fresh)
-    command = ["signoff", "extract", "signoff/avrow.toml", *cells, "--to", str(Path(fresh).resolve()),
+    command = ["signoff", "extract", str(config or "signoff/avrow.toml"), *cells, "--to", str(Path(fresh).resolve()),
                "--out", str(Path(log_dir).resolve()), "-j", str(cores)]
-    if gds_dir is not None:
+    if gds_dir is not None and config is None:
         command[3:3] = ["-D", f"cells={Path(gds_dir).resolve()}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:

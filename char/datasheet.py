@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
 import liberty  # noqa: E402
+from characterise import CharError  # noqa: E402
 from specify import POINT  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,11 +64,11 @@ def number(value, digits=4):
     return f"{value:.{digits}g}"
 
 
-def write(name, libraries, values_path, output, run, bench_run=None, table_path=ROOT / "char" / "cells.toml"):
-    cells = characterise.cell_table(table_path)
-    if name not in cells:
+def write(name, libraries, values_path, output, run, bench_run=None, table_path=ROOT / "char" / "cells.toml", figures=None):
+    try:
+        entry = characterise.table_entry(characterise.cell_table(table_path), name)
+    except CharError:
         raise DatasheetError(f"{name} is not in {table_path}")
-    entry = cells[name]
     corners = []
     for path in libraries:
         library = liberty.read(path)
@@ -158,8 +159,16 @@ def write(name, libraries, values_path, output, run, bench_run=None, table_path=
     if entry.get("use"):
         lines += ["## Use", "", entry["use"].strip(), ""]
 
+    if figures:
+        corner, measured, method = figures
+        lines += [f"## Figures at {corner}", "",
+                  f"Measured by {run} on the netlist that `signoff extract` wrote, in ngspice with {method}.", "",
+                  "| figure | value | unit |", "|---|---|---|"]
+        lines += [f"| {figure} | {number(value)} | {unit} |" for figure, value, unit in measured]
+        lines.append("")
+
     rows = entry.get("rows", [])
-    if rows:
+    if rows and (values_path or not figures):
         specification = limits()
         found = read_values(values_path) if values_path else {}
         names = [corner for corner, _, _ in corners]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, DR16 from the kit's DRC on rows of kit cells with avrow cells between them, DR17 from the DDS block's sign-off, DR18 from its pin-access check, and DR19 and DR20 from running the library's views in the kit's LVS deck and in OpenROAD on whole blocks, DR21 from an SDF-annotated simulation in Icarus, DR22 from a second reading of the plan's block simulation, DR23 from reading the views beside the kit's in OpenSTA and Yosys, DR24 from following the READMEs on a fresh clone, DR25 from simulating the decaps at 1 GHz, and DR26 from the kit's LVS deck on the block with the new cells. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
+Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, DR16 from the kit's DRC on rows of kit cells with avrow cells between them, DR17 from the DDS block's sign-off, DR18 from its pin-access check, and DR19 and DR20 from running the library's views in the kit's LVS deck and in OpenROAD on whole blocks, DR21 from an SDF-annotated simulation in Icarus, DR22 from a second reading of the plan's block simulation, DR23 from reading the views beside the kit's in OpenSTA and Yosys, DR24 from following the READMEs on a fresh clone, DR25 from simulating the decaps at 1 GHz, DR26 from the kit's LVS deck on the block with the new cells, and DR27, DR28 and DR30 from the plan's later review of a clean clone and of a held-out design run through the flow. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,18 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - high
      - ``make block`` removes the technology file before the flow's later stages, so the flow writes it again from the LEF of this run.
      - ``make blocklvs`` on the block built again in the same folder, which matched 291 instances and 2,443 devices on 2026-12-20 and had failed on the same block streamed with the old file.
+   * - DR27
+     - The stick layouts lay in ``cells/<cell>/<cell>.sym``, so the request's own line, ``avrow route cells/av_spare_x2n2.sym --grid m1m2 --report build/access.txt``, typed in a clean clone after ``make``, stopped with "cannot read cells/av_spare_x2n2.sym".
+     - medium
+     - The three stick layouts moved to ``cells/<cell>.sym``, beside each cell's folder of views, and ``avrow cell`` reads them there. The README gives the request's line unchanged.
+     - ``tests/test_request_lines.py``, which runs the request's three ``avrow`` lines exactly as written in a copy of the tree, holds the route report's counts to the README's pin-access table, and shows that a missing ``.sym`` is named; the ``avrow`` command-line tests.
+   * - DR28
+     - signoff prints a missed stretch row and gates nothing on it, and nothing put the two missed stretch rows of av_decap_12 on the pending list: density over sg13g2_decap_8 of 1.448 to 1.453 against 1.5, and leakage per fF of 1.030 to 1.041 times the kit's against 1.0, after its fingers were chosen for 1 GHz (DR25).
+     - low
+     - Each missed stretch row stands in ``signoff/pending`` under the project's key ``stretch:<row>`` with its worst value and corner. ``checks/stretch_rows.py`` (``make stretchcheck``, run by ``.ci/run`` after the library's sign-off) reads the run's ``report.json`` and fails on a missed row that is not listed, a listed row that is met, or a listed value or corner that differs from the run's.
+     - ``tests/test_stretch_rows.py``: both cases, each limit met exactly and just missed, a stale value and a stale corner, and a missing, garbled or non-UTF-8 report, limits file or list.
+   * - DR30
+     - The antenna hook raised an error on an input port whose net reaches no instance. A held-out design that leaves two inputs unused stopped in global routing with ``insert_antennas: input uio_in[6] reaches no instance``.
+     - medium
+     - An input without a sink, or without a net, gets no diode and a log line naming it, and the hook goes on.
+     - ``tests/test_insert_antennas.py``, which runs the hook in OpenROAD on two small placed designs of the kit's cells, one with three used and three unused inputs (one of them without a net) and one with no used input, and holds the count of diodes, the net on each diode's A, the log lines and a clean ``check_placement``.

@@ -1,5 +1,6 @@
 import errno
 import os
+import shutil
 import signal
 import subprocess
 import sys
@@ -12,7 +13,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block_flow"
 STUB_FLOW = CASES / "flow"
 STUB_BIN = CASES / "bin"
+SYNTH_LOG = ROOT / "checks" / "synth_log.py"
 COPIES = ("synth.v", "synth.odb", "6_final.odb", "6_final.gds", "6_final.v")
+# the error line of the stand-in's full log, its path resolved against the stand-in flow
+STUB_ERROR = f"{ROOT / 'block' / 'dds' / 'rtl' / 'dds.sv'} line 12, column 5: expected ';'"
 # polls of 50 ms for a marker or a reader of the FIFO
 POLLS = 600
 POLL = 0.05
@@ -144,12 +148,28 @@ class BlockFlow(unittest.TestCase):
         self.assertIn("stub flow: syntax error in dds.sv", error)
         self.assertEqual(self.left(), [])
 
-    def test_block_synth_alone_removes_its_own_copies(self):
+    def test_failed_block_synth_leaves_no_copies(self):
         self.plant()
         code, _, error = self.make("block-synth", dict(self.env, AVROW_STUB_FAIL="synth"))
         self.assertEqual(code, 2, error)
-        self.assertFalse((self.dds / "synth.v").exists())
-        self.assertFalse((self.dds / "synth.odb").exists())
+        self.assertEqual(self.left(), [])
+
+    def test_block_synth_removes_the_routed_copies(self):
+        self.plant()
+        code, out, error = self.make("block-synth")
+        self.assertEqual(code, 0, out + error)
+        self.assertEqual(self.left(), ["synth.v", "synth.odb"])
+        self.assertEqual((self.dds / "synth.v").read_text(), "new\n")
+        self.assertEqual((self.dds / "synth.odb").read_text(), "new\n")
+
+    # a failed synthesis names its line
+    def test_failed_synthesis_prints_the_error_line(self):
+        for target in ("block", "block-synth"):
+            with self.subTest(target=target):
+                code, out, error = self.make(target, dict(self.env, AVROW_STUB_FAIL="synth"))
+                self.assertEqual(code, 2, out + error)
+                self.assertIn(STUB_ERROR, out + error)
+                self.assertIn("1_yosys_full.log names 1 synthesis error:", out + error)
 
     def test_access_on_an_empty_database_leaves_no_report(self):
         self.plant()
@@ -214,6 +234,97 @@ class BlockFlow(unittest.TestCase):
                 self.assertEqual(code, 2)
                 self.assertIn(f"{target}: runs only under make block or make block-synth", error)
                 self.assertEqual(self.left(), list(COPIES))
+
+
+def synth_log(folder, *options):
+    result = subprocess.run([sys.executable, str(SYNTH_LOG), str(folder), *options], capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+class SynthLog(unittest.TestCase):
+    """checks/synth_log.py on logs written here"""
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory(prefix="avrow-synth-log-")
+        self.addCleanup(folder.cleanup)
+        self.logs = Path(folder.name) / "logs"
+        self.logs.mkdir()
+
+    def test_errors_in_two_files(self):
+        (self.logs / "1_yosys_full.log").write_text(
+            "5. Executing SLANG frontend.\n"
+            "rtl/dds.sv:12:25: error: expected ';'\n"
+            "    logic [8:4] fcw_skew oops;\n"
+            "/work/rtl/dds_reset_sync.sv:7:1: error: unknown module 'dffx'\n"
+            "Build failed: 2 errors, 0 warnings\n")
+        code, out = synth_log(self.logs, "--relative-to", "/flow")
+        self.assertEqual(code, 1, out)
+        self.assertIn("1_yosys_full.log names 2 synthesis errors:", out)
+        self.assertIn("/flow/rtl/dds.sv line 12, column 25: expected ';'", out)
+        self.assertIn("/work/rtl/dds_reset_sync.sv line 7, column 1: unknown module 'dffx'", out)
+
+    def test_log_without_an_error_line(self):
+        (self.logs / "1_1_yosys_canonicalize.log").write_text(
+            "5. Executing SLANG frontend.\nERROR: Design elaboration failed; see full log for details\n")
+        code, out = synth_log(self.logs)
+        self.assertEqual(code, 2, out)
+        self.assertIn(f"no error line with a file and line number in the synthesis logs of {self.logs} "
+                      "(1_1_yosys_canonicalize.log)", out)
+        self.assertIn("1_1_yosys_canonicalize.log: ERROR: Design elaboration failed", out)
+
+    def test_missing_log_folder(self):
+        missing = self.logs / "ihp-sg13g2"
+        code, out = synth_log(missing)
+        self.assertEqual(code, 2, out)
+        self.assertIn(f"the synthesis log folder {missing} does not exist", out)
+
+    def test_folder_without_a_synthesis_log(self):
+        (self.logs / "2_1_floorplan.log").write_text("dds.sv:3:1: error: not a synthesis log\n")
+        code, out = synth_log(self.logs)
+        self.assertEqual(code, 2, out)
+        self.assertIn(f"{self.logs} holds no synthesis log (1_*.log)", out)
+
+    def test_bad_byte(self):
+        (self.logs / "1_yosys_full.log").write_bytes(b"5. Executing SLANG frontend.\ndds.sv:12:5: error: \xff\n")
+        code, out = synth_log(self.logs)
+        self.assertEqual(code, 2, out)
+        self.assertIn(f"{self.logs / '1_yosys_full.log'} line 2: synthesis log is not UTF-8 text "
+                      "(byte 0xff at column 21)", out)
+        self.assertNotIn("Traceback", out)
+
+
+class RealSynthesis(unittest.TestCase):
+    """make block-synth through the OpenROAD flow scripts under FLOW_HOME, on a copy of the RTL
+    with a syntax error planted on line 12 of dds.sv"""
+
+    LINE = 12
+
+    def test_planted_syntax_error_is_named(self):
+        flow_home = os.environ.get("FLOW_HOME")
+        self.assertTrue(flow_home, "FLOW_HOME is not set, so the real synthesis cannot run")
+        folder = tempfile.TemporaryDirectory(prefix="avrow-real-synth-")
+        self.addCleanup(folder.cleanup)
+        tmp = Path(folder.name).resolve()
+        rtl = tmp / "rtl"
+        rtl.mkdir()
+        for source in sorted((ROOT / "block" / "dds" / "rtl").glob("*.sv")):
+            shutil.copy(source, rtl)
+        planted = rtl / "dds.sv"
+        lines = planted.read_text().split("\n")
+        self.assertTrue(lines[self.LINE - 1].strip().startswith("logic "), lines[self.LINE - 1])
+        lines[self.LINE - 1] = lines[self.LINE - 1].replace(";", " oops;")
+        planted.write_text("\n".join(lines))
+
+        env = {key: value for key, value in os.environ.items()
+               if not key.startswith(("MAKE", "MFLAGS", "AVROW_", "GNUMAKEFLAGS"))}
+        sources = " ".join(str(path) for path in sorted(rtl.glob("*.sv")))
+        command = ["make", "--no-print-directory", "-C", str(ROOT), "block-synth", f"BUILD={tmp / 'build'}",
+                   f"PYTHON={sys.executable}", f"VERILOG_FILES={sources}"]
+        result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
+        out = result.stdout + result.stderr
+        self.assertNotEqual(result.returncode, 0, out)
+        self.assertIn(f"{planted} line {self.LINE}, column ", out)
+        self.assertFalse((tmp / "build" / "dds" / "synth.v").exists())
 
 
 if __name__ == "__main__":

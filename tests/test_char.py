@@ -397,9 +397,10 @@ def imported(path):
 
 class Layers(unittest.TestCase):
     def test_one_import_direction(self):
-        self.assertFalse(imported(ROOT / "char" / "characterise.py") & {"datasheet", "cell", "specify"})
-        self.assertFalse(imported(ROOT / "char" / "datasheet.py") & {"cell"})
-        self.assertTrue({"characterise", "datasheet"} <= imported(ROOT / "char" / "cell.py"))
+        self.assertFalse(imported(ROOT / "char" / "characterise.py") & {"datasheet", "cell", "specify", "figures"})
+        self.assertFalse(imported(ROOT / "char" / "datasheet.py") & {"cell", "figures"})
+        self.assertFalse(imported(ROOT / "char" / "figures.py") & {"cell", "datasheet"})
+        self.assertTrue({"characterise", "datasheet", "figures"} <= imported(ROOT / "char" / "cell.py"))
 
     def test_cell_command_refuses_an_unknown_corner(self):
         result = subprocess.run([sys.executable, str(ROOT / "char" / "cell.py"), "corners", "nokit"],

@@ -1,6 +1,6 @@
 # Sourced before global routing, ahead of the decaps. Each input port gets an av_antenna_2 on its
 # net, placed on the free sites nearest the port's first sink: the input buffer, or for the
-# clock the root of its tree.
+# clock the root of its tree. An input that reaches no instance gets none and is named in the log.
 
 set block [ord::get_db_block]
 set master [[ord::get_db] findMaster av_antenna_2]
@@ -50,9 +50,13 @@ foreach bterm [lsort -command { apply { {a b} { string compare [$a getName] [$b 
     continue
   }
   set net [$bterm getNet]
-  set sinks [lsort -command { apply { {a b} { string compare [[$a getInst] getName] [[$b getInst] getName] } } } [$net getITerms]]
+  set sinks {}
+  if { $net != "NULL" } {
+    set sinks [lsort -command { apply { {a b} { string compare [[$a getInst] getName] [[$b getInst] getName] } } } [$net getITerms]]
+  }
   if { $sinks == {} } {
-    error "insert_antennas: input [$bterm getName] reaches no instance"
+    puts "insert_antennas: input [$bterm getName] reaches no instance, no antenna"
+    continue
   }
   set sink [[lindex $sinks 0] getInst]
   set box [$sink getBBox]

@@ -1,4 +1,4 @@
-use crate::{bounds, connected, frame, half_up, psd_area, spacing, Cell, Error, Layer, Pin, Rect};
+use crate::{bounds, connected, frame, half_up, psd_area, spacing, Cell, Device, Error, Layer, Pin, Rect};
 use avrow_stick::Direction;
 use avrow_tech::{nm, Tech};
 
@@ -97,6 +97,29 @@ fn merge_tabs(tech: &Tech, mut tabs: Vec<Rect>) -> Vec<Rect> {
 /// The decap: an n-channel gate on VDD over diffusion on VSS and a p-channel gate on VSS over
 /// diffusion on VDD, each gate as long as the cell allows. Each gate reaches the far rail
 /// through a poly riser at one end of the cell, so Metal1 stays next to the rails.
+/// One device line for each finger length, its fingers as m, with the gate on one rail and
+/// source, drain and bulk on the other.
+fn schematic(prefix: &str, model: &str, gate: &str, rail: &str, w: i64, gates: &[(i64, i64)]) -> Vec<Device> {
+    let mut lengths: Vec<i64> = gates.iter().map(|(x0, x1)| x1 - x0).collect();
+    lengths.sort();
+    lengths.dedup();
+    lengths
+        .iter()
+        .enumerate()
+        .map(|(index, &l)| Device::Mos {
+            name: format!("{}{}", prefix, index),
+            model: model.into(),
+            drain: rail.into(),
+            gate: gate.into(),
+            source: rail.into(),
+            bulk: rail.into(),
+            w,
+            l,
+            m: gates.iter().filter(|(x0, x1)| x1 - x0 == l).count() as u32,
+        })
+        .collect()
+}
+
 pub fn draw_decap(tech: &Tech, sites: u32) -> Result<Cell, Error> {
     crate::in_range("av_decap", sites, &DECAP_SITES)?;
     let name = format!("av_decap_{}", sites);
@@ -150,6 +173,9 @@ pub fn draw_decap(tech: &Tech, sites: u32) -> Result<Cell, Error> {
     };
     let n_gates = fingers(nmos.x0, nmos.x1, end, column, n_count);
     let p_gates = fingers(pmos.x0, pmos.x1, end, column, p_count);
+    let mut devices = schematic("MN", "sg13_lv_nmos", "VDD", "VSS", widths.0, &n_gates);
+    devices.extend(schematic("MP", "sg13_lv_pmos", "VSS", "VDD", widths.1, &p_gates));
+    cell.devices = Some(devices);
     cell.add(Layer::Activ, nmos);
     cell.add(Layer::Activ, pmos);
     let mut vdd = Vec::new();

@@ -1,4 +1,4 @@
-use crate::{connected, contact_row, frame, half_up, spacing, AccessPoint, Cell, Error, Layer, Pin, Rect};
+use crate::{connected, contact_row, frame, half_up, spacing, AccessPoint, Cell, Device, Error, Layer, Pin, Rect};
 use avrow_stick::Direction;
 use avrow_tech::{nm, um, Tech};
 
@@ -131,6 +131,14 @@ pub fn draw_antenna(tech: &Tech, size: Option<Diode>) -> Result<Cell, Error> {
     let active = Rect::new(x0, y0, x0 + diode.w, y0 + diode.l);
     cell.add(Layer::Activ, active);
     cell.add(Layer::RecogDiode, active.grown(RECOG_OVERHANG));
+    cell.devices = Some(vec![Device::Diode {
+        name: "D0".into(),
+        model: "dantenna".into(),
+        anode: "VSS".into(),
+        cathode: "A".into(),
+        w: diode.w,
+        l: diode.l,
+    }]);
 
     // contacts keep their Metal1 M1.e from the rail, which is wide and runs alongside
     let contact = tech.rule("Cnt.a");

@@ -140,6 +140,30 @@ pub struct Pin {
     pub direction: Direction,
 }
 
+/// A device of a generated cell's schematic, sizes in nm.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Device {
+    Mos {
+        name: String,
+        model: String,
+        drain: String,
+        gate: String,
+        source: String,
+        bulk: String,
+        w: i64,
+        l: i64,
+        m: u32,
+    },
+    Diode {
+        name: String,
+        model: String,
+        anode: String,
+        cathode: String,
+        w: i64,
+        l: i64,
+    },
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Cell {
     pub name: String,
@@ -148,13 +172,25 @@ pub struct Cell {
     pub pins: Vec<Pin>,
     pub shapes: Vec<Shape>,
     pub labels: Vec<Label>,
+    /// The schematic that a generator draws from its parameters; None for a cell whose
+    /// schematic is written by hand.
+    pub devices: Option<Vec<Device>>,
     /// Distinct points only: added through `add_access`, read through `access`.
     access: Vec<AccessPoint>,
 }
 
 impl Cell {
     pub fn new(name: &str, width: i64, height: i64) -> Cell {
-        Cell { name: name.into(), width, height, pins: vec![], shapes: vec![], labels: vec![], access: vec![] }
+        Cell {
+            name: name.into(),
+            width,
+            height,
+            pins: vec![],
+            shapes: vec![],
+            labels: vec![],
+            devices: None,
+            access: vec![],
+        }
     }
 
     /// Adds an access point unless the pin has one at that place already, so each point counts once.

@@ -7,10 +7,7 @@ pub(crate) fn tech() -> Tech {
 }
 
 fn stick(name: &str) -> Stick {
-    avrow_stick::read(
-        &Path::new(env!("CARGO_MANIFEST_DIR")).join("../../cells").join(name).join(format!("{}.sym", name)),
-    )
-    .unwrap()
+    avrow_stick::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("../../cells").join(format!("{}.sym", name))).unwrap()
 }
 
 #[test]

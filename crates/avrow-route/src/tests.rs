@@ -7,10 +7,7 @@ fn tech() -> Tech {
 }
 
 fn stick(name: &str) -> Stick {
-    avrow_stick::read(
-        &Path::new(env!("CARGO_MANIFEST_DIR")).join("../../cells").join(name).join(format!("{}.sym", name)),
-    )
-    .unwrap()
+    avrow_stick::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("../../cells").join(format!("{}.sym", name))).unwrap()
 }
 
 const CELLS: [&str; 3] = ["av_tiehi", "av_tielo", "av_spare_x2n2"];

@@ -62,7 +62,7 @@ pub fn draw_sized(
         if sites.is_some() {
             return Err(format!("{} has a fixed width; --sites is for generated cells", name));
         }
-        let cell = routed(tech, &cells.join(name).join(format!("{}.sym", name)), Some(name))?;
+        let cell = routed(tech, &cells.join(format!("{}.sym", name)), Some(name))?;
         Ok(Drawn { cell, role: role(name), command: format!("avrow cell {}", kind) })
     };
     match kind {
@@ -140,6 +140,9 @@ impl Output {
             (self.folder.join(format!("{}.gds", name)), gds),
             (self.folder.join(format!("{}.lef", name)), lef.into_bytes()),
         ];
+        if let Some(schematic) = avrow_views::cdl(&drawn.cell, &drawn.command) {
+            files.push((self.folder.join(format!("{}.cdl", name)), schematic.into_bytes()));
+        }
         // write_set refuses a report that is one of the views
         if let Some(path) = &self.report {
             files.push((path.clone(), access_report(&drawn.cell).into_bytes()));
@@ -170,6 +173,34 @@ mod tests {
         assert!(report.contains("pin av_probe A 2\n"), "{}", report);
         assert!(report.contains("pin av_probe B 1\n"), "{}", report);
         assert_eq!(report.matches("point av_probe A 0.960 2.520").count(), 1, "{}", report);
+    }
+
+    /// Device lines of a CDL, comments and blank lines left out.
+    fn devices(text: &str) -> Vec<String> {
+        text.lines()
+            .filter(|l| l.starts_with(['M', 'D']))
+            .map(|l| l.split_whitespace().collect::<Vec<_>>().join(" "))
+            .collect()
+    }
+
+    /// The generated schematics of the library's decaps and antenna diode hold the devices of
+    /// the hand-written CDL that signoff's lvs judges the layouts against.
+    #[test]
+    fn generated_schematics_follow_the_library_cdl() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let tech = Tech::load(&root.join("tech/sg13g2.toml")).unwrap();
+        for (kind, sites) in [("decap", Some(6)), ("decap", Some(12)), ("decap", Some(24)), ("antenna", None)] {
+            let drawn = draw(&tech, kind, sites, false, &root.join("cells")).unwrap();
+            let name = &drawn.cell.name;
+            let generated = avrow_views::cdl(&drawn.cell, &drawn.command).unwrap();
+            let hand = std::fs::read_to_string(root.join("cells").join(name).join(format!("{}.cdl", name))).unwrap();
+            assert_eq!(devices(&generated), devices(&hand), "{}", name);
+            assert!(generated.contains(&format!(".SUBCKT {} ", name)), "{}", generated);
+        }
+        for kind in ["tap", "tiehi", "spare"] {
+            let drawn = draw(&tech, kind, None, false, &root.join("cells")).unwrap();
+            assert!(avrow_views::cdl(&drawn.cell, &drawn.command).is_none(), "{}", kind);
+        }
     }
 
     /// The spare's gate areas against W times L summed from its CDL: 0.64 and 1.00 um wide

@@ -75,7 +75,7 @@ Draws one cell and writes <cell>.gds and <cell>.lef into DIR, making DIR if need
                    av_antenna_<N>_w<W>_l<L> with p for the point and at least two decimals
                    (av_antenna_4_w1p20_l0p80); each size is on the 5 nm grid and at least
                    {} um, and L no more than the row holds below its NWell
-  tiehi, tielo     av_tiehi and av_tielo, drawn from cells/<cell>/<cell>.sym; fixed width
+  tiehi, tielo     av_tiehi and av_tielo, drawn from cells/<cell>.sym; fixed width
   spare            av_spare_x2n2, the spare XOR2, NAND2 and tie-low; fixed width
   -o DIR           the folder for the views
   --tech FILE      the template (default: tech/sg13g2.toml, relative to the working folder)
@@ -282,7 +282,7 @@ fn cell(mut options: Options) -> Result<(), String> {
     output.write(&drawn)?;
     match corner {
         None => Ok(()),
-        Some(corner) => characteriser.cell(&drawn.cell.name, &corner, &folder),
+        Some(corner) => characteriser.cell(&drawn.cell.name, &corner, &folder, &drawn.command),
     }
 }
 
@@ -321,9 +321,10 @@ impl Characteriser {
         }
     }
 
-    fn cell(&self, cell: &str, corner: &str, folder: &std::path::Path) -> Result<(), String> {
+    fn cell(&self, cell: &str, corner: &str, folder: &std::path::Path, command: &str) -> Result<(), String> {
         let folder = folder.to_string_lossy().to_string();
-        self.python(&["cell", "--cell", cell, "--corner", corner, "--dir", &folder]).map(|_| ())
+        let run = format!("{} --corner {}", command, corner);
+        self.python(&["cell", "--cell", cell, "--corner", corner, "--dir", &folder, "--run", &run]).map(|_| ())
     }
 }
 

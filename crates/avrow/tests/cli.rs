@@ -61,6 +61,7 @@ fn draws_each_cell() {
     assert_eq!(
         listing(&out),
         [
+            "av_decap_12.cdl",
             "av_decap_12.gds",
             "av_decap_12.lef",
             "av_spare_x2n2.gds",
@@ -129,12 +130,16 @@ fn draws_the_antenna() {
         listing(&out),
         [
             "av_antenna_2.access",
+            "av_antenna_2.cdl",
             "av_antenna_2.gds",
             "av_antenna_2.lef",
+            "av_antenna_3_w1p20_l0p80.cdl",
             "av_antenna_3_w1p20_l0p80.gds",
             "av_antenna_3_w1p20_l0p80.lef"
         ]
     );
+    let schematic = std::fs::read_to_string(out.join("av_antenna_3_w1p20_l0p80.cdl")).unwrap();
+    assert!(schematic.contains("\nD0 VSS A dantenna w=1.20u l=0.80u\n"), "{}", schematic);
 }
 
 #[test]
@@ -275,7 +280,7 @@ fn folder_in_a_views_place_writes_nothing() {
 fn route_reports_every_pin() {
     let out = scratch("route");
     let report = out.join("access.txt");
-    let sym = root().join("cells/av_spare_x2n2/av_spare_x2n2.sym");
+    let sym = root().join("cells/av_spare_x2n2.sym");
     let (ok, err) = avrow(&["route", sym.to_str().unwrap(), "--grid", "m1m2", "--report", report.to_str().unwrap()]);
     assert!(ok, "{}", err);
     let text = std::fs::read_to_string(&report).unwrap();
@@ -301,17 +306,20 @@ fn route_refuses_bad_input_and_writes_nothing() {
     let out = scratch("route_bad");
     let report = out.join("access.txt");
     let report = report.to_str().unwrap();
-    let spare = root().join("cells/av_spare_x2n2/av_spare_x2n2.sym");
+    let spare = root().join("cells/av_spare_x2n2.sym");
     let spare = spare.to_str().unwrap();
     let walled = root().join("tests/cases/walled_net/av_walled.sym");
-    let garbled = root().join("tests/cases/garbled_sym/av_tiehi/av_tiehi.sym");
+    let garbled = root().join("tests/cases/garbled_sym/av_tiehi.sym");
     let cases: Vec<(Vec<&str>, &str)> = vec![
         (vec!["route", walled.to_str().unwrap(), "--grid", "m1m2", "--report", report], "cannot be connected"),
         (vec!["route", garbled.to_str().unwrap(), "--grid", "m1m2", "--report", report], "av_tiehi.sym:5:"),
         (vec!["route", spare, "--grid", "m2m3", "--report", report], "only m1m2"),
         (vec!["route", spare, "--report", report], "needs --grid"),
         (vec!["route", spare, "--grid", "m1m2"], "needs --report"),
-        (vec!["route", "tests/cases/no_such.sym", "--grid", "m1m2", "--report", report], "cannot read"),
+        (
+            vec!["route", "tests/cases/no_such.sym", "--grid", "m1m2", "--report", report],
+            "cannot read tests/cases/no_such.sym",
+        ),
     ];
     refused_writing_nothing(&cases, &out);
 }

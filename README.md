@@ -20,7 +20,7 @@ The tool is `target/release/avrow`. Run it from the repository root: its default
 
 The project needs the machine's `signoff` command. `signoff run signoff/avrow.toml` judges the library: DRC and abutment in the kit's KLayout deck, LVS, extraction, the LEF, originality against the kit's cells, and the specification's limits in `signoff/avrow.limits.toml`. `signoff run signoff/dds.toml` judges the DDS proving block (`block/dds/README.md`) from its RTL, testbench, synthesis and routed layout, with the limits of `signoff/dds.limits.toml`, and the library's own run takes the same routed block as the proof that every drawn cell places, routes and passes the kit's DRC and LVS. Only the last line decides. A library or block is signed off only when that line reads SIGNOFF PASS. Every item that does not pass yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-Eight checks of the project's own stand where signoff cannot judge. The first six are run by `make test`, the last two by `make access` and `make blocklvs` after `make block`.
+Nine checks of the project's own stand where signoff cannot judge. The first six are run by `make test`, the next two by `make access` and `make blocklvs` after `make block`, and the last by `make stretchcheck` after the library's sign-off.
 
 | check | why signoff does not serve | what it does |
 |---|---|---|
@@ -32,6 +32,7 @@ Eight checks of the project's own stand where signoff cannot judge. The first si
 | decap frequency, `make decapfreq` | its decap_ac bench reads the capacitance at 1 MHz, and nothing in it measures how much a decap keeps at clock frequencies | simulates each decap and sg13g2_decap_8 at 1 MHz and 1 GHz on the extracted netlists, with every channel in 8 segments and in the kit's RF mode, and fails when a decap keeps less than 90% in either form without a `decapfreq:<cell>` row in `signoff/pending`, when the two forms differ by more than 15 points, or when the segmented loss is more than twice or less than half a hand estimate (`cells/av_decap_12/README.md`) |
 | block pin access, `make access` | it does not count access points, and OpenROAD falls back to points off the tracks (review rows DR1 and DR3) | runs `pin_access` on a copy of the routed DDS block with a temporary net on every pin that has none, and fails when a signal pin of an avrow cell has fewer than two points on both grids and `signoff/pending` does not list it, or when a drawn cell has no instance or a spare input no net |
 | block LVS, `make blocklvs` | its LVS reads the tap devices as wires, so it cannot see a tap that the kit's deck extracts wrongly (review row DR19) | writes the routed DDS block's netlist with OpenROAD's `write_cdl` and the kit's and avrow's CDL, labels the block's ports in a copy of its GDS, runs the kit's KLayout LVS deck on the copy, and fails unless the deck prints its match line |
+| stretch rows, `make stretchcheck` | it prints a missed stretch row and gates nothing on it (review row DR28) | reads the `report.json` of the library's last signoff run and fails when a missed stretch row has no `stretch:<row>` line in `signoff/pending` stating the worst value and corner of that run, when a listed row is met, or when the report, the limits or the list is missing or does not parse |
 
 signoff's LVS reads the kit's `ntap1` and `ptap1` as wires, so it cannot show whether a tap is extracted as the kit's deck extracts it. The tap check (`make tapcheck`, `checks/tap_check.py`) runs the kit's own KLayout LVS deck on the labelled tap against `cells/av_tap/av_tap_labelled.cdl` and fails unless both devices are extracted and the netlists match. The block LVS check (`make blocklvs`, `checks/block_lvs.py`) runs the same deck on the whole routed DDS block, where the library's av_tap must come out as wires. The planted faults are patches under `tests/faults`, each a `[[fault]]` that signoff applies to a copy of the project. Those below belong to `signoff/avrow.toml`, and the DDS block's own are described in its README.
 
@@ -113,7 +114,7 @@ The figures are those of `make antennacheck` on the cells of `make cells` (2026-
 
 ## Layout
 
-A fixed cell is described by its stick layout, `cells/<cell>/<cell>.sym`. It gives the cell's width in sites, its ports, the centres of its poly columns and its diffusion rows. A row lists terminals and gates in turn from left to right, its gates on consecutive columns.
+A fixed cell is described by its stick layout, `cells/<cell>.sym`, beside the folder `cells/<cell>/` that holds its schematic, Verilog model and notes. It gives the cell's width in sites, its ports, the centres of its poly columns and its diffusion rows. A row lists terminals and gates in turn from left to right, its gates on consecutive columns.
 
 ```
 columns 0.72
@@ -143,14 +144,18 @@ avrow cell tap [--sites N] [--labelled] -o DIR [--report FILE] [--corner C]
 avrow cell decap --sites N -o DIR [--report FILE] [--corner C]
 avrow cell antenna [--w W --l L] -o DIR [--report FILE] [--corner C]
 avrow cell tiehi|tielo|spare -o DIR [--report FILE] [--corner C]
-avrow route cells/av_spare_x2n2/av_spare_x2n2.sym --grid m1m2 --report build/access.txt [-o DIR]
+avrow route cells/av_spare_x2n2.sym --grid m1m2 --report build/access.txt [-o DIR]
 avrow cell --help
 avrow route --help
 ```
 
-`avrow cell` writes `<cell>.gds` and `<cell>.lef` into DIR, making DIR if needed, and `--report FILE` the access report: a line for the cell and its size, one line per distinct access point (cell, pin, x and y in um, Metal1 and Metal2 track) and one per signal pin with its count. `--sites` sets the tap's width, 2 or 3 sites, and the decap's, 5 to 45 sites, and the ties and the spare have a fixed width. `--labelled` draws av_tap_labelled, the tap with the kit's recognition texts (see Tap). `avrow cell antenna` draws av_antenna_2, and with `--w W --l L` (um) a `dantenna` of that size in the fewest sites that hold it, named `av_antenna_<sites>_w<W>_l<L>`. `avrow route` places and routes any stick layout and writes its report, and with `-o` its views. An unknown cell, a site count out of range, a diode size outside the kit's range or one that 45 sites cannot hold, a `.sym` that does not parse, a net that cannot be connected, a pin with fewer than two access points, an input that drives no gate or an output that contacts no diffusion, a report path that names one of the views or lies in a folder that does not exist, or a view whose place holds a folder stops the tool with an error. The views and the report are first written into a private temporary folder beside their targets and moved into place together under a lock on the folder, so a run leaves its whole set or nothing, and two runs into one folder leave a matching set from one of them. A run that is killed leaves its private folder, `.avrow-<pid>-<n>`, behind. At its start, under the same lock, each run removes every such folder in its target folders whose process no longer exists, and leaves alone those of live processes, which may be writing. What it cannot remove, or an entry of that name that is not a folder, it names on standard error and goes on.
+`avrow cell` writes `<cell>.gds` and `<cell>.lef` into DIR, making DIR if needed, and `--report FILE` the access report: a line for the cell and its size, one line per distinct access point (cell, pin, x and y in um, Metal1 and Metal2 track) and one per signal pin with its count. `--sites` sets the tap's width, 2 or 3 sites, and the decap's, 5 to 45 sites, and the ties and the spare have a fixed width. `--labelled` draws av_tap_labelled, the tap with the kit's recognition texts (see Tap). `avrow cell antenna` draws av_antenna_2, and with `--w W --l L` (um) a `dantenna` of that size in the fewest sites that hold it, named `av_antenna_<sites>_w<W>_l<L>`. `avrow route` places and routes any stick layout and writes its report, and with `-o` its views. A decap and an antenna diode also get `<cell>.cdl`, the schematic of the devices that the generator drew, in the form of the kit's CDL. For av_decap_6, av_decap_12, av_decap_24 and av_antenna_2 a test holds it to the hand-written CDL in `cells/`, which signoff's lvs reads, and for other sizes it is the schematic that the characterisation extracts against. An unknown cell, a site count out of range, a diode size outside the kit's range or one that 45 sites cannot hold, a `.sym` that does not parse, a net that cannot be connected, a pin with fewer than two access points, an input that drives no gate or an output that contacts no diffusion, a report path that names one of the views or lies in a folder that does not exist, or a view whose place holds a folder stops the tool with an error. The views and the report are first written into a private temporary folder beside their targets and moved into place together under a lock on the folder, so a run leaves its whole set or nothing, and two runs into one folder leave a matching set from one of them. A run that is killed leaves its private folder, `.avrow-<pid>-<n>`, behind. At its start, under the same lock, each run removes every such folder in its target folders whose process no longer exists, and leaves alone those of live processes, which may be writing. What it cannot remove, or an entry of that name that is not a folder, it names on standard error and goes on.
 
-`--corner C` then characterises the drawn cell (see Characterisation). The corner is checked before anything is drawn. A characterisation that fails after drawing leaves the views in DIR, writes no Liberty or datasheet, and keeps its runs in `DIR/.char-<cell>-<corner>` for their logs. Only cells listed in `signoff/avrow.toml` can be characterised, because signoff extracts them.
+`--corner C` then characterises the drawn cell (see Characterisation) and writes `<cell>_<corner>.lib` and the datasheet `<cell>.md` into DIR. The corner is checked before anything is drawn. A cell of `signoff/avrow.toml` is extracted by `signoff extract` with that configuration. A decap or antenna diode of another size is extracted with a configuration of its own, written into the run folder, against the `<cell>.cdl` drawn beside it, and takes the cell table's entry of the library cell of its kind (for a decap, the nearest in width) without the specification's rows. Taps of other widths have no schematic and cannot be characterised.
+
+The datasheet gives the figures that the specification states for the cell's kind, measured at corner C on the extracted netlist in a run of their own (`char/figures.py`, one ngspice thread). A decap's are its capacitance at 1 MHz from an AC run with 1 V on its supply, its capacitance per um2, its leakage and its leakage per fF, as the decap_ac bench measures them. A tie's are its level with 10 uA drawn from L_HI or driven into L_LO, the drop from its rail and its leakage, as the tie_dc bench measures them. Other cells have no such figure, and the spare's sheet says that no bench was run for it. `tests/test_cell_figures.py` holds the sheets of av_decap_12, av_tiehi and av_tielo within 2% of the benches of `signoff sim` at the typical corner, and the sheet of av_decap_17, a width that the library does not ship, within 5% of the hand estimate of `cells/av_decap_12/README.md` taken on its drawn gates. In the run of 2026-12-20 av_decap_17 read 138.0 fF against 134.2 fF by hand, and av_decap_12 88.79 fF against the bench's 88.79 fF.
+
+A characterisation that fails after drawing, for example on a machine without ngspice, leaves the views in DIR, writes no Liberty or datasheet, and keeps its runs in `DIR/.char-<cell>-<corner>` for their logs.
 
 `avrow tech` stops, naming the file, on a kit file that is missing or cut short: a LEF file must end with `END LIBRARY`, and the GDS must run whole to its end-of-library record and, where it pads, to the end of a 2048-byte block.
 
@@ -181,7 +186,7 @@ The transient runs use gear integration with a truncation-error limit of 0.15, b
 
 The spare's Verilog model `cells/av_spare_x2n2/av_spare_x2n2.v` carries a `specify` block that `char/specify.py` writes from the typical Liberty, each delay taken at the table point of 96.6 ps and 23.4 fF, with a plain path for each unconditional arc beside the conditional paths. A test fails when the committed block differs from the committed Liberty. Without the unconditional arcs, OpenSTA's `write_sdf` gives X only COND IOPATHs, and Icarus 13 drops these (it says so only under `-sdf-verbose`), so X kept the model's typical delays of 180 to 253 ps at the slow corner (`make sdfcheck` on a copy of the slow Liberty without them, 2026-12-20). With them, every edge of X and Y lands within 1 ps of its annotation. Icarus applies a plain IOPATH to the conditional paths as well, so in Icarus the model's plain path changes nothing: the check passes on a copy of the model without it, and unannotated runs of both copies give the same delays. The plain path is there for simulators that match IOPATH entries to paths exactly, none of which is on this machine. `write_sdf` leaves the typical value of each triple empty, and Icarus with its default typical delays then prints `Chosen value not defined` and annotates nothing, so compile with `iverilog -Tmax` (or `-Tmin`).
 
-`avrow cell KIND -o DIR --corner C` draws the cell, then runs `char/cell.py`, which extracts it from DIR with `signoff extract`, characterises it at corner C and writes `<cell>_<corner>.lib` and the datasheet `<cell>.md` into DIR. `char/cell.py` sits above the characteriser (`char/characterise.py`) and the datasheet writer (`char/datasheet.py`). The datasheet writer reads LEF and the cell table through the characteriser, and the characteriser imports neither, which a test confirms.
+`avrow cell KIND -o DIR --corner C` draws the cell, then runs `char/cell.py`, which extracts it from DIR with `signoff extract`, characterises it at corner C and writes `<cell>_<corner>.lib` and the datasheet `<cell>.md` into DIR. `char/cell.py` sits above the characteriser (`char/characterise.py`), the datasheet writer (`char/datasheet.py`) and the runs of the stated figures (`char/figures.py`). The datasheet writer reads LEF and the cell table through the characteriser, and the characteriser imports neither, which a test confirms.
 
 The characteriser's tests (`tests/test_char.py`) run it on stand-ins whose figures are known by hand: an output driven through 2.5 kohm up and 5 kohm down, so a swapped edge reads twice or half the delay, with 3 fF and 2 fF on the inputs, a tie whose leakage is a resistor's, and an antenna cell with 4 fF on A and one with the cell's own diode, held within 5% of the hand figure from the kit's diode model (see `cells/av_antenna_2/README.md`). The leakage of the ties and the decap, which signoff does not simulate again because they have no arcs, is compared with the leakage that the tie_dc and decap_ac benches print. One test runs a ring oscillator through the characteriser's ngspice call and fails when the CPU time exceeds 1.25 times the wall time. With `set num_threads=2` in its place, the same test measured 10.0 s of CPU in 5.1 s.
 
@@ -233,7 +238,7 @@ The ratios divide our cell's figure by the kit cell's. The tie levels and the ca
 | | | slow | 100.01 | 86.16 | 1.161 |
 | | | fast | 50.08 | 44.81 | 1.118 |
 
-The corners are typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. The tie and spare figures are those of `signoff run signoff/avrow.toml --only spec -v` (signoff 1.6c, 2026-12-19), and `signoff sim signoff/avrow.toml BENCH --corner CORNER` gave the same at each corner on that date. The decap figures are those of `signoff run signoff/avrow.toml` (signoff 1.6c, 2026-12-20) on the decaps whose fingers are chosen for 1 GHz. Every row of these benches was met at every corner. The two stretch rows of av_decap_12 were missed, its density over the kit's at 1.45 against 1.5 and its leakage per fF at 1.03 to 1.04 times the kit's against 1.0, because its fingers now trade capacitance at 1 MHz for capacitance at 1 GHz (review row DR25).
+The corners are typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. The tie and spare figures are those of `signoff run signoff/avrow.toml --only spec -v` (signoff 1.6c, 2026-12-19), and `signoff sim signoff/avrow.toml BENCH --corner CORNER` gave the same at each corner on that date. The decap figures are those of `signoff run signoff/avrow.toml` (signoff 1.6c, 2026-12-20) on the decaps whose fingers are chosen for 1 GHz. Every row of these benches was met at every corner. The two stretch rows of av_decap_12 were missed, its density over the kit's at 1.45 against 1.5 and its leakage per fF at 1.03 to 1.04 times the kit's against 1.0, because its fingers now trade capacitance at 1 MHz for capacitance at 1 GHz (review row DR25). Both stand in `signoff/pending` under `stretch:decap12_density_stretch` and `stretch:decap12_leak_per_ff_stretch` with the worst value, 1.448 and 1.041 at the slow corner (`signoff run signoff/avrow.toml`, 2026-12-20), and `make stretchcheck` holds the rows to each run.
 
 The kit's figures check the method. Its ties drop 17, 25 and 11 mV and rise 8, 12 and 6 mV at the typical, slow and fast corners. sg13g2_decap_8 reads 35.7, 34.1 and 37.0 fF, against 35.5 fF at the typical corner from its schematic alone, because its extracted netlist includes the wiring.
 
@@ -245,7 +250,7 @@ The proving block is the front end of a ROM-less DDS in `block/dds/`, whose READ
 
 One run at a time writes the block of a BUILD folder. `make block` and `make block-synth` hold an exclusive kernel lock on `$(BUILD)/dds.lock` (`checks/block_lock.py`) for the whole run, and the synthesis that `make block` starts shares it. A second run in the same folder, the `make tiehigh` of `make test` included, stops at once and prints the process ID, start time and command of the run that holds the lock. Every process of the run keeps the lock, so it is released when the last of them ends, however that happens. A `kill -9` of the first `make` alone leaves the flow running and holding the lock, and the message then names the steps still running. The whole run stops with Ctrl-C or a signal to its process group (`kill -- -PID`). The lock file stays in place and means nothing while no process holds it.
 
-`make block` removes `synth.v`, `synth.odb`, `6_final.odb`, `6_final.gds` and `6_final.v` under `$(BUILD)/dds` before any step, and copies each back whole only when the flow has finished, and `make block-synth` treats its two files the same way. A failed or stopped run therefore leaves none of them, and a later `make access`, `make blocklvs` or signoff run fails on a missing file instead of passing on an old block. `make access` removes its report before it reads the database, and it tells a database that OpenROAD cannot read from a crash of its own probe. `make block` and `make block-synth` check that `FLOW_HOME` holds the flow's Makefile. The flow's own logs, reports and results under `$(BUILD)/dds` keep what the failed stage left. Every input file of the project's checks is read as UTF-8, and a bad byte or a line that does not parse stops the check with the file and the line named.
+`make block` and `make block-synth` remove `synth.v`, `synth.odb`, `6_final.odb`, `6_final.gds` and `6_final.v` under `$(BUILD)/dds` before any step, and copy each of their own back whole only when the flow has finished. A failed or stopped run therefore leaves none of them, synthesis alone leaves no routed block beside its new netlist, and a later `make access`, `make blocklvs` or signoff run fails on a missing file instead of passing on an old block. When synthesis fails, both print each error line of the synthesis logs with its file, line and column (`checks/synth_log.py`) before they stop. The flow runs Yosys at `-v 3`, which keeps the front end's messages out of its numbered logs, so the synthesis step writes a full log, `1_yosys_full.log`, beside them. On 2026-12-20 a syntax error planted on line 12 of a copy of `dds.sv` was printed as `dds.sv line 12, column 25: expected ';'` (`tests/test_block_flow.py`, which runs the real synthesis on the copy). `make access` removes its report before it reads the database, and it tells a database that OpenROAD cannot read from a crash of its own probe. `make block` and `make block-synth` check that `FLOW_HOME` holds the flow's Makefile. The flow's own logs, reports and results under `$(BUILD)/dds` keep what the failed stage left. Every input file of the project's checks is read as UTF-8, and a bad byte or a line that does not parse stops the check with the file and the line named.
 
 The block does not use the platform's track file, `make_tracks.tcl` of the flow's ihp-sg13g2 platform. That file gives Metal1 a pitch of 0.48 um and Metal2 one of 0.42 um, the two swapped against the technology LEF and the pins of the kit's cells and of avrow's. On those tracks the block still routes with no violation, but its avrow pins keep at most two on-grid access points and most keep none (the planted fault `dds_platform_tracks`). The block's own file, `block/dds/flow/make_tracks.tcl`, puts Metal1 at y = j * 0.42 um and Metal2 at x = k * 0.48 um and keeps the platform's lines from Metal3 up, and the core's origin lies on both grids.
 

@@ -107,7 +107,7 @@ The netlist places only av_tiehi, so the flow inserts the other avrow cells.
 | av_antenna_2 | `flow/insert_antennas.tcl`, after the clock tree's detailed placement and before global routing, fixed | one for each input port, on the free sites nearest the port's first sink (the input buffer, or for clk the root buffer of its tree) | A on the port's net |
 | av_decap_24, av_decap_12, av_decap_6 | `flow/insert_decaps.tcl`, after the antennas | every gap between placed cells, with four free sites left at each end, filled widest first | VDD, VSS |
 
-The tap distance is the reach of the kit's latch-up rules LU.a and LU.b (20 um). The kit's cells carry their own ties, so the block meets those rules without av_tap. The netlist has no constant 0, so hilomap places no av_tielo. The four free sites beside each decap row leave room for the resizing and buffering that follow global routing. After routing the flow fills the rest of each row with sg13g2_fill_1 and sg13g2_fill_2 only, because decaps placed after routing can break rule M1.b against the wires. Both scripts before global routing are sourced by `flow/pre_global_route.tcl`, the antennas first, so that the decaps fill what is left. Ten antennas sit on the site next to their input buffer and the clock's 6.24 um from its root buffer, the nearest free sites to it.
+The tap distance is the reach of the kit's latch-up rules LU.a and LU.b (20 um). The kit's cells carry their own ties, so the block meets those rules without av_tap. The netlist has no constant 0, so hilomap places no av_tielo. The four free sites beside each decap row leave room for the resizing and buffering that follow global routing. After routing the flow fills the rest of each row with sg13g2_fill_1 and sg13g2_fill_2 only, because decaps placed after routing can break rule M1.b against the wires. Both scripts before global routing are sourced by `flow/pre_global_route.tcl`, the antennas first, so that the decaps fill what is left. Ten antennas sit on the site next to their input buffer and the clock's 6.24 um from its root buffer, the nearest free sites to it. An input port whose net reaches no instance, or that has no net, gets no antenna, and the hook names it in the log (`insert_antennas: input uio_in[6] reaches no instance, no antenna`) and goes on, so a design that leaves inputs unused still reaches global routing (review row DR30). `tests/test_insert_antennas.py` runs the hook in OpenROAD on two small placed designs of the kit's cells, one with three used and three unused inputs and one with none used, and holds the count of diodes, the net on each diode's A pin, the log lines and a clean `check_placement` (2026-12-20). The DDS block uses every input, so its count is unchanged.
 
 `make block` removes the flow's KLayout technology file before the later stages, because the flow writes it only when it is missing, and it lists the LEF that the streaming step reads. A file left from a run with fewer masters streamed every flipped avrow instance one row low (review row DR26).
 

@@ -86,7 +86,7 @@ The specification's figures come from signoff's decap_ac bench, on the extracted
 
 ## Other widths
 
-`avrow cell decap --sites N` draws av_decap_N for N from 5 to 45. Below 5 sites the cell holds less capacitance per um2 than sg13g2_decap_8, and a gap wider than 45 sites takes two cells. A count outside the range stops the tool with an error that names the range, and nothing is written.
+`avrow cell decap --sites N` draws av_decap_N for N from 5 to 45, with its CDL. With `--corner C` its datasheet gives its capacitance at 1 MHz, density and leakage at that corner, measured on its extracted netlist as the decap_ac bench measures them. The hand estimate above, taken on the drawn gates of av_decap_17 (2 n-channel fingers of 0.60 by 3.265 um, 4 p-channel fingers of 1.24 by 1.44 um), gives 191.0 fF before and 134.2 fF after the scaling by sg13g2_decap_8, and its datasheet at the typical corner read 138.0 fF (`tests/test_cell_figures.py`, 2026-12-20). Below 5 sites the cell holds less capacitance per um2 than sg13g2_decap_8, and a gap wider than 45 sites takes two cells. A count outside the range stops the tool with an error that names the range, and nothing is written.
 
 ## Verification
 

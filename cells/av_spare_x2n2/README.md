@@ -1,6 +1,6 @@
 # av_spare_x2n2
 
-av_spare_x2n2 holds three spare functions for metal-only changes: an XOR2 (A, B to X), a NAND2 (C, D to Y) and a tie-low (L_LO). It is 16 sites wide (7.68 x 3.78 um, 29.03 um2), the area of sg13g2_xor2_1, sg13g2_nand2_1 and sg13g2_tielo together. It is drawn by `avrow cell spare` from `av_spare_x2n2.sym`.
+av_spare_x2n2 holds three spare functions for metal-only changes: an XOR2 (A, B to X), a NAND2 (C, D to Y) and a tie-low (L_LO). It is 16 sites wide (7.68 x 3.78 um, 29.03 um2), the area of sg13g2_xor2_1, sg13g2_nand2_1 and sg13g2_tielo together. It is drawn by `avrow cell spare` from `cells/av_spare_x2n2.sym`.
 
 | pin | direction | function |
 |---|---|---|
