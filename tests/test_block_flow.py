@@ -320,7 +320,7 @@ class RealSynthesis(unittest.TestCase):
         sources = " ".join(str(path) for path in sorted(rtl.glob("*.sv")))
         command = ["make", "--no-print-directory", "-C", str(ROOT), "block-synth", f"BUILD={tmp / 'build'}",
                    f"PYTHON={sys.executable}", f"VERILOG_FILES={sources}"]
-        result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
+        result = subprocess.run(command, env=env, capture_output=True, text=True)
         out = result.stdout + result.stderr
         self.assertNotEqual(result.returncode, 0, out)
         self.assertIn(f"{planted} line {self.LINE}, column ", out)

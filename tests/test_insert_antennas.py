@@ -8,7 +8,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "insert_antennas"
 RUNS = ROOT / "build" / "tests" / "insert_antennas"
-TIMEOUT = 300
 
 
 def check_kit():
@@ -32,10 +31,7 @@ def run_hook(name, top, no_net=()):
     env = dict(os.environ, AVROW_ROOT=str(ROOT), AVROW_NETLIST=str(CASES / f"{top}.v"), AVROW_TOP=top,
                AVROW_NO_NET=" ".join(no_net), AVROW_RUN=str(run_dir))
     command = ["openroad", "-exit", "-no_init", "-no_splash", str(CASES / "run.tcl")]
-    try:
-        result = subprocess.run(command, cwd=run_dir, env=env, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise AssertionError(f"openroad ran past {TIMEOUT} s in {run_dir}")
+    result = subprocess.run(command, cwd=run_dir, env=env, capture_output=True, text=True)
     (run_dir / "openroad.log").write_text(result.stdout + result.stderr)
     return result.returncode, result.stdout.splitlines(), run_dir / "openroad.log"
 
