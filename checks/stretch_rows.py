@@ -44,14 +44,19 @@ def measured(path, names):
         raise StretchError(str(error))
     except json.JSONDecodeError as error:
         raise StretchError(f"{path} line {error.lineno}: signoff's report does not parse ({error.msg})")
-    spec = report.get("checks", {}).get("spec") if isinstance(report, dict) else None
+    checks = report.get("checks") if isinstance(report, dict) else None
+    spec = checks.get("spec") if isinstance(checks, dict) else None
     if not isinstance(spec, dict) or not isinstance(spec.get("figures"), dict):
         raise StretchError(f"{path} has no spec check with figures; run signoff on the library first")
     notes = {}
     for note in spec.get("notes", []):
         match = NOTE.match(note) if isinstance(note, str) else None
-        if match:
+        if not match:
+            continue
+        try:
             notes[match.group(1)] = (match.group(2), float(match.group(3)), match.group(4))
+        except ValueError:
+            raise StretchError(f"{path}: cannot read the value of the note '{note}'")
     values = {}
     for name in names:
         figure = spec["figures"].get(f"spec.{name}")

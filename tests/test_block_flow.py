@@ -255,13 +255,13 @@ class SynthLog(unittest.TestCase):
             "5. Executing SLANG frontend.\n"
             "rtl/dds.sv:12:25: error: expected ';'\n"
             "    logic [8:4] fcw_skew oops;\n"
-            "/work/rtl/dds_reset_sync.sv:7:1: error: unknown module 'dffx'\n"
+            "/design/rtl/dds_reset_sync.sv:7:1: error: unknown module 'dffx'\n"
             "Build failed: 2 errors, 0 warnings\n")
         code, out = synth_log(self.logs, "--relative-to", "/flow")
         self.assertEqual(code, 1, out)
         self.assertIn("1_yosys_full.log names 2 synthesis errors:", out)
         self.assertIn("/flow/rtl/dds.sv line 12, column 25: expected ';'", out)
-        self.assertIn("/work/rtl/dds_reset_sync.sv line 7, column 1: unknown module 'dffx'", out)
+        self.assertIn("/design/rtl/dds_reset_sync.sv line 7, column 1: unknown module 'dffx'", out)
 
     def test_log_without_an_error_line(self):
         (self.logs / "1_1_yosys_canonicalize.log").write_text(

@@ -114,12 +114,16 @@ class Check(unittest.TestCase):
     # inputs that cannot be read
     def test_missing_or_garbled_inputs_fail(self):
         no_spec = {"checks": {"drc": {}}}
+        listed_checks = {"checks": [{"spec": {}}]}
+        bad_note = self.report_with("density_stretch", 1.44813, "stretch row density_stretch, missed: 1.4.4 (at least 1.5) at slow_1p08V_125C; 1 outside")
         no_value = self.report_with("leak_stretch", "high")
         cases = [
             (dict(report_path=CASES / "no_such.json"), "cannot read signoff's report"),
             (dict(report_path=CASES / "garbled.json"), "signoff's report does not parse"),
             (dict(report=no_spec), "has no spec check with figures"),
             (dict(report=no_value), "gives no value for the stretch row leak_stretch"),
+            (dict(report=listed_checks), "has no spec check with figures"),
+            (dict(report=bad_note), "cannot read the value of the note"),
             (dict(pending_path=CASES / "no_such_pending"), "cannot read the pending list"),
             (dict(pending_path=CASES / "not_utf8_pending"), "line 2: the pending list is not UTF-8"),
             (dict(limits=CASES / "no_such.toml"), "cannot read the limits"),
