@@ -94,9 +94,6 @@ fn merge_tabs(tech: &Tech, mut tabs: Vec<Rect>) -> Vec<Rect> {
     merged
 }
 
-/// The decap: an n-channel gate on VDD over diffusion on VSS and a p-channel gate on VSS over
-/// diffusion on VDD, each gate as long as the cell allows. Each gate reaches the far rail
-/// through a poly riser at one end of the cell, so Metal1 stays next to the rails.
 /// One device line for each finger length, its fingers as m, with the gate on one rail and
 /// source, drain and bulk on the other.
 fn schematic(prefix: &str, model: &str, gate: &str, rail: &str, w: i64, gates: &[(i64, i64)]) -> Vec<Device> {
@@ -120,6 +117,9 @@ fn schematic(prefix: &str, model: &str, gate: &str, rail: &str, w: i64, gates: &
         .collect()
 }
 
+/// The decap: an n-channel gate on VDD over diffusion on VSS and a p-channel gate on VSS over
+/// diffusion on VDD, each gate as long as the cell allows. Each gate reaches the far rail
+/// through a poly riser at one end of the cell, so Metal1 stays next to the rails.
 pub fn draw_decap(tech: &Tech, sites: u32) -> Result<Cell, Error> {
     crate::in_range("av_decap", sites, &DECAP_SITES)?;
     let name = format!("av_decap_{}", sites);

@@ -60,7 +60,8 @@ fn cell_help() -> String {
     format!(
         "usage:\n  {}
 
-Draws one cell and writes <cell>.gds and <cell>.lef into DIR, making DIR if needed.
+Draws one cell and writes <cell>.gds and <cell>.lef into DIR, making DIR if needed, and for a
+decap or antenna diode also <cell>.cdl, the schematic of the devices drawn.
 
   tap              av_tap, the well tap; --sites N gives its width, {} to {} sites (default {})
   --labelled       draw av_tap_labelled instead, whose texts make the kit's LVS deck extract
@@ -84,7 +85,8 @@ Draws one cell and writes <cell>.gds and <cell>.lef into DIR, making DIR if need
                    with its count; FILE's folder must exist and FILE may not be one of the views
   --corner C       then characterise the cell at corner C (typ, slow, fast or the full name,
                    such as typ_1p20V_25C) with char/cell.py, which extracts it with
-                   signoff, and write <cell>_<corner>.lib and the datasheet <cell>.md into DIR
+                   signoff, and write <cell>_<corner>.lib and the datasheet <cell>.md into DIR;
+                   a cell outside signoff/avrow.toml is extracted against its <cell>.cdl
   --char FILE      the characteriser (default: char/cell.py); $PYTHON runs it
                    (default: python3)
 
