@@ -47,6 +47,15 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# The flow repairs the slow and the fast corner, each with the kit's Liberty and avrow's, which the
+# platform's SLOW_LIB_FILES and FAST_LIB_FILES take from ADDITIONAL_SLOW_LIBS and
+# ADDITIONAL_FAST_LIBS above. Without CORNERS it repairs the typical corner alone, and the fast
+# corner's hold slack is whatever is left over. The hold margin is twice the 25 ps by which the
+# flow's last slack differed from signoff's on a small block, whose extraction takes the kit's
+# minimum RC at the fast corner.
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.05
+
 # timing repair after the tree, with the SDC read again (post_cts.tcl)
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(AVROW_ROOT)/block/dds/flow/post_cts.tcl
