@@ -19,7 +19,7 @@ AVROW := target/release/avrow
 CORNERS ?= typ,slow,fast
 JOBS ?= $(shell nproc)
 
-.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck bench signoff stretchcheck block-synth block access blocklvs tiehigh decapfreq clean
+.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck bench signoff stretchcheck block-synth block sta twin twintable access blocklvs tiehigh decapfreq clean
 
 all: cells liberty
 
@@ -141,7 +141,7 @@ DDS_FLOW = -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/dds/flow/config.mk WORK
 # holder. Every process of the run keeps the lock until it ends, and block's own call of
 # block-synth shares it.
 DDS_LOCK = $(PYTHON) checks/block_lock.py $(BUILD)/dds.lock
-DDS_COPIES = $(addprefix $(BUILD)/dds/,synth.v synth.odb 6_final.odb 6_final.gds 6_final.v)
+DDS_COPIES = $(addprefix $(BUILD)/dds/,synth.v synth.odb 6_final.odb 6_final.gds 6_final.v 6_final.spef)
 FLOW_HOME_CHECK = test -n "$(FLOW_HOME)" || { echo "$(1): FLOW_HOME is not set" >&2; exit 1; }; \
   grep -qs '^clean_synth:' "$(FLOW_HOME)/Makefile" || \
   { echo "$(1): FLOW_HOME ($(FLOW_HOME)) holds no Makefile of the OpenROAD flow scripts (one with a clean_synth target)" >&2; exit 1; }
@@ -188,9 +188,44 @@ block-steps:
 	$(MAKE) $(DDS_FLOW) clean_floorplan clean_place clean_cts clean_route clean_finish
 	rm -f $(BUILD)/dds/objects/ihp-sg13g2/dds/base/klayout.lyt
 	$(MAKE) $(DDS_FLOW) finish
-	for file in 6_final.odb 6_final.gds 6_final.v; do \
+	for file in 6_final.odb 6_final.gds 6_final.v 6_final.spef; do \
 	  cp $(DDS_RESULTS)/$$file $(BUILD)/dds/$$file.part && mv $(BUILD)/dds/$$file.part $(BUILD)/dds/$$file || exit 1; \
 	done
+
+# the same block on the kit's cells alone (block/dds/flow/twin.mk), outputs under build/dds-twin.
+# It runs under a lock of its own, clears every stage and the KLayout technology file as block
+# does, and copies synth.v and the final views back whole at the end only.
+TWIN = $(BUILD)/dds-twin
+TWIN_FLOW = -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/dds/flow/twin.mk WORK_HOME=$(abspath $(TWIN))
+TWIN_LOCK = $(PYTHON) checks/block_lock.py $(BUILD)/dds-twin.lock --under "make twin"
+TWIN_RESULTS = $(TWIN)/results/ihp-sg13g2/dds/base
+TWIN_COPIES = $(addprefix $(TWIN)/,synth.v 6_final.odb 6_final.gds 6_final.v 6_final.spef)
+.PHONY: twin-steps
+twin:
+	@$(TWIN_LOCK) --name twin -- $(MAKE) --no-print-directory twin-steps
+
+twin-steps:
+	@$(TWIN_LOCK) --name $@ --held
+	rm -f $(TWIN_COPIES)
+	@$(call FLOW_HOME_CHECK,twin)
+	$(MAKE) $(TWIN_FLOW) clean_synth clean_floorplan clean_place clean_cts clean_route clean_finish
+	rm -f $(TWIN)/objects/ihp-sg13g2/dds/base/klayout.lyt
+	$(MAKE) $(TWIN_FLOW) finish
+	cp $(TWIN_RESULTS)/1_2_yosys.v $(TWIN)/synth.v.part && mv $(TWIN)/synth.v.part $(TWIN)/synth.v
+	for file in 6_final.odb 6_final.gds 6_final.v 6_final.spef; do \
+	  cp $(TWIN_RESULTS)/$$file $(TWIN)/$$file.part && mv $(TWIN)/$$file.part $(TWIN)/$$file || exit 1; \
+	done
+
+# the block beside its twin from one run, each decap's capacitance from the library's bench on its
+# extracted layout; the README's table must match the fresh one, and the block's own figures
+# signoff's of the same build
+TWIN_SIGNOFF ?= $(BUILD)/signoff/dds/report.json
+twintable:
+	signoff extract signoff/avrow.toml $(DECAPS) sg13g2_decap_8 sg13g2_decap_4 --to $(BUILD)/twin/netlists \
+	  --out $(BUILD)/twin/extract
+	$(PYTHON) block/dds/flow/twin_table.py --block $(BUILD)/dds --twin $(TWIN) --netlists $(BUILD)/twin/netlists \
+	  --sdc block/dds/flow/dds.sdc --run-dir $(BUILD)/twin/runs --out $(BUILD)/twin/twin.md \
+	  --check block/dds/README.md --signoff $(TWIN_SIGNOFF)
 
 # on-grid access points of every avrow signal pin in the routed block, and a count of every drawn
 # avrow master there; block/dds/access.txt is a copy of the report
@@ -204,8 +239,15 @@ blocklvs:
 	$(PYTHON) checks/block_lvs.py --odb $(BUILD)/dds/6_final.odb --gds $(BUILD)/dds/6_final.gds \
 	  $(foreach cell,$(CELLS),--cdl cells/$(cell)/$(cell).cdl) --run-dir $(BUILD)/blocklvs
 
+# the routed block's worst slack at the slow corner in OpenSTA, the shortest period that closes
+# and the clock target, that period plus at least 50 ps rounded up to 10 ps
+sta:
+	$(PYTHON) block/dds/flow/clock_target.py --odb $(BUILD)/dds/6_final.odb --spef $(BUILD)/dds/6_final.spef \
+	  --sdc block/dds/flow/dds.sdc --corner slow_1p08V_125C --extra-lib lib/avrow_slow_1p08V_125C.lib \
+	  --run-dir $(BUILD)/sta --target
+
 tiehigh: block-synth
 	$(PYTHON) checks/cell_count.py $(BUILD)/dds/synth.v --require av_tiehi
 
 clean:
-	rm -rf $(BUILD)/cells $(BUILD)/char $(BUILD)/lib $(BUILD)/tapcheck $(BUILD)/antenna $(BUILD)/blocklvs $(BUILD)/tielevel $(BUILD)/sdfcheck $(BUILD)/decapfreq $(BUILD)/tests $(BUILD)/signoff $(BUILD)/dds $(BUILD)/access target
+	rm -rf $(BUILD)/cells $(BUILD)/char $(BUILD)/lib $(BUILD)/tapcheck $(BUILD)/antenna $(BUILD)/blocklvs $(BUILD)/tielevel $(BUILD)/sdfcheck $(BUILD)/decapfreq $(BUILD)/tests $(BUILD)/signoff $(BUILD)/dds $(BUILD)/dds-twin $(BUILD)/twin-tests $(BUILD)/access $(BUILD)/sta $(BUILD)/twin target

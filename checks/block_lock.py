@@ -136,7 +136,9 @@ def main():
     parser.add_argument("--name", default="block", help="the target named in messages")
     parser.add_argument("--held", action="store_true",
                         help="only check that the caller already holds the lock")
-    parser.usage = "%(prog)s LOCK [--name NAME] (--held | -- COMMAND ...)"
+    parser.add_argument("--under", default="make block or make block-synth",
+                        help="the runs that take the lock, named when --held finds it free")
+    parser.usage = "%(prog)s LOCK [--name NAME] [--under RUNS] (--held | -- COMMAND ...)"
     arguments = sys.argv[1:]
     split = arguments.index("--") if "--" in arguments else len(arguments)
     args = parser.parse_args(arguments[:split])
@@ -144,7 +146,7 @@ def main():
 
     if args.held:
         if inherited(args.lock) is None:
-            print(f"{args.name}: runs only under make block or make block-synth, which hold {args.lock}",
+            print(f"{args.name}: runs only under {args.under}, with {args.lock} held",
                   file=sys.stderr)
             return 1
         return 0

@@ -14,7 +14,8 @@ CASES = ROOT / "tests" / "cases" / "block_flow"
 STUB_FLOW = CASES / "flow"
 STUB_BIN = CASES / "bin"
 SYNTH_LOG = ROOT / "checks" / "synth_log.py"
-COPIES = ("synth.v", "synth.odb", "6_final.odb", "6_final.gds", "6_final.v")
+COPIES = ("synth.v", "synth.odb", "6_final.odb", "6_final.gds", "6_final.v", "6_final.spef")
+TWIN_COPIES = ("synth.v", "6_final.odb", "6_final.gds", "6_final.v", "6_final.spef")
 # the error line of the stand-in's full log, its path resolved against the stand-in flow
 STUB_ERROR = f"{ROOT / 'block' / 'dds' / 'rtl' / 'dds.sv'} line 12, column 5: expected ';'"
 # polls of 50 ms for a marker or a reader of the FIFO
@@ -225,6 +226,45 @@ class BlockFlow(unittest.TestCase):
         first.communicate()
         code, out, error = self.make("block")
         self.assertEqual(code, 0, out + error)
+
+    # make twin on the same stand-in, beside the block's copies
+    def plant_twin(self):
+        twin = self.build / "dds-twin"
+        twin.mkdir(parents=True)
+        for name in TWIN_COPIES:
+            (twin / name).write_text("old\n")
+        return twin
+
+    def test_twin_leaves_new_copies_and_the_block_alone(self):
+        self.plant()
+        twin = self.plant_twin()
+        code, out, error = self.make("twin")
+        self.assertEqual(code, 0, out + error)
+        self.assertEqual({name: (twin / name).read_text() for name in TWIN_COPIES},
+                         dict.fromkeys(TWIN_COPIES, "new\n"))
+        self.assertEqual(self.contents(), dict.fromkeys(COPIES, "old\n"))
+
+    def test_failed_twin_leaves_no_copies(self):
+        twin = self.plant_twin()
+        code, _, error = self.make("twin", dict(self.env, AVROW_STUB_FAIL="synth"))
+        self.assertEqual(code, 2, error)
+        self.assertEqual([name for name in TWIN_COPIES if (twin / name).exists()], [])
+
+    def test_twin_without_flow_home_leaves_no_copies(self):
+        twin = self.plant_twin()
+        env = dict(self.env)
+        del env["FLOW_HOME"]
+        code, _, error = self.make("twin", env)
+        self.assertEqual(code, 2)
+        self.assertIn("twin: FLOW_HOME is not set", error)
+        self.assertEqual([name for name in TWIN_COPIES if (twin / name).exists()], [])
+
+    def test_twin_steps_do_not_run_without_the_lock(self):
+        twin = self.plant_twin()
+        code, _, error = self.make("twin-steps")
+        self.assertEqual(code, 2)
+        self.assertIn(f"twin-steps: runs only under make twin, with {self.build / 'dds-twin.lock'} held", error)
+        self.assertEqual([name for name in TWIN_COPIES if (twin / name).exists()], list(TWIN_COPIES))
 
     def test_steps_do_not_run_without_the_lock(self):
         self.plant()

@@ -38,6 +38,7 @@ export MAKE_TRACKS = $(AVROW_ROOT)/block/dds/flow/make_tracks.tcl
 export TAPCELL_TCL = $(AVROW_ROOT)/block/dds/flow/tapcell.tcl
 export POST_TAPCELL_TCL = $(AVROW_ROOT)/block/dds/flow/insert_spares.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(AVROW_ROOT)/block/dds/flow/pre_global_route.tcl
+export AVROW_DECAP_MASTERS = av_decap_24 av_decap_12 av_decap_6
 
 # fill after routing takes the kit's plain fill cells only: decap cells placed there can break
 # rule M1.b against the wires

@@ -1,6 +1,9 @@
 current_design dds
 
-set clk_period 2.5
+# The clock target: the shortest period at which the block of `make block` at 2.5 ns closed at the
+# slow corner (1.6899 ns, `make sta` on the tree of commit df34fbb), plus a margin of 50 ps for
+# signoff's extraction at the kit's maximum RC, rounded up to 10 ps
+set clk_period 1.74
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
@@ -19,9 +22,9 @@ set_load 0.010 [all_outputs]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# inputs
-set_input_delay {*}$outside -min 0.125 [get_ports {fcw[*] rst_n}]
-set_input_delay {*}$outside -max 0.625 [get_ports {fcw[*] rst_n}]
+# inputs, 5% and 25% of the period
+set_input_delay {*}$outside -min [expr { 0.05 * $clk_period }] [get_ports {fcw[*] rst_n}]
+set_input_delay {*}$outside -max [expr { 0.25 * $clk_period }] [get_ports {fcw[*] rst_n}]
 
 # rst_n is asserted asynchronously and released through the two-stage synchroniser, so its
 # recovery and removal at the synchroniser are not timed as a clocked path; its delay from the
@@ -29,6 +32,6 @@ set_input_delay {*}$outside -max 0.625 [get_ports {fcw[*] rst_n}]
 set_max_delay -ignore_clock_latency -from [get_ports rst_n] $clk_period
 set_false_path -hold -from [get_ports rst_n]
 
-# outputs
+# outputs, up to 25% of the period
 set_output_delay {*}$outside -min 0 [get_ports {triangle[*] msb}]
-set_output_delay {*}$outside -max 0.625 [get_ports {triangle[*] msb}]
+set_output_delay {*}$outside -max [expr { 0.25 * $clk_period }] [get_ports {triangle[*] msb}]

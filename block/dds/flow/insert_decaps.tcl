@@ -1,16 +1,28 @@
 # Sourced before global routing, after the last detailed placement. Each gap keeps four free
-# sites at each end for the repairs after global routing, and the rest takes av_decap_24, then
-# av_decap_12, then av_decap_6, each as many as fit, widest first.
+# sites at each end for the repairs after global routing, and the rest takes the masters of
+# AVROW_DECAP_MASTERS (av_decap_24, av_decap_12 and av_decap_6 when it is unset), each as many
+# as fit, widest first.
 
 set block [ord::get_db_block]
+if { [info exists ::env(AVROW_DECAP_MASTERS)] } {
+  set names $::env(AVROW_DECAP_MASTERS)
+} else {
+  set names {av_decap_24 av_decap_12 av_decap_6}
+}
+if { [llength $names] == 0 } {
+  error "insert_decaps: AVROW_DECAP_MASTERS names no master"
+}
 set masters {}
-foreach name {av_decap_24 av_decap_12 av_decap_6} {
+foreach name $names {
   set master [[ord::get_db] findMaster $name]
   if { $master == "NULL" } {
     error "insert_decaps: $name is not in the loaded LEF"
   }
   lappend masters $master
 }
+# widest first whatever the order given, because the fill below is greedy
+set masters [lsort -decreasing -command \
+  [list apply { {a b} { expr { [$a getWidth] - [$b getWidth] } } }] $masters]
 set site_w [[[lindex [$block getRows] 0] getSite] getWidth]
 set margin [expr { 4 * $site_w }]
 

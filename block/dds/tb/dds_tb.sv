@@ -10,7 +10,7 @@ module dds_tb;
     logic [7:0] triangle;
     logic       msb;
 
-    real        period_ns = 2.5;
+    real        period_ns = 1.74;
     string      run;
     string      path;
     string      line;

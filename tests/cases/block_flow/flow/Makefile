@@ -11,7 +11,10 @@ FULL_LOG = $(filter %.log,$(YOSYS_FLAGS))
 clean_synth:
 	rm -f $(RESULTS)/1_synth.odb $(RESULTS)/1_2_yosys.v $(LOGS)/1_*
 
-synth:
+synth: $(RESULTS)/1_2_yosys.v
+
+# finish synthesises first when the netlist is missing, as the real flow does
+$(RESULTS)/1_2_yosys.v:
 	mkdir -p $(RESULTS) $(LOGS)
 	@if [ -n "$$AVROW_STUB_HOLD" ]; then echo synth > $(WORK_HOME)/synth.started; read line < "$$AVROW_STUB_HOLD"; fi
 	@if [ "$$AVROW_STUB_FAIL" = synth ]; then \
@@ -20,15 +23,16 @@ synth:
 	  echo "stub flow: syntax error in dds.sv" >&2; exit 1; \
 	fi
 	echo new > $(RESULTS)/1_synth.odb
-	echo new > $(RESULTS)/1_2_yosys.v
+	echo new > $@
 
 clean_floorplan clean_place clean_cts clean_route:
 	@:
 
 clean_finish:
-	rm -f $(RESULTS)/6_final.odb $(RESULTS)/6_final.gds $(RESULTS)/6_final.v
+	rm -f $(RESULTS)/6_final.odb $(RESULTS)/6_final.gds $(RESULTS)/6_final.v $(RESULTS)/6_final.spef
 
-finish:
+finish: $(RESULTS)/1_2_yosys.v
 	echo new > $(RESULTS)/6_final.odb
 	echo new > $(RESULTS)/6_final.gds
 	echo new > $(RESULTS)/6_final.v
+	echo new > $(RESULTS)/6_final.spef
