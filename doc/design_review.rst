@@ -46,7 +46,7 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - A clock target set at zero slack in the project's own timing fails signoff whenever its extraction is slower.
      - medium
      - The target is the shortest closing period from the project's OpenSTA run with the SDC's derates, plus at least 50 ps, and the flow is run again at that period.
-     - Not built yet (pending ``plan:dds``).
+     - ``make sta`` (``block/dds/flow/clock_target.py``, in ``.ci/run``), with its tests in ``tests/test_clock_target.py``. On the block at 2.5 ns (commit df34fbb) it gave a shortest period of 1.6899 ns and a target of 1.74 ns, and ``signoff run signoff/dds.toml --record`` at 1.74 ns on the tree of commit 29744db ended SIGNOFF PASS with 0.094 ns of setup slack at the slow corner and 0.054 ns of hold slack at the fast one. The project's own slack there was 0.041 ns, 53 ps below signoff's. ``make twintable`` fails when the project's own slow setup slack lies more than the margin above signoff's.
    * - DR8
      - ``cargo`` is a rustup proxy and stops with "no default is configured" when HOME is empty.
      - high
@@ -120,7 +120,7 @@ Each row is a failing case found against the plan, with its severity, the fix an
    * - DR22
      - The plan's ``make block-sim`` would simulate the final netlist with the testbench's vectors, which signoff's gatesim already does from random starts.
      - low
-     - Dropped from the plan. The clock target alone stays on the pending row ``plan:dds``.
+     - Dropped from the plan. The clock target was built under DR7.
      - signoff's gatesim item of ``signoff run signoff/dds.toml``, 14 of 14 runs on the synthesised and the routed netlists in ``.ci/run``.
    * - DR23
      - av_tap and av_decap_12 carried no Liberty marks, so every design had to list them in ``DONT_USE_CELLS`` by hand. A spare with X and Y open is removed by Yosys in synthesis and by ``eliminate_dead_logic`` at the floorplan, and no document said how to keep one.

@@ -20,7 +20,7 @@ The tool is `target/release/avrow`. Run it from the repository root: its default
 
 The project needs the machine's `signoff` command. `signoff run signoff/avrow.toml` judges the library: DRC and abutment in the kit's KLayout deck, LVS, extraction, the LEF, originality against the kit's cells, and the specification's limits in `signoff/avrow.limits.toml`. `signoff run signoff/dds.toml` judges the DDS proving block (`block/dds/README.md`) from its RTL, testbench, synthesis and routed layout, with the limits of `signoff/dds.limits.toml`, and the library's own run takes the same routed block as the proof that every drawn cell places, routes and passes the kit's DRC and LVS. Only the last line decides. A library or block is signed off only when that line reads SIGNOFF PASS. Every item that does not pass yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-Nine checks of the project's own stand where signoff cannot judge. The first six are run by `make test`, the next two by `make access` and `make blocklvs` after `make block`, and the last by `make stretchcheck` after the library's sign-off.
+Eleven checks of the project's own stand where signoff cannot judge. The first six are run by `make test`, the next three by `make sta`, `make access` and `make blocklvs` after `make block`, `make stretchcheck` after the library's sign-off, and `make twintable` after the block's.
 
 | check | why signoff does not serve | what it does |
 |---|---|---|
@@ -30,9 +30,11 @@ Nine checks of the project's own stand where signoff cannot judge. The first six
 | tie level, `make tielevel` | its logic check asks every output of a cell with inputs for two levels, and the spare's L_LO is a constant 0 | holds all 16 input states of the spare's extracted netlist at each 1.2 V corner in ngspice and fails unless L_LO stays within 10% of the supply of VSS |
 | SDF check, `make sdfcheck` | it leaves SDF and the Verilog models' use of it to the project | writes OpenSTA's SDF for one av_spare_x2n2 at the slow corner, annotates the cell's Verilog model with it in Icarus, drives each input through every state of the others, and fails when an output edge lands more than 10% from its IOPATH's delay, when a path has only COND entries (which Icarus drops), when a path shows no edge, or when Icarus reports an SDF error |
 | decap frequency, `make decapfreq` | its decap_ac bench reads the capacitance at 1 MHz, and nothing in it measures how much a decap keeps at clock frequencies | simulates each decap and sg13g2_decap_8 at 1 MHz and 1 GHz on the extracted netlists, with every channel in 8 segments and in the kit's RF mode, and fails when a decap keeps less than 90% in either form without a `decapfreq:<cell>` row in `signoff/pending`, when the two forms differ by more than 15 points, or when the segmented loss is more than twice or less than half a hand estimate (`cells/av_decap_12/README.md`) |
+| clock target, `make sta` | it judges the slack at the SDC's period and sets no period (review row DR7) | loads the routed DDS block and the flow's parasitics into OpenSTA at the slow corner, prints the worst setup and hold slack, the shortest period that closes and the target with a margin of at least 50 ps, and fails on a negative slack, a missing file, an unread report line, no timed endpoint, a worst that is not the timer's own or a loaded net without parasitics |
 | block pin access, `make access` | it does not count access points, and OpenROAD falls back to points off the tracks (review rows DR1 and DR3) | runs `pin_access` on a copy of the routed DDS block with a temporary net on every pin that has none, and fails when a signal pin of an avrow cell has fewer than two points on both grids and `signoff/pending` does not list it, or when a drawn cell has no instance or a spare input no net |
 | block LVS, `make blocklvs` | its LVS reads the tap devices as wires, so it cannot see a tap that the kit's deck extracts wrongly (review row DR19) | writes the routed DDS block's netlist with OpenROAD's `write_cdl` and the kit's and avrow's CDL, labels the block's ports in a copy of its GDS, runs the kit's KLayout LVS deck on the copy, and fails unless the deck prints its match line |
 | stretch rows, `make stretchcheck` | it prints a missed stretch row and gates nothing on it (review row DR28) | reads the `report.json` of the library's last signoff run and fails when a missed stretch row has no `stretch:<row>` line in `signoff/pending` stating the worst value and corner of that run, when a listed row is met, or when the report, the limits or the list is missing or does not parse |
+| block and twin, `make twintable` | it judges the avrow block alone, and not what avrow's cells cost against the kit's | measures the routed DDS block and its kit-only twin at three corners, the workload's power, decap capacitance and routing by one method, and fails when the README's table has moved by more than signoff's record allows, or when the avrow block's power, cell area, wire length or slow setup slack strays from signoff's of the same build |
 
 signoff's LVS reads the kit's `ntap1` and `ptap1` as wires, so it cannot show whether a tap is extracted as the kit's deck extracts it. The tap check (`make tapcheck`, `checks/tap_check.py`) runs the kit's own KLayout LVS deck on the labelled tap against `cells/av_tap/av_tap_labelled.cdl` and fails unless both devices are extracted and the netlists match. The block LVS check (`make blocklvs`, `checks/block_lvs.py`) runs the same deck on the whole routed DDS block, where the library's av_tap must come out as wires. The planted faults are patches under `tests/faults`, each a `[[fault]]` that signoff applies to a copy of the project. Those below belong to `signoff/avrow.toml`, and the DDS block's own are described in its README.
 
@@ -246,11 +248,11 @@ signoff takes these figures from the benches alone, so the bench tests in `make 
 
 ## DDS block
 
-The proving block is the front end of a ROM-less DDS in `block/dds/`, whose README gives its design, latency, layout and verification. `make block` takes it through the OpenROAD flow scripts from synthesis to a routed and streamed layout in `build/dds/`, with av_tiehi from synthesis and av_tap, av_spare_x2n2, av_tielo, av_antenna_2, av_decap_6, av_decap_12 and av_decap_24 inserted by the flow's own scripts. `make block-synth` runs synthesis alone. `make signoff` runs signoff on the library and then on the block.
+The proving block is the front end of a ROM-less DDS in `block/dds/`, whose README gives its design, latency, layout and verification. `make block` takes it through the OpenROAD flow scripts from synthesis to a routed and streamed layout in `build/dds/`, with av_tiehi from synthesis and av_tap, av_spare_x2n2, av_tielo, av_antenna_2, av_decap_6, av_decap_12 and av_decap_24 inserted by the flow's own scripts. `make block-synth` runs synthesis alone. `make sta` gives the block's clock target, `make twin` builds the same block on the kit's cells alone into `build/dds-twin/`, and `make twintable` sets the two side by side. `make signoff` runs signoff on the library and then on the block.
 
-One run at a time writes the block of a BUILD folder. `make block` and `make block-synth` hold an exclusive kernel lock on `$(BUILD)/dds.lock` (`checks/block_lock.py`) for the whole run, and the synthesis that `make block` starts shares it. A second run in the same folder, the `make tiehigh` of `make test` included, stops at once and prints the process ID, start time and command of the run that holds the lock. Every process of the run keeps the lock, so it is released when the last of them ends, however that happens. A `kill -9` of the first `make` alone leaves the flow running and holding the lock, and the message then names the steps still running. The whole run stops with Ctrl-C or a signal to its process group (`kill -- -PID`). The lock file stays in place and means nothing while no process holds it.
+One run at a time writes the block of a BUILD folder. `make block` and `make block-synth` hold an exclusive kernel lock on `$(BUILD)/dds.lock` (`checks/block_lock.py`) for the whole run, and the synthesis that `make block` starts shares it. `make twin` holds one of its own on `$(BUILD)/dds-twin.lock`. A second run in the same folder, the `make tiehigh` of `make test` included, stops at once and prints the process ID, start time and command of the run that holds the lock. Every process of the run keeps the lock, so it is released when the last of them ends, however that happens. A `kill -9` of the first `make` alone leaves the flow running and holding the lock, and the message then names the steps still running. The whole run stops with Ctrl-C or a signal to its process group (`kill -- -PID`). The lock file stays in place and means nothing while no process holds it.
 
-`make block` and `make block-synth` remove `synth.v`, `synth.odb`, `6_final.odb`, `6_final.gds` and `6_final.v` under `$(BUILD)/dds` before any step, and copy each of their own back whole only when the flow has finished. A failed or stopped run therefore leaves none of them, synthesis alone leaves no routed block beside its new netlist, and a later `make access`, `make blocklvs` or signoff run fails on a missing file instead of passing on an old block. When synthesis fails, both print each error line of the synthesis logs with its file, line and column (`checks/synth_log.py`) before they stop. The flow runs Yosys at `-v 3`, which keeps the front end's messages out of its numbered logs, so the synthesis step writes a full log, `1_yosys_full.log`, beside them. On 2026-12-20 a syntax error planted on line 12 of a copy of `dds.sv` was printed as `dds.sv line 12, column 25: expected ';'` (`tests/test_block_flow.py`, which runs the real synthesis on the copy). `make access` removes its report before it reads the database, and it tells a database that OpenROAD cannot read from a crash of its own probe. `make block` and `make block-synth` check that `FLOW_HOME` holds the flow's Makefile. The flow's own logs, reports and results under `$(BUILD)/dds` keep what the failed stage left. Every input file of the project's checks is read as UTF-8, and a bad byte or a line that does not parse stops the check with the file and the line named.
+`make block` and `make block-synth` remove `synth.v`, `synth.odb`, `6_final.odb`, `6_final.gds`, `6_final.v` and `6_final.spef` under `$(BUILD)/dds` before any step, and copy each of their own back whole only when the flow has finished. A failed or stopped run therefore leaves none of them, synthesis alone leaves no routed block beside its new netlist, and a later `make access`, `make blocklvs` or signoff run fails on a missing file instead of passing on an old block. When synthesis fails, both print each error line of the synthesis logs with its file, line and column (`checks/synth_log.py`) before they stop. The flow runs Yosys at `-v 3`, which keeps the front end's messages out of its numbered logs, so the synthesis step writes a full log, `1_yosys_full.log`, beside them. On 2026-12-20 a syntax error planted on line 12 of a copy of `dds.sv` was printed as `dds.sv line 12, column 25: expected ';'` (`tests/test_block_flow.py`, which runs the real synthesis on the copy). `make access` removes its report before it reads the database, and it tells a database that OpenROAD cannot read from a crash of its own probe. `make block` and `make block-synth` check that `FLOW_HOME` holds the flow's Makefile. The flow's own logs, reports and results under `$(BUILD)/dds` keep what the failed stage left. Every input file of the project's checks is read as UTF-8, and a bad byte or a line that does not parse stops the check with the file and the line named.
 
 The block does not use the platform's track file, `make_tracks.tcl` of the flow's ihp-sg13g2 platform. That file gives Metal1 a pitch of 0.48 um and Metal2 one of 0.42 um, the two swapped against the technology LEF and the pins of the kit's cells and of avrow's. On those tracks the block still routes with no violation, but its avrow pins keep at most two on-grid access points and most keep none (the planted fault `dds_platform_tracks`). The block's own file, `block/dds/flow/make_tracks.tcl`, puts Metal1 at y = j * 0.42 um and Metal2 at x = k * 0.48 um and keeps the platform's lines from Metal3 up, and the core's origin lies on both grids.
 
@@ -268,6 +270,11 @@ The block does not use the platform's track file, `make_tracks.tcl` of the flow'
 | `make block-synth`, the DDS block's synthesis | 8.4 s | 8 cores, 2026-12-20, commit 6f42789 |
 | `make block`, the DDS block from synthesis to the routed and streamed layout | 85 s, 1.8 min of CPU | 8 cores, 2026-12-20, commit de37500 |
 | `make access`, the block's pin access | 11 s, one thread | 8 cores, 2026-12-20, commit de37500 |
+| `make block` at the clock target of 1.74 ns | 114 s, 2.7 min of CPU | 8 cores shared with a run of `make twin`, 2026-12-21, the tree of commit 29744db before it was committed |
+| `make sta`, the clock target | 0.7 s | 8 cores, 2026-12-21, commit 29744db |
+| `make twin`, the kit-only twin from synthesis to the streamed layout | 157 s | 8 cores shared with other runs, 2026-12-21, the tree of commit 29744db before it was committed |
+| `make twintable`, both blocks at three corners, their power and five decap benches | 68 s | 8 cores, 2026-12-21, commit 29744db |
+| `signoff run signoff/dds.toml --record` at 1.74 ns, the whole run | 647 s | 8 cores, 2026-12-21, commit 29744db |
 | `signoff run signoff/dds.toml`, its faults check alone (two planted RTL faults and two that rebuild the block) | 395 s and 504 s | `.ci/run` on 8 cores, 2026-12-20, commits 4bfdaa9 and 8d0cafa |
 | the same with the block LVS fault, a third that rebuilds the block | 564 s | `.ci/run` on 8 cores, 2026-12-20, commit c8f2e21 |
 | `.ci/run` on a clean clone with an empty HOME, the block's place and route, pin access, block LVS and both sign-offs included | 1269 s | 8 cores, 2026-12-20, commit c8f2e21, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block; commits 4bfdaa9 and 8d0cafa, before the block LVS check, took 1002 s and 1104 s, and commit a43f933, before the block was routed, 494 s |

@@ -72,7 +72,7 @@ The results are from `signoff run signoff/dds.toml` at commit 6b5e485 (2026-12-2
 
 `make block-synth` runs the synthesis step of the OpenROAD flow scripts with `flow/config.mk` and `flow/dds.sdc` into `build/dds/`, and copies the netlist to `build/dds/synth.v` and the database to `build/dds/synth.odb`. avrow's LEF and Liberty are added to the kit's, av_tiehi and av_tielo are the tie cells, and av_spare_x2n2, av_tap, av_antenna_2 and the decaps are kept out of mapping by the `dont_use` of their Liberty, so the configuration lists no `DONT_USE_CELLS` of its own. Without that list the block of `make block` (2026-12-20) held the same count of every master as before. The platform's `config.mk` is read after the design's and sets the kit's tie cells, so the design's assignment uses `override`. `make tiehigh` (in `make test`) fails unless synth.v holds an av_tiehi.
 
-The SDC gives clk a period of 2.5 ns with 0.1 ns of uncertainty and derates of 5% early and late on cells and nets. fcw has an input delay of 0.125 to 0.625 ns behind an sg13g2_buf_4, and triangle and msb an output delay of 0 to 0.625 ns into 10 fF. These budgets count from the mean clock arrival at the registers, which the flow knows once the clock tree is built, so the SDC is read again after the tree (`flow/post_cts.tcl`) before timing repair. rst_n has the same input budget, a maximum delay of one period from the pin, and no hold check.
+The SDC gives clk a period of 1.74 ns, the block's clock target (see Clock target), with 0.1 ns of uncertainty and derates of 5% early and late on cells and nets. fcw and rst_n have an input delay of 5% to 25% of the period (0.087 to 0.435 ns) behind an sg13g2_buf_4, and triangle and msb an output delay of 0 to 25% (0 to 0.435 ns) into 10 fF. The budgets are written as shares of the period, as the specification states them, so they follow the period when the target moves. They count from the mean clock arrival at the registers, which the flow knows once the clock tree is built, so the SDC is read again after the tree (`flow/post_cts.tcl`) before timing repair. rst_n also has a maximum delay of one period from the pin, and no hold check.
 
 | cell | count |
 |---|---|
@@ -88,11 +88,13 @@ The SDC gives clk a period of 2.5 ns with 0.1 ns of uncertainty and derates of 5
 | sg13g2_buf_1 | 1 |
 | total | 99, or 97 with ties and buffers aside |
 
-The counts are from `checks/cell_count.py build/dds/synth.v` after `make block-synth` at commit 6f42789 (2026-12-20). The specification plans 200 cells and allows 300.
+The counts are from `checks/cell_count.py build/dds/synth.v` after `make block-synth` at commit 6f42789 (2026-12-20), and were the same after `make block` at the period of 1.74 ns (2026-12-21). The specification plans 200 cells and allows 300.
 
 ## Placement and routing
 
-`make block` runs synthesis and then the rest of the OpenROAD flow scripts to the routed, filled and streamed block, and copies `6_final.odb`, `6_final.gds` and `6_final.v` to `build/dds/`. Every stage is cleared first, because the flow would otherwise keep older results after a change to the configuration. The die is 141.12 by 138.6 um. The core starts at (20.16, 22.68) um, which is 42 sites in x and six rows in y, and holds 25 rows of 210 sites. Routing uses Metal2 to Metal5.
+`make block` runs synthesis and then the rest of the OpenROAD flow scripts to the routed, filled and streamed block, and copies `6_final.odb`, `6_final.gds`, `6_final.v` and the flow's extracted parasitics, `6_final.spef`, to `build/dds/`. Every stage is cleared first, because the flow would otherwise keep older results after a change to the configuration. The die is 141.12 by 138.6 um. The core starts at (20.16, 22.68) um, which is 42 sites in x and six rows in y, and holds 25 rows of 210 sites. Routing uses Metal2 to Metal5.
+
+The flow repairs timing at the slow and the fast corner (`CORNERS = slow fast`), each with the kit's Liberty and avrow's, and keeps a hold margin of 50 ps (`HOLD_SLACK_MARGIN`). With the flow's default of one corner, the fast corner's hold slack was whatever the typical repair left, 15 ps at 2.5 ns. The margin is twice the 25 ps by which the flow's last slack differed from signoff's on a small block. At 1.74 ns the hold repair placed 24 sg13g2_dlygate4sd3_1.
 
 The block uses its own track file, `flow/make_tracks.tcl`. Metal1 has horizontal tracks at y = j * 0.42 um and Metal2 vertical tracks at x = k * 0.48 um, the technology LEF's pitches, which are also the grid of the pins of the kit's cells and of avrow's. The platform's track file gives Metal1 a pitch of 0.48 um and Metal2 one of 0.42 um, swapped against the cells' pins (see the planted fault `dds_platform_tracks` below). From Metal3 up the tracks are the platform's. With the core's origin on both grids, every site sees the same tracks.
 
@@ -114,15 +116,15 @@ The tap distance is the reach of the kit's latch-up rules LU.a and LU.b (20 um).
 | cell | instances |
 |---|---|
 | av_tap | 67 |
-| av_decap_24 | 58 |
-| av_decap_6 | 43 |
-| av_decap_12 | 30 |
+| av_decap_24 | 52 |
+| av_decap_6 | 40 |
+| av_decap_12 | 25 |
 | av_antenna_2 | 11 |
 | av_spare_x2n2 | 4 |
 | av_tielo | 4 |
 | av_tiehi | 1 |
 
-The counts are from `make access` after `make block` on the tree of commit 3d15fdc (2026-12-20), which fails when a drawn avrow cell has no instance or an input of an avrow cell has no net. Detailed routing ended with zero violations. Its checker skips the enclosure rules of Via1 and above (DRT-0349), and signoff's DRC of the block covers them.
+The counts are from `make access` after `make block` at 1.74 ns on the tree of commit 29744db (2026-12-21), which fails when a drawn avrow cell has no instance or an input of an avrow cell has no net. Detailed routing ended with zero violations. Its checker skips the enclosure rules of Via1 and above (DRT-0349), and signoff's DRC of the block covers them.
 
 ## Pin access
 
@@ -145,7 +147,9 @@ The kit's cells in the same block have one on-grid point on most inputs, and eve
 
 | kit cell | instances | pins with fewer than two on-grid points |
 |---|---|---|
-| sg13g2_dfrbpq_1 | 49 | CLK (1), RESET_B (1) |
+| sg13g2_dfrbpq_1 | 48 | CLK (1), RESET_B (1) |
+| sg13g2_dfrbpq_2 | 1 | CLK (1), D (1), RESET_B (1) |
+| sg13g2_dlygate4sd3_1 | 24 | A (1) |
 | sg13g2_buf_1 | 27 | A (1) |
 | sg13g2_xnor2_1 | 14 | A (1) |
 | sg13g2_xor2_1 | 11 | A (1) |
@@ -160,24 +164,86 @@ The kit's cells in the same block have one on-grid point on most inputs, and eve
 | sg13g2_a22oi_1 | 1 | A1 (1), A2 (1), B1 (1), B2 (1), Y (1) |
 | sg13g2_or2_1 | 1 | A (1), B (1) |
 
-The figures are from `make access` on the block of `make block` on the tree of commit 3d15fdc (2026-12-20), and the kit's rows are the same as at commit 6b5e485. av_tielo's two points on L_LO agree with a count by hand from its LEF, where the Metal2 track at x = 0.96 um crosses the Metal1 tracks at y = 0.84 and 1.26 um inside the pin, and a test compares the two. On X of av_spare_x2n2 OpenROAD takes five points, one more than the cell's own access report. The fifth is at y = 0.84 um in the cell, where X's Metal1 is a column 0.16 um wide that the cell does not offer as a landing. OpenROAD's pin access skips the Via1 enclosure rules (DRT-0349), so a via placed there would be left to the DRC of the block.
+The figures are from `make access` on the block of `make block` at 1.74 ns on the tree of commit 29744db (2026-12-21). The avrow rows are the same as at 2.5 ns (commit 3d15fdc), and the flip-flop with twice the drive and the hold buffers came in with the repair at two corners. av_tielo's two points on L_LO agree with a count by hand from its LEF, where the Metal2 track at x = 0.96 um crosses the Metal1 tracks at y = 0.84 and 1.26 um inside the pin, and a test compares the two. On X of av_spare_x2n2 OpenROAD takes five points, one more than the cell's own access report. The fifth is at y = 0.84 um in the cell, where X's Metal1 is a column 0.16 um wide that the cell does not offer as a landing. OpenROAD's pin access skips the Via1 enclosure rules (DRT-0349), so a via placed there would be left to the DRC of the block.
 
 ## LVS in the kit's deck
 
-`make blocklvs` (`checks/block_lvs.py`) runs the kit's KLayout LVS deck on the routed block, because signoff's LVS reads the tap devices as wires (review row DR19). OpenROAD's `write_cdl -include_fillers` writes the block's netlist, which is placed after the kit's CDL and avrow's in the schematic. The block's ports are labelled in a copy of `6_final.gds` from the database's pin shapes, and the deck runs in deep mode with no option that would pass over a port or device mismatch. The check passes only on the deck's match line with every circuit matched in its report. On the block of `make block` on the tree of commit 3d15fdc (2026-12-20) the deck matched 291 instances and 2,443 devices in 12 s, the 11 `dantenna` of the antenna cells among them, and on the block built with the earlier, labelled av_tap it failed. The planted fault `dds_tap_labels` puts the recognition texts back on av_tap and must make the check fail.
+`make blocklvs` (`checks/block_lvs.py`) runs the kit's KLayout LVS deck on the routed block, because signoff's LVS reads the tap devices as wires (review row DR19). OpenROAD's `write_cdl -include_fillers` writes the block's netlist, which is placed after the kit's CDL and avrow's in the schematic. The block's ports are labelled in a copy of `6_final.gds` from the database's pin shapes, and the deck runs in deep mode with no option that would pass over a port or device mismatch. The check passes only on the deck's match line with every circuit matched in its report. On the block of `make block` at 1.74 ns on the tree of commit 29744db (2026-12-21) the deck matched 301 instances and 2,607 devices, the 11 `dantenna` of the antenna cells among them (291 and 2,443 at 2.5 ns, commit 3d15fdc), and on the block built with the earlier, labelled av_tap it failed. The planted fault `dds_tap_labels` puts the recognition texts back on av_tap and must make the check fail.
 
 ## Sign-off
 
-`signoff run signoff/dds.toml` reads the synthesised netlist and the routed database and GDS. In `.ci/run` on a clean clone at commit 4bfdaa9 its last line read SIGNOFF PASS, with every check passed or not applicable, and the library's run passed its routed item for the five drawn cells. The DRC of the block in the kit's deck found no marker, and LVS compared avrow's cells at transistor level with their schematics. Every signal pin of avrow's LEF carries antenna data (review row DR20), so the antenna item judges the spare's inputs too, and it found no net that breaks a rule (`signoff run signoff/dds.toml --only antenna`, 2026-12-20).
+`signoff run signoff/dds.toml` reads the synthesised netlist and the routed database and GDS. The DRC of the block in the kit's deck finds no marker, and LVS compares avrow's cells at transistor level with their schematics. Every signal pin of avrow's LEF carries antenna data (review row DR20), so the antenna item judges the spare's inputs too, and it found no net that breaks a rule (`signoff run signoff/dds.toml --only antenna`, 2026-12-20).
 
 | figure | value |
 |---|---|
 | core area | 9525.6 um2 |
-| cell area, without taps, decaps and fill | 3510.9 um2 |
-| signal wire length | 3142 um |
-| setup slack at 2.5 ns, worst corner | 0.861 ns |
-| hold slack, worst corner | 0.015 ns |
-| power on the workload | 1.63 mW |
+| cell area, without taps, decaps and fill | 3904.6 um2 |
+| signal wire length | 3116 um |
+| clock period | 1.74 ns |
+| setup slack, worst corner | 0.094 ns |
+| hold slack, worst corner | 0.054 ns |
+| power on the workload | 2.38 mW |
 | timed endpoints, and those under an exception | 107 and 6 |
 
-The figures are those of `signoff run signoff/dds.toml --record` on the tree of commit 3d15fdc (2026-12-20), which ended SIGNOFF PASS and wrote them to `runs/signoff.csv`. The cell area includes the 11 antenna cells (39.9 um2). With an antenna on every input net, the run counts one more timed endpoint and two more under the SDC's exceptions than the block without them (commit 6b5e485). Which pins they are was not looked up. The clock target from the project's own timing run is not built yet and stands in `signoff/pending` under `plan:dds`.
+| corner | setup slack | hold slack |
+|---|---|---|
+| slow_1p08V_125C | 0.094 ns | 0.266 ns |
+| typ_1p20V_25C | 0.616 ns | 0.131 ns |
+| fast_1p32V_m40C | 0.814 ns | 0.054 ns |
+
+The figures are those of `signoff run signoff/dds.toml --record` on the tree of commit 29744db (2026-12-21), which ended SIGNOFF PASS and wrote them to `runs/signoff.csv`. The cell area includes the 11 antenna cells (39.9 um2). It is 394 um2 larger than at 2.5 ns (3510.9 um2, commit 3d15fdc), and the 24 hold buffers account for 392 um2 of that. With an antenna on every input net, the run counts one more timed endpoint and two more under the SDC's exceptions than the block without them (commit 6b5e485). Which pins they are was not looked up.
+
+## Clock target
+
+`make sta` (`flow/clock_target.py`) loads the routed block into OpenSTA, in OpenROAD, with the flow's extracted parasitics (`6_final.spef`, written by OpenRCX with the platform's rules) at the slow corner, with the kit's and avrow's Liberty. It reads the SDC as signoff does, after the tree, with propagated clocks, the SDC's derates and uncertainty, and the parasitics read again after the SDC's loads. It prints the worst setup and hold slack over every endpoint of every path group, and checks that the worst it read is the timer's own. The shortest period that closes is the period minus the worst setup slack, and the target is that period plus a margin of at least 50 ps, rounded up to 10 ps. The margin covers signoff's own extraction at the kit's maximum RC, which differed from the flow's by about 25 ps on a small block (review row DR7).
+
+The script fails on a missing database, parasitics, SDC or Liberty file, on a line of the timer's report that it cannot read, on a run with no timed endpoint, on a loaded net without parasitics, and on a negative setup or hold slack at the corner. Its tests (`tests/test_clock_target.py`) hold a pair of endpoints in both orders and take the worst, and a log without a slack line fails. The period minus the slack is exact for paths between registers. The port budgets are shares of the period, so a path from or to a port closes at a somewhat longer period than that, and the run at the target is what decides.
+
+| period | block | own worst setup slack at slow_1p08V_125C | signoff setup slack, slow, typ, fast | signoff hold slack, slow, typ, fast | result |
+|---|---|---|---|---|---|
+| 2.5 ns | `make block` on commit df34fbb | 0.8101 ns, so 1.6899 ns closes and the target is 1.74 ns | not run | not run | |
+| 1.74 ns | `make block` on commit 29744db | 0.0412 ns | 0.094, 0.616, 0.814 ns | 0.266, 0.131, 0.054 ns | SIGNOFF PASS |
+
+The run at the target passed, so the target did not move. The project's own slack at 1.74 ns was 53 ps below signoff's at the slow corner, because the flow's parasitics give each stage of the path to acc_low[3] 5% to 10% more load than signoff's extraction does. That difference is on the safe side of the margin. `make sta` on the block at 1.74 ns prints a shortest period of 1.6988 ns. The repair at the tighter period did not shorten the critical path, so the block closes with 41 ps of its own margin left. `make twintable` fails when the project's own setup slack at the slow corner lies more than the 50 ps margin above signoff's.
+
+## Kit-only twin
+
+`make twin` runs the same RTL, SDC, floorplan, track file and flow settings into `build/dds-twin` with the kit's cells alone (`flow/twin.mk`, which includes `flow/config.mk` and replaces only what names avrow). The twin takes sg13g2_tiehi and sg13g2_tielo as its tie cells, and `flow/insert_decaps.tcl` fills the same gaps by the same rule with sg13g2_decap_8 and sg13g2_decap_4 in place of av_decap_24, av_decap_12 and av_decap_6. It has no av_tap, av_spare_x2n2, reserve tie or av_antenna_2, and no avrow LEF, GDS or Liberty. `tests/test_twin.py` resolves both configurations through the flow's own make and holds that only those settings differ. The twin is not signed off, and neither the kit's DRC nor its LVS deck is run on it.
+
+`make twintable` (`flow/twin_table.py`) puts both blocks side by side from one run. The slacks are those of `flow/clock_target.py` at each corner. The power is that of the workload's bench run on each block's final netlist. Yosys models each cell from its Liberty function, Verilator runs the testbench at the SDC's period into a VCD, and OpenSTA reads the VCD with the extracted parasitics at the typical corner (`flow/block_power.py`). Each decap's capacitance is the library's decap bench at 1 MHz and the typical corner on the netlist that `signoff extract` writes from its layout, and the block's total is that times the count of each master. The routing figures are those of detailed routing's log. The cell area leaves out taps, decaps and fill, as signoff's does.
+
+| figure at a period of 1.74 ns | avrow block | kit-only twin |
+|---|---|---|
+| cell area without taps, decaps and fill (um2) | 3904.6 | 3755.8 |
+| utilisation of the core (%) | 41.0 | 39.4 |
+| worst setup slack at slow_1p08V_125C (ns) | 0.0412 | 0.0821 |
+| worst setup slack at typ_1p20V_25C (ns) | 0.6059 | 0.6089 |
+| worst setup slack at fast_1p32V_m40C (ns) | 0.8051 | 0.8067 |
+| worst hold slack at slow_1p08V_125C (ns) | 0.2536 | 0.2463 |
+| worst hold slack at typ_1p20V_25C (ns) | 0.1227 | 0.1170 |
+| worst hold slack at fast_1p32V_m40C (ns) | 0.0491 | 0.0434 |
+| power on the workload at typ_1p20V_25C (mW) | 2.402 | 2.402 |
+| av_antenna_2 instances | 11 | 0 |
+| av_spare_x2n2 instances | 4 | 0 |
+| av_tap instances | 67 | 0 |
+| av_tiehi instances | 1 | 0 |
+| av_tielo instances | 4 | 0 |
+| sg13g2_tiehi instances | 0 | 1 |
+| av_decap_24 instances | 52 | 0 |
+| av_decap_24 capacitance each (fF) | 203.6 | 203.6 |
+| av_decap_12 instances | 25 | 0 |
+| av_decap_12 capacitance each (fF) | 88.8 | 88.8 |
+| av_decap_6 instances | 40 | 0 |
+| av_decap_6 capacitance each (fF) | 37.5 | 37.5 |
+| sg13g2_decap_8 instances | 0 | 340 |
+| sg13g2_decap_8 capacitance each (fF) | 35.7 | 35.7 |
+| sg13g2_decap_4 instances | 0 | 27 |
+| sg13g2_decap_4 capacitance each (fF) | 18.0 | 18.0 |
+| decap capacitance (pF) | 14.307 | 12.627 |
+| detailed-routing iterations | 3 | 3 |
+| signal wire length (um) | 3116 | 2937 |
+| vias | 842 | 818 |
+
+The table is from `make twintable` after `make block`, `make twin` and `signoff run signoff/dds.toml --record` on the tree of commit 29744db (2026-12-21). CI builds the twin and runs `make twintable`, which fails when a figure of the fresh table has moved from this one by more than 2% of itself, or a slack by more than 2% of the period, the rule of signoff's record. It also holds the avrow block's own figures to signoff's of the same build: the power within 10% (2.402 mW against signoff's 2.382 mW in this run), the cell area within 0.1% and the wire length within 1%. The twin's decap capacitance agrees within 1% with a sum by hand of its instances, 340 sg13g2_decap_8 of 2.84 um2 of gate and 27 sg13g2_decap_4 of 1.42 um2 at 12.5 fF per um2 of gate, 12.55 pF (`tests/test_twin_table.py`).
+
+The avrow block holds 13% more decap capacitance than the twin in 3,244 um2 of decaps against the twin's 4,514 um2, because the same gaps end with more plain fill. Its cell area is 149 um2 larger. Its 11 antennas, four spares and four reserve ties hold 178 um2, and the twin's repair used three larger buffers (sg13g2_buf_2 twice and sg13g2_buf_8) where the avrow block has two more sg13g2_buf_1. Its worst setup slack at the slow corner is 41 ps lower than the twin's, and its wires are 6% longer. Power on the workload is the same to 0.02%. The difference in placement that the antennas, spares and taps bring was not studied further.
