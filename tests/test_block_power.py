@@ -85,7 +85,7 @@ class Report(unittest.TestCase):
 
     def test_unparsed_line_fails(self):
         self.assert_fails((CASES / "unparsed.txt").read_text(),
-                          "line 3: cannot read '[WARNING STA-1452] clock clk vcd period 2.500 differs from SDC clock "
+                          "line 4: cannot read '[WARNING STA-1452] clock clk vcd period 2.500 differs from SDC clock "
                           "period 1.740' in the activity report")
 
     def test_report_without_total_fails(self):
@@ -106,27 +106,33 @@ class Report(unittest.TestCase):
     def test_garbled_reports_fail(self):
         total = "Total                1.45254e-03 2.21928e-04 3.69387e-07 1.67483e-03 100.0%"
         cases = [
-            (GOOD.replace(total, total.replace("1.67483e-03", "-nan")), "line 15: cannot read 'Total"),
-            (GOOD.replace(total, total.replace(" 100.0%", "")), "line 15: cannot read 'Total"),
+            (GOOD.replace(total, total.replace("1.67483e-03", "-nan")), "line 16: cannot read 'Total"),
+            (GOOD.replace(total, total.replace(" 100.0%", "")), "line 16: cannot read 'Total"),
             (GOOD.replace(total, "Total 0 0 0 0 0.0%"), "the total power is 0.0 W"),
             (GOOD.replace(total, total.replace("1.67483e-03", "1.77483e-03")), "is not the sum of its internal"),
-            (GOOD.replace(total, total + "\n" + total), "line 16: a second Total row"),
-            (GOOD.replace("vcd           521", "vcd           many"), "line 19: cannot read 'vcd           many'"),
+            (GOOD.replace(total, total + "\n" + total), "line 17: a second Total row"),
+            (GOOD.replace("vcd           521", "vcd           many"), "line 20: cannot read 'vcd           many'"),
             (GOOD.replace("Annotated 521 pin", "Annotated 520 pin"), "read_vcd annotated 520 pins, but the report"),
             (GOOD.replace("Annotated 521 pin activities.\n", ""), "read_vcd gave no count of annotated pins"),
             (GOOD.replace("unannotated    11\n", ""), "the annotation report has no unannotated count"),
-            (GOOD.replace("block_power: end power\n", ""), "line 17: cannot read 'block_power: begin annotation'"),
+            (GOOD.replace("block_power: end power\n", ""), "line 18: cannot read 'block_power: begin annotation'"),
             (GOOD.replace("block_power: end annotation\n", ""),
-             "line 21: cannot read 'block_power: done' in the annotation"),
+             "line 22: cannot read 'block_power: done' in the annotation"),
             (GOOD.split("block_power: end annotation")[0], "the annotation report has no end"),
             (GOOD.replace("block_power: done\n", ""), "the power session did not finish"),
             (GOOD.split("block_power: begin annotation")[0] + "block_power: done\n",
              "the log has no annotation report"),
-            (GOOD.replace("block_power: done", "block_power: no parasitics _52_/Y _07_\nblock_power: done"),
-             "_52_/Y drives _07_ without parasitics"),
-            (GOOD.replace("block_power: done", "block_power: partial parasitics _52_/Y\nblock_power: done"),
-             "_52_/Y has partial parasitics"),
-            (GOOD.replace("block_power: clock clk 2.500000", "block_power: clock clk"), "line 1: cannot read"),
+            (GOOD.replace("block_power: done", "block_power: unannotated _52_/Y _07_ 2\nblock_power: done")
+             .replace("Found 0 unannotated", "Found 1 unannotated"),
+             "drivers of loaded nets without parasitics: _52_/Y (_07_, 2 loads)"),
+            (GOOD.replace("block_power: done", "block_power: partial _52_/Y\nblock_power: done")
+             .replace("Found 0 partially", "Found 1 partially"),
+             "drivers with partial parasitics: _52_/Y"),
+            (GOOD.replace("Found 0 unannotated", "Found 2 unannotated"), "2 drivers without parasitics, but 0 listed"),
+            (GOOD.replace("block_power: annotation", "block_power: annotation x"),
+             "cannot read the parasitics' annotation report"),
+            ("\n".join(GOOD.splitlines()[1:]), "the log has no report of the parasitics' annotation"),
+            (GOOD.replace("block_power: clock clk 2.500000", "block_power: clock clk"), "line 2: cannot read"),
             ("", "the log has no activity report"),
         ]
         for text, says in cases:

@@ -67,8 +67,14 @@ class Parse(unittest.TestCase):
         loaded = GOOD.replace("unannotated spare_0/X - 0", "unannotated spare_0/X spare_net 2")
         with self.assertRaisesRegex(TargetError, r"spare_0/X \(spare_net, 2 loads\)"):
             clock_target.parse(loaded)
-        with self.assertRaisesRegex(TargetError, "partly without parasitics"):
+        with self.assertRaisesRegex(TargetError, "3 drivers with partial parasitics, but 0 listed"):
             clock_target.parse(GOOD.replace("Found 0 partially", "Found 3 partially"))
+        partial = GOOD.replace("Found 0 partially", "Found 1 partially").replace(
+            "clock_target: begin setup", "clock_target: partial _52_/Y\nclock_target: begin setup")
+        with self.assertRaisesRegex(TargetError, "drivers with partial parasitics: _52_/Y"):
+            clock_target.parse(partial)
+        with self.assertRaisesRegex(TargetError, "line 3: cannot read a driver without parasitics"):
+            clock_target.parse(GOOD.replace("unannotated spare_0/X - 0", "unannotated spare_0/X -"))
         with self.assertRaisesRegex(TargetError, "2 drivers without parasitics, but 1 listed"):
             clock_target.parse(GOOD.replace("Found 1 unannotated", "Found 2 unannotated"))
         with self.assertRaisesRegex(TargetError, "no report of the parasitics"):

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "checks"))
 from text_input import InputError, read_text  # noqa: E402
+from routed_session import Parasitics, environment  # noqa: E402
 
 SESSION = Path(__file__).with_name("block_power.tcl")
 SDC = ROOT / "block" / "dds" / "flow" / "dds.sdc"
@@ -65,7 +66,7 @@ class Power:
     counts: dict = field(default_factory=dict)
     clocks: dict = field(default_factory=dict)
     read: int = None
-    bare: list = field(default_factory=list)
+    parasitics: Parasitics = field(default_factory=Parasitics)
 
     @property
     def annotated(self):
@@ -127,14 +128,15 @@ def parse(text):
             section = words[1]
         elif words[:1] == ["clock"] and len(words) == 3:
             power.clocks[words[1]] = number(words[2], line_number, "period")
-        elif words[:2] == ["no", "parasitics"] and len(words) == 4:
-            power.bare.append(f"{words[2]} drives {words[3]} without parasitics")
-        elif words[:2] == ["partial", "parasitics"] and len(words) == 3:
-            power.bare.append(f"{words[2]} has partial parasitics")
         elif words == ["done"]:
             seen.add("done")
         else:
-            raise PowerError(f"line {line_number}: cannot read '{line}'")
+            try:
+                known = power.parasitics.read(words)
+            except ValueError as error:
+                raise PowerError(f"line {line_number}: cannot read {error}: '{line}'") from None
+            if not known:
+                raise PowerError(f"line {line_number}: cannot read '{line}'")
 
     if section is not None:
         raise PowerError(f"the {section} report has no end")
@@ -154,8 +156,9 @@ def judge(power):
         raise PowerError(f"the total power is {total} W")
     if abs(internal + switching + leakage - total) > SUM_TOLERANCE * total:
         raise PowerError(f"the total {total} W is not the sum of its internal, switching and leakage power")
-    if power.bare:
-        raise PowerError(power.bare[0] + (f", and {len(power.bare) - 1} more" if len(power.bare) > 1 else ""))
+    problems = power.parasitics.problems()
+    if problems:
+        raise PowerError("; ".join(problems))
     if power.read is None:
         raise PowerError("read_vcd gave no count of annotated pins")
     if "unannotated" not in power.counts:
@@ -248,11 +251,9 @@ def simulate(model_file, vectors, period, run_dir):
 
 
 def analyse(odb, spef, sdc, libs, vcd, run_dir):
-    environment = dict(os.environ, AVROW_POWER_LIBS=" ".join(str(lib) for lib in libs), AVROW_POWER_ODB=str(odb),
-                       AVROW_POWER_SPEF=str(spef), AVROW_POWER_SDC=str(sdc), AVROW_POWER_VCD=str(vcd),
-                       AVROW_POWER_SCOPE=SCOPE)
+    variables = dict(environment(odb, spef, sdc, libs), AVROW_POWER_VCD=str(vcd), AVROW_POWER_SCOPE=SCOPE)
     result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(SESSION)], cwd=run_dir,
-                            env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                            env=variables, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = run_dir / "openroad.log"
     log.write_text(result.stdout)
     if result.returncode != 0:

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "checks"))
 from text_input import InputError, read_text  # noqa: E402
+from routed_session import Parasitics, environment  # noqa: E402
 
 SESSION = Path(__file__).with_name("clock_target.tcl")
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
@@ -25,7 +26,6 @@ ENDPOINT = re.compile(r"^(?P<pin>\S+)(?: \((?P<cell>[^()\s]+)\))?\s+(?P<required
                       r"\s+(?P<slack>-?\d+\.\d+) \((?P<state>MET|VIOLATED)\)$")
 GROUP = re.compile(r"^(?P<check>max_delay/setup|min_delay/hold) group (?P<group>.+)$")
 HEADERS = (re.compile(r"^Required\s+Actual$"), re.compile(r"^Endpoint\s+Delay\s+Delay\s+Slack$"), re.compile(r"^-+$"))
-ANNOTATION = re.compile(r"^Found (\d+) unannotated drivers\.(?:\s+\S+)*?\s+Found (\d+) partially unannotated drivers\.$")
 
 
 class TargetError(Exception):
@@ -45,7 +45,7 @@ class Timing:
     setup: list = field(default_factory=list)
     hold: list = field(default_factory=list)
     reported: dict = field(default_factory=dict)
-    unannotated: list = field(default_factory=list)
+    parasitics: Parasitics = field(default_factory=Parasitics)
 
     def worst(self, check):
         endpoints = getattr(self, check)
@@ -66,7 +66,6 @@ def parse(text):
     section = None
     group = None
     seen = set()
-    annotated = None
     for line_number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if section is not None:
@@ -103,32 +102,24 @@ def parse(text):
             timing.clocks[words[1]] = number(words[2], line_number, "period")
         elif words[:1] == ["worst"] and len(words) == 3 and words[1] in ("setup", "hold"):
             timing.reported[words[1]] = number(words[2], line_number, f"worst {words[1]} slack")
-        elif words[:1] == ["unannotated"] and len(words) == 4 and words[3].isdigit():
-            timing.unannotated.append((words[1], words[2], int(words[3])))
-        elif words[:1] == ["annotation"]:
-            match = ANNOTATION.match(" ".join(words[1:]))
-            if not match:
-                raise TargetError(f"line {line_number}: cannot read the parasitics' annotation report")
-            annotated = (int(match[1]), int(match[2]))
         elif words == ["done"]:
             seen.add("done")
         else:
-            raise TargetError(f"line {line_number}: cannot read '{line}'")
+            try:
+                known = timing.parasitics.read(words)
+            except ValueError as error:
+                raise TargetError(f"line {line_number}: cannot read {error}: '{line}'") from None
+            if not known:
+                raise TargetError(f"line {line_number}: cannot read '{line}'")
 
     if section is not None:
         raise TargetError(f"the {section} report has no end")
     for part in ("setup", "hold", "done"):
         if part not in seen:
             raise TargetError(f"the log has no {part} report" if part != "done" else "the timing session did not finish")
-    if annotated is None:
-        raise TargetError("the log has no report of the parasitics' annotation")
-    if annotated[1]:
-        raise TargetError(f"{annotated[1]} drivers are partly without parasitics")
-    if annotated[0] != len(timing.unannotated):
-        raise TargetError(f"{annotated[0]} drivers without parasitics, but {len(timing.unannotated)} listed")
-    loaded = [f"{pin} ({net}, {loads} loads)" for pin, net, loads in timing.unannotated if net != "-" and loads]
-    if loaded:
-        raise TargetError("drivers of loaded nets without parasitics: " + ", ".join(loaded))
+    problems = timing.parasitics.problems()
+    if problems:
+        raise TargetError("; ".join(problems))
     if len(timing.clocks) != 1:
         raise TargetError(f"{len(timing.clocks)} clocks, and the target is the period of exactly one")
     for check in ("setup", "hold"):
@@ -170,11 +161,8 @@ def run(odb, spef, sdc, libs, run_dir):
         raise TargetError("openroad is not on PATH")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, AVROW_STA_ODB=str(Path(odb).resolve()), AVROW_STA_SPEF=str(Path(spef).resolve()),
-                       AVROW_STA_SDC=str(Path(sdc).resolve()),
-                       AVROW_STA_LIBS=" ".join(str(Path(lib).resolve()) for lib in libs))
     result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(SESSION)], cwd=run_dir,
-                            env=environment, capture_output=True, text=True)
+                            env=environment(odb, spef, sdc, libs), capture_output=True, text=True)
     log = run_dir / "clock_target.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
