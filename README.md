@@ -277,4 +277,5 @@ The block does not use the platform's track file, `make_tracks.tcl` of the flow'
 | `signoff run signoff/dds.toml --record` at 1.74 ns, the whole run | 647 s | 8 cores, 2026-12-21, commit 29744db |
 | `signoff run signoff/dds.toml`, its faults check alone (two planted RTL faults and two that rebuild the block) | 395 s and 504 s | `.ci/run` on 8 cores, 2026-12-20, commits 4bfdaa9 and 8d0cafa |
 | the same with the block LVS fault, a third that rebuilds the block | 564 s | `.ci/run` on 8 cores, 2026-12-20, commit c8f2e21 |
+| `.ci/run` on a clean clone with an empty HOME, with the block at its clock target, its twin and the table of both | 1635 s | 8 cores, 2026-12-21, commit 8b433d1, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block |
 | `.ci/run` on a clean clone with an empty HOME, the block's place and route, pin access, block LVS and both sign-offs included | 1269 s | 8 cores, 2026-12-20, commit c8f2e21, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block; commits 4bfdaa9 and 8d0cafa, before the block LVS check, took 1002 s and 1104 s, and commit a43f933, before the block was routed, 494 s |
