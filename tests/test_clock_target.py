@@ -85,6 +85,11 @@ class Parse(unittest.TestCase):
             clock_target.parse(GOOD.replace("clock_target: clock clk 2.500000",
                                             "clock_target: clock clk 2.500000\nclock_target: clock slow 5.0"))
 
+    def test_garbled_clock(self):
+        for period in ("", "0", "-1.0", "nan", "2.5ns"):
+            with self.subTest(period=period), self.assertRaisesRegex(TargetError, "line 2: cannot read a clock"):
+                clock_target.parse(GOOD.replace("clock_target: clock clk 2.500000", f"clock_target: clock clk {period}"))
+
     def test_wrong_group_in_section(self):
         with self.assertRaisesRegex(TargetError, "min_delay/hold group in the setup report"):
             clock_target.parse(GOOD.replace("max_delay/setup group clk", "min_delay/hold group clk"))

@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import unittest
 from collections import Counter
 from pathlib import Path
@@ -12,6 +13,8 @@ CASES = ROOT / "tests" / "cases" / "insert_decaps"
 RUNS = ROOT / "build" / "twin-tests"
 KIT_DECAPS = ["sg13g2_decap_8", "sg13g2_decap_4"]
 AVROW_DECAPS = ["av_decap_24", "av_decap_12", "av_decap_6"]
+sys.path.insert(0, str(ROOT / "tests"))
+from test_insert_antennas import check_kit  # noqa: E402
 
 # views that the flow reads, and settings that the twin takes unchanged from config.mk
 VIEWS = ["TECH_LEF", "SC_LEF", "ADDITIONAL_LEFS", "LIB_FILES", "TYP_LIB_FILES", "SLOW_LIB_FILES",
@@ -93,15 +96,6 @@ class TwinConfig(unittest.TestCase):
         for name in ("DIE_AREA", "CORE_AREA", "MAKE_TRACKS", "SDC_FILE", "VERILOG_FILES", "CORNERS"):
             with self.subTest(variable=name):
                 self.assertTrue(self.twin[name], f"{name} is empty")
-
-
-def check_kit():
-    if not os.environ.get("PDK_ROOT"):
-        raise AssertionError("PDK_ROOT is not set")
-    folder = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef")
-    for name in ("sg13g2_tech.lef", "sg13g2_stdcell.lef"):
-        if not (folder / name).is_file():
-            raise AssertionError(f"the kit's {folder / name} is missing")
 
 
 def run_hook(name, masters, lefs=()):

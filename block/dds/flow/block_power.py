@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "checks"))
 from text_input import InputError, read_text  # noqa: E402
-from routed_session import Parasitics, environment  # noqa: E402
+from routed_session import Loaded, environment  # noqa: E402
 
 SESSION = Path(__file__).with_name("block_power.tcl")
 SDC = ROOT / "block" / "dds" / "flow" / "dds.sdc"
@@ -64,9 +64,12 @@ class PowerError(Exception):
 class Power:
     groups: dict = field(default_factory=dict)
     counts: dict = field(default_factory=dict)
-    clocks: dict = field(default_factory=dict)
     read: int = None
-    parasitics: Parasitics = field(default_factory=Parasitics)
+    loaded: Loaded = field(default_factory=Loaded)
+
+    @property
+    def clocks(self):
+        return {name: float(period) for name, period in self.loaded.clocks.items()}
 
     @property
     def annotated(self):
@@ -126,13 +129,11 @@ def parse(text):
             if words[1] in seen:
                 raise PowerError(f"line {line_number}: a second {words[1]} report")
             section = words[1]
-        elif words[:1] == ["clock"] and len(words) == 3:
-            power.clocks[words[1]] = number(words[2], line_number, "period")
         elif words == ["done"]:
             seen.add("done")
         else:
             try:
-                known = power.parasitics.read(words)
+                known = power.loaded.read(words)
             except ValueError as error:
                 raise PowerError(f"line {line_number}: cannot read {error}: '{line}'") from None
             if not known:
@@ -156,7 +157,7 @@ def judge(power):
         raise PowerError(f"the total power is {total} W")
     if abs(internal + switching + leakage - total) > SUM_TOLERANCE * total:
         raise PowerError(f"the total {total} W is not the sum of its internal, switching and leakage power")
-    problems = power.parasitics.problems()
+    problems = power.loaded.problems()
     if problems:
         raise PowerError("; ".join(problems))
     if power.read is None:

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "checks"))
 from text_input import InputError, read_text  # noqa: E402
-from routed_session import Parasitics, environment  # noqa: E402
+from routed_session import Loaded, environment  # noqa: E402
 
 SESSION = Path(__file__).with_name("clock_target.tcl")
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
@@ -41,11 +41,14 @@ class Endpoint:
 
 @dataclass
 class Timing:
-    clocks: dict = field(default_factory=dict)
     setup: list = field(default_factory=list)
     hold: list = field(default_factory=list)
     reported: dict = field(default_factory=dict)
-    parasitics: Parasitics = field(default_factory=Parasitics)
+    loaded: Loaded = field(default_factory=Loaded)
+
+    @property
+    def clocks(self):
+        return self.loaded.clocks
 
     def worst(self, check):
         endpoints = getattr(self, check)
@@ -98,15 +101,13 @@ def parse(text):
             if words[1] in seen:
                 raise TargetError(f"line {line_number}: a second {words[1]} report")
             section, group = words[1], None
-        elif words[:1] == ["clock"] and len(words) == 3:
-            timing.clocks[words[1]] = number(words[2], line_number, "period")
         elif words[:1] == ["worst"] and len(words) == 3 and words[1] in ("setup", "hold"):
             timing.reported[words[1]] = number(words[2], line_number, f"worst {words[1]} slack")
         elif words == ["done"]:
             seen.add("done")
         else:
             try:
-                known = timing.parasitics.read(words)
+                known = timing.loaded.read(words)
             except ValueError as error:
                 raise TargetError(f"line {line_number}: cannot read {error}: '{line}'") from None
             if not known:
@@ -117,7 +118,7 @@ def parse(text):
     for part in ("setup", "hold", "done"):
         if part not in seen:
             raise TargetError(f"the log has no {part} report" if part != "done" else "the timing session did not finish")
-    problems = timing.parasitics.problems()
+    problems = timing.loaded.problems()
     if problems:
         raise TargetError("; ".join(problems))
     if len(timing.clocks) != 1:

@@ -1,6 +1,7 @@
 import os
 import re
 from dataclasses import dataclass, field
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 ANNOTATION = re.compile(r"^Found (\d+) unannotated drivers\.(?:\s+\S+)*?\s+Found (\d+) partially unannotated drivers\."
@@ -15,15 +16,24 @@ def environment(odb, spef, sdc, libs):
 
 
 @dataclass
-class Parasitics:
+class Loaded:
+    clocks: dict = field(default_factory=dict)
     unannotated: list = field(default_factory=list)
     partial: list = field(default_factory=list)
     counts: tuple = None
 
     def read(self, words):
-        """True for one of load_routed.tcl's lines about parasitics (the words after the prefix), False for
-        another line, and a ValueError for one of its lines that is garbled"""
-        if words[:1] == ["unannotated"]:
+        """True for one of load_routed.tcl's lines (the words after the prefix), False for another line, and a
+        ValueError for one of its lines that is garbled"""
+        if words[:1] == ["clock"]:
+            try:
+                period = Decimal(words[2]) if len(words) == 3 else None
+            except InvalidOperation:
+                period = None
+            if period is None or not period.is_finite() or period <= 0:
+                raise ValueError("a clock and its period")
+            self.clocks[words[1]] = period
+        elif words[:1] == ["unannotated"]:
             if len(words) != 4 or not words[3].isdigit():
                 raise ValueError("a driver without parasitics")
             self.unannotated.append((words[1], words[2], int(words[3])))
