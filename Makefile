@@ -19,7 +19,7 @@ AVROW := target/release/avrow
 CORNERS ?= typ,slow,fast
 JOBS ?= $(shell nproc)
 
-.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck bench signoff stretchcheck block-synth block sta twin twintable access blocklvs tiehigh decapfreq clean
+.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck bench signoff stretchcheck block-synth block sta twin twintable gcd access blocklvs tiehigh decapfreq pcelltest clean
 
 all: cells liberty
 
@@ -65,7 +65,7 @@ datasheets:
 tech: avrow
 	$(AVROW) tech -o tech/sg13g2.toml
 
-test: lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck decapfreq tiehigh
+test: lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck decapfreq tiehigh pcelltest
 
 lint:
 	cargo fmt --check
@@ -227,6 +227,41 @@ twintable:
 	  --sdc block/dds/flow/dds.sdc --run-dir $(BUILD)/twin/runs --out $(BUILD)/twin/twin.md \
 	  --check block/dds/README.md --signoff $(TWIN_SIGNOFF)
 
+# The flow's own gcd design with flow/avrow.mk as its one avrow line (block/gcd/config.mk), outputs
+# under build/gcd, run and copied back as block is, under a lock of its own. The router must end
+# with no violation, and the routed block must pass the kit's DRC deck, the pin-access check and
+# the kit's LVS deck. Its timing is the flow's own and is not judged.
+GCD = $(BUILD)/gcd
+GCD_FLOW = -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/gcd/config.mk WORK_HOME=$(abspath $(GCD)) \
+  AVROW_GDS_DIR=$(abspath $(BUILD)/cells)
+GCD_LOCK = $(PYTHON) checks/block_lock.py $(BUILD)/gcd.lock --under "make gcd"
+GCD_RESULTS = $(GCD)/results/ihp-sg13g2/gcd/base
+GCD_COPIES = $(addprefix $(GCD)/,6_final.odb 6_final.gds 6_final.v)
+.PHONY: gcd-steps gcdchecks
+gcd:
+	@$(GCD_LOCK) --name gcd -- $(MAKE) --no-print-directory gcd-steps
+
+gcd-steps:
+	@$(GCD_LOCK) --name $@ --held
+	rm -f $(GCD_COPIES)
+	@$(call FLOW_HOME_CHECK,gcd)
+	$(MAKE) --no-print-directory cells
+	$(MAKE) $(GCD_FLOW) clean_synth clean_floorplan clean_place clean_cts clean_route clean_finish
+	rm -f $(GCD)/objects/ihp-sg13g2/gcd/base/klayout.lyt
+	$(MAKE) $(GCD_FLOW) finish
+	for file in 6_final.odb 6_final.gds 6_final.v; do \
+	  cp $(GCD_RESULTS)/$$file $(GCD)/$$file.part && mv $(GCD)/$$file.part $(GCD)/$$file || exit 1; \
+	done
+	$(MAKE) --no-print-directory gcdchecks
+
+gcdchecks:
+	$(PYTHON) checks/route_metrics.py $(GCD)/logs/ihp-sg13g2/gcd/base/5_2_route.json
+	$(PYTHON) checks/block_drc.py --gds $(GCD)/6_final.gds --top gcd --run-dir $(GCD)/drc --jobs $(JOBS)
+	$(PYTHON) checks/block_access.py --odb $(GCD)/6_final.odb --pending signoff/pending --masters "$(CELLS)" \
+	  --run-dir $(GCD)/access --out $(GCD)/access/access.txt
+	$(PYTHON) checks/block_lvs.py --odb $(GCD)/6_final.odb --gds $(GCD)/6_final.gds --top gcd \
+	  $(foreach cell,$(CELLS),--cdl cells/$(cell)/$(cell).cdl) --run-dir $(GCD)/lvs
+
 # on-grid access points of every avrow signal pin in the routed block, and a count of every drawn
 # avrow master there; block/dds/access.txt is a copy of the report
 access:
@@ -249,5 +284,10 @@ sta:
 tiehigh: block-synth
 	$(PYTHON) checks/cell_count.py $(BUILD)/dds/synth.v --require av_tiehi
 
+# the KLayout PCell library (pcell/avrow_lib.py) in KLayout's batch mode, each PCell against the
+# command line's GDS of the same cell, outputs under build/pcell
+pcelltest: avrow
+	$(PYTHON) tests/pcell/run.py --build $(BUILD)/pcell
+
 clean:
-	rm -rf $(BUILD)/cells $(BUILD)/char $(BUILD)/lib $(BUILD)/tapcheck $(BUILD)/antenna $(BUILD)/blocklvs $(BUILD)/tielevel $(BUILD)/sdfcheck $(BUILD)/decapfreq $(BUILD)/tests $(BUILD)/signoff $(BUILD)/dds $(BUILD)/dds-twin $(BUILD)/twin-tests $(BUILD)/access $(BUILD)/sta $(BUILD)/twin target
+	rm -rf $(BUILD)/cells $(BUILD)/char $(BUILD)/lib $(BUILD)/tapcheck $(BUILD)/antenna $(BUILD)/blocklvs $(BUILD)/tielevel $(BUILD)/sdfcheck $(BUILD)/decapfreq $(BUILD)/tests $(BUILD)/signoff $(BUILD)/dds $(BUILD)/dds-twin $(BUILD)/twin-tests $(BUILD)/access $(BUILD)/sta $(BUILD)/twin $(BUILD)/gcd $(BUILD)/pcell target

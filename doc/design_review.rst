@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, DR16 from the kit's DRC on rows of kit cells with avrow cells between them, DR17 from the DDS block's sign-off, DR18 from its pin-access check, and DR19 and DR20 from running the library's views in the kit's LVS deck and in OpenROAD on whole blocks, DR21 from an SDF-annotated simulation in Icarus, DR22 from a second reading of the plan's block simulation, DR23 from reading the views beside the kit's in OpenSTA and Yosys, DR24 from following the READMEs on a fresh clone, DR25 from simulating the decaps at 1 GHz, DR26 from the kit's LVS deck on the block with the new cells, and DR27, DR28 and DR30 from the plan's later review of a clean clone and of a held-out design run through the flow. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
+Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, DR16 from the kit's DRC on rows of kit cells with avrow cells between them, DR17 from the DDS block's sign-off, DR18 from its pin-access check, and DR19 and DR20 from running the library's views in the kit's LVS deck and in OpenROAD on whole blocks, DR21 from an SDF-annotated simulation in Icarus, DR22 from a second reading of the plan's block simulation, DR23 from reading the views beside the kit's in OpenSTA and Yosys, DR24 from following the READMEs on a fresh clone, DR25 from simulating the decaps at 1 GHz, DR26 from the kit's LVS deck on the block with the new cells, DR27, DR28 and DR30 from the plan's later review of a clean clone and of a held-out design run through the flow, and DR35 and DR36 from building the PCell library and the flow include. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - The DDS netlist has no constant 0, so hilomap places no tie, and ``repair_antennas`` picks the kit's antenna cell and only where a net breaks the rule. signoff ``routed`` then finds av_tielo and av_antenna_2 unused.
      - high
      - An insertion script places every avrow master by name on a real net, and a test counts each master in the final database.
-     - The flow's insertion scripts in ``block/dds/flow`` and ``make access``, which fails when a drawn avrow cell has no instance in the routed block or an avrow input has no net (tests in ``tests/test_block_access.py``); signoff's routed item, which passed for the five drawn cells at commit 6b5e485. av_decap_6, av_decap_24 and av_antenna_2 are not drawn yet (pending ``avrow:routed:*``).
+     - The flow include's insertion scripts in ``flow/`` and ``make access``, which fails when a drawn avrow cell has no instance in the routed block or an avrow input has no net (tests in ``tests/test_block_access.py``); signoff's routed item, which passed for the five drawn cells at commit 6b5e485. av_decap_6, av_decap_24 and av_antenna_2 are not drawn yet (pending ``avrow:routed:*``).
    * - DR3
      - ``pin_access`` skips a pin without a net, so spare outputs and a reserve tie read zero access points even when they are good.
      - high
@@ -157,3 +157,13 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - medium
      - An input without a sink, or without a net, gets no diode and a log line naming it, and the hook goes on.
      - ``tests/test_insert_antennas.py``, which runs the hook in OpenROAD on two small placed designs of the kit's cells, one with three used and three unused inputs (one of them without a net) and one with no used input, and holds the count of diodes, the net on each diode's A, the log lines and a clean ``check_placement``.
+   * - DR35
+     - KLayout 0.30 catches an exception raised in a PCell's ``produce`` or ``coerce_parameters``. ``create_cell`` then returns a cell with no shapes, the message as a text on the error layer and an empty name, which a GDS writer drops or a reader refuses, so a bad parameter would have drawn an empty cell instead of raising.
+     - medium
+     - The library checks the parameters and runs the binary where KLayout names the variant (``cell_name_impl``), whose exceptions reach the caller of ``create_cell``. ``produce`` only copies the drawn cell.
+     - ``make pcelltest`` (``tests/pcell/run.py``): 18 bad parameters, among them each range's first value past both ends, must raise with the PCell, parameter and range named, leave no cell and run no binary.
+   * - DR36
+     - The DDS block's track file set Metal1 and Metal2 offsets of 0, which holds only while the rows start on both grids counted from the die's origin. The include serves any design, and ``make_tracks`` counts offsets from the die's origin, so a die that does not start at (0, 0) would have put every pin off its tracks.
+     - medium
+     - ``flow/make_tracks.tcl`` takes the offsets from the lowest row's origin less the die's.
+     - ``tests/test_flow_include.py``, which runs the track file in OpenROAD on a die at (0, 0) and one at (0.2, 0.1) um and holds the Metal1 and Metal2 tracks on the rows' grid.

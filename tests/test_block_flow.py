@@ -16,6 +16,7 @@ STUB_BIN = CASES / "bin"
 SYNTH_LOG = ROOT / "checks" / "synth_log.py"
 COPIES = ("synth.v", "synth.odb", "6_final.odb", "6_final.gds", "6_final.v", "6_final.spef")
 TWIN_COPIES = ("synth.v", "6_final.odb", "6_final.gds", "6_final.v", "6_final.spef")
+GCD_COPIES = ("6_final.odb", "6_final.gds", "6_final.v")
 # the error line of the stand-in's full log, its path resolved against the stand-in flow
 STUB_ERROR = f"{ROOT / 'block' / 'dds' / 'rtl' / 'dds.sv'} line 12, column 5: expected ';'"
 # polls of 50 ms for a marker or a reader of the FIFO
@@ -265,6 +266,36 @@ class BlockFlow(unittest.TestCase):
         self.assertEqual(code, 2)
         self.assertIn(f"twin-steps: runs only under make twin, with {self.build / 'dds-twin.lock'} held", error)
         self.assertEqual([name for name in TWIN_COPIES if (twin / name).exists()], list(TWIN_COPIES))
+
+    # make gcd, which stops before the stand-in's results would be copied
+    def plant_gcd(self):
+        gcd = self.build / "gcd"
+        gcd.mkdir(parents=True)
+        for name in GCD_COPIES:
+            (gcd / name).write_text("old\n")
+        return gcd
+
+    def test_failed_gcd_leaves_no_copies(self):
+        gcd = self.plant_gcd()
+        code, _, error = self.make("gcd", dict(self.env, AVROW_STUB_FAIL="synth"))
+        self.assertEqual(code, 2, error)
+        self.assertEqual([name for name in GCD_COPIES if (gcd / name).exists()], [])
+
+    def test_gcd_without_flow_home_leaves_no_copies(self):
+        gcd = self.plant_gcd()
+        env = dict(self.env)
+        del env["FLOW_HOME"]
+        code, _, error = self.make("gcd", env)
+        self.assertEqual(code, 2)
+        self.assertIn("gcd: FLOW_HOME is not set", error)
+        self.assertEqual([name for name in GCD_COPIES if (gcd / name).exists()], [])
+
+    def test_gcd_steps_do_not_run_without_the_lock(self):
+        gcd = self.plant_gcd()
+        code, _, error = self.make("gcd-steps")
+        self.assertEqual(code, 2)
+        self.assertIn(f"gcd-steps: runs only under make gcd, with {self.build / 'gcd.lock'} held", error)
+        self.assertEqual([name for name in GCD_COPIES if (gcd / name).exists()], list(GCD_COPIES))
 
     def test_steps_do_not_run_without_the_lock(self):
         self.plant()

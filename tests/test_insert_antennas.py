@@ -41,7 +41,7 @@ def antenna_name(port):
 
 
 class InsertAntennas(unittest.TestCase):
-    """block/dds/flow/insert_antennas.tcl in OpenROAD on small placed designs of the kit's cells."""
+    """flow/insert_antennas.tcl in OpenROAD on small placed designs of the kit's cells."""
 
     def check(self, name, top, used, unused, no_net=()):
         code, lines, log = run_hook(name, top, no_net)

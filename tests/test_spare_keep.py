@@ -16,7 +16,8 @@ VARIANTS = {
     "unmarked": ("one_spare_unmarked.sv", {}, (0, 0, 0)),
     "keep_only": ("one_spare.sv", {}, (1, 1, 0)),
     "kept": ("one_spare.sv", {"PRE_FLOORPLAN_TCL": CASES / "keep_spares.tcl"}, (1, 0, 1)),
-    "inserted": ("one_spare_unmarked.sv", {"POST_TAPCELL_TCL": ROOT / "block" / "dds" / "flow" / "insert_spares.tcl"}, (0, 0, 4)),
+    "inserted": ("one_spare_unmarked.sv", {"POST_TAPCELL_TCL": ROOT / "flow" / "insert_spares.tcl", "AVROW_SPARES": 4},
+                 (0, 0, 4)),
 }
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "block" / "dds" / "flow"
+HOOK_FLOW = ROOT / "flow"
 CASES = ROOT / "tests" / "cases" / "insert_decaps"
 RUNS = ROOT / "build" / "twin-tests"
 KIT_DECAPS = ["sg13g2_decap_8", "sg13g2_decap_4"]
@@ -23,7 +24,7 @@ VIEWS = ["TECH_LEF", "SC_LEF", "ADDITIONAL_LEFS", "LIB_FILES", "TYP_LIB_FILES", 
 SAME = ["DESIGN_NAME", "PLATFORM", "VERILOG_FILES", "SDC_FILE", "DDS_SDC_FILE", "SYNTH_HDL_FRONTEND",
         "DIE_AREA", "CORE_AREA", "MAKE_TRACKS", "CORNERS", "HOLD_SLACK_MARGIN", "FILL_CELLS",
         "CTS_CLUSTER_SIZE", "CTS_BUF_DISTANCE", "SKIP_CTS_REPAIR_TIMING", "POST_CTS_TCL",
-        "PLACE_DENSITY", "DONT_USE_CELLS"]
+        "PLACE_DENSITY", "DONT_USE_CELLS", "AVROW_DECAP_MARGIN"]
 HOOKS = ["TIEHI_CELL_AND_PORT", "TIELO_CELL_AND_PORT", "TAPCELL_TCL", "POST_TAPCELL_TCL",
          "PRE_GLOBAL_ROUTE_TCL", "AVROW_DECAP_MASTERS"]
 
@@ -84,9 +85,9 @@ class TwinConfig(unittest.TestCase):
         flow_home = Path(os.environ["FLOW_HOME"])
         self.assertEqual(self.twin["TAPCELL_TCL"], [str(flow_home / "platforms" / "ihp-sg13g2" / "tapcell.tcl")])
         self.assertEqual(self.twin["POST_TAPCELL_TCL"], [])
-        self.assertEqual(self.twin["PRE_GLOBAL_ROUTE_TCL"], [str(FLOW / "insert_decaps.tcl")])
+        self.assertEqual(self.twin["PRE_GLOBAL_ROUTE_TCL"], [str(HOOK_FLOW / "insert_decaps.tcl")])
         self.assertEqual(self.twin["AVROW_DECAP_MASTERS"], KIT_DECAPS)
-        self.assertEqual(self.block["TAPCELL_TCL"], [str(FLOW / "tapcell.tcl")])
+        self.assertEqual(self.block["TAPCELL_TCL"], [str(HOOK_FLOW / "tapcell.tcl")])
         self.assertEqual(self.block["AVROW_DECAP_MASTERS"], AVROW_DECAPS)
 
     def test_same_settings(self):
@@ -98,9 +99,9 @@ class TwinConfig(unittest.TestCase):
                 self.assertTrue(self.twin[name], f"{name} is empty")
 
 
-def run_hook(name, masters, lefs=()):
-    """insert_decaps.tcl on tests/cases/insert_decaps/three_cells.v, placed by run.tcl; masters of
-    None leaves AVROW_DECAP_MASTERS unset"""
+def run_hook(name, masters, lefs=(), margin="4"):
+    """insert_decaps.tcl on tests/cases/insert_decaps/three_cells.v, placed by run.tcl; a setting of
+    None is left unset"""
     check_kit()
     if shutil.which("openroad") is None:
         raise AssertionError("openroad not found on PATH")
@@ -112,6 +113,8 @@ def run_hook(name, masters, lefs=()):
     env.update(AVROW_ROOT=str(ROOT), AVROW_LEFS=" ".join(str(path) for path in lefs))
     if masters is not None:
         env["AVROW_DECAP_MASTERS"] = masters
+    if margin is not None:
+        env["AVROW_DECAP_MARGIN"] = margin
     command = ["openroad", "-exit", "-no_init", "-no_splash", str(CASES / "run.tcl")]
     result = subprocess.run(command, cwd=run_dir, env=env, capture_output=True, text=True)
     (run_dir / "openroad.log").write_text(result.stdout + result.stderr)
@@ -127,10 +130,10 @@ def greedy(room, widths):
 
 
 class InsertDecaps(unittest.TestCase):
-    """block/dds/flow/insert_decaps.tcl in OpenROAD on a small placed design of the kit's cells"""
+    """flow/insert_decaps.tcl in OpenROAD on a small placed design of the kit's cells"""
 
-    def check_fill(self, name, masters, order, lefs=()):
-        code, out, log = run_hook(name, masters, lefs)
+    def check_fill(self, name, masters, order, lefs=(), margin=4):
+        code, out, log = run_hook(name, masters, lefs, str(margin))
         self.assertEqual(code, 0, f"openroad failed; see {log}")
         self.assertIn("placement checked", out.splitlines(), f"check_placement failed; see {log}")
 
@@ -151,7 +154,7 @@ class InsertDecaps(unittest.TestCase):
         self.assertEqual([master for master, _ in widths], order, f"masters in {log}")
         self.assertTrue(site and rows, f"no site or rows in {log}")
 
-        # four free sites at each end of every gap, the rest filled widest first
+        # the margin's free sites at each end of every gap, the rest filled widest first
         counts = Counter()
         for y, (row_left, row_right) in rows.items():
             placed = sorted(cells.get(y, []))
@@ -161,11 +164,11 @@ class InsertDecaps(unittest.TestCase):
                 fill = [(left, right, master) for left, right, master in placed
                         if master in order and start <= left and right <= end]
                 with self.subTest(row=y, gap=(start, end)):
-                    expected = greedy(end - start - 8 * site, widths)
+                    expected = greedy(end - start - 2 * margin * site, widths)
                     self.assertEqual([master for _, _, master in fill], expected)
                     if fill:
-                        self.assertGreaterEqual(fill[0][0] - start, 4 * site)
-                        self.assertGreaterEqual(end - fill[-1][1], 4 * site)
+                        self.assertGreaterEqual(fill[0][0] - start, margin * site)
+                        self.assertGreaterEqual(end - fill[-1][1], margin * site)
                         for before, after in zip(fill, fill[1:]):
                             self.assertEqual(before[1], after[0])
                 counts.update(master for _, _, master in fill)
@@ -178,10 +181,30 @@ class InsertDecaps(unittest.TestCase):
         counts = self.check_fill("kit_decaps", "sg13g2_decap_4 sg13g2_decap_8", KIT_DECAPS)
         self.assertGreater(counts["sg13g2_decap_8"], 0)
 
-    def test_unset_variable_takes_avrow_decaps(self):
+    def test_avrow_decaps(self):
         lefs = [ROOT / "lef" / f"{master}.lef" for master in AVROW_DECAPS]
-        counts = self.check_fill("avrow_decaps", None, AVROW_DECAPS, lefs)
+        counts = self.check_fill("avrow_decaps", " ".join(AVROW_DECAPS), AVROW_DECAPS, lefs)
         self.assertGreater(counts["av_decap_24"], 0)
+
+    def test_margin_of_none_and_of_seven(self):
+        tight = self.check_fill("margin_0", "sg13g2_decap_8 sg13g2_decap_4", KIT_DECAPS, margin=0)
+        wide = self.check_fill("margin_7", "sg13g2_decap_8 sg13g2_decap_4", KIT_DECAPS, margin=7)
+        self.assertGreater(sum(tight.values()), sum(wide.values()))
+
+    def test_unset_masters_stop_the_hook(self):
+        code, out, log = run_hook("unset_masters", None)
+        self.assertNotEqual(code, 0, f"openroad went on; see {log}")
+        self.assertIn("insert_decaps: AVROW_DECAP_MASTERS is not set; flow/avrow.mk gives it a default", out)
+        self.assertNotIn("placement checked", out.splitlines())
+
+    def test_bad_margin_stops_the_hook(self):
+        for margin in (None, "-1", "two", "1.5", ""):
+            with self.subTest(margin=margin):
+                code, out, log = run_hook(f"margin_{margin}", "sg13g2_decap_8", margin=margin)
+                self.assertNotEqual(code, 0, f"openroad went on; see {log}")
+                self.assertTrue(re.search(r"insert_decaps: AVROW_DECAP_MARGIN (must be a whole number of at least 0"
+                                          r"|is not set)", out), f"no error line in {log}")
+                self.assertNotIn("placement checked", out.splitlines())
 
     def test_unknown_master_stops_the_hook(self):
         code, out, log = run_hook("unknown_master", "sg13g2_decap_8 nokit_decap_4")

@@ -20,5 +20,5 @@ undefine TAPCELL_TCL
 undefine POST_TAPCELL_TCL
 
 # the kit's decaps in the same gaps, and no antenna cells
-export PRE_GLOBAL_ROUTE_TCL = $(AVROW_ROOT)/block/dds/flow/insert_decaps.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(AVROW_FLOW)/insert_decaps.tcl
 export AVROW_DECAP_MASTERS = sg13g2_decap_8 sg13g2_decap_4

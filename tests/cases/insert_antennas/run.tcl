@@ -29,7 +29,7 @@ foreach name $::env(AVROW_NO_NET) {
   $bterm disconnect
 }
 
-source $::env(AVROW_ROOT)/block/dds/flow/insert_antennas.tcl
+source $::env(AVROW_ROOT)/flow/insert_antennas.tcl
 
 # what the test reads
 proc net_name { net } {

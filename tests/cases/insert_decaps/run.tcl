@@ -23,7 +23,7 @@ foreach inst [lsort -command { apply { {a b} { string compare [$a getName] [$b g
   incr index
 }
 
-source $::env(AVROW_ROOT)/block/dds/flow/insert_decaps.tcl
+source $::env(AVROW_ROOT)/flow/insert_decaps.tcl
 
 # what the test reads
 puts "site $site_width"

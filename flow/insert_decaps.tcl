@@ -1,17 +1,14 @@
-# Sourced before global routing, after the last detailed placement. Each gap keeps four free
-# sites at each end for the repairs after global routing, and the rest takes the masters of
-# AVROW_DECAP_MASTERS (av_decap_24, av_decap_12 and av_decap_6 when it is unset), each as many
-# as fit, widest first.
+# Sourced before global routing, after the last detailed placement. Each gap keeps
+# AVROW_DECAP_MARGIN free sites at each end for the repairs after global routing, and the rest
+# takes the masters of AVROW_DECAP_MASTERS, each as many as fit, widest first.
+source [file join [file dirname [file normalize [info script]]] settings.tcl]
 
 set block [ord::get_db_block]
-if { [info exists ::env(AVROW_DECAP_MASTERS)] } {
-  set names $::env(AVROW_DECAP_MASTERS)
-} else {
-  set names {av_decap_24 av_decap_12 av_decap_6}
-}
+set names [avrow_setting insert_decaps AVROW_DECAP_MASTERS]
 if { [llength $names] == 0 } {
   error "insert_decaps: AVROW_DECAP_MASTERS names no master"
 }
+set margin_sites [avrow_count insert_decaps AVROW_DECAP_MARGIN 0]
 set masters {}
 foreach name $names {
   set master [[ord::get_db] findMaster $name]
@@ -24,7 +21,7 @@ foreach name $names {
 set masters [lsort -decreasing -command \
   [list apply { {a b} { expr { [$a getWidth] - [$b getWidth] } } }] $masters]
 set site_w [[[lindex [$block getRows] 0] getSite] getWidth]
-set margin [expr { 4 * $site_w }]
+set margin [expr { $margin_sites * $site_w }]
 
 # placed instances by row, as sorted {xMin xMax} spans
 set spans [dict create]

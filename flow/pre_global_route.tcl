@@ -1,0 +1,12 @@
+# antennas first, so that the decaps fill the gaps that are left
+set avrow_flow [file dirname [file normalize [info script]]]
+source [file join $avrow_flow settings.tcl]
+
+set antennas [avrow_setting pre_global_route AVROW_INPUT_ANTENNAS]
+if { $antennas ni {0 1} } {
+  error "pre_global_route: AVROW_INPUT_ANTENNAS must be 0 or 1, not '$antennas'"
+}
+if { $antennas } {
+  source [file join $avrow_flow insert_antennas.tcl]
+}
+source [file join $avrow_flow insert_decaps.tcl]

@@ -9,7 +9,8 @@ make        # builds avrow, draws every built cell's GDS, LEF and access report 
             # and characterises the cells into build/lib
 make test   # cargo fmt --check, cargo clippy, cargo test, the Python unittest tests, the tap check,
             # the access check, the antenna check, the tie level, the spare's SDF check, the decaps
-            # at 1 GHz, and the DDS block's synthesis with its av_tiehi count
+            # at 1 GHz, the DDS block's synthesis with its av_tiehi count, and the PCell library
+            # in KLayout's batch mode
 ```
 
 Both run from the repository root of a clean clone, with an empty HOME and nothing else set beyond what the machine gives: Rust through rustup, KLayout with its Python module for `python3`, the kit under `$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`. When HOME holds no `.rustup`, the Makefile takes rustup's toolchains from the `.rustup` folder beside the cargo that PATH gives (rustup installs the two side by side); set `RUSTUP_HOME` to choose another. The first build fetches the crates that `Cargo.lock` names from crates.io into `build/cargo`, so it needs the registry once; later builds do not. The Python tests use only the standard library and the kit's `klayout` module. `.ci/run` runs the same two commands and then the sign-off.
@@ -20,7 +21,7 @@ The tool is `target/release/avrow`. Run it from the repository root: its default
 
 The project needs the machine's `signoff` command. `signoff run signoff/avrow.toml` judges the library: DRC and abutment in the kit's KLayout deck, LVS, extraction, the LEF, originality against the kit's cells, and the specification's limits in `signoff/avrow.limits.toml`. `signoff run signoff/dds.toml` judges the DDS proving block (`block/dds/README.md`) from its RTL, testbench, synthesis and routed layout, with the limits of `signoff/dds.limits.toml`, and the library's own run takes the same routed block as the proof that every drawn cell places, routes and passes the kit's DRC and LVS. Only the last line decides. A library or block is signed off only when that line reads SIGNOFF PASS. Every item that does not pass yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-Eleven checks of the project's own stand where signoff cannot judge. The first six are run by `make test`, the next three by `make sta`, `make access` and `make blocklvs` after `make block`, `make stretchcheck` after the library's sign-off, and `make twintable` after the block's.
+Twelve checks of the project's own stand where signoff cannot judge. The first six are run by `make test`, the next three by `make sta`, `make access` and `make blocklvs` after `make block`, `make stretchcheck` after the library's sign-off, `make twintable` after the block's, and the last by `make gcd`.
 
 | check | why signoff does not serve | what it does |
 |---|---|---|
@@ -35,6 +36,7 @@ Eleven checks of the project's own stand where signoff cannot judge. The first s
 | block LVS, `make blocklvs` | its LVS reads the tap devices as wires, so it cannot see a tap that the kit's deck extracts wrongly (review row DR19) | writes the routed DDS block's netlist with OpenROAD's `write_cdl` and the kit's and avrow's CDL, labels the block's ports in a copy of its GDS, runs the kit's KLayout LVS deck on the copy, and fails unless the deck prints its match line |
 | stretch rows, `make stretchcheck` | it prints a missed stretch row and gates nothing on it (review row DR28) | reads the `report.json` of the library's last signoff run and fails when a missed stretch row has no `stretch:<row>` line in `signoff/pending` stating the worst value and corner of that run, when a listed row is met, or when the report, the limits or the list is missing or does not parse |
 | block and twin, `make twintable` | it judges the avrow block alone, and not what avrow's cells cost against the kit's | measures the routed DDS block and its kit-only twin at three corners, the workload's power, decap capacitance and routing by one method, and fails when the README's table has moved by more than signoff's record allows, or when the avrow block's power, cell area, wire length or slow setup slack strays from signoff's of the same build |
+| gcd block, `make gcd` | it judges the blocks that the specification states limits for, and the flow's gcd design has none, so it has no configuration for it | routes the flow's own gcd design with `flow/avrow.mk` added and fails when detailed routing ends with a violation (`checks/route_metrics.py`), when the kit's KLayout DRC deck marks anything (`checks/block_drc.py`, the main and extra rules without density), when an avrow signal pin has fewer than two on-grid access points (`checks/block_access.py`), or when the kit's LVS deck does not match (`checks/block_lvs.py`) |
 
 signoff's LVS reads the kit's `ntap1` and `ptap1` as wires, so it cannot show whether a tap is extracted as the kit's deck extracts it. The tap check (`make tapcheck`, `checks/tap_check.py`) runs the kit's own KLayout LVS deck on the labelled tap against `cells/av_tap/av_tap_labelled.cdl` and fails unless both devices are extracted and the netlists match. The block LVS check (`make blocklvs`, `checks/block_lvs.py`) runs the same deck on the whole routed DDS block, where the library's av_tap must come out as wires. The planted faults are patches under `tests/faults`, each a `[[fault]]` that signoff applies to a copy of the project. Those below belong to `signoff/avrow.toml`, and the DDS block's own are described in its README.
 
@@ -161,6 +163,17 @@ A characterisation that fails after drawing, for example on a machine without ng
 
 `avrow tech` stops, naming the file, on a kit file that is missing or cut short: a LEF file must end with `END LIBRARY`, and the GDS must run whole to its end-of-library record and, where it pads, to the end of a 2048-byte block.
 
+## PCells
+
+`pcell/avrow_lib.py` registers the KLayout library `avrow` with the PCells AvTap, AvTie, AvDecap, AvSpare and AvAntenna. Each PCell runs `avrow cell` with its parameters and reads the GDS back, so its layout is the command line's.
+
+```
+klayout -zz -r pcell/avrow_lib.py
+ly = pya.Layout(); ly.create_cell("AvDecap", "avrow", {"sites": "12"})
+```
+
+`pcell/README.md` gives the parameters, how to load the library in the KLayout application, the binary it runs, its cache, what a bad parameter gives, and a picture of each PCell. `make pcelltest` (in `make test`) holds every PCell's layers to the command line's GDS of the same cell with an empty XOR.
+
 ## Characterisation
 
 The Liberty files `lib/avrow_<corner>.lib` are made by the characteriser in `char/` at the three 1.2 V corners of the specification (typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, with the kit's `mos_tt`, `mos_ss` and `mos_ff` sections). It simulates the netlists that `signoff extract signoff/avrow.toml` writes from the layouts, the same netlists that signoff simulates when it judges the Liberty, and never another extraction.
@@ -248,13 +261,64 @@ signoff takes these figures from the benches alone, so the bench tests in `make 
 
 ## DDS block
 
-The proving block is the front end of a ROM-less DDS in `block/dds/`, whose README gives its design, latency, layout and verification. `make block` takes it through the OpenROAD flow scripts from synthesis to a routed and streamed layout in `build/dds/`, with av_tiehi from synthesis and av_tap, av_spare_x2n2, av_tielo, av_antenna_2, av_decap_6, av_decap_12 and av_decap_24 inserted by the flow's own scripts. `make block-synth` runs synthesis alone. `make sta` gives the block's clock target, `make twin` builds the same block on the kit's cells alone into `build/dds-twin/`, and `make twintable` sets the two side by side. `make signoff` runs signoff on the library and then on the block.
+The proving block is the front end of a ROM-less DDS in `block/dds/`, whose README gives its design, latency, layout and verification. `make block` takes it through the OpenROAD flow scripts from synthesis to a routed and streamed layout in `build/dds/`, with av_tiehi from synthesis and av_tap, av_spare_x2n2, av_tielo, av_antenna_2, av_decap_6, av_decap_12 and av_decap_24 inserted by the hooks of the flow include (see Flow include). `make block-synth` runs synthesis alone. `make sta` gives the block's clock target, `make twin` builds the same block on the kit's cells alone into `build/dds-twin/`, and `make twintable` sets the two side by side. `make signoff` runs signoff on the library and then on the block.
 
 One run at a time writes the block of a BUILD folder. `make block` and `make block-synth` hold an exclusive kernel lock on `$(BUILD)/dds.lock` (`checks/block_lock.py`) for the whole run, and the synthesis that `make block` starts shares it. `make twin` holds one of its own on `$(BUILD)/dds-twin.lock`. A second run in the same folder, the `make tiehigh` of `make test` included, stops at once and prints the process ID, start time and command of the run that holds the lock. Every process of the run keeps the lock, so it is released when the last of them ends, however that happens. A `kill -9` of the first `make` alone leaves the flow running and holding the lock, and the message then names the steps still running. The whole run stops with Ctrl-C or a signal to its process group (`kill -- -PID`). The lock file stays in place and means nothing while no process holds it.
 
 `make block` and `make block-synth` remove `synth.v`, `synth.odb`, `6_final.odb`, `6_final.gds`, `6_final.v` and `6_final.spef` under `$(BUILD)/dds` before any step, and copy each of their own back whole only when the flow has finished. A failed or stopped run therefore leaves none of them, synthesis alone leaves no routed block beside its new netlist, and a later `make access`, `make blocklvs` or signoff run fails on a missing file instead of passing on an old block. When synthesis fails, both print each error line of the synthesis logs with its file, line and column (`checks/synth_log.py`) before they stop. The flow runs Yosys at `-v 3`, which keeps the front end's messages out of its numbered logs, so the synthesis step writes a full log, `1_yosys_full.log`, beside them. On 2026-12-20 a syntax error planted on line 12 of a copy of `dds.sv` was printed as `dds.sv line 12, column 25: expected ';'` (`tests/test_block_flow.py`, which runs the real synthesis on the copy). `make access` removes its report before it reads the database, and it tells a database that OpenROAD cannot read from a crash of its own probe. `make block` and `make block-synth` check that `FLOW_HOME` holds the flow's Makefile. The flow's own logs, reports and results under `$(BUILD)/dds` keep what the failed stage left. Every input file of the project's checks is read as UTF-8, and a bad byte or a line that does not parse stops the check with the file and the line named.
 
-The block does not use the platform's track file, `make_tracks.tcl` of the flow's ihp-sg13g2 platform. That file gives Metal1 a pitch of 0.48 um and Metal2 one of 0.42 um, the two swapped against the technology LEF and the pins of the kit's cells and of avrow's. On those tracks the block still routes with no violation, but its avrow pins keep at most two on-grid access points and most keep none (the planted fault `dds_platform_tracks`). The block's own file, `block/dds/flow/make_tracks.tcl`, puts Metal1 at y = j * 0.42 um and Metal2 at x = k * 0.48 um and keeps the platform's lines from Metal3 up, and the core's origin lies on both grids.
+The flow include does not use the platform's track file, `make_tracks.tcl` of the flow's ihp-sg13g2 platform. That file gives Metal1 a pitch of 0.48 um and Metal2 one of 0.42 um, the two swapped against the technology LEF and the pins of the kit's cells and of avrow's. On those tracks the DDS block still routes with no violation, but its avrow pins keep at most two on-grid access points and most keep none (the planted fault `dds_platform_tracks`). The include's own file, `flow/make_tracks.tcl`, puts Metal1 at 0.42 um in y and Metal2 at 0.48 um in x from the lowest row's origin, and keeps the platform's lines from Metal3 up.
+
+## Flow include
+
+A design of the OpenROAD flow scripts takes avrow with one line at the end of its `config.mk`.
+
+```
+include /path/to/avrow/flow/avrow.mk
+```
+
+The include finds the avrow checkout from its own path, and `make` must have been run there first, because the cells' GDS are read from its `build/cells`. It adds avrow's LEF, GDS and Liberty at the three 1.2 V corners to the kit's, makes av_tiehi and av_tielo the tie cells, replaces the platform's track file with `flow/make_tracks.tcl`, and sets the three insertion hooks below. After routing the flow fills the rows with sg13g2_fill_1 and sg13g2_fill_2 only (`FILL_CELLS`), because a decap placed there can break rule M1.b against the wires.
+
+| hook | flow variable | what it places |
+|---|---|---|
+| `flow/tapcell.tcl` | `TAPCELL_TCL` | av_tap in every row, in a checkerboard, `AVROW_TAP_DISTANCE` apart |
+| `flow/insert_spares.tcl` | `POST_TAPCELL_TCL` | `AVROW_SPARES` av_spare_x2n2 on a grid over the core, fixed, with A to D on the spare's own L_LO and a reserve av_tielo beside each |
+| `flow/pre_global_route.tcl` | `PRE_GLOBAL_ROUTE_TCL` | an av_antenna_2 on each input port's net beside its first sink (`flow/insert_antennas.tcl`), then decaps in every gap between placed cells, widest first (`flow/insert_decaps.tcl`) |
+
+A design sets these before the include to change them.
+
+| setting | default | meaning |
+|---|---|---|
+| `AVROW_TAP_DISTANCE` | 20 | tapcell's distance in um, the reach of the kit's latch-up rules LU.a and LU.b |
+| `AVROW_SPARES` | 4 | spares in the core; four sit at its quarter points, and 0 places none |
+| `AVROW_INPUT_ANTENNAS` | 1 | 1 places an antenna diode on every input that reaches an instance, 0 places none |
+| `AVROW_DECAP_MASTERS` | av_decap_24 av_decap_12 av_decap_6 | the decaps' masters, any order |
+| `AVROW_DECAP_MARGIN` | 4 | free sites kept at each end of every gap for the repairs after global routing |
+| `AVROW_GDS_DIR` | `build/cells` of the checkout | the folder of the cells' GDS |
+
+A hook stops the flow with the setting's name and value when the value is not of its kind, or when a setting is missing because the hook was sourced without the include. The include sets `TAPCELL_TCL`, `POST_TAPCELL_TCL`, `PRE_GLOBAL_ROUTE_TCL`, `MAKE_TRACKS` and `FILL_CELLS` outright, so a design with hooks of its own must source avrow's from them. `tests/test_flow_include.py` resolves the include through the flow's own make in the gcd and DDS configurations and in one written elsewhere, and runs the track file, the taps, the spares and the hook before global routing in OpenROAD on small floorplans, among them one whose die does not start at the origin. Each setting is tried with values past its range and of the wrong kind. `tests/test_twin.py` tries the decap margin in the same way.
+
+### gcd
+
+`make gcd` runs the flow's own gcd design, read from `$FLOW_HOME/designs/ihp-sg13g2/gcd` and not copied, into `build/gcd`. Its configuration, `block/gcd/config.mk`, holds that design's `config.mk` and the include, which comes first there only because it finds the checkout from its own path. gcd's configuration sets none of the include's variables, which the include's test confirms. The run is cleared and copied back as `make block` is, under a lock of its own on `$(BUILD)/gcd.lock`, and then detailed routing must end with no violation, and the kit's DRC deck, the block pin-access check and the kit's LVS deck must pass on the routed block. gcd's timing is the flow's own, at one corner and with its own SDC, and is not judged.
+
+| figure | DDS block | gcd |
+|---|---|---|
+| design | `block/dds`, this project's | the flow's `designs/src/gcd` |
+| clock period | 1.74 ns, the block's target | 2.8 ns, gcd's own SDC |
+| die and core area | 19559 and 9526 um2 | 34659 and 22219 um2 |
+| instances other than fill and decaps, and the flow's utilisation | 251, 44.8% | 585, 29.5% |
+| av_tap, av_tiehi, av_tielo | 67, 1, 4 | 143, 37, 4 |
+| av_spare_x2n2, av_antenna_2 | 4, 11 | 4, 36 |
+| av_decap_24, av_decap_12, av_decap_6 | 52, 25, 40 | 185, 95, 100 |
+| wire length and vias after detailed routing | 3116 um, 842 | 9691 um, 2219 |
+| violations after detailed routing | 0 | 0 |
+| markers of the kit's DRC deck | none in signoff's drc | none (`checks/block_drc.py`) |
+| avrow signal pins, and the least on-grid access points of one | 44, 2 | 105, 2 |
+| the kit's LVS deck | match, 2607 devices | match, 4254 devices |
+| worst setup and hold slack in the flow's own report | 0.116 and 0.051 ns, slow corner | 0.544 and 0.306 ns, typical corner, not judged |
+
+Both columns come from the flow's reports and the checks' output of `make block`, `make blocklvs`, `make access` and `make gcd` on 8 cores on 2026-12-21, run on commit 7215a48 with the include and its hooks in place, before they were committed. Synthesis gives gcd one av_tiehi, and the flow's `repair_tie_fanout` then gives each of its loads a tie of its own, 37 in all.
 
 ## Figures
 
@@ -274,6 +338,8 @@ The block does not use the platform's track file, `make_tracks.tcl` of the flow'
 | `make sta`, the clock target | 0.7 s | 8 cores, 2026-12-21, commit 29744db |
 | `make twin`, the kit-only twin from synthesis to the streamed layout | 157 s | 8 cores shared with other runs, 2026-12-21, the tree of commit 29744db before it was committed |
 | `make twintable`, both blocks at three corners, their power and five decap benches | 68 s | 8 cores, 2026-12-21, commit 29744db |
+| `make gcd`, the flow's gcd design with the include, from synthesis to the streamed layout | 224 s, then the kit's DRC deck 182 s in one part, and 134 s in eight parts beside a run of `make test` | 8 cores shared with other runs, 2026-12-21, commit 7215a48 with the include in place, before it was committed |
+| `make pcelltest`, 61 checks, 15 of them PCell variants against the command line's GDS | 13 s | 8 cores, 2026-12-21, commit 7215a48 with the PCell library in place, before it was committed, avrow already built |
 | `signoff run signoff/dds.toml --record` at 1.74 ns, the whole run | 647 s | 8 cores, 2026-12-21, commit 29744db |
 | `signoff run signoff/dds.toml`, its faults check alone (two planted RTL faults and two that rebuild the block) | 395 s and 504 s | `.ci/run` on 8 cores, 2026-12-20, commits 4bfdaa9 and 8d0cafa |
 | the same with the block LVS fault, a third that rebuilds the block | 564 s | `.ci/run` on 8 cores, 2026-12-20, commit c8f2e21 |

@@ -96,20 +96,20 @@ The counts are from `checks/cell_count.py build/dds/synth.v` after `make block-s
 
 The flow repairs timing at the slow and the fast corner (`CORNERS = slow fast`), each with the kit's Liberty and avrow's, and keeps a hold margin of 50 ps (`HOLD_SLACK_MARGIN`). With the flow's default of one corner, the fast corner's hold slack was whatever the typical repair left, 15 ps at 2.5 ns. The margin is twice the 25 ps by which the flow's last slack differed from signoff's on a small block. At 1.74 ns the hold repair placed 24 sg13g2_dlygate4sd3_1.
 
-The block uses its own track file, `flow/make_tracks.tcl`. Metal1 has horizontal tracks at y = j * 0.42 um and Metal2 vertical tracks at x = k * 0.48 um, the technology LEF's pitches, which are also the grid of the pins of the kit's cells and of avrow's. The platform's track file gives Metal1 a pitch of 0.48 um and Metal2 one of 0.42 um, swapped against the cells' pins (see the planted fault `dds_platform_tracks` below). From Metal3 up the tracks are the platform's. With the core's origin on both grids, every site sees the same tracks.
+The block takes avrow's views, tie cells, track file and insertion hooks through one include, the repository's `flow/avrow.mk`, on the last line of the block's `flow/config.mk`. The include's track file, `make_tracks.tcl` beside it, gives Metal1 horizontal tracks at y = j * 0.42 um and Metal2 vertical tracks at x = k * 0.48 um from the lowest row's origin, the technology LEF's pitches, which are also the grid of the pins of the kit's cells and of avrow's. The platform's track file gives Metal1 a pitch of 0.48 um and Metal2 one of 0.42 um, swapped against the cells' pins (see the planted fault `dds_platform_tracks` below). From Metal3 up the tracks are the platform's. Every row starts on both grids, so every site sees the same tracks.
 
-The netlist places only av_tiehi, so the flow inserts the other avrow cells.
+The netlist places only av_tiehi, so the include's hooks, beside it in the repository's `flow/`, insert the other avrow cells with the include's default settings.
 
 | cell | placed by | where | nets |
 |---|---|---|---|
-| av_tap | `flow/tapcell.tcl`, OpenROAD's tapcell with a distance of 20 um | every row, in a checkerboard | VDD, VSS |
-| av_spare_x2n2 | `flow/insert_spares.tcl`, after the taps, fixed | four, one at each quarter point of the core | A, B, C and D on spare_N_lo, the spare's own L_LO; X and Y without a net |
-| av_tielo | `flow/insert_spares.tcl`, beside each spare, fixed | four | L_LO without a net, a reserve for a metal-only change |
+| av_tap | `tapcell.tcl`, OpenROAD's tapcell with a distance of 20 um | every row, in a checkerboard | VDD, VSS |
+| av_spare_x2n2 | `insert_spares.tcl`, after the taps, fixed | four, one at each quarter point of the core | A, B, C and D on spare_N_lo, the spare's own L_LO; X and Y without a net |
+| av_tielo | `insert_spares.tcl`, beside each spare, fixed | four | L_LO without a net, a reserve for a metal-only change |
 | av_tiehi | synthesis (hilomap) | one | L_HI to D of reset_sync's first stage |
-| av_antenna_2 | `flow/insert_antennas.tcl`, after the clock tree's detailed placement and before global routing, fixed | one for each input port, on the free sites nearest the port's first sink (the input buffer, or for clk the root buffer of its tree) | A on the port's net |
-| av_decap_24, av_decap_12, av_decap_6 | `flow/insert_decaps.tcl`, after the antennas | every gap between placed cells, with four free sites left at each end, filled widest first | VDD, VSS |
+| av_antenna_2 | `insert_antennas.tcl`, after the clock tree's detailed placement and before global routing, fixed | one for each input port, on the free sites nearest the port's first sink (the input buffer, or for clk the root buffer of its tree) | A on the port's net |
+| av_decap_24, av_decap_12, av_decap_6 | `insert_decaps.tcl`, after the antennas | every gap between placed cells, with four free sites left at each end, filled widest first | VDD, VSS |
 
-The tap distance is the reach of the kit's latch-up rules LU.a and LU.b (20 um). The kit's cells carry their own ties, so the block meets those rules without av_tap. The netlist has no constant 0, so hilomap places no av_tielo. The four free sites beside each decap row leave room for the resizing and buffering that follow global routing. After routing the flow fills the rest of each row with sg13g2_fill_1 and sg13g2_fill_2 only, because decaps placed after routing can break rule M1.b against the wires. Both scripts before global routing are sourced by `flow/pre_global_route.tcl`, the antennas first, so that the decaps fill what is left. Ten antennas sit on the site next to their input buffer and the clock's 6.24 um from its root buffer, the nearest free sites to it. An input port whose net reaches no instance, or that has no net, gets no antenna, and the hook names it in the log (`insert_antennas: input uio_in[6] reaches no instance, no antenna`) and goes on, so a design that leaves inputs unused still reaches global routing (review row DR30). `tests/test_insert_antennas.py` runs the hook in OpenROAD on two small placed designs of the kit's cells, one with three used and three unused inputs and one with none used, and holds the count of diodes, the net on each diode's A pin, the log lines and a clean `check_placement` (2026-12-20). The DDS block uses every input, so its count is unchanged.
+The tap distance is the reach of the kit's latch-up rules LU.a and LU.b (20 um). The kit's cells carry their own ties, so the block meets those rules without av_tap. The netlist has no constant 0, so hilomap places no av_tielo. The four free sites beside each decap row leave room for the resizing and buffering that follow global routing. After routing the flow fills the rest of each row with sg13g2_fill_1 and sg13g2_fill_2 only, because decaps placed after routing can break rule M1.b against the wires. Both scripts before global routing are sourced by `pre_global_route.tcl`, the antennas first, so that the decaps fill what is left. Ten antennas sit on the site next to their input buffer and the clock's 6.24 um from its root buffer, the nearest free sites to it. An input port whose net reaches no instance, or that has no net, gets no antenna, and the hook names it in the log (`insert_antennas: input uio_in[6] reaches no instance, no antenna`) and goes on, so a design that leaves inputs unused still reaches global routing (review row DR30). `tests/test_insert_antennas.py` runs the hook in OpenROAD on two small placed designs of the kit's cells, one with three used and three unused inputs and one with none used, and holds the count of diodes, the net on each diode's A pin, the log lines and a clean `check_placement` (2026-12-20). The DDS block uses every input, so its count is unchanged.
 
 `make block` removes the flow's KLayout technology file before the later stages, because the flow writes it only when it is missing, and it lists the LEF that the streaming step reads. A file left from a run with fewer masters streamed every flipped avrow instance one row low (review row DR26).
 
@@ -208,7 +208,7 @@ The run at the target passed, so the target did not move. The project's own slac
 
 ## Kit-only twin
 
-`make twin` runs the same RTL, SDC, floorplan, track file and flow settings into `build/dds-twin` with the kit's cells alone (`flow/twin.mk`, which includes `flow/config.mk` and replaces only what names avrow). The twin takes sg13g2_tiehi and sg13g2_tielo as its tie cells, and `flow/insert_decaps.tcl` fills the same gaps by the same rule with sg13g2_decap_8 and sg13g2_decap_4 in place of av_decap_24, av_decap_12 and av_decap_6. It has no av_tap, av_spare_x2n2, reserve tie or av_antenna_2, and no avrow LEF, GDS or Liberty. `tests/test_twin.py` resolves both configurations through the flow's own make and holds that only those settings differ. The twin is not signed off, and neither the kit's DRC nor its LVS deck is run on it.
+`make twin` runs the same RTL, SDC, floorplan, track file and flow settings into `build/dds-twin` with the kit's cells alone (`flow/twin.mk`, which includes `flow/config.mk` and replaces only what names avrow). The twin takes sg13g2_tiehi and sg13g2_tielo as its tie cells, and the include's `insert_decaps.tcl` fills the same gaps by the same rule with sg13g2_decap_8 and sg13g2_decap_4 in place of av_decap_24, av_decap_12 and av_decap_6. It has no av_tap, av_spare_x2n2, reserve tie or av_antenna_2, and no avrow LEF, GDS or Liberty. `tests/test_twin.py` resolves both configurations through the flow's own make and holds that only those settings differ. The twin is not signed off, and neither the kit's DRC nor its LVS deck is run on it.
 
 `make twintable` (`flow/twin_table.py`) puts both blocks side by side from one run. The slacks are those of `flow/clock_target.py` at each corner. The power is that of the workload's bench run on each block's final netlist. Yosys models each cell from its Liberty function, Verilator runs the testbench at the SDC's period into a VCD, and OpenSTA reads the VCD with the extracted parasitics at the typical corner (`flow/block_power.py`). Each decap's capacitance is the library's decap bench at 1 MHz and the typical corner on the netlist that `signoff extract` writes from its layout, and the block's total is that times the count of each master. The routing figures are those of detailed routing's log. The cell area leaves out taps, decaps and fill, as signoff's does.
 

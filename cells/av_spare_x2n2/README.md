@@ -29,7 +29,7 @@ The goal for this cell was 12 sites, and it is 16. The contacted poly pitch of t
 
 ## Keeping the spare
 
-A spare whose X and Y are open is dead logic to the flow. Yosys removes it in synthesis, and OpenROAD's `eliminate_dead_logic` removes it at the floorplan. The Liberty's `dont_use` keeps synthesis from choosing the cell but keeps no instance. The DDS flow places its spares after the floorplan, with `block/dds/flow/insert_spares.tcl` as the flow's `POST_TAPCELL_TCL`, and no later step removes them. A spare written into the RTL needs two marks:
+A spare whose X and Y are open is dead logic to the flow. Yosys removes it in synthesis, and OpenROAD's `eliminate_dead_logic` removes it at the floorplan. The Liberty's `dont_use` keeps synthesis from choosing the cell but keeps no instance. The flow include places its spares after the floorplan, with `flow/insert_spares.tcl` as the flow's `POST_TAPCELL_TCL`, and no later step removes them. A spare written into the RTL needs two marks:
 
 ```
 (* keep *) av_spare_x2n2 spare (.A(lo), .B(lo), .C(lo), .D(lo), .X(), .Y(), .L_LO(lo));
