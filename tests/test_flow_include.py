@@ -1,7 +1,6 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 import unittest
 from pathlib import Path
@@ -11,7 +10,8 @@ FLOW = ROOT / "flow"
 CASES = ROOT / "tests" / "cases" / "flow_hooks"
 RUNS = ROOT / "build" / "tests" / "flow_include"
 sys.path.insert(0, str(ROOT / "tests"))
-from test_insert_antennas import check_kit  # noqa: E402
+from test_insert_antennas import run_case  # noqa: E402
+from test_twin import resolve as resolve_flow  # noqa: E402
 
 AVROW_LEFS = ["av_tap.lef", "av_tiehi.lef", "av_tielo.lef", "av_decap_6.lef", "av_decap_12.lef",
               "av_decap_24.lef", "av_antenna_2.lef", "av_spare_x2n2.lef"]
@@ -26,27 +26,7 @@ NAMES = ["ADDITIONAL_LEFS", "ADDITIONAL_GDS", "ADDITIONAL_TYP_LIBS", "ADDITIONAL
 
 
 def resolve(config, name):
-    """NAMES as the flow's own make resolves them with DESIGN_CONFIG=config"""
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home:
-        raise AssertionError("FLOW_HOME is not set, so the flow's variables cannot be resolved")
-    env = {key: value for key, value in os.environ.items()
-           if not key.startswith(("MAKE", "MFLAGS", "AVROW_", "GNUMAKEFLAGS")) and key not in NAMES}
-    command = ["make", "--no-print-directory", "-s", "-C", flow_home, f"DESIGN_CONFIG={config}",
-               f"WORK_HOME={RUNS / ('resolve_' + name)}", *(f"print-{variable}" for variable in NAMES)]
-    result = subprocess.run(command, env=env, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise AssertionError(f"make print-* failed with DESIGN_CONFIG={config}: {result.stderr}")
-    values = {}
-    for line in result.stdout.splitlines():
-        variable, colon, value = line.partition(":")
-        if not colon or variable not in NAMES:
-            raise AssertionError(f"unparsed line of make print-*: {line!r}")
-        values[variable] = value.split()
-    missing = [variable for variable in NAMES if variable not in values]
-    if missing:
-        raise AssertionError(f"make print-* gave no line for {' '.join(missing)}")
-    return values
+    return resolve_flow(config, NAMES, RUNS / f"resolve_{name}")
 
 
 def avrow_lines(path):
@@ -127,19 +107,8 @@ class Include(unittest.TestCase):
 
 def run_hooks(name, hooks, die="0 0 80 60", core="10.1 10.3 70.3 50.5", **settings):
     """the hooks of flow/ on three kit cells in a fresh floorplan, by tests/cases/flow_hooks/run.tcl"""
-    check_kit()
-    if shutil.which("openroad") is None:
-        raise AssertionError("openroad not found on PATH")
-    run_dir = RUNS / name
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    env = {key: value for key, value in os.environ.items() if not key.startswith("AVROW_")}
-    env.update(AVROW_ROOT=str(ROOT), AVROW_HOOKS=" ".join(hooks), AVROW_DIE=die, AVROW_CORE=core, **settings)
-    command = ["openroad", "-exit", "-no_init", "-no_splash", str(CASES / "run.tcl")]
-    result = subprocess.run(command, cwd=run_dir, env=env, capture_output=True, text=True)
-    log = run_dir / "openroad.log"
-    log.write_text(result.stdout + result.stderr)
+    result, log = run_case(CASES / "run.tcl", RUNS / name, AVROW_HOOKS=" ".join(hooks), AVROW_DIE=die, AVROW_CORE=core,
+                           **settings)
     report = {"rows": [], "tracks": {}, "insts": []}
     for line in result.stdout.splitlines():
         fields = line.split()

@@ -19,21 +19,31 @@ def check_kit():
             raise AssertionError(f"the kit's {folder / name} is missing")
 
 
-def run_hook(name, top, no_net=()):
-    """the hook on tests/cases/insert_antennas/<top>.v, placed by run.tcl, in a fresh run folder"""
+def run_case(script, run_dir, **settings):
+    """openroad on a case's script in a fresh run_dir, with AVROW_ROOT and the given settings as the
+    only AVROW_ variables; a setting of None is left unset"""
     check_kit()
     if shutil.which("openroad") is None:
         raise AssertionError("openroad not found on PATH")
-    run_dir = RUNS / name
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    env = dict(os.environ, AVROW_ROOT=str(ROOT), AVROW_NETLIST=str(CASES / f"{top}.v"), AVROW_TOP=top,
-               AVROW_NO_NET=" ".join(no_net), AVROW_RUN=str(run_dir))
-    command = ["openroad", "-exit", "-no_init", "-no_splash", str(CASES / "run.tcl")]
+    env = {key: value for key, value in os.environ.items() if not key.startswith("AVROW_")}
+    env["AVROW_ROOT"] = str(ROOT)
+    env.update({key: value for key, value in settings.items() if value is not None})
+    command = ["openroad", "-exit", "-no_init", "-no_splash", str(script)]
     result = subprocess.run(command, cwd=run_dir, env=env, capture_output=True, text=True)
-    (run_dir / "openroad.log").write_text(result.stdout + result.stderr)
-    return result.returncode, result.stdout.splitlines(), run_dir / "openroad.log"
+    log = run_dir / "openroad.log"
+    log.write_text(result.stdout + result.stderr)
+    return result, log
+
+
+def run_hook(name, top, no_net=()):
+    """the hook on tests/cases/insert_antennas/<top>.v, placed by run.tcl, in a fresh run folder"""
+    run_dir = RUNS / name
+    result, log = run_case(CASES / "run.tcl", run_dir, AVROW_NETLIST=str(CASES / f"{top}.v"), AVROW_TOP=top,
+                           AVROW_NO_NET=" ".join(no_net), AVROW_RUN=str(run_dir))
+    return result.returncode, result.stdout.splitlines(), log
 
 
 def antenna_name(port):

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 import unittest
@@ -15,7 +14,7 @@ RUNS = ROOT / "build" / "twin-tests"
 KIT_DECAPS = ["sg13g2_decap_8", "sg13g2_decap_4"]
 AVROW_DECAPS = ["av_decap_24", "av_decap_12", "av_decap_6"]
 sys.path.insert(0, str(ROOT / "tests"))
-from test_insert_antennas import check_kit  # noqa: E402
+from test_insert_antennas import run_case  # noqa: E402
 
 # views that the flow reads, and settings that the twin takes unchanged from config.mk
 VIEWS = ["TECH_LEF", "SC_LEF", "ADDITIONAL_LEFS", "LIB_FILES", "TYP_LIB_FILES", "SLOW_LIB_FILES",
@@ -29,15 +28,14 @@ HOOKS = ["TIEHI_CELL_AND_PORT", "TIELO_CELL_AND_PORT", "TAPCELL_TCL", "POST_TAPC
          "PRE_GLOBAL_ROUTE_TCL", "AVROW_DECAP_MASTERS"]
 
 
-def resolve(config):
-    """every variable above as the flow's own make resolves it with DESIGN_CONFIG=config"""
+def resolve(config, names=VIEWS + SAME + HOOKS, work=None):
+    """names as the flow's own make resolves them with DESIGN_CONFIG=config"""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise AssertionError("FLOW_HOME is not set, so the flow's variables cannot be resolved")
-    names = VIEWS + SAME + HOOKS
     env = {key: value for key, value in os.environ.items()
            if not key.startswith(("MAKE", "MFLAGS", "AVROW_", "GNUMAKEFLAGS")) and key not in names}
-    work = RUNS / f"resolve_{config.stem}"
+    work = work or RUNS / f"resolve_{config.stem}"
     command = ["make", "--no-print-directory", "-s", "-C", flow_home, f"DESIGN_CONFIG={config}",
                f"WORK_HOME={work}", *(f"print-{name}" for name in names)]
     result = subprocess.run(command, env=env, capture_output=True, text=True)
@@ -102,23 +100,9 @@ class TwinConfig(unittest.TestCase):
 def run_hook(name, masters, lefs=(), margin="4"):
     """insert_decaps.tcl on tests/cases/insert_decaps/three_cells.v, placed by run.tcl; a setting of
     None is left unset"""
-    check_kit()
-    if shutil.which("openroad") is None:
-        raise AssertionError("openroad not found on PATH")
-    run_dir = RUNS / name
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    env = {key: value for key, value in os.environ.items() if not key.startswith("AVROW_")}
-    env.update(AVROW_ROOT=str(ROOT), AVROW_LEFS=" ".join(str(path) for path in lefs))
-    if masters is not None:
-        env["AVROW_DECAP_MASTERS"] = masters
-    if margin is not None:
-        env["AVROW_DECAP_MARGIN"] = margin
-    command = ["openroad", "-exit", "-no_init", "-no_splash", str(CASES / "run.tcl")]
-    result = subprocess.run(command, cwd=run_dir, env=env, capture_output=True, text=True)
-    (run_dir / "openroad.log").write_text(result.stdout + result.stderr)
-    return result.returncode, result.stdout + result.stderr, run_dir / "openroad.log"
+    result, log = run_case(CASES / "run.tcl", RUNS / name, AVROW_LEFS=" ".join(str(path) for path in lefs),
+                           AVROW_DECAP_MASTERS=masters, AVROW_DECAP_MARGIN=margin)
+    return result.returncode, result.stdout + result.stderr, log
 
 
 def greedy(room, widths):
