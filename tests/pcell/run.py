@@ -110,6 +110,18 @@ def main():
     problems += [line for line in (result.stdout + result.stderr).splitlines() if "ERROR" in line]
     record("klayout -zz -r pcell/avrow_lib.py exits 0 without an error", problems)
 
+    # start-up through KLAYOUT_PATH, as the application loads it, and without it
+    startup = os.path.join(root, "tests", "pcell", "startup.py")
+    os.makedirs(os.path.join(build, "empty"), exist_ok=True)
+    for folder, expected in ((os.path.join(root, "pcell"), "STARTUP True av_tielo"),
+                             (os.path.join(build, "empty"), "STARTUP False -")):
+        result = subprocess.run([klayout, "-zz", "-r", startup], cwd=build, capture_output=True, text=True,
+                                env=dict(os.environ, KLAYOUT_PATH=folder), timeout=300)
+        lines = result.stdout.splitlines()
+        problems = [] if result.returncode == 0 and expected in lines else [
+            f"exit status {result.returncode}, output {lines[-3:]}, stderr {result.stderr.splitlines()[-3:]}"]
+        record(f"KLAYOUT_PATH={os.path.relpath(folder, root)} gives {expected}", problems)
+
     environment = dict(os.environ, AVROW_BIN=logged, AVROW_TEST_REAL_BIN=binary, AVROW_TEST_RUN_LOG=run_log,
                        AVROW_TEST_CLI=os.path.join(build, "cli"), TMPDIR=os.path.join(build, "tmp"))
     open(run_log, "w").close()

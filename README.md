@@ -339,7 +339,7 @@ Both columns come from the flow's reports and the checks' output of `make block`
 | `make twin`, the kit-only twin from synthesis to the streamed layout | 157 s | 8 cores shared with other runs, 2026-12-21, the tree of commit 29744db before it was committed |
 | `make twintable`, both blocks at three corners, their power and five decap benches | 68 s | 8 cores, 2026-12-21, commit 29744db |
 | `make gcd`, the flow's gcd design with the include, from synthesis to the streamed layout | 224 s, then the kit's DRC deck 182 s in one part, and 134 s in eight parts beside a run of `make test` | 8 cores shared with other runs, 2026-12-21, commit 7215a48 with the include in place, before it was committed |
-| `make pcelltest`, 61 checks, 15 of them PCell variants against the command line's GDS | 13 s | 8 cores, 2026-12-21, commit 7215a48 with the PCell library in place, before it was committed, avrow already built |
+| `make pcelltest`, 63 checks, 15 of them PCell variants against the command line's GDS | 25 s | 8 cores shared with a run of `.ci/run`, 2026-12-21, the tree of commit cc93124 with the start-up macro added, avrow already built |
 | `signoff run signoff/dds.toml --record` at 1.74 ns, the whole run | 647 s | 8 cores, 2026-12-21, commit 29744db |
 | `signoff run signoff/dds.toml`, its faults check alone (two planted RTL faults and two that rebuild the block) | 395 s and 504 s | `.ci/run` on 8 cores, 2026-12-20, commits 4bfdaa9 and 8d0cafa |
 | the same with the block LVS fault, a third that rebuilds the block | 564 s | `.ci/run` on 8 cores, 2026-12-20, commit c8f2e21 |

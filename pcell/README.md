@@ -22,7 +22,7 @@ KLayout accepts `-r` once only, so a batch job loads the library with `-rm`, whi
 klayout -b -rm pcell/avrow_lib.py -r script.py
 ```
 
-The application is started the same way, with `klayout -rm pcell/avrow_lib.py`. This was run with KLayout 0.30.8 under Xvfb, where a script in the running application found the library `avrow`, placed AvTie from it and had a bad AvTap refused as below. The script finds the repository from its own path, so it can be given from any working folder.
+The application is started the same way, with `klayout -rm pcell/avrow_lib.py`. To have the library at every start, add the `pcell` folder to `KLAYOUT_PATH` (for example `KLAYOUT_PATH=$HOME/.klayout:/path/to/avrow/pcell`), and KLayout runs the autorun macro `pcell/pymacros/avrow.py`, which loads `avrow_lib.py`. This was tried with `klayout -zz`, which runs autorun macros as the application does. Batch mode (`-b`) skips autorun macros, so a batch job still needs `-rm`. This was run with KLayout 0.30.8 under Xvfb, where a script in the running application found the library `avrow`, placed AvTie from it and had a bad AvTap refused as below. The script finds the repository from its own path, so it can be given from any working folder.
 
 KLayout runs all of its `-r` and `-rm` scripts in one namespace. To keep the cache apart from a caller's names, the script loads itself as the Python module `avrow_lib` and registers the library from there.
 
@@ -92,6 +92,7 @@ The pictures are generated files. They were made by `klayout -b -rm pcell/avrow_
 |---|---|
 | command line | `avrow cell` draws each variant of `tests/cases/pcell/variants.json` into `build/pcell/cli` |
 | loading | `klayout -zz -r pcell/avrow_lib.py` exits 0 and prints no `ERROR` |
+| start-up | `klayout -zz` with `KLAYOUT_PATH` naming `pcell` has the library and places AvTie, and with an empty folder there it has none |
 | equality | each variant's PCell has the command line's cell name, box, layers, texts and shape count on each layer, and an empty XOR on each layer |
 | the create_cell line | the line above, run as written, gives a non-empty av_decap_12 |
 | bad parameters | each row of `tests/cases/pcell/bad_parameters.json` raises with the PCell, parameter and range in its message, leaves no cell or layer and runs no tool |
@@ -100,4 +101,4 @@ The pictures are generated files. They were made by `klayout -b -rm pcell/avrow_
 | missing binary | a copy of the library in a tree without `target` names the default path, and an `AVROW_BIN` that does not exist is named |
 | failing binary | stand-in binaries that fail or write a GDS that does not read make `create_cell` raise with the tool's message or the file |
 
-The tool runs are counted outside the library. The session's `AVROW_BIN` is a shell script that appends its arguments to `build/pcell/runs.log` and then runs the real binary. The variants cover AvDecap at 5, 6, 12, 24 and 45 sites, AvTap at 2 and 3 sites and at its default, AvTie at both levels, AvSpare, and AvAntenna at its default, at 1.2 by 0.8 um and at both ends of its range. The whole target took 13 to 16 s on an 8-core machine, with the binary already built.
+The tool runs are counted outside the library. The session's `AVROW_BIN` is a shell script that appends its arguments to `build/pcell/runs.log` and then runs the real binary. The variants cover AvDecap at 5, 6, 12, 24 and 45 sites, AvTap at 2 and 3 sites and at its default, AvTie at both levels, AvSpare, and AvAntenna at its default, at 1.2 by 0.8 um and at both ends of its range. The whole target took 13 to 16 s on 8 cores with the binary already built, before the start-up checks were added, and 25 s with them beside a run of `.ci/run` (2026-12-21).
