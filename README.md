@@ -300,7 +300,7 @@ A hook stops the flow with the setting's name and value when the value is not of
 
 ### gcd
 
-`make gcd` runs the flow's own gcd design, read from `$FLOW_HOME/designs/ihp-sg13g2/gcd` and not copied, into `build/gcd`. Its configuration, `block/gcd/config.mk`, holds that design's `config.mk` and the include, which comes first there only because it finds the checkout from its own path. gcd's configuration sets none of the include's variables, which the include's test confirms. The run is cleared and copied back as `make block` is, under a lock of its own on `$(BUILD)/gcd.lock`, and then detailed routing must end with no violation, and the kit's DRC deck, the block pin-access check and the kit's LVS deck must pass on the routed block. gcd's timing is the flow's own, at one corner and with its own SDC, and is not judged.
+`make gcd` runs the flow's own gcd design, read from `$FLOW_HOME/designs/ihp-sg13g2/gcd` and not copied, into `build/gcd`. Its configuration, `block/gcd/config.mk`, holds that design's `config.mk` and the include, which comes first there only because it finds the checkout from its own path. gcd's configuration sets none of the include's variables, which the include's test confirms. The run is cleared and copied back as `make block` is, under a lock of its own on `$(BUILD)/gcd.lock`, and then detailed routing must end with no violation, and the kit's DRC deck, the block pin-access check and the kit's LVS deck must pass on the routed block. gcd's timing is the flow's own, at one corner and with its own SDC, and is not judged. `make gcdchecks` runs the four checks alone on the last routed gcd, with their outputs under `build/gcd`.
 
 | figure | DDS block | gcd |
 |---|---|---|
