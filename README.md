@@ -338,10 +338,11 @@ Both columns come from the flow's reports and the checks' output of `make block`
 | `make sta`, the clock target | 0.7 s | 8 cores, 2026-12-21, commit 29744db |
 | `make twin`, the kit-only twin from synthesis to the streamed layout | 157 s | 8 cores shared with other runs, 2026-12-21, the tree of commit 29744db before it was committed |
 | `make twintable`, both blocks at three corners, their power and five decap benches | 68 s | 8 cores, 2026-12-21, commit 29744db |
-| `make gcd`, the flow's gcd design with the include, from synthesis to the streamed layout | 224 s, then the kit's DRC deck 182 s in one part, and 134 s in eight parts beside a run of `make test` | 8 cores shared with other runs, 2026-12-21, commit 7215a48 with the include in place, before it was committed |
+| `make gcd`, the flow's gcd design with the include, from synthesis to the streamed layout | 224 s, then the kit's DRC deck 182 s in one part, and 134 s in eight parts beside a run of `make test`; the flow 137 s in `.ci/run` | 8 cores shared with other runs, 2026-12-21, commit 7215a48 with the include in place, before it was committed, and `.ci/run` at commit cc93124 |
 | `make pcelltest`, 63 checks, 15 of them PCell variants against the command line's GDS | 25 s | 8 cores shared with a run of `.ci/run`, 2026-12-21, the tree of commit cc93124 with the start-up macro added, avrow already built |
 | `signoff run signoff/dds.toml --record` at 1.74 ns, the whole run | 647 s | 8 cores, 2026-12-21, commit 29744db |
 | `signoff run signoff/dds.toml`, its faults check alone (two planted RTL faults and two that rebuild the block) | 395 s and 504 s | `.ci/run` on 8 cores, 2026-12-20, commits 4bfdaa9 and 8d0cafa |
 | the same with the block LVS fault, a third that rebuilds the block | 564 s | `.ci/run` on 8 cores, 2026-12-20, commit c8f2e21 |
+| `.ci/run` on a clean clone with an empty HOME, with `make gcd` and the PCell tests added | 2051 s | 8 cores, 2026-12-21, commit cc93124, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block |
 | `.ci/run` on a clean clone with an empty HOME, with the block at its clock target, its twin and the table of both | 1635 s | 8 cores, 2026-12-21, commit 8b433d1, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block |
 | `.ci/run` on a clean clone with an empty HOME, the block's place and route, pin access, block LVS and both sign-offs included | 1269 s | 8 cores, 2026-12-20, commit c8f2e21, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block; commits 4bfdaa9 and 8d0cafa, before the block LVS check, took 1002 s and 1104 s, and commit a43f933, before the block was routed, 494 s |
