@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 import sys
 import unittest
@@ -11,14 +10,12 @@ import klayout.rdb as rdb
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "tests" / "block_drc"
 METAL1 = (8, 0)
+sys.path.insert(0, str(ROOT / "tests"))
+from run_folders import fresh_folder  # noqa: E402
 
 
 def fresh(name):
-    folder = RUNS / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    return folder
+    return fresh_folder(RUNS / name)
 
 
 def metal1_block(path, top, width_um):

@@ -11,6 +11,8 @@ SCRIPT = ROOT / "block" / "dds" / "flow" / "block_power.py"
 CASES = ROOT / "tests" / "cases" / "block_power"
 RUNS = ROOT / "build" / "tests" / "block_power"
 sys.path.insert(0, str(SCRIPT.parent))
+sys.path.insert(0, str(ROOT / "tests"))
+from run_folders import fresh_folder  # noqa: E402
 
 import block_power  # noqa: E402
 
@@ -23,11 +25,7 @@ SWAPS = [("sg13g2_nand2_1", "sg13g2_nor2_1"), ("sg13g2_nor2_1", "sg13g2_nand2_1"
 
 
 def fresh(name):
-    folder = RUNS / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    return folder
+    return fresh_folder(RUNS / name)
 
 
 def check_tools(*tools):

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -13,6 +12,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "tests"))
+from run_folders import fresh_folder  # noqa: E402
 
 import characterise  # noqa: E402
 import figures  # noqa: E402
@@ -35,11 +35,7 @@ KIT_CAP_FF = 35.5
 
 
 def fresh(name):
-    folder = RUNS / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    return folder
+    return fresh_folder(RUNS / name)
 
 
 def avrow(arguments, env=None):

@@ -2,7 +2,6 @@ import json
 import math
 import os
 import resource
-import shutil
 import subprocess
 import sys
 import time
@@ -12,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "tests"))
+from run_folders import fresh_folder  # noqa: E402
 
 import characterise  # noqa: E402
 import datasheet  # noqa: E402
@@ -26,11 +26,7 @@ TYP = "typ_1p20V_25C"
 
 
 def fresh(name):
-    folder = RUNS / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    return folder
+    return fresh_folder(RUNS / name)
 
 
 def spare(netlist=CASES / "av_spare_x2n2.spice", table=None):

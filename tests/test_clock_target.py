@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 import sys
 import unittest
@@ -7,6 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "block" / "dds" / "flow"))
+sys.path.insert(0, str(ROOT / "tests"))
+from run_folders import fresh_folder  # noqa: E402
 
 import clock_target  # noqa: E402
 from clock_target import TargetError  # noqa: E402
@@ -18,11 +19,7 @@ GOOD = (CASES / "two_endpoints.txt").read_text()
 
 
 def fresh(name):
-    folder = RUNS / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    return folder
+    return fresh_folder(RUNS / name)
 
 
 class Parse(unittest.TestCase):

@@ -2,12 +2,15 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "insert_antennas"
 RUNS = ROOT / "build" / "tests" / "insert_antennas"
+sys.path.insert(0, str(ROOT / "tests"))
+from run_folders import fresh_folder  # noqa: E402
 
 
 def check_kit():
@@ -25,9 +28,7 @@ def run_case(script, run_dir, **settings):
     check_kit()
     if shutil.which("openroad") is None:
         raise AssertionError("openroad not found on PATH")
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    fresh_folder(run_dir)
     env = {key: value for key, value in os.environ.items() if not key.startswith("AVROW_")}
     env["AVROW_ROOT"] = str(ROOT)
     env.update({key: value for key, value in settings.items() if value is not None})

@@ -1,6 +1,5 @@
 import copy
 import json
-import shutil
 import subprocess
 import sys
 import unittest
@@ -8,6 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "checks"))
+sys.path.insert(0, str(ROOT / "tests"))
+from run_folders import fresh_folder  # noqa: E402
 
 import stretch_rows  # noqa: E402
 
@@ -18,11 +19,7 @@ PENDING = (CASES / "pending").read_text()
 
 
 def fresh(name):
-    folder = RUNS / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    return folder
+    return fresh_folder(RUNS / name)
 
 
 class Check(unittest.TestCase):

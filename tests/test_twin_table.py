@@ -1,5 +1,4 @@
 import json
-import shutil
 import sys
 import unittest
 from decimal import Decimal
@@ -7,6 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "block" / "dds" / "flow"))
+sys.path.insert(0, str(ROOT / "tests"))
+from run_folders import fresh_folder  # noqa: E402
 
 import twin_table  # noqa: E402
 from twin_table import TableError  # noqa: E402
@@ -20,11 +21,7 @@ HAND_FF = {"sg13g2_decap_8": (0.84 * 1.0 + 2.0 * 1.0) * 12.5, "sg13g2_decap_4": 
 
 
 def fresh(name):
-    folder = RUNS / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    return folder
+    return fresh_folder(RUNS / name)
 
 
 def block(name, period="1.74", slow="0.0412", power="2.402"):
