@@ -123,7 +123,8 @@ def main():
         record(f"KLAYOUT_PATH={os.path.relpath(folder, root)} gives {expected}", problems)
 
     environment = dict(os.environ, AVROW_BIN=logged, AVROW_TEST_REAL_BIN=binary, AVROW_TEST_RUN_LOG=run_log,
-                       AVROW_TEST_CLI=os.path.join(build, "cli"), TMPDIR=os.path.join(build, "tmp"))
+                       AVROW_TEST_CLI=os.path.join(build, "cli"), AVROW_TEST_OUT=build,
+                       TMPDIR=os.path.join(build, "tmp"))
     open(run_log, "w").close()
     klayout_session(klayout, "library", library, environment)
     left = [entry for entry in os.listdir(os.path.join(build, "tmp")) if entry.startswith("avrow_pcell_")]

@@ -8,6 +8,7 @@ import pya
 root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 cases = os.path.join(root, "tests", "cases", "pcell")
 cli = os.environ.get("AVROW_TEST_CLI")
+out = os.environ.get("AVROW_TEST_OUT")
 run_log = os.environ.get("AVROW_TEST_RUN_LOG")
 REQUEST = 'ly = pya.Layout(); ly.create_cell("AvDecap", "avrow", {"sites": "12"})'
 failures = []
@@ -171,6 +172,21 @@ def one_run():
     return problems
 
 
+def tap_widths_apart():
+    layout = pya.Layout()
+    top = layout.create_cell("TOP")
+    for index, sites in enumerate(("2", "3")):
+        tap = layout.create_cell("AvTap", "avrow", {"sites": sites})
+        top.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(index * 5000, 0)))
+    path = os.path.join(out, "taps.gds")
+    layout.write(path)
+    written = pya.Layout()
+    written.read(path)
+    names = sorted(cell.name for cell in written.each_cell())
+    if names != ["TOP", "av_tap", "av_tap_2"]:
+        return [f"{path} holds the cells {names}"]
+
+
 def no_repeat():
     seen = runs()
     repeated = sorted({run for run in seen if seen.count(run) > 1})
@@ -220,6 +236,7 @@ else:
     for case in bad_parameters:
         check(f"{case['pcell']} {case['parameters']} is refused", refused, case)
     check("one variant placed twice, in a second layout and spelt differently runs the binary once", one_run)
+    check("AvTap at 2 and 3 sites in one layout are written as av_tap_2 and av_tap", tap_widths_apart)
     check("no variant ran the binary twice in the session", no_repeat)
 
 print(f"DONE {count} checks, {len(failures)} failed")

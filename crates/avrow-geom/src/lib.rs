@@ -12,7 +12,7 @@ pub use diode::{
     antenna_name, draw_antenna, largest_diode, Diode, ANTENNA_MAX_SITES, ANTENNA_SITES, DANTENNA_MAX, DANTENNA_MIN,
     RECOG_OVERHANG,
 };
-pub use tap::{draw_tap, TapForm, TAP_SITES};
+pub use tap::{draw_tap, TapForm, LIBRARY_TAP_SITES, TAP_SITES};
 
 pub use avrow_tech::Error;
 

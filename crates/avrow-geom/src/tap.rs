@@ -13,6 +13,10 @@ pub const PTAP1_LABEL: &str = "sub!";
 /// specification's three-site area ceiling.
 pub const TAP_SITES: std::ops::RangeInclusive<u32> = 2..=3;
 
+/// Width of the library's av_tap. A tap of another width is named after its sites (av_tap_2),
+/// so that no two layouts share a name.
+pub const LIBRARY_TAP_SITES: u32 = 3;
+
 /// Form of the tap: the library's ties as the kit's cells draw them, or with the texts and
 /// Substrate shape that make the kit's LVS deck extract ntap1 and ptap1.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -22,10 +26,15 @@ pub enum TapForm {
 }
 
 impl TapForm {
-    pub fn cell_name(self) -> &'static str {
-        match self {
+    pub fn cell_name(self, sites: u32) -> String {
+        let base = match self {
             TapForm::Library => "av_tap",
             TapForm::Labelled => "av_tap_labelled",
+        };
+        if sites == LIBRARY_TAP_SITES {
+            base.to_string()
+        } else {
+            format!("{}_{}", base, sites)
         }
     }
 }
@@ -33,11 +42,11 @@ impl TapForm {
 /// The well tap: both tie strips deepened inside the cell, a second row of contacts on each,
 /// and the rails widened over them.
 pub fn draw_tap(tech: &Tech, sites: u32, form: TapForm) -> Result<Cell, Error> {
-    let name = form.cell_name();
-    crate::in_range(name, sites, &TAP_SITES)?;
+    crate::in_range(&form.cell_name(LIBRARY_TAP_SITES), sites, &TAP_SITES)?;
+    let name = form.cell_name(sites);
     let labelled = form == TapForm::Labelled;
     let w = &tech.wells;
-    let mut cell = Cell::new(name, sites as i64 * tech.site_width(), tech.row_height());
+    let mut cell = Cell::new(&name, sites as i64 * tech.site_width(), tech.row_height());
     cell.pins = vec![
         Pin { name: "VDD".into(), direction: Direction::Power },
         Pin { name: "VSS".into(), direction: Direction::Ground },

@@ -105,6 +105,17 @@ fn tap_site_limits() {
     }
 }
 
+#[test]
+fn tap_names_follow_the_width() {
+    let tech = tech();
+    let name = |sites, form| draw_tap(&tech, sites, form).unwrap().name;
+    assert_eq!(name(3, TapForm::Library), "av_tap");
+    assert_eq!(name(2, TapForm::Library), "av_tap_2");
+    assert_eq!(name(3, TapForm::Labelled), "av_tap_labelled");
+    assert_eq!(name(2, TapForm::Labelled), "av_tap_labelled_2");
+    assert!(draw_tap(&tech, 4, TapForm::Library).unwrap_err().0.starts_with("av_tap: site count 4"));
+}
+
 fn recognition(cell: &Cell) -> (Vec<&str>, usize) {
     let texts = cell.labels.iter().filter(|l| l.layer == Layer::Text).map(|l| l.text.as_str()).collect();
     (texts, cell.on(Layer::Substrate).count())

@@ -1,11 +1,8 @@
-use avrow_geom::{Cell, Diode, TapForm};
+use avrow_geom::{Cell, Diode, TapForm, LIBRARY_TAP_SITES};
 use avrow_stick::Direction;
 use avrow_tech::{um, Tech};
 use avrow_views::Role;
 use std::path::{Path, PathBuf};
-
-/// Width of the library's av_tap; `--sites` may ask for another within the generator's range.
-pub const LIBRARY_TAP_SITES: u32 = 3;
 
 /// Cell kinds that `avrow cell` draws.
 pub const KINDS: &str = "tap, decap, antenna, tiehi, tielo or spare";

@@ -63,7 +63,8 @@ fn cell_help() -> String {
 Draws one cell and writes <cell>.gds and <cell>.lef into DIR, making DIR if needed, and for a
 decap or antenna diode also <cell>.cdl, the schematic of the devices drawn.
 
-  tap              av_tap, the well tap; --sites N gives its width, {} to {} sites (default {})
+  tap              av_tap, the well tap; --sites N gives its width, {} to {} sites (default {}),
+                   and a tap of another width is named after it (av_tap_<N>)
   --labelled       draw av_tap_labelled instead, whose texts make the kit's LVS deck extract
                    ntap1 and ptap1; only for a tap in an NWell of its own, because the deck
                    makes a whole NWell with such a text one ntap1 and drops the other ties in it
@@ -97,7 +98,7 @@ drawing. A characterisation that fails after drawing leaves the views and no Lib
         CELL_USAGE,
         sites.start(),
         sites.end(),
-        avrow::LIBRARY_TAP_SITES,
+        avrow_geom::LIBRARY_TAP_SITES,
         decap.start(),
         decap.end(),
         avrow_geom::ANTENNA_SITES,

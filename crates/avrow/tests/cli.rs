@@ -78,6 +78,46 @@ fn draws_each_cell() {
     );
 }
 
+/// The top cell of a GDS and the macro of a LEF, each the cell's name.
+fn names_in(folder: &Path, file: &str) -> (String, String) {
+    let gds = gds21::GdsLibrary::load(folder.join(format!("{}.gds", file))).unwrap();
+    let lef = std::fs::read_to_string(folder.join(format!("{}.lef", file))).unwrap();
+    let tops: Vec<String> = gds.structs.iter().map(|s| s.name.to_string()).collect();
+    assert_eq!(tops.len(), 1, "{}.gds holds {:?}", file, tops);
+    let macro_line = lef.lines().find(|line| line.starts_with("MACRO ")).unwrap_or_default();
+    (tops[0].clone(), macro_line.trim_start_matches("MACRO ").trim().to_string())
+}
+
+#[test]
+fn each_tap_width_has_a_name_of_its_own() {
+    let out = scratch("tap_widths");
+    let folder = out.to_str().unwrap();
+    let cases: [(&[&str], &str); 4] = [
+        (&["--sites", "2"], "av_tap_2"),
+        (&["--sites", "3"], "av_tap"),
+        (&["--labelled", "--sites", "2"], "av_tap_labelled_2"),
+        (&["--labelled"], "av_tap_labelled"),
+    ];
+    for (options, name) in cases {
+        let (ok, err) = avrow(&[&["cell", "tap"], options, &["-o", folder]].concat());
+        assert!(ok, "{}", err);
+        assert_eq!(names_in(&out, name), (name.to_string(), name.to_string()), "{:?}", options);
+    }
+    assert_eq!(
+        listing(&out),
+        [
+            "av_tap.gds",
+            "av_tap.lef",
+            "av_tap_2.gds",
+            "av_tap_2.lef",
+            "av_tap_labelled.gds",
+            "av_tap_labelled.lef",
+            "av_tap_labelled_2.gds",
+            "av_tap_labelled_2.lef"
+        ]
+    );
+}
+
 #[test]
 fn bad_input_writes_nothing() {
     let out = scratch("bad");
@@ -218,26 +258,35 @@ fn read(path: &Path) -> Vec<u8> {
     std::fs::read(path).unwrap_or_else(|e| panic!("{}: {}", path.display(), e))
 }
 
-/// Two runs that draw different widths of av_tap into one folder at once must leave a GDS
-/// and LEF from the same run, and both must succeed. A fixed count of rounds.
+/// Two runs that draw different layouts of av_tap into one folder at once, one of them on a
+/// template with wider rails, must leave a GDS and LEF from the same run, and both must
+/// succeed. A fixed count of rounds.
 #[test]
 fn concurrent_runs_leave_a_matching_pair() {
     let out = scratch("concurrent");
+    let template = std::fs::read_to_string(root().join("tech/sg13g2.toml")).unwrap();
+    let rails = "[rails]\nlayer = \"Metal1\"\nwidth = 0.44\n";
+    assert!(template.contains(rails), "the template's rails are not as this test expects");
+    let wide = out.join("wide_rails.toml");
+    std::fs::write(&wide, template.replace(rails, &rails.replace("0.44", "0.48"))).unwrap();
+    let templates = [root().join("tech/sg13g2.toml"), wide];
+
     let mut reference = Vec::new();
-    for sites in ["2", "3"] {
-        let folder = out.join(format!("reference{}", sites));
-        let (ok, err) = avrow(&["cell", "tap", "--sites", sites, "-o", folder.to_str().unwrap()]);
+    for (index, template) in templates.iter().enumerate() {
+        let folder = out.join(format!("reference{}", index));
+        let (ok, err) = avrow(&["cell", "tap", "--tech", template.to_str().unwrap(), "-o", folder.to_str().unwrap()]);
         assert!(ok, "{}", err);
         reference.push((read(&folder.join("av_tap.gds")), read(&folder.join("av_tap.lef"))));
     }
     assert_ne!(reference[0].0, reference[1].0);
+    assert_ne!(reference[0].1, reference[1].1);
     let shared = out.join("shared");
     for round in 0..50 {
-        let runs: Vec<_> = ["2", "3"]
+        let runs: Vec<_> = templates
             .iter()
-            .map(|sites| {
+            .map(|template| {
                 Command::new(env!("CARGO_BIN_EXE_avrow"))
-                    .args(["cell", "tap", "--sites", sites, "-o", shared.to_str().unwrap()])
+                    .args(["cell", "tap", "--tech", template.to_str().unwrap(), "-o", shared.to_str().unwrap()])
                     .current_dir(root())
                     .stderr(std::process::Stdio::piped())
                     .spawn()

@@ -40,7 +40,7 @@ Every parameter is a string, as in the kit's own PCells. Space around a value is
 
 AvAntenna with both `w` and `l` empty is av_antenna_2, the largest diode that two sites hold. With both given it is the diode of that size in the fewest sites that hold it. Giving only one of the two is an error.
 
-A variant's cell carries the name that the tool gives the cell (av_decap_12, av_antenna_3_w1p20_l0p80). AvTap is av_tap at both widths, so when one layout holds both, KLayout names the second `av_tap$1`.
+A variant's cell carries the name that the tool gives the cell (av_decap_12, av_antenna_3_w1p20_l0p80). AvTap is av_tap at 3 sites and av_tap_2 at 2, so a layout that holds both writes each under its own name.
 
 The ranges are the library's own copy of the tool's. The tests draw both ends of every range with the library and with the command line.
 
@@ -96,6 +96,7 @@ The pictures are generated files. They were made by `klayout -b -rm pcell/avrow_
 | equality | each variant's PCell has the command line's cell name, box, layers, texts and shape count on each layer, and an empty XOR on each layer |
 | the create_cell line | the line above, run as written, gives a non-empty av_decap_12 |
 | bad parameters | each row of `tests/cases/pcell/bad_parameters.json` raises with the PCell, parameter and range in its message, leaves no cell or layer and runs no tool |
+| names | AvTap at 2 and at 3 sites in one layout write a GDS whose cells are av_tap_2 and av_tap, with no `av_tap$1` |
 | cache | a variant placed twice, again in a second layout, spelt differently and after a library refresh runs the tool once, and no variant of the session runs it twice |
 | temporary folders | none is left under the session's `TMPDIR` |
 | missing binary | a copy of the library in a tree without `target` names the default path, and an `AVROW_BIN` that does not exist is named |
