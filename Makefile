@@ -160,6 +160,7 @@ block-synth-steps:
 	@$(DDS_LOCK) --name $@ --held
 	rm -f $(DDS_COPIES)
 	@$(call FLOW_HOME_CHECK,block-synth)
+	$(MAKE) --no-print-directory cells
 	$(MAKE) $(DDS_FLOW) clean_synth
 	$(MAKE) $(DDS_FLOW) YOSYS_FLAGS='-v 3 -l $(abspath $(DDS_LOGS))/1_yosys_full.log' synth || \
 	  { $(PYTHON) checks/synth_log.py $(DDS_LOGS) --relative-to $(FLOW_HOME); exit 1; }

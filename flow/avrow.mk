@@ -21,6 +21,15 @@ export ADDITIONAL_TYP_LIBS += $(AVROW_ROOT)/lib/avrow_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS += $(AVROW_ROOT)/lib/avrow_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS += $(AVROW_ROOT)/lib/avrow_fast_1p32V_m40C.lib
 
+# A missing view would otherwise surface deep in the flow, a Liberty file at synthesis and a GDS
+# only at the merge after routing, so every one is looked for here, before any step.
+AVROW_VIEWS = $(foreach cell,$(AVROW_CELLS),$(AVROW_ROOT)/lef/$(cell).lef $(AVROW_GDS_DIR)/$(cell).gds) \
+  $(foreach corner,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C,$(AVROW_ROOT)/lib/avrow_$(corner).lib)
+AVROW_MISSING := $(strip $(foreach view,$(AVROW_VIEWS),$(if $(wildcard $(view)),,$(view))))
+ifneq ($(AVROW_MISSING),)
+$(error avrow: $(firstword $(AVROW_MISSING)) is missing$(if $(word 2,$(AVROW_MISSING)), (and $(words $(wordlist 2,$(words $(AVROW_MISSING)),$(AVROW_MISSING))) more of avrow's views)); run make in the avrow checkout $(AVROW_ROOT) first)
+endif
+
 # The platform's config is read after the design's and sets the kit's tie cells with a plain
 # assignment, so override is needed for avrow's to win.
 override export TIEHI_CELL_AND_PORT = av_tiehi L_HI

@@ -1,6 +1,7 @@
 import os
 import re
 import shutil
+import subprocess
 import sys
 import unittest
 from pathlib import Path
@@ -103,6 +104,51 @@ class Include(unittest.TestCase):
         self.assertEqual(values["AVROW_TAP_DISTANCE"], ["35"])
         self.assertEqual(values["AVROW_SPARES"], ["2"])
         self.assertEqual(values["AVROW_DECAP_MARGIN"], ["4"])
+
+
+class MissingViews(unittest.TestCase):
+    """the include in a copy of the tree that lacks a view stops the flow before synthesis"""
+
+    def copy_tree(self, name, cells):
+        folder = RUNS / name
+        if folder.exists():
+            shutil.rmtree(folder)
+        for part in ("flow", "lef", "lib"):
+            shutil.copytree(ROOT / part, folder / part)
+        (folder / "block" / "gcd").mkdir(parents=True)
+        shutil.copy(ROOT / "block" / "gcd" / "config.mk", folder / "block" / "gcd")
+        if cells:
+            (folder / "build" / "cells").mkdir(parents=True)
+            for gds in (ROOT / "build" / "cells").glob("*.gds"):
+                shutil.copy(gds, folder / "build" / "cells")
+        return folder
+
+    def synthesis(self, folder):
+        flow_home = os.environ.get("FLOW_HOME")
+        if not flow_home:
+            raise AssertionError("FLOW_HOME is not set")
+        env = {key: value for key, value in os.environ.items()
+               if not key.startswith(("MAKE", "MFLAGS", "AVROW_", "GNUMAKEFLAGS"))}
+        command = ["make", "--no-print-directory", "-C", flow_home, f"DESIGN_CONFIG={folder / 'block' / 'gcd' / 'config.mk'}",
+                   f"WORK_HOME={folder / 'work'}", "synth"]
+        return subprocess.run(command, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+    def test_tree_without_cells_stops_before_synthesis(self):
+        folder = self.copy_tree("no_cells", cells=False)
+        result = self.synthesis(folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn(f"avrow: {folder}/build/cells/av_tap.gds is missing (and 7 more of avrow's views); "
+                      f"run make in the avrow checkout {folder} first", result.stderr)
+        self.assertFalse((folder / "work").exists())
+
+    def test_missing_liberty_is_named(self):
+        folder = self.copy_tree("no_slow_lib", cells=True)
+        (folder / "lib" / "avrow_slow_1p08V_125C.lib").unlink()
+        result = self.synthesis(folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn(f"avrow: {folder}/lib/avrow_slow_1p08V_125C.lib is missing; "
+                      f"run make in the avrow checkout {folder} first", result.stderr)
+        self.assertFalse((folder / "work").exists())
 
 
 def run_hooks(name, hooks, die="0 0 80 60", core="10.1 10.3 70.3 50.5", **settings):
