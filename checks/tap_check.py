@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -14,6 +15,10 @@ DEVICES = ("ntap1", "ptap1")
 DECK_DIR = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs")
 MATCH_LINE = "Congratulations! Netlists match."
 MISMATCH_LINE = "Netlists don't match"
+# what the deck's runner logs when KLayout fails, and KLayout's own line when it crashes
+RUN_LOG = "lvs_run_*.log"
+KLAYOUT_FAILED = re.compile(r"\| ERROR +\| KLayout run failed with exit code (-?\d+)\.$")
+KLAYOUT_SIGNAL = re.compile(r"\| ERROR +\| KLayout stderr: ERROR: Signal number: (\d+)$")
 
 
 class CheckError(Exception):
@@ -94,7 +99,24 @@ def run_lvs(run_lvs_py, gds, cdl, cell, run_dir, run_mode):
         returncode = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT,
                                     stdin=subprocess.DEVNULL).returncode
     if returncode != 0:
-        raise CheckError(f"LVS run exited with code {returncode} (see {output_path})")
+        raise CheckError(klayout_failure(run_dir) or f"LVS run exited with code {returncode} (see {output_path})")
+
+
+def klayout_failure(run_dir):
+    """what the deck's run log says of a KLayout run that failed or crashed, or None"""
+    for log in sorted(Path(run_dir).glob(RUN_LOG)):
+        try:
+            lines = read_text(log, "the LVS deck's run log").splitlines()
+        except InputError as error:
+            raise CheckError(str(error)) from None
+        status = next((match.group(1) for match in map(KLAYOUT_FAILED.search, lines) if match), None)
+        signal = next((match.group(1) for match in map(KLAYOUT_SIGNAL.search, lines) if match), None)
+        if signal is not None:
+            return (f"the kit's LVS deck crashed: KLayout stopped on signal {signal} "
+                    f"(exit status {status if status is not None else 'not logged'}; see {log})")
+        if status is not None:
+            return f"KLayout failed in the kit's LVS deck with exit status {status} (see {log})"
+    return None
 
 
 def read_verdict(log_path):

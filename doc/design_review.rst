@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, DR16 from the kit's DRC on rows of kit cells with avrow cells between them, DR17 from the DDS block's sign-off, DR18 from its pin-access check, and DR19 and DR20 from running the library's views in the kit's LVS deck and in OpenROAD on whole blocks, DR21 from an SDF-annotated simulation in Icarus, DR22 from a second reading of the plan's block simulation, DR23 from reading the views beside the kit's in OpenSTA and Yosys, DR24 from following the READMEs on a fresh clone, DR25 from simulating the decaps at 1 GHz, DR26 from the kit's LVS deck on the block with the new cells, DR27, DR28 and DR30 from the plan's later review of a clean clone and of a held-out design run through the flow, and DR35 and DR36 from building the PCell library and the flow include. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
+Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, DR16 from the kit's DRC on rows of kit cells with avrow cells between them, DR17 from the DDS block's sign-off, DR18 from its pin-access check, and DR19 and DR20 from running the library's views in the kit's LVS deck and in OpenROAD on whole blocks, DR21 from an SDF-annotated simulation in Icarus, DR22 from a second reading of the plan's block simulation, DR23 from reading the views beside the kit's in OpenSTA and Yosys, DR24 from following the READMEs on a fresh clone, DR25 from simulating the decaps at 1 GHz, DR26 from the kit's LVS deck on the block with the new cells, DR27, DR28 and DR30 from the plan's later review of a clean clone and of a held-out design run through the flow, DR35 and DR36 from building the PCell library and the flow include, DR39 from a clean clone's CI run, and DR40 and DR41 from drawing both tap widths in one layout and from including the flow include in a tree without its views. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,18 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - medium
      - ``flow/make_tracks.tcl`` takes the offsets from the lowest row's origin less the die's.
      - ``tests/test_flow_include.py``, which runs the track file in OpenROAD on a die at (0, 0) and one at (0.2, 0.1) um and holds the Metal1 and Metal2 tracks on the rows' grid.
+   * - DR39
+     - A part of the kit's DRC deck crashed in CI on the routed gcd block: KLayout 0.30.8 stopped on signal 11 in a worker thread of the extra rules (``sg13g2_maximal``, deep mode, eight threads in each of eight parts at once). The deck logged the exception, merged the other parts' reports and printed its pass. ``checks/block_drc.py`` failed only because the crashed part had left a report of its own beside the merged one, and a part that crashes before it writes a report leaves one report and a pass (shown with a stand-in KLayout that crashes the part at its start).
+     - high
+     - ``checks/block_drc.py`` reads the deck's run log and each part's own log, and fails naming every part that raised with its exit status, every part whose log ends before its completion line without a line for it in the run log, a run log that is missing, cut short or holds a line it cannot read, and a run without the extra rules. The deck runs with one thread in each part, the setting with no crash in the counts of the README (section gcd). ``checks/tap_check.py``, which both LVS checks use, names a crash of the kit's LVS deck from its run log.
+     - ``tests/test_block_drc.py``: the kit's deck with its extra rules crashed by a stand-in KLayout, with the parts at once and one at a time, and run folders of the deck's logs: a clean run, a crashed part with and without its own log, two crashed parts in either order, an unfinished part without a line, no extra rules, a run log cut short, missing, doubled, not UTF-8 or with an unread line. ``tests/test_block_lvs.py``: the kit's LVS deck crashed by the same stand-in, and the deck's run logs of a crash and of a failure.
+   * - DR40
+     - ``avrow cell tap --sites 2`` drew its cell as av_tap, the name of the 3-site tap. Two widths could not stand in one library, and a KLayout layout that held AvTap at both widths wrote the second as ``av_tap$1``.
+     - medium
+     - A tap of another width than the library's 3 sites is named after its sites (av_tap_2, and av_tap_labelled_2 for the labelled form), in the GDS, the LEF and the PCell library.
+     - The generator's and the command line's tests of both widths and both forms; ``make pcelltest``, in which one layout with AvTap at 2 and 3 sites writes av_tap_2 and av_tap.
+   * - DR41
+     - A design that included ``flow/avrow.mk`` before ``make`` had been run in the checkout stopped deep inside the flow: on a missing Liberty file with make's "No rule to make target .../lib/avrow_typ_1p20V_25C.lib", and on missing GDS only at the merge after routing.
+     - low
+     - The include looks for every LEF, GDS and Liberty file it names when it is read, and stops with the first missing file, the count of others and the checkout in which to run ``make``. ``make block-synth`` draws the cells first.
+     - ``tests/test_flow_include.py``: a copy of the tree without ``build/cells``, and one without the slow Liberty, each stopped with the message before synthesis writes anything.

@@ -1,5 +1,6 @@
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -12,6 +13,8 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "checks" / "block_lvs.py"
 EMPTY_PDK = ROOT / "tests" / "cases" / "empty_pdk"
+CASES = ROOT / "tests" / "cases" / "block_lvs"
+STAND_IN = ROOT / "tests" / "cases" / "deck_crash"
 FORBIDDEN = ("--ignore_top_ports_mismatch", "--purge", "--purge_nets", "--implicit_nets", "--net_only")
 
 CELL_CDL = """.SUBCKT av_tap VDD VSS
@@ -173,6 +176,41 @@ class Steps(Inputs, unittest.TestCase):
         with unittest.mock.patch("subprocess.run", return_value=finished):
             with self.assertRaisesRegex(self.module.CheckError, "exited with code 1"):
                 self.module.run_lvs(Path("run_lvs.py"), Path("dds.gds"), Path("dds.cdl"), "dds", self.tmp, "deep")
+
+    def deck_with_log(self, fixture, code):
+        shutil.copy(CASES / fixture, self.tmp / "lvs_run_2026_12_21_08_04_54.log")
+        finished = subprocess.CompletedProcess([], code)
+        with unittest.mock.patch("subprocess.run", return_value=finished):
+            self.module.run_lvs(Path("run_lvs.py"), Path("dds.gds"), Path("dds.cdl"), "dds", self.tmp, "deep")
+
+    def test_crashed_deck_is_named(self):
+        with self.assertRaisesRegex(self.module.CheckError, r"^the kit's LVS deck crashed: KLayout stopped on signal 11 "
+                                    r"\(exit status 11; see .*lvs_run_2026_12_21_08_04_54\.log\)$"):
+            self.deck_with_log("lvs_run_crashed.log", 11)
+
+    def test_failed_klayout_is_named(self):
+        with self.assertRaisesRegex(self.module.CheckError, r"^KLayout failed in the kit's LVS deck with exit status 1 "):
+            self.deck_with_log("lvs_run_failed.log", 1)
+
+    def test_run_log_not_utf8_fails(self):
+        (self.tmp / "lvs_run_2026_12_21_08_04_54.log").write_bytes(b"21-Dec-2026 08:04:54 | INFO    | \xff\n")
+        finished = subprocess.CompletedProcess([], 11)
+        with unittest.mock.patch("subprocess.run", return_value=finished):
+            with self.assertRaisesRegex(self.module.CheckError, "line 1: the LVS deck's run log is not UTF-8 text"):
+                self.module.run_lvs(Path("run_lvs.py"), Path("dds.gds"), Path("dds.cdl"), "dds", self.tmp, "deep")
+
+    def test_kit_deck_crashed_by_a_stand_in_klayout(self):
+        klayout = shutil.which("klayout")
+        self.assertIsNotNone(klayout, "klayout is not on PATH")
+        env = {"PATH": f"{STAND_IN}{os.pathsep}{os.environ['PATH']}", "AVROW_TEST_KLAYOUT": klayout,
+               "AVROW_TEST_CRASH_PART": "sg13g2.lvs"}
+        run_dir = self.tmp / "deck"
+        run_dir.mkdir()
+        shutil.copy(self.gds, self.tmp / "dds.gds")
+        with unittest.mock.patch.dict(os.environ, env):
+            with self.assertRaisesRegex(self.module.CheckError, r"^the kit's LVS deck crashed: KLayout stopped on "
+                                        r"signal 11 \(exit status 11; see .*/lvs_run_[0-9_]+\.log\)$"):
+                self.module.run_lvs(self.module.find_deck(), self.tmp / "dds.gds", self.cdl, "dds", run_dir, "deep")
 
     def test_failed_export_fails(self):
         finished = subprocess.CompletedProcess([], 1)

@@ -36,9 +36,9 @@ Twelve checks of the project's own stand where signoff cannot judge. The first s
 | block LVS, `make blocklvs` | its LVS reads the tap devices as wires, so it cannot see a tap that the kit's deck extracts wrongly (review row DR19) | writes the routed DDS block's netlist with OpenROAD's `write_cdl` and the kit's and avrow's CDL, labels the block's ports in a copy of its GDS, runs the kit's KLayout LVS deck on the copy, and fails unless the deck prints its match line |
 | stretch rows, `make stretchcheck` | it prints a missed stretch row and gates nothing on it (review row DR28) | reads the `report.json` of the library's last signoff run and fails when a missed stretch row has no `stretch:<row>` line in `signoff/pending` stating the worst value and corner of that run, when a listed row is met, or when the report, the limits or the list is missing or does not parse |
 | block and twin, `make twintable` | it judges the avrow block alone, and not what avrow's cells cost against the kit's | measures the routed DDS block and its kit-only twin at three corners, the workload's power, decap capacitance and routing by one method, and fails when the README's table has moved by more than signoff's record allows, or when the avrow block's power, cell area, wire length or slow setup slack strays from signoff's of the same build |
-| gcd block, `make gcd` | it judges the blocks that the specification states limits for, and the flow's gcd design has none, so it has no configuration for it | routes the flow's own gcd design with `flow/avrow.mk` added and fails when detailed routing ends with a violation (`checks/route_metrics.py`), when the kit's KLayout DRC deck marks anything (`checks/block_drc.py`, the main and extra rules without density), when an avrow signal pin has fewer than two on-grid access points (`checks/block_access.py`), or when the kit's LVS deck does not match (`checks/block_lvs.py`) |
+| gcd block, `make gcd` | it judges the blocks that the specification states limits for, and the flow's gcd design has none, so it has no configuration for it | routes the flow's own gcd design with `flow/avrow.mk` added and fails when detailed routing ends with a violation (`checks/route_metrics.py`), when the kit's KLayout DRC deck marks anything or one of its parts crashes (`checks/block_drc.py`, the main and extra rules without density), when an avrow signal pin has fewer than two on-grid access points (`checks/block_access.py`), or when the kit's LVS deck does not match (`checks/block_lvs.py`) |
 
-signoff's LVS reads the kit's `ntap1` and `ptap1` as wires, so it cannot show whether a tap is extracted as the kit's deck extracts it. The tap check (`make tapcheck`, `checks/tap_check.py`) runs the kit's own KLayout LVS deck on the labelled tap against `cells/av_tap/av_tap_labelled.cdl` and fails unless both devices are extracted and the netlists match. The block LVS check (`make blocklvs`, `checks/block_lvs.py`) runs the same deck on the whole routed DDS block, where the library's av_tap must come out as wires. The planted faults are patches under `tests/faults`, each a `[[fault]]` that signoff applies to a copy of the project. Those below belong to `signoff/avrow.toml`, and the DDS block's own are described in its README.
+signoff's LVS reads the kit's `ntap1` and `ptap1` as wires, so it cannot show whether a tap is extracted as the kit's deck extracts it. The tap check (`make tapcheck`, `checks/tap_check.py`) runs the kit's own KLayout LVS deck on the labelled tap against `cells/av_tap/av_tap_labelled.cdl` and fails unless both devices are extracted and the netlists match. The block LVS check (`make blocklvs`, `checks/block_lvs.py`) runs the same deck on the whole routed DDS block, where the library's av_tap must come out as wires. Both read the deck's run log when it fails, and a crash of its KLayout fails with the signal named ("the kit's LVS deck crashed: KLayout stopped on signal 11"). The planted faults are patches under `tests/faults`, each a `[[fault]]` that signoff applies to a copy of the project. Those below belong to `signoff/avrow.toml`, and the DDS block's own are described in its README.
 
 | fault | patch | caught by |
 |---|---|---|
@@ -153,7 +153,7 @@ avrow cell --help
 avrow route --help
 ```
 
-`avrow cell` writes `<cell>.gds` and `<cell>.lef` into DIR, making DIR if needed, and `--report FILE` the access report: a line for the cell and its size, one line per distinct access point (cell, pin, x and y in um, Metal1 and Metal2 track) and one per signal pin with its count. `--sites` sets the tap's width, 2 or 3 sites, and the decap's, 5 to 45 sites, and the ties and the spare have a fixed width. `--labelled` draws av_tap_labelled, the tap with the kit's recognition texts (see Tap). `avrow cell antenna` draws av_antenna_2, and with `--w W --l L` (um) a `dantenna` of that size in the fewest sites that hold it, named `av_antenna_<sites>_w<W>_l<L>`. `avrow route` places and routes any stick layout and writes its report, and with `-o` its views. A decap and an antenna diode also get `<cell>.cdl`, the schematic of the devices that the generator drew, in the form of the kit's CDL. For av_decap_6, av_decap_12, av_decap_24 and av_antenna_2 a test holds it to the hand-written CDL in `cells/`, which signoff's lvs reads, and for other sizes it is the schematic that the characterisation extracts against. An unknown cell, a site count out of range, a diode size outside the kit's range or one that 45 sites cannot hold, a `.sym` that does not parse, a net that cannot be connected, a pin with fewer than two access points, an input that drives no gate or an output that contacts no diffusion, a report path that names one of the views or lies in a folder that does not exist, or a view whose place holds a folder stops the tool with an error. The views and the report are first written into a private temporary folder beside their targets and moved into place together under a lock on the folder, so a run leaves its whole set or nothing, and two runs into one folder leave a matching set from one of them. A run that is killed leaves its private folder, `.avrow-<pid>-<n>`, behind. At its start, under the same lock, each run removes every such folder in its target folders whose process no longer exists, and leaves alone those of live processes, which may be writing. What it cannot remove, or an entry of that name that is not a folder, it names on standard error and goes on.
+`avrow cell` writes `<cell>.gds` and `<cell>.lef` into DIR, making DIR if needed, and `--report FILE` the access report: a line for the cell and its size, one line per distinct access point (cell, pin, x and y in um, Metal1 and Metal2 track) and one per signal pin with its count. `--sites` sets the tap's width, 2 or 3 sites, and the decap's, 5 to 45 sites, and the ties and the spare have a fixed width. The library's tap is av_tap at 3 sites, and a 2-site tap is av_tap_2, so two layouts of different width never share a name. `--labelled` draws av_tap_labelled (av_tap_labelled_2 at 2 sites), the tap with the kit's recognition texts (see Tap). `avrow cell antenna` draws av_antenna_2, and with `--w W --l L` (um) a `dantenna` of that size in the fewest sites that hold it, named `av_antenna_<sites>_w<W>_l<L>`. `avrow route` places and routes any stick layout and writes its report, and with `-o` its views. A decap and an antenna diode also get `<cell>.cdl`, the schematic of the devices that the generator drew, in the form of the kit's CDL. For av_decap_6, av_decap_12, av_decap_24 and av_antenna_2 a test holds it to the hand-written CDL in `cells/`, which signoff's lvs reads, and for other sizes it is the schematic that the characterisation extracts against. An unknown cell, a site count out of range, a diode size outside the kit's range or one that 45 sites cannot hold, a `.sym` that does not parse, a net that cannot be connected, a pin with fewer than two access points, an input that drives no gate or an output that contacts no diffusion, a report path that names one of the views or lies in a folder that does not exist, or a view whose place holds a folder stops the tool with an error. The views and the report are first written into a private temporary folder beside their targets and moved into place together under a lock on the folder, so a run leaves its whole set or nothing, and two runs into one folder leave a matching set from one of them. A run that is killed leaves its private folder, `.avrow-<pid>-<n>`, behind. At its start, under the same lock, each run removes every such folder in its target folders whose process no longer exists, and leaves alone those of live processes, which may be writing. What it cannot remove, or an entry of that name that is not a folder, it names on standard error and goes on.
 
 `--corner C` then characterises the drawn cell (see Characterisation) and writes `<cell>_<corner>.lib` and the datasheet `<cell>.md` into DIR. The corner is checked before anything is drawn. A cell of `signoff/avrow.toml` is extracted by `signoff extract` with that configuration. A decap or antenna diode of another size is extracted with a configuration of its own, written into the run folder, against the `<cell>.cdl` drawn beside it, and takes the cell table's entry of the library cell of its kind (for a decap, the nearest in width) without the specification's rows. Taps of other widths have no schematic and cannot be characterised.
 
@@ -277,7 +277,7 @@ A design of the OpenROAD flow scripts takes avrow with one line at the end of it
 include /path/to/avrow/flow/avrow.mk
 ```
 
-The include finds the avrow checkout from its own path, and `make` must have been run there first, because the cells' GDS are read from its `build/cells`. It adds avrow's LEF, GDS and Liberty at the three 1.2 V corners to the kit's, makes av_tiehi and av_tielo the tie cells, replaces the platform's track file with `flow/make_tracks.tcl`, and sets the three insertion hooks below. After routing the flow fills the rows with sg13g2_fill_1 and sg13g2_fill_2 only (`FILL_CELLS`), because a decap placed there can break rule M1.b against the wires.
+The include finds the avrow checkout from its own path, and `make` must have been run there first, because the cells' GDS are read from its `build/cells`. When it is read, it looks for every LEF, GDS and Liberty file that it names, and a missing one stops the flow before synthesis with the file and the checkout in which to run `make`. It adds avrow's LEF, GDS and Liberty at the three 1.2 V corners to the kit's, makes av_tiehi and av_tielo the tie cells, replaces the platform's track file with `flow/make_tracks.tcl`, and sets the three insertion hooks below. After routing the flow fills the rows with sg13g2_fill_1 and sg13g2_fill_2 only (`FILL_CELLS`), because a decap placed there can break rule M1.b against the wires.
 
 | hook | flow variable | what it places |
 |---|---|---|
