@@ -14,8 +14,8 @@ from text_input import InputError, read_text
 
 DECK_DIR = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc")
 EXTRA_PART = "sg13g2_maximal"
-# one thread in each part: with more, KLayout 0.30.8 crashed now and then in a worker thread of
-# the extra rules' deep-mode processing (counts in the README, section gcd)
+# One thread in each part, because with two or eight KLayout 0.30.8 crashed or hung now and then
+# in the extra rules (the counts are in the README, section gcd).
 THREADS = 1
 
 # the deck's run log and what it says

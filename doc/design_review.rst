@@ -168,9 +168,9 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - ``flow/make_tracks.tcl`` takes the offsets from the lowest row's origin less the die's.
      - ``tests/test_flow_include.py``, which runs the track file in OpenROAD on a die at (0, 0) and one at (0.2, 0.1) um and holds the Metal1 and Metal2 tracks on the rows' grid.
    * - DR39
-     - A part of the kit's DRC deck crashed in CI on the routed gcd block: KLayout 0.30.8 stopped on signal 11 in a worker thread of the extra rules (``sg13g2_maximal``, deep mode, eight threads in each of eight parts at once). The deck logged the exception, merged the other parts' reports and printed its pass. ``checks/block_drc.py`` failed only because the crashed part had left a report of its own beside the merged one, and a part that crashes before it writes a report leaves one report and a pass (shown with a stand-in KLayout that crashes the part at its start).
+     - A part of the kit's DRC deck crashed in CI on the routed gcd block: KLayout 0.30.8 stopped on signal 11 in a worker thread of the extra rules (``sg13g2_maximal``, deep mode, eight threads in each of eight parts at once). The deck logged the exception, merged the other parts' reports and printed its pass. ``checks/block_drc.py`` failed only because the crashed part had left a report of its own beside the merged one, and a part that crashes before it writes a report leaves one report and a pass (shown with a stand-in KLayout that crashes the part at its start). In ten runs of the check at that setting on the gcd block the part crashed three times and hung once, and in ten with two threads in each part it crashed twice.
      - high
-     - ``checks/block_drc.py`` reads the deck's run log and each part's own log, and fails naming every part that raised with its exit status, every part whose log ends before its completion line without a line for it in the run log, a run log that is missing, cut short or holds a line it cannot read, and a run without the extra rules. The deck runs with one thread in each part, the setting with no crash in the counts of the README (section gcd). ``checks/tap_check.py``, which both LVS checks use, names a crash of the kit's LVS deck from its run log.
+     - ``checks/block_drc.py`` reads the deck's run log and each part's own log, and fails naming every part that raised with its exit status, every part whose log ends before its completion line without a line for it in the run log, a run log that is missing, cut short or holds a line it cannot read, and a run without the extra rules. The deck runs with one thread in each part, which gave no crash or hang in 20 runs (the README, section gcd). ``checks/tap_check.py``, which both LVS checks use, names a crash of the kit's LVS deck from its run log.
      - ``tests/test_block_drc.py``: the kit's deck with its extra rules crashed by a stand-in KLayout, with the parts at once and one at a time, and run folders of the deck's logs: a clean run, a crashed part with and without its own log, two crashed parts in either order, an unfinished part without a line, no extra rules, a run log cut short, missing, doubled, not UTF-8 or with an unread line. ``tests/test_block_lvs.py``: the kit's LVS deck crashed by the same stand-in, and the deck's run logs of a crash and of a failure.
    * - DR40
      - ``avrow cell tap --sites 2`` drew its cell as av_tap, the name of the 3-site tap. Two widths could not stand in one library, and a KLayout layout that held AvTap at both widths wrote the second as ``av_tap$1``.

@@ -320,6 +320,18 @@ A hook stops the flow with the setting's name and value when the value is not of
 
 Both columns come from the flow's reports and the checks' output of `make block`, `make blocklvs`, `make access` and `make gcd` on 8 cores on 2026-12-21, run on commit 7215a48 with the include and its hooks in place, before they were committed. Synthesis gives gcd one av_tiehi, and the flow's `repair_tie_fanout` then gives each of its loads a tie of its own, 37 in all.
 
+The kit's DRC deck runs each rule table as a part of its own, one KLayout process each, `--mp` parts at once, and merges their reports into one. When a part's KLayout fails, the deck writes the exception to its run log (`drc_run_<time>.log`), merges the other parts' reports, prints its pass and exits with 0. `checks/block_drc.py` therefore reads the run log and each part's own log as well as the report. It fails, naming the part and its exit status (`the deck's part sg13g2_maximal crashed (exit status 11)`), on every exception in the run log, and on every failed part in the deck's standard error, where the deck reports it when it runs its parts one at a time. It also fails when a part's log ends before its completion line and the run log holds no line for it, when the run log is missing, cut short or holds a line that does not parse, when the extra rules did not run, and when the folder holds other than one report. A crash is never read as a pass, and the deck is never run again to get one.
+
+Unless told otherwise, the deck gives every part as many threads as the machine has cores, so on 8 cores the check ran eight parts at once with eight threads each. KLayout 0.30.8 then crashed now and then in the extra rules (`sg13g2_maximal`, signal 11), and once it hung there, with three worker threads looping in a set insertion of its deep-mode region processing until the process was stopped with SIGKILL after 19.5 minutes. The check itself was run on the GDS of `make gcd` at commit aeebdf6, the settings in turn, on 8 cores shared with other runs, two of `.ci/run` among them (a load average of 2.3 to 20.7 at the end of a run), on 2026-12-21.
+
+| parts at once, threads in each | runs | crashed | hung | deck's time of a passing run, median and range |
+|---|---|---|---|---|
+| 8, 8 (the deck's default here, and the check's setting before) | 10 | 3 | 1 | 81 s, 56 to 96 s |
+| 8, 2 | 10 | 2 | 0 | 77 s, 63 to 145 s |
+| 8, 1 | 20 | 0 | 0 | 68 s, 56 to 106 s |
+
+The extra rules take about 70 s at every setting and set the deck's time, so more threads gain nothing on a block of this size. The check gives each part one thread (`--threads`, 1 by default), and `make gcd` runs its parts `JOBS` at once. Twenty clean runs show that crashes at this setting are rare, not that none can occur, and a crash would still fail the check by name. Like the project's other checks it has no time limit, so a hang would be stopped by CI's own limit. In `.ci/run` at commit e4dedac the deck took 86.8 s with this setting.
+
 ## Figures
 
 | figure | value | run |
@@ -339,10 +351,12 @@ Both columns come from the flow's reports and the checks' output of `make block`
 | `make twin`, the kit-only twin from synthesis to the streamed layout | 157 s | 8 cores shared with other runs, 2026-12-21, the tree of commit 29744db before it was committed |
 | `make twintable`, both blocks at three corners, their power and five decap benches | 68 s | 8 cores, 2026-12-21, commit 29744db |
 | `make gcd`, the flow's gcd design with the include, from synthesis to the streamed layout | 224 s, then the kit's DRC deck 182 s in one part, and 134 s in eight parts beside a run of `make test`; the flow 137 s in `.ci/run` | 8 cores shared with other runs, 2026-12-21, commit 7215a48 with the include in place, before it was committed, and `.ci/run` at commit cc93124 |
+| the kit's DRC deck in `make gcd`, eight parts at once with one thread each | 86.8 s, and 56 to 106 s in 20 runs of the check | `.ci/run` on 8 cores, 2026-12-21, commit e4dedac, and the counts under gcd |
 | `make pcelltest`, 63 checks, 15 of them PCell variants against the command line's GDS | 25 s | 8 cores shared with a run of `.ci/run`, 2026-12-21, the tree of commit cc93124 with the start-up macro added, avrow already built |
 | `signoff run signoff/dds.toml --record` at 1.74 ns, the whole run | 647 s | 8 cores, 2026-12-21, commit 29744db |
 | `signoff run signoff/dds.toml`, its faults check alone (two planted RTL faults and two that rebuild the block) | 395 s and 504 s | `.ci/run` on 8 cores, 2026-12-20, commits 4bfdaa9 and 8d0cafa |
 | the same with the block LVS fault, a third that rebuilds the block | 564 s | `.ci/run` on 8 cores, 2026-12-20, commit c8f2e21 |
+| `.ci/run` on a clean clone with an empty HOME, with the deck's crash read and one thread in each of its parts | 1256 s | 8 cores shared with the crash counts under gcd, 2026-12-21, commit e4dedac, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block |
 | `.ci/run` on a clean clone with an empty HOME, with `make gcd` and the PCell tests added | 2051 s | 8 cores, 2026-12-21, commit cc93124, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block |
 | `.ci/run` on a clean clone with an empty HOME, with the block at its clock target, its twin and the table of both | 1635 s | 8 cores, 2026-12-21, commit 8b433d1, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block |
 | `.ci/run` on a clean clone with an empty HOME, the block's place and route, pin access, block LVS and both sign-offs included | 1269 s | 8 cores, 2026-12-20, commit c8f2e21, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block; commits 4bfdaa9 and 8d0cafa, before the block LVS check, took 1002 s and 1104 s, and commit a43f933, before the block was routed, 494 s |
