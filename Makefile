@@ -151,7 +151,8 @@ FLOW_HOME_CHECK = test -n "$(FLOW_HOME)" || { echo "$(1): FLOW_HOME is not set" 
 # the old netlist after a change to config.mk alone, so synthesis is cleared first, and every
 # copy under build/dds goes with it so that no routed block outlives its netlist. The flow runs
 # yosys at -v 3, which keeps slang's messages out of its numbered logs, so a full log is written
-# beside them for checks/synth_log.py to print the failing lines from.
+# beside them for checks/synth_log.py to print the failing lines from. The cells are drawn
+# first, because flow/avrow.mk stops the flow when their GDS are missing.
 DDS_LOGS = $(BUILD)/dds/logs/ihp-sg13g2/dds/base
 block-synth:
 	@$(DDS_LOCK) --name block-synth -- $(MAKE) --no-print-directory block-synth-steps
@@ -184,7 +185,6 @@ block-steps:
 	@$(DDS_LOCK) --name $@ --held
 	rm -f $(DDS_COPIES)
 	@$(call FLOW_HOME_CHECK,block)
-	$(MAKE) --no-print-directory cells
 	$(MAKE) --no-print-directory block-synth
 	$(MAKE) $(DDS_FLOW) clean_floorplan clean_place clean_cts clean_route clean_finish
 	rm -f $(BUILD)/dds/objects/ihp-sg13g2/dds/base/klayout.lyt

@@ -261,7 +261,7 @@ signoff takes these figures from the benches alone, so the bench tests in `make 
 
 ## DDS block
 
-The proving block is the front end of a ROM-less DDS in `block/dds/`, whose README gives its design, latency, layout and verification. `make block` takes it through the OpenROAD flow scripts from synthesis to a routed and streamed layout in `build/dds/`, with av_tiehi from synthesis and av_tap, av_spare_x2n2, av_tielo, av_antenna_2, av_decap_6, av_decap_12 and av_decap_24 inserted by the hooks of the flow include (see Flow include). `make block-synth` runs synthesis alone. `make sta` gives the block's clock target, `make twin` builds the same block on the kit's cells alone into `build/dds-twin/`, and `make twintable` sets the two side by side. `make signoff` runs signoff on the library and then on the block.
+The proving block is the front end of a ROM-less DDS in `block/dds/`, whose README gives its design, latency, layout and verification. `make block` takes it through the OpenROAD flow scripts from synthesis to a routed and streamed layout in `build/dds/`, with av_tiehi from synthesis and av_tap, av_spare_x2n2, av_tielo, av_antenna_2, av_decap_6, av_decap_12 and av_decap_24 inserted by the hooks of the flow include (see Flow include). `make block-synth` draws the cells and runs synthesis alone. `make sta` gives the block's clock target, `make twin` builds the same block on the kit's cells alone into `build/dds-twin/`, and `make twintable` sets the two side by side. `make signoff` runs signoff on the library and then on the block.
 
 One run at a time writes the block of a BUILD folder. `make block` and `make block-synth` hold an exclusive kernel lock on `$(BUILD)/dds.lock` (`checks/block_lock.py`) for the whole run, and the synthesis that `make block` starts shares it. `make twin` holds one of its own on `$(BUILD)/dds-twin.lock`. A second run in the same folder, the `make tiehigh` of `make test` included, stops at once and prints the process ID, start time and command of the run that holds the lock. Every process of the run keeps the lock, so it is released when the last of them ends, however that happens. A `kill -9` of the first `make` alone leaves the flow running and holding the lock, and the message then names the steps still running. The whole run stops with Ctrl-C or a signal to its process group (`kill -- -PID`). The lock file stays in place and means nothing while no process holds it.
 
