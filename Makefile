@@ -2,7 +2,7 @@ CELLS := av_tap av_tiehi av_tielo av_decap_6 av_decap_12 av_decap_24 av_antenna_
 DECAPS := av_decap_6 av_decap_12 av_decap_24
 BUILD := build
 # crates fetched from crates.io on the first build go under build/, not under HOME
-export CARGO_HOME ?= $(CURDIR)/$(BUILD)/cargo
+export CARGO_HOME ?= $(abspath $(BUILD)/cargo)
 # rustup looks for its toolchains in $HOME/.rustup; with an empty HOME it finds none and asks
 # for a download, so the folder beside the cargo that PATH gives (rustup installs the two
 # side by side) is used when HOME has none

@@ -388,6 +388,8 @@ class RealSynthesis(unittest.TestCase):
 
         env = {key: value for key, value in os.environ.items()
                if not key.startswith(("MAKE", "MFLAGS", "AVROW_", "GNUMAKEFLAGS"))}
+        # block-synth draws the cells, and cargo's crates are those of the checkout's build
+        env.setdefault("CARGO_HOME", str(ROOT / "build" / "cargo"))
         sources = " ".join(str(path) for path in sorted(rtl.glob("*.sv")))
         command = ["make", "--no-print-directory", "-C", str(ROOT), "block-synth", f"BUILD={tmp / 'build'}",
                    f"PYTHON={sys.executable}", f"VERILOG_FILES={sources}"]
