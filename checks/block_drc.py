@@ -9,8 +9,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tap_check import CheckError, run_check
-from text_input import InputError, read_text
+from tap_check import CheckError, read_input, run_check
 
 DECK_DIR = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc")
 EXTRA_PART = "sg13g2_maximal"
@@ -99,10 +98,7 @@ def read_run_log(run_dir):
     if len(logs) > 1:
         raise CheckError(f"{run_dir} holds {len(logs)} run logs of the deck, where one run writes one")
     path = logs[0]
-    try:
-        text = read_text(path, "the deck's run log")
-    except InputError as error:
-        raise CheckError(str(error)) from None
+    text = read_input(path, "the deck's run log")
 
     log = RunLog(path)
     for number, line in enumerate(text.splitlines(), 1):
@@ -142,10 +138,7 @@ def part_logs(run_dir, run_log):
     for path in sorted(run_dir.glob("*.log")):
         if path == run_log:
             continue
-        try:
-            lines = read_text(path, "a part's log of the deck").rstrip("\n").splitlines()
-        except InputError as error:
-            raise CheckError(str(error)) from None
+        lines = read_input(path, "a part's log of the deck").rstrip("\n").splitlines()
         parts[path.name] = bool(lines) and PART_DONE.search(lines[-1]) is not None
     return parts
 
@@ -156,10 +149,7 @@ def deck_output_crashes(run_dir):
     output = run_dir / DECK_OUTPUT
     if not output.is_file():
         return []
-    try:
-        text = read_text(output, "the deck's output")
-    except InputError as error:
-        raise CheckError(str(error)) from None
+    text = read_input(output, "the deck's output")
     crashes = []
     for line in text.splitlines():
         failed = CALLED_PROCESS.fullmatch(line.strip())

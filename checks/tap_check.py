@@ -25,6 +25,14 @@ class CheckError(Exception):
     pass
 
 
+def read_input(path, what):
+    """the text of an input file, or a CheckError naming the file and the bad line"""
+    try:
+        return read_text(path, what)
+    except InputError as error:
+        raise CheckError(str(error)) from None
+
+
 def parse_args():
     parser = argparse.ArgumentParser(description="Run the kit LVS deck on av_tap and count its tap devices.")
     parser.add_argument("--gds", required=True)
@@ -61,10 +69,7 @@ def check_inputs(db, gds, cdl, cell):
         raise CheckError(f"GDS not found: {gds}")
     if not cdl.is_file():
         raise CheckError(f"CDL not found: {cdl}")
-    try:
-        read_text(cdl, "CDL")
-    except InputError as error:
-        raise CheckError(str(error)) from None
+    read_input(cdl, "CDL")
 
     # the layout is read here first to give a clear message for a damaged file rather than a deck backtrace
     read_layout(db, gds, cell)
@@ -105,10 +110,7 @@ def run_lvs(run_lvs_py, gds, cdl, cell, run_dir, run_mode):
 def klayout_failure(run_dir):
     """what the deck's run log says of a KLayout run that failed or crashed, or None"""
     for log in sorted(Path(run_dir).glob(RUN_LOG)):
-        try:
-            lines = read_text(log, "the LVS deck's run log").splitlines()
-        except InputError as error:
-            raise CheckError(str(error)) from None
+        lines = read_input(log, "the LVS deck's run log").splitlines()
         status = next((match.group(1) for match in map(KLAYOUT_FAILED.search, lines) if match), None)
         signal = next((match.group(1) for match in map(KLAYOUT_SIGNAL.search, lines) if match), None)
         if signal is not None:
@@ -120,10 +122,7 @@ def klayout_failure(run_dir):
 
 
 def read_verdict(log_path):
-    try:
-        text = read_text(log_path, "LVS log")
-    except InputError as error:
-        raise CheckError(str(error)) from None
+    text = read_input(log_path, "LVS log")
     if MISMATCH_LINE in text:
         return False
     if MATCH_LINE in text:

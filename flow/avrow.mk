@@ -15,17 +15,20 @@ export AVROW_DECAP_MARGIN ?= 4
 # views
 AVROW_CELLS = av_tap av_tiehi av_tielo av_decap_6 av_decap_12 av_decap_24 av_antenna_2 av_spare_x2n2
 AVROW_GDS_DIR ?= $(AVROW_ROOT)/build/cells
-export ADDITIONAL_LEFS += $(foreach cell,$(AVROW_CELLS),$(AVROW_ROOT)/lef/$(cell).lef)
-export ADDITIONAL_GDS += $(foreach cell,$(AVROW_CELLS),$(AVROW_GDS_DIR)/$(cell).gds)
-export ADDITIONAL_TYP_LIBS += $(AVROW_ROOT)/lib/avrow_typ_1p20V_25C.lib
-export ADDITIONAL_SLOW_LIBS += $(AVROW_ROOT)/lib/avrow_slow_1p08V_125C.lib
-export ADDITIONAL_FAST_LIBS += $(AVROW_ROOT)/lib/avrow_fast_1p32V_m40C.lib
+AVROW_LEFS = $(foreach cell,$(AVROW_CELLS),$(AVROW_ROOT)/lef/$(cell).lef)
+AVROW_GDS = $(foreach cell,$(AVROW_CELLS),$(AVROW_GDS_DIR)/$(cell).gds)
+AVROW_TYP_LIB = $(AVROW_ROOT)/lib/avrow_typ_1p20V_25C.lib
+AVROW_SLOW_LIB = $(AVROW_ROOT)/lib/avrow_slow_1p08V_125C.lib
+AVROW_FAST_LIB = $(AVROW_ROOT)/lib/avrow_fast_1p32V_m40C.lib
+export ADDITIONAL_LEFS += $(AVROW_LEFS)
+export ADDITIONAL_GDS += $(AVROW_GDS)
+export ADDITIONAL_TYP_LIBS += $(AVROW_TYP_LIB)
+export ADDITIONAL_SLOW_LIBS += $(AVROW_SLOW_LIB)
+export ADDITIONAL_FAST_LIBS += $(AVROW_FAST_LIB)
 
 # A missing view would otherwise surface deep in the flow, a Liberty file at synthesis and a GDS
 # only at the merge after routing, so every one is looked for here, before any step.
-AVROW_VIEWS = $(foreach cell,$(AVROW_CELLS),$(AVROW_ROOT)/lef/$(cell).lef $(AVROW_GDS_DIR)/$(cell).gds) \
-  $(foreach corner,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C,$(AVROW_ROOT)/lib/avrow_$(corner).lib)
-AVROW_MISSING := $(strip $(foreach view,$(AVROW_VIEWS),$(if $(wildcard $(view)),,$(view))))
+AVROW_MISSING := $(strip $(foreach view,$(AVROW_LEFS) $(AVROW_GDS) $(AVROW_TYP_LIB) $(AVROW_SLOW_LIB) $(AVROW_FAST_LIB),$(if $(wildcard $(view)),,$(view))))
 ifneq ($(AVROW_MISSING),)
 $(error avrow: $(firstword $(AVROW_MISSING)) is missing$(if $(word 2,$(AVROW_MISSING)), (and $(words $(wordlist 2,$(words $(AVROW_MISSING)),$(AVROW_MISSING))) more of avrow's views)); run make in the avrow checkout $(AVROW_ROOT) first)
 endif

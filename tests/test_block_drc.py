@@ -12,11 +12,11 @@ import klayout.rdb as rdb
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "tests" / "block_drc"
 CASES = ROOT / "tests" / "cases" / "block_drc"
-STAND_IN = ROOT / "tests" / "cases" / "deck_crash"
 METAL1 = (8, 0)
 RUN_LOG = "drc_run_2026_12_21_08_10_00.log"
 DONE = {"gcd_gcd_metal1.log": "part_metal1.log", "gcd_gcd_sg13g2_maximal.log": "part_maximal.log"}
 sys.path.insert(0, str(ROOT / "tests"))
+from deck_crash import crashing_environment  # noqa: E402
 from run_folders import fresh_folder  # noqa: E402
 
 
@@ -64,15 +64,6 @@ def run_folder(name, run_log, parts=DONE, reports=("gcd_gcd_full.lyrdb",)):
     return folder
 
 
-def crashing_deck():
-    """the environment in which the stand-in klayout crashes the deck's extra rules"""
-    klayout = shutil.which("klayout")
-    if klayout is None:
-        raise AssertionError("klayout is not on PATH")
-    return dict(os.environ, PATH=f"{STAND_IN}{os.pathsep}{os.environ['PATH']}", AVROW_TEST_KLAYOUT=klayout,
-                AVROW_TEST_CRASH_PART="sg13g2_maximal.drc")
-
-
 class KitDeck(unittest.TestCase):
     """checks/block_drc.py with the kit's deck on two small blocks of Metal1"""
 
@@ -108,7 +99,7 @@ class CrashedPart(unittest.TestCase):
     def setUpClass(cls):
         folder = fresh("crashed")
         metal1_block(folder / "block.gds", "block_wide", 0.16)
-        env = crashing_deck()
+        env = dict(os.environ, **crashing_environment("sg13g2_maximal.drc"))
         with ThreadPoolExecutor(2) as pool:
             runs = {jobs: pool.submit(check, "--gds", folder / "block.gds", "--top", "block_wide", "--run-dir",
                                       folder / f"jobs{jobs}", "--jobs", jobs, env=env) for jobs in (8, 1)}
@@ -161,7 +152,7 @@ class RunLog(unittest.TestCase):
         for name, text in (("first", "".join(lines)), ("second", "".join(swapped))):
             with self.subTest(order=name):
                 folder = run_folder(f"two_crashed_{name}", None,
-                                    {"gcd_gcd_metal1.log": "part_maximal_cut.log",
+                                    {"gcd_gcd_metal1.log": "part_metal1_cut.log",
                                      "gcd_gcd_sg13g2_maximal.log": "part_maximal_cut.log"})
                 (folder / RUN_LOG).write_text(text)
                 code, out = self.judge(folder)

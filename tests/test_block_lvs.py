@@ -14,7 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "checks" / "block_lvs.py"
 EMPTY_PDK = ROOT / "tests" / "cases" / "empty_pdk"
 CASES = ROOT / "tests" / "cases" / "block_lvs"
-STAND_IN = ROOT / "tests" / "cases" / "deck_crash"
+sys.path.insert(0, str(ROOT / "tests"))
+from deck_crash import crashing_environment  # noqa: E402
+
 FORBIDDEN = ("--ignore_top_ports_mismatch", "--purge", "--purge_nets", "--implicit_nets", "--net_only")
 
 CELL_CDL = """.SUBCKT av_tap VDD VSS
@@ -200,10 +202,7 @@ class Steps(Inputs, unittest.TestCase):
                 self.module.run_lvs(Path("run_lvs.py"), Path("dds.gds"), Path("dds.cdl"), "dds", self.tmp, "deep")
 
     def test_kit_deck_crashed_by_a_stand_in_klayout(self):
-        klayout = shutil.which("klayout")
-        self.assertIsNotNone(klayout, "klayout is not on PATH")
-        env = {"PATH": f"{STAND_IN}{os.pathsep}{os.environ['PATH']}", "AVROW_TEST_KLAYOUT": klayout,
-               "AVROW_TEST_CRASH_PART": "sg13g2.lvs"}
+        env = crashing_environment("sg13g2.lvs")
         run_dir = self.tmp / "deck"
         run_dir.mkdir()
         shutil.copy(self.gds, self.tmp / "dds.gds")
