@@ -10,6 +10,8 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+from make_environment import hand_environment  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "block_flow"
 STUB_FLOW = CASES / "flow"
 STUB_BIN = CASES / "bin"
@@ -26,8 +28,7 @@ POLL = 0.05
 
 def clean_environment():
     """the environment of a make started by hand, with the flow and cargo replaced by stand-ins"""
-    env = {key: value for key, value in os.environ.items()
-           if not key.startswith(("MAKE", "MFLAGS", "AVROW_", "GNUMAKEFLAGS"))}
+    env = hand_environment()
     env["PATH"] = f"{STUB_BIN}{os.pathsep}{env.get('PATH', '')}"
     env["FLOW_HOME"] = str(STUB_FLOW)
     env.pop("CARGO_HOME", None)
@@ -386,8 +387,7 @@ class RealSynthesis(unittest.TestCase):
         lines[self.LINE - 1] = lines[self.LINE - 1].replace(";", " oops;")
         planted.write_text("\n".join(lines))
 
-        env = {key: value for key, value in os.environ.items()
-               if not key.startswith(("MAKE", "MFLAGS", "AVROW_", "GNUMAKEFLAGS"))}
+        env = hand_environment()
         # block-synth draws the cells, and cargo's crates are those of the checkout's build
         env.setdefault("CARGO_HOME", str(ROOT / "build" / "cargo"))
         sources = " ".join(str(path) for path in sorted(rtl.glob("*.sv")))

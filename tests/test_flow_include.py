@@ -11,6 +11,7 @@ FLOW = ROOT / "flow"
 CASES = ROOT / "tests" / "cases" / "flow_hooks"
 RUNS = ROOT / "build" / "tests" / "flow_include"
 sys.path.insert(0, str(ROOT / "tests"))
+from make_environment import hand_environment  # noqa: E402
 from test_insert_antennas import run_case  # noqa: E402
 from test_twin import resolve as resolve_flow  # noqa: E402
 
@@ -127,8 +128,7 @@ class MissingViews(unittest.TestCase):
         flow_home = os.environ.get("FLOW_HOME")
         if not flow_home:
             raise AssertionError("FLOW_HOME is not set")
-        env = {key: value for key, value in os.environ.items()
-               if not key.startswith(("MAKE", "MFLAGS", "AVROW_", "GNUMAKEFLAGS"))}
+        env = hand_environment()
         command = ["make", "--no-print-directory", "-C", flow_home, f"DESIGN_CONFIG={folder / 'block' / 'gcd' / 'config.mk'}",
                    f"WORK_HOME={folder / 'work'}", "synth"]
         return subprocess.run(command, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)

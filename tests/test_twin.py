@@ -14,6 +14,7 @@ RUNS = ROOT / "build" / "twin-tests"
 KIT_DECAPS = ["sg13g2_decap_8", "sg13g2_decap_4"]
 AVROW_DECAPS = ["av_decap_24", "av_decap_12", "av_decap_6"]
 sys.path.insert(0, str(ROOT / "tests"))
+from make_environment import hand_environment  # noqa: E402
 from test_insert_antennas import run_case  # noqa: E402
 
 # views that the flow reads, and settings that the twin takes unchanged from config.mk
@@ -33,8 +34,7 @@ def resolve(config, names=VIEWS + SAME + HOOKS, work=None):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise AssertionError("FLOW_HOME is not set, so the flow's variables cannot be resolved")
-    env = {key: value for key, value in os.environ.items()
-           if not key.startswith(("MAKE", "MFLAGS", "AVROW_", "GNUMAKEFLAGS")) and key not in names}
+    env = {key: value for key, value in hand_environment().items() if key not in names}
     work = work or RUNS / f"resolve_{config.stem}"
     command = ["make", "--no-print-directory", "-s", "-C", flow_home, f"DESIGN_CONFIG={config}",
                f"WORK_HOME={work}", *(f"print-{name}" for name in names)]
