@@ -19,7 +19,7 @@ AVROW := target/release/avrow
 CORNERS ?= typ,slow,fast
 JOBS ?= $(shell nproc)
 
-.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck bench signoff stretchcheck block-synth block sta twin twintable gcd access blocklvs tiehigh decapfreq pcelltest clean
+.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck bench signoff stretchcheck block-synth block sta twin twintable gcd access blocklvs tiehigh decapfreq pcelltest twinfill clean
 
 all: cells liberty
 
@@ -217,6 +217,30 @@ twin-steps:
 	  cp $(TWIN_RESULTS)/$$file $(TWIN)/$$file.part && mv $(TWIN)/$$file.part $(TWIN)/$$file || exit 1; \
 	done
 
+# the twin with the platform's own fill (block/dds/flow/twin_platform_fill.mk), outputs under
+# build/dds-twin-fill, run and copied back as twin is, then the kit's DRC deck on its GDS. The deck's
+# count by rule is what the block's README reports; the target fails when the deck finds any marker.
+TWINFILL = $(BUILD)/dds-twin-fill
+TWINFILL_FLOW = -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/dds/flow/twin_platform_fill.mk WORK_HOME=$(abspath $(TWINFILL))
+TWINFILL_LOCK = $(PYTHON) checks/block_lock.py $(BUILD)/dds-twin-fill.lock --under "make twinfill"
+TWINFILL_RESULTS = $(TWINFILL)/results/ihp-sg13g2/dds/base
+TWINFILL_COPIES = $(addprefix $(TWINFILL)/,6_final.odb 6_final.gds)
+.PHONY: twinfill-steps
+twinfill:
+	@$(TWINFILL_LOCK) --name twinfill -- $(MAKE) --no-print-directory twinfill-steps
+
+twinfill-steps:
+	@$(TWINFILL_LOCK) --name $@ --held
+	rm -f $(TWINFILL_COPIES)
+	@$(call FLOW_HOME_CHECK,twinfill)
+	$(MAKE) $(TWINFILL_FLOW) clean_synth clean_floorplan clean_place clean_cts clean_route clean_finish
+	rm -f $(TWINFILL)/objects/ihp-sg13g2/dds/base/klayout.lyt
+	$(MAKE) $(TWINFILL_FLOW) finish
+	for file in 6_final.odb 6_final.gds; do \
+	  cp $(TWINFILL_RESULTS)/$$file $(TWINFILL)/$$file.part && mv $(TWINFILL)/$$file.part $(TWINFILL)/$$file || exit 1; \
+	done
+	$(PYTHON) checks/block_drc.py --gds $(TWINFILL)/6_final.gds --top dds --run-dir $(TWINFILL)/drc --jobs $(JOBS)
+
 # the block beside its twin from one run, each decap's capacitance from the library's bench on its
 # extracted layout; the README's table must match the fresh one, and the block's own figures
 # signoff's of the same build
@@ -291,4 +315,4 @@ pcelltest: avrow
 	$(PYTHON) tests/pcell/run.py --build $(BUILD)/pcell
 
 clean:
-	rm -rf $(BUILD)/cells $(BUILD)/char $(BUILD)/lib $(BUILD)/tapcheck $(BUILD)/antenna $(BUILD)/blocklvs $(BUILD)/tielevel $(BUILD)/sdfcheck $(BUILD)/decapfreq $(BUILD)/tests $(BUILD)/signoff $(BUILD)/dds $(BUILD)/dds-twin $(BUILD)/twin-tests $(BUILD)/access $(BUILD)/sta $(BUILD)/twin $(BUILD)/gcd $(BUILD)/pcell target
+	rm -rf $(BUILD)/cells $(BUILD)/char $(BUILD)/lib $(BUILD)/tapcheck $(BUILD)/antenna $(BUILD)/blocklvs $(BUILD)/tielevel $(BUILD)/sdfcheck $(BUILD)/decapfreq $(BUILD)/tests $(BUILD)/signoff $(BUILD)/dds $(BUILD)/dds-twin $(BUILD)/dds-twin-fill $(BUILD)/twin-tests $(BUILD)/access $(BUILD)/sta $(BUILD)/twin $(BUILD)/gcd $(BUILD)/pcell target

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, DR16 from the kit's DRC on rows of kit cells with avrow cells between them, DR17 from the DDS block's sign-off, DR18 from its pin-access check, and DR19 and DR20 from running the library's views in the kit's LVS deck and in OpenROAD on whole blocks, DR21 from an SDF-annotated simulation in Icarus, DR22 from a second reading of the plan's block simulation, DR23 from reading the views beside the kit's in OpenSTA and Yosys, DR24 from following the READMEs on a fresh clone, DR25 from simulating the decaps at 1 GHz, DR26 from the kit's LVS deck on the block with the new cells, DR27, DR28 and DR30 from the plan's later review of a clean clone and of a held-out design run through the flow, DR35 and DR36 from building the PCell library and the flow include, DR39 from a clean clone's CI run, and DR40 and DR41 from drawing both tap widths in one layout and from including the flow include in a tree without its views. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
+Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, DR16 from the kit's DRC on rows of kit cells with avrow cells between them, DR17 from the DDS block's sign-off, DR18 from its pin-access check, and DR19 and DR20 from running the library's views in the kit's LVS deck and in OpenROAD on whole blocks, DR21 from an SDF-annotated simulation in Icarus, DR22 from a second reading of the plan's block simulation, DR23 from reading the views beside the kit's in OpenSTA and Yosys, DR24 from following the READMEs on a fresh clone, DR25 from simulating the decaps at 1 GHz, DR26 from the kit's LVS deck on the block with the new cells, DR27 to DR30 from the plan's later review of a clean clone and of a held-out design run through the flow, DR31 to DR34 from its review of the decap fill after routing, DR35 and DR36 from building the PCell library and the flow include, DR39 from a clean clone's CI run, and DR40 and DR41 from drawing both tap widths in one layout and from including the flow include in a tree without its views. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
 
 .. list-table::
    :header-rows: 1
@@ -152,11 +152,36 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - low
      - Each missed stretch row stands in ``signoff/pending`` under the project's key ``stretch:<row>`` with its worst value and corner. ``checks/stretch_rows.py`` (``make stretchcheck``, run by ``.ci/run`` after the library's sign-off) reads the run's ``report.json`` and fails on a missed row that is not listed, a listed row that is met, or a listed value or corner that differs from the run's.
      - ``tests/test_stretch_rows.py``: both cases, each limit met exactly and just missed, a stale value and a stale corner, and a missing, garbled or non-UTF-8 report, limits file or list.
+   * - DR29
+     - The plan placed decaps before routing. The hooks kept four free sites at each end of every gap for the repairs that follow, and after routing the gaps took plain fill, since a decap placed there can break M1.b against the wires. A held-out design of 1,500 cells at 60% utilisation held 1,742 um2 of avrow decap (about 7.1 pF) where the kit's own flow on the same floorplan filled 6,706 um2 of its decaps (about 18.5 pF): 0.38 times the capacitance, from cells 1.2 to 1.7 times denser.
+     - high
+     - ``flow/fill_decaps.tcl``, the include's ``POST_DETAIL_ROUTE_TCL``, places the decaps after detailed routing, widest first from the left of each gap, only where the decap's own Metal1 grown by M1.b meets no routed Metal1 or Via1 landing of another net. The fill before global routing is gone, since the same block held more decap without it. ``checks/block_decaps.py`` gives a routed block's decap capacitance, and the DDS block is compared with its kit-only twin.
+     - ``tests/test_fill_decaps.py`` (the stand-in block of DR34); ``tests/test_block_decaps.py`` (a hand sum of gate area, the kit's Liberty leakage, a missing master, an empty block, a block without decaps and a garbled database); the DDS and twin totals from one run in the block's README, section Kit-only twin.
    * - DR30
      - The antenna hook raised an error on an input port whose net reaches no instance. A held-out design that leaves two inputs unused stopped in global routing with ``insert_antennas: input uio_in[6] reaches no instance``.
      - medium
      - An input without a sink, or without a net, gets no diode and a log line naming it, and the hook goes on.
      - ``tests/test_insert_antennas.py``, which runs the hook in OpenROAD on two small placed designs of the kit's cells, one with three used and three unused inputs (one of them without a net) and one with no used input, and holds the count of diodes, the net on each diode's A, the log lines and a clean ``check_placement``.
+   * - DR31
+     - avrow draws no decap narrower than 5 sites, so a gap of 4 or 5 sites holds nothing where the kit's fill puts sg13g2_decap_4 (17.9 fF), and an 11-site gap holds 37.6 fF (one av_decap_6) against the kit's 53.4 fF (decap_8 and decap_4). Dense blocks are mostly narrow gaps.
+     - medium
+     - The include's default list of masters ends with the kit's sg13g2_decap_4, under the same rule.
+     - ``tests/test_fill_decaps.py``: an 11-site gap in a row of each orientation takes av_decap_6 and sg13g2_decap_4, with the masters given in any order; the DDS and twin totals from one run.
+   * - DR32
+     - The twin filled by the platform's ``FILL_CELLS`` places kit decaps with no check against the wires, the very places that the avrow fill refuses, and nothing runs DRC on the twin; built by the DDS hooks instead it holds no decap at all.
+     - medium
+     - The fill's masters are a variable. The twin runs the same hook with sg13g2_decap_8 and sg13g2_decap_4 under the same rule (``block/dds/flow/twin.mk``), and ``make twinfill`` builds the twin with the platform's own fill and runs the kit's DRC deck on it.
+     - ``tests/test_twin.py`` (the twin's hook and masters, and the platform fill of ``make twinfill`` resolved through the flow's make); the twin's column and the platform fill's figures in the block's README.
+   * - DR33
+     - A rule on the decap's outline refuses legal places (av_decap_6's Metal1 lies 0.14 um inside its sides, a Via1 landing on track 3 is 0.355 um from the nearest tab), so no change of the tabs could change a refusal.
+     - low
+     - The decap's own Metal1, from its LEF in the row's orientation, grown by M1.b, is checked against other nets' Metal1 and Via1 landings.
+     - ``tests/test_fill_decaps.py``: a Via1 landing in the middle of a gap, inside the decap's outline and clear of its tabs, leaves the place to the decap in both row orientations.
+   * - DR34
+     - A stand-in with a wire right across a gap passes any rule, a wrong one included; a landing 0.17 um from a tab is an M1.b error that only a block which happens to have it would show.
+     - low
+     - Stand-in cases just inside and just past the distance (0.17 and 0.19 um), a Via1 alone, each in both row orientations.
+     - ``tests/test_fill_decaps.py``: Via1 landings 0.1, 0.17 and 0.19 um from av_decap_6's VDD tab, each with a Metal2 stub and no Metal1 wire, refused, refused and placed in a row of each orientation; a Metal1 wire across a gap refuses every master there while the gap beside it is filled.
    * - DR35
      - KLayout 0.30 catches an exception raised in a PCell's ``produce`` or ``coerce_parameters``. ``create_cell`` then returns a cell with no shapes, the message as a text on the error layer and an empty name, which a GDS writer drops or a reader refuses, so a bad parameter would have drawn an empty cell instead of raising.
      - medium

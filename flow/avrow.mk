@@ -9,8 +9,7 @@ AVROW_ROOT := $(abspath $(AVROW_FLOW)/..)
 export AVROW_TAP_DISTANCE ?= 20
 export AVROW_SPARES ?= 4
 export AVROW_INPUT_ANTENNAS ?= 1
-export AVROW_DECAP_MASTERS ?= av_decap_24 av_decap_12 av_decap_6
-export AVROW_DECAP_MARGIN ?= 4
+export AVROW_DECAP_MASTERS ?= av_decap_24 av_decap_12 av_decap_6 sg13g2_decap_4
 
 # views
 AVROW_CELLS = av_tap av_tiehi av_tielo av_decap_6 av_decap_12 av_decap_24 av_antenna_2 av_spare_x2n2
@@ -45,7 +44,9 @@ export MAKE_TRACKS = $(AVROW_FLOW)/make_tracks.tcl
 export TAPCELL_TCL = $(AVROW_FLOW)/tapcell.tcl
 export POST_TAPCELL_TCL = $(AVROW_FLOW)/insert_spares.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(AVROW_FLOW)/pre_global_route.tcl
+export POST_DETAIL_ROUTE_TCL = $(AVROW_FLOW)/fill_decaps.tcl
 
-# Fill after routing takes the kit's plain fill cells only, because a decap placed there can
-# break rule M1.b against the wires.
+# The decaps go in after detailed routing (fill_decaps.tcl), where each is checked against the
+# wires, and the flow's own fill after them takes the kit's plain fill cells only, because its
+# filler placement would put decaps where their Metal1 breaks rule M1.b against the wires.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,4 +1,5 @@
-# antennas first, so that the decaps fill the gaps that are left
+# Sourced before global routing, after the last detailed placement: the input antennas, when
+# AVROW_INPUT_ANTENNAS is 1. The decaps follow after detailed routing (fill_decaps.tcl).
 set avrow_flow [file dirname [file normalize [info script]]]
 source [file join $avrow_flow settings.tcl]
 
@@ -9,4 +10,3 @@ if { $antennas ni {0 1} } {
 if { $antennas } {
   source [file join $avrow_flow insert_antennas.tcl]
 }
-source [file join $avrow_flow insert_decaps.tcl]

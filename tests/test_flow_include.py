@@ -18,9 +18,9 @@ from test_twin import resolve as resolve_flow  # noqa: E402
 AVROW_LEFS = ["av_tap.lef", "av_tiehi.lef", "av_tielo.lef", "av_decap_6.lef", "av_decap_12.lef",
               "av_decap_24.lef", "av_antenna_2.lef", "av_spare_x2n2.lef"]
 SETTINGS = {"AVROW_TAP_DISTANCE": ["20"], "AVROW_SPARES": ["4"], "AVROW_INPUT_ANTENNAS": ["1"],
-            "AVROW_DECAP_MASTERS": ["av_decap_24", "av_decap_12", "av_decap_6"], "AVROW_DECAP_MARGIN": ["4"]}
+            "AVROW_DECAP_MASTERS": ["av_decap_24", "av_decap_12", "av_decap_6", "sg13g2_decap_4"]}
 HOOKS = {"MAKE_TRACKS": "make_tracks.tcl", "TAPCELL_TCL": "tapcell.tcl", "POST_TAPCELL_TCL": "insert_spares.tcl",
-         "PRE_GLOBAL_ROUTE_TCL": "pre_global_route.tcl"}
+         "PRE_GLOBAL_ROUTE_TCL": "pre_global_route.tcl", "POST_DETAIL_ROUTE_TCL": "fill_decaps.tcl"}
 GCD = ["DESIGN_NAME", "PLATFORM", "VERILOG_FILES", "SDC_FILE", "USE_FILL", "PLACE_DENSITY", "CORE_UTILIZATION",
        "TNS_END_PERCENT", "SWAP_ARITH_OPERATORS", "OPENROAD_HIERARCHICAL"]
 NAMES = ["ADDITIONAL_LEFS", "ADDITIONAL_GDS", "ADDITIONAL_TYP_LIBS", "ADDITIONAL_SLOW_LIBS", "ADDITIONAL_FAST_LIBS",
@@ -104,7 +104,7 @@ class Include(unittest.TestCase):
         self.check_avrow(values)
         self.assertEqual(values["AVROW_TAP_DISTANCE"], ["35"])
         self.assertEqual(values["AVROW_SPARES"], ["2"])
-        self.assertEqual(values["AVROW_DECAP_MARGIN"], ["4"])
+        self.assertEqual(values["AVROW_DECAP_MASTERS"], SETTINGS["AVROW_DECAP_MASTERS"])
 
 
 class MissingViews(unittest.TestCase):
@@ -256,12 +256,12 @@ class Hooks(unittest.TestCase):
                 self.assertIn(f"insert_spares: AVROW_SPARES must be a whole number of at least 0, not '{count}'", out)
 
     def before_routing(self, name, antennas):
-        settings = dict(AVROW_DECAP_MASTERS="av_decap_24 av_decap_12 av_decap_6", AVROW_DECAP_MARGIN="4")
+        settings = {}
         if antennas is not None:
             settings["AVROW_INPUT_ANTENNAS"] = antennas
         return run_hooks(name, ["pre_global_route"], **settings)
 
-    def test_antennas_on_and_off_before_the_decaps(self):
+    def test_antennas_on_and_off(self):
         # the harness places no cell, so no input reaches an instance and no diode is placed
         for antennas, ran in (("1", True), ("0", False)):
             with self.subTest(antennas=antennas):
@@ -270,10 +270,6 @@ class Hooks(unittest.TestCase):
                 lines = out.splitlines()
                 self.assertEqual("insert_antennas: 0 av_antenna_2" in lines, ran, log)
                 self.assertEqual("insert_antennas: input a reaches no instance, no antenna" in lines, ran, log)
-                decaps = [line for line in lines if line.startswith("insert_decaps: ")]
-                self.assertEqual(len(decaps), 1, log)
-                if ran:
-                    self.assertLess(lines.index("insert_antennas: 0 av_antenna_2"), lines.index(decaps[0]))
                 self.assertTrue(report["checked"], f"check_placement failed; see {log}")
 
     def test_bad_antenna_setting_stops_the_hook(self):
@@ -283,7 +279,7 @@ class Hooks(unittest.TestCase):
                 self.assertNotEqual(code, 0, f"openroad went on; see {log}")
                 self.assertTrue(re.search(r"pre_global_route: AVROW_INPUT_ANTENNAS (must be 0 or 1, not '"
                                           + re.escape(antennas or "") + "'|is not set)", out), log)
-                self.assertNotIn("insert_decaps: ", out)
+                self.assertNotIn("insert_antennas: ", out)
 
 
 if __name__ == "__main__":

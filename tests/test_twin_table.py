@@ -36,7 +36,7 @@ def block(name, period="1.74", slow="0.0412", power="2.402"):
     return figures
 
 
-CAPACITANCE = {"av_decap_24": Decimal("203.6")}
+CAPACITANCE = {"av_decap_24": (Decimal("203.6"), Decimal("3.727"))}
 
 
 class Database(unittest.TestCase):
@@ -75,6 +75,7 @@ class Table(unittest.TestCase):
     def test_round_trip_and_record_rule(self):
         text = twin_table.table([block("avrow block"), block("kit-only twin", slow="0.0821")], CAPACITANCE)
         self.assertIn("| decap capacitance (pF) | 10.587 | 10.587 |", text)
+        self.assertIn("| decap leakage at typ_1p20V_25C (nA) | 193.8 | 193.8 |", text)
         self.assertEqual(twin_table.compare(text, text, "case"), [])
         # a slack may move by 2% of the period (34.8 ps at 1.74 ns), another figure by 2% of itself
         near = twin_table.table([block("avrow block", slow="0.0760"), block("kit-only twin", slow="0.0821")], CAPACITANCE)

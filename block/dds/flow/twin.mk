@@ -19,6 +19,9 @@ override export TIELO_CELL_AND_PORT = sg13g2_tielo L_LO
 undefine TAPCELL_TCL
 undefine POST_TAPCELL_TCL
 
-# the kit's decaps in the same gaps, and no antenna cells
-export PRE_GLOBAL_ROUTE_TCL = $(AVROW_FLOW)/insert_decaps.tcl
+# no antenna cells
+undefine PRE_GLOBAL_ROUTE_TCL
+
+# the kit's decaps after detailed routing, by the include's own hook (POST_DETAIL_ROUTE_TCL) and
+# its rule against the wires, widest first, and the same plain fill after them
 export AVROW_DECAP_MASTERS = sg13g2_decap_8 sg13g2_decap_4

@@ -16,11 +16,10 @@ ROOT = FLOW.parents[2]
 sys.path.insert(0, str(FLOW))
 sys.path.insert(0, str(ROOT / "checks"))
 sys.path.insert(0, str(ROOT / "char"))
+import block_decaps  # noqa: E402
 import block_power  # noqa: E402
 import clock_target  # noqa: E402
-from characterise import CharError, need, read_subckt  # noqa: E402
-from figures import decap_deck  # noqa: E402
-from characterise import ngspice  # noqa: E402
+from characterise import CharError  # noqa: E402
 from text_input import InputError, read_text  # noqa: E402
 
 CORNERS = ("slow_1p08V_125C", "typ_1p20V_25C", "fast_1p32V_m40C")
@@ -161,34 +160,28 @@ def measure_block(name, folder, extra_libs, sdc, run_dir):
     return figures
 
 
-def decap_capacitance(names, netlists, run_dir):
-    """each master's capacitance at 1 MHz in fF, by the library's decap bench at the typical corner on the
-    netlist that signoff extract wrote from its layout"""
-    values = {}
-    for name in sorted(names):
-        netlist = Path(netlists) / f"{name}.spice"
-        if not netlist.is_file():
-            raise TableError(f"{netlist}: no extracted netlist of {name}")
-        cell = SimpleNamespace(name=name, netlist=netlist, ports=read_subckt(netlist, name))
-        label = f"{name}, decap capacitance"
-        folder = Path(run_dir) / name
-        result = ngspice(folder, decap_deck(cell, "typ_1p20V_25C"), label)
-        capacitance = Decimal(str(need(result, "cap", label, folder) * 1e15))
-        if capacitance <= 0:
-            raise TableError(f"{label}: a capacitance at or below zero")
-        values[name] = capacitance
-    return values
+def decap_figures(names, netlists, run_dir):
+    """each master's capacitance at 1 MHz in fF and leakage in nA, by checks/block_decaps.py's bench at the
+    typical corner on the netlist that signoff extract wrote from its layout"""
+    try:
+        return block_decaps.bench(names, netlists, run_dir)
+    except block_decaps.DecapError as error:
+        raise TableError(str(error)) from None
 
 
-def total_pf(figures, capacitance):
-    return sum((count * capacitance[name] for name, count in figures.decaps.items()), Decimal(0)) / 1000
+def total_pf(figures, decaps):
+    return sum((count * decaps[name][0] for name, count in figures.decaps.items()), Decimal(0)) / 1000
+
+
+def total_leak_na(figures, decaps):
+    return sum((count * decaps[name][1] for name, count in figures.decaps.items()), Decimal(0))
 
 
 def rounded(value, places):
     return f"{Decimal(value):.{places}f}"
 
 
-def table(blocks, capacitance):
+def table(blocks, decaps_figures):
     rows = [("cell area without taps, decaps and fill (um2)", [rounded(block.cell_um2, 1) for block in blocks]),
             ("utilisation of the core (%)", [rounded(100 * block.cell_um2 / block.core_um2, 1) for block in blocks])]
     for corner in CORNERS:
@@ -203,8 +196,10 @@ def table(blocks, capacitance):
     decaps = {name: area for block in blocks for name, (_, area, _) in block.masters.items() if DECAP.match(name)}
     for name in sorted(decaps, key=lambda name: (not name.startswith("av_"), -decaps[name])):
         rows.append((f"{name} instances", [str(block.decaps.get(name, 0)) for block in blocks]))
-        rows.append((f"{name} capacitance each (fF)", [rounded(capacitance[name], 1)] * len(blocks)))
-    rows.append(("decap capacitance (pF)", [rounded(total_pf(block, capacitance), 3) for block in blocks]))
+        rows.append((f"{name} capacitance each (fF)", [rounded(decaps_figures[name][0], 1)] * len(blocks)))
+    rows.append(("decap capacitance (pF)", [rounded(total_pf(block, decaps_figures), 3) for block in blocks]))
+    rows.append(("decap leakage at typ_1p20V_25C (nA)", [rounded(total_leak_na(block, decaps_figures), 1)
+                                                          for block in blocks]))
     rows.append(("detailed-routing iterations", [str(block.iterations) for block in blocks]))
     rows.append(("signal wire length (um)", [rounded(block.wire_um, 0) for block in blocks]))
     rows.append(("vias", [str(block.vias) for block in blocks]))
@@ -306,8 +301,7 @@ def main(argv=None):
         blocks = [measure_block("avrow block", args.block, ["lib/avrow_{corner}.lib"], args.sdc, args.run_dir / "block"),
                   measure_block("kit-only twin", args.twin, [], args.sdc, args.run_dir / "twin")]
         names = {name for block in blocks for name in block.decaps}
-        capacitance = decap_capacitance(names, args.netlists, args.run_dir / "decaps")
-        text = table(blocks, capacitance)
+        text = table(blocks, decap_figures(names, args.netlists, args.run_dir / "decaps"))
         args.out.parent.mkdir(parents=True, exist_ok=True)
         partial = args.out.with_name(f".{args.out.name}.part")
         partial.write_text(text)

@@ -4,7 +4,7 @@ read_lef $kit/lef/sg13g2_stdcell.lef
 foreach cell {av_tap av_tielo av_spare_x2n2 av_antenna_2 av_decap_6 av_decap_12 av_decap_24} {
   read_lef $::env(AVROW_ROOT)/lef/$cell.lef
 }
-read_verilog $::env(AVROW_ROOT)/tests/cases/insert_decaps/three_cells.v
+read_verilog $::env(AVROW_ROOT)/tests/cases/flow_hooks/three_cells.v
 link_design three_cells
 initialize_floorplan -die_area $::env(AVROW_DIE) -core_area $::env(AVROW_CORE) -site CoreSite
 

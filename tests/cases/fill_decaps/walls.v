@@ -1,0 +1,2 @@
+module walls ();
+endmodule

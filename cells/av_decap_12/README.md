@@ -90,4 +90,4 @@ The specification's figures come from signoff's decap_ac bench, on the extracted
 
 ## Verification
 
-signoff judges the three cells with the rest of the library (`signoff run signoff/avrow.toml`): drc, abutment, lvs, pex, lef, original, logic, liberty, goals and the decap rows of the specification. The DDS block places all three, widest first, in the gaps that placement leaves (`flow/insert_decaps.tcl` of the flow include).
+signoff judges the three cells with the rest of the library (`signoff run signoff/avrow.toml`): drc, abutment, lvs, pex, lef, original, logic, liberty, goals and the decap rows of the specification. The DDS block places all three, widest first, in the free sites that detailed routing leaves (`flow/fill_decaps.tcl` of the flow include).
