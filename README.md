@@ -277,13 +277,14 @@ A design of the OpenROAD flow scripts takes avrow with one line at the end of it
 include /path/to/avrow/flow/avrow.mk
 ```
 
-The include finds the avrow checkout from its own path, and `make` must have been run there first, because the cells' GDS are read from its `build/cells`. When it is read, it looks for every LEF, GDS and Liberty file that it names, and a missing one stops the flow before synthesis with the file and the checkout in which to run `make`. It adds avrow's LEF, GDS and Liberty at the three 1.2 V corners to the kit's, makes av_tiehi and av_tielo the tie cells, replaces the platform's track file with `flow/make_tracks.tcl`, and sets the three insertion hooks below. After routing the flow fills the rows with sg13g2_fill_1 and sg13g2_fill_2 only (`FILL_CELLS`), because a decap placed there can break rule M1.b against the wires.
+The include finds the avrow checkout from its own path, and `make` must have been run there first, because the cells' GDS are read from its `build/cells`. When it is read, it looks for every LEF, GDS and Liberty file that it names, and a missing one stops the flow before synthesis with the file and the checkout in which to run `make`. It adds avrow's LEF, GDS and Liberty at the three 1.2 V corners to the kit's, makes av_tiehi and av_tielo the tie cells, replaces the platform's track file with `flow/make_tracks.tcl`, and sets the four insertion hooks below. The flow's own fill after the decaps takes sg13g2_fill_1 and sg13g2_fill_2 only (`FILL_CELLS`), because its filler placement would put decaps with no check against the wires, where they can break rule M1.b.
 
 | hook | flow variable | what it places |
 |---|---|---|
 | `flow/tapcell.tcl` | `TAPCELL_TCL` | av_tap in every row, in a checkerboard, `AVROW_TAP_DISTANCE` apart |
 | `flow/insert_spares.tcl` | `POST_TAPCELL_TCL` | `AVROW_SPARES` av_spare_x2n2 on a grid over the core, fixed, with A to D on the spare's own L_LO and a reserve av_tielo beside each |
-| `flow/pre_global_route.tcl` | `PRE_GLOBAL_ROUTE_TCL` | an av_antenna_2 on each input port's net beside its first sink (`flow/insert_antennas.tcl`), then decaps in every gap between placed cells, widest first (`flow/insert_decaps.tcl`) |
+| `flow/pre_global_route.tcl` | `PRE_GLOBAL_ROUTE_TCL` | an av_antenna_2 on each input port's net beside its first sink (`flow/insert_antennas.tcl`) |
+| `flow/fill_decaps.tcl` | `POST_DETAIL_ROUTE_TCL` | after detailed routing, the masters of `AVROW_DECAP_MASTERS` in the free sites of every row, widest first, where the decap's own Metal1 grown by M1.b meets no routed Metal1 or Via1 landing of another net |
 
 A design sets these before the include to change them.
 
@@ -292,11 +293,10 @@ A design sets these before the include to change them.
 | `AVROW_TAP_DISTANCE` | 20 | tapcell's distance in um, the reach of the kit's latch-up rules LU.a and LU.b |
 | `AVROW_SPARES` | 4 | spares in the core; four sit at its quarter points, and 0 places none |
 | `AVROW_INPUT_ANTENNAS` | 1 | 1 places an antenna diode on every input that reaches an instance, 0 places none |
-| `AVROW_DECAP_MASTERS` | av_decap_24 av_decap_12 av_decap_6 | the decaps' masters, any order |
-| `AVROW_DECAP_MARGIN` | 4 | free sites kept at each end of every gap for the repairs after global routing |
+| `AVROW_DECAP_MASTERS` | av_decap_24 av_decap_12 av_decap_6 sg13g2_decap_4 | the decaps' masters after detailed routing, any order; they are tried widest first |
 | `AVROW_GDS_DIR` | `build/cells` of the checkout | the folder of the cells' GDS |
 
-A hook stops the flow with the setting's name and value when the value is not of its kind, or when a setting is missing because the hook was sourced without the include. The include sets `TAPCELL_TCL`, `POST_TAPCELL_TCL`, `PRE_GLOBAL_ROUTE_TCL`, `MAKE_TRACKS` and `FILL_CELLS` outright, so a design with hooks of its own must source avrow's from them. `tests/test_flow_include.py` resolves the include through the flow's own make in the gcd and DDS configurations and in one written elsewhere, and runs the track file, the taps, the spares and the hook before global routing in OpenROAD on small floorplans, among them one whose die does not start at the origin. Each setting is tried with values past its range and of the wrong kind. `tests/test_twin.py` tries the decap margin in the same way.
+A hook stops the flow with the setting's name and value when the value is not of its kind, or when a setting is missing because the hook was sourced without the include. The include sets `TAPCELL_TCL`, `POST_TAPCELL_TCL`, `PRE_GLOBAL_ROUTE_TCL`, `POST_DETAIL_ROUTE_TCL`, `MAKE_TRACKS` and `FILL_CELLS` outright, so a design with hooks of its own must source avrow's from them. `tests/test_flow_include.py` resolves the include through the flow's own make in the gcd and DDS configurations and in one written elsewhere, and runs the track file, the taps, the spares and the hook before global routing in OpenROAD on small floorplans, among them one whose die does not start at the origin. Each setting is tried with values past its range and of the wrong kind. `tests/test_fill_decaps.py` runs the decap fill on a stand-in routed block (see the DDS block's README, section Decaps after routing).
 
 ### gcd
 
@@ -310,15 +310,15 @@ A hook stops the flow with the setting's name and value when the value is not of
 | instances other than fill and decaps, and the flow's utilisation | 251, 44.8% | 585, 29.5% |
 | av_tap, av_tiehi, av_tielo | 67, 1, 4 | 143, 37, 4 |
 | av_spare_x2n2, av_antenna_2 | 4, 11 | 4, 36 |
-| av_decap_24, av_decap_12, av_decap_6 | 52, 25, 40 | 185, 95, 100 |
+| av_decap_24, av_decap_12, av_decap_6, and the kit's sg13g2_decap_4, all placed after detailed routing | 70, 48, 48, 41 | 247, 91, 139, 87 |
 | wire length and vias after detailed routing | 3116 um, 842 | 9691 um, 2219 |
 | violations after detailed routing | 0 | 0 |
 | markers of the kit's DRC deck | none in signoff's drc | none (`checks/block_drc.py`) |
 | avrow signal pins, and the least on-grid access points of one | 44, 2 | 105, 2 |
-| the kit's LVS deck | match, 2607 devices | match, 4254 devices |
+| the kit's LVS deck | match, 2787 devices | match, 4622 devices |
 | worst setup and hold slack in the flow's own report | 0.116 and 0.051 ns, slow corner | 0.544 and 0.306 ns, typical corner, not judged |
 
-Both columns come from the flow's reports and the checks' output of `make block`, `make blocklvs`, `make access` and `make gcd` on 8 cores on 2026-12-21, run on commit 7215a48 with the include and its hooks in place, before they were committed. Synthesis gives gcd one av_tiehi, and the flow's `repair_tie_fanout` then gives each of its loads a tie of its own, 37 in all.
+Both columns come from the flow's reports and the checks' output of `make block`, `make blocklvs`, `make access` and `make gcd` on 8 cores on 2026-12-21, run on commit 7215a48 with the include and its hooks in place, before they were committed. The decap counts and the LVS deck's device counts are those of the same commands on the tree of commit 5e0c18e, with the decaps placed after routing; the wire lengths and via counts were the same there, and the other rows were not read again. Synthesis gives gcd one av_tiehi, and the flow's `repair_tie_fanout` then gives each of its loads a tie of its own, 37 in all.
 
 The kit's DRC deck runs each rule table as a part of its own, one KLayout process each, `--mp` parts at once, and merges their reports into one. When a part's KLayout fails, the deck writes the exception to its run log (`drc_run_<time>.log`), merges the other parts' reports, prints its pass and exits with 0. `checks/block_drc.py` therefore reads the run log and each part's own log as well as the report. It fails, naming the part and its exit status (`the deck's part sg13g2_maximal crashed (exit status 11)`), on every exception in the run log, and on every failed part in the deck's standard error, where the deck reports it when it runs its parts one at a time. It also fails when a part's log ends before its completion line and the run log holds no line for it, when the run log is missing, cut short or holds a line that does not parse, when the extra rules did not run, and when the folder holds other than one report. A crash is never read as a pass, and the deck is never run again to get one.
 

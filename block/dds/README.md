@@ -107,24 +107,43 @@ The netlist places only av_tiehi, so the include's hooks, beside it in the repos
 | av_tielo | `insert_spares.tcl`, beside each spare, fixed | four | L_LO without a net, a reserve for a metal-only change |
 | av_tiehi | synthesis (hilomap) | one | L_HI to D of reset_sync's first stage |
 | av_antenna_2 | `insert_antennas.tcl`, after the clock tree's detailed placement and before global routing, fixed | one for each input port, on the free sites nearest the port's first sink (the input buffer, or for clk the root buffer of its tree) | A on the port's net |
-| av_decap_24, av_decap_12, av_decap_6 | `insert_decaps.tcl`, after the antennas | every gap between placed cells, with four free sites left at each end, filled widest first | VDD, VSS |
+| av_decap_24, av_decap_12, av_decap_6, and the kit's sg13g2_decap_4 | `fill_decaps.tcl`, after detailed routing | the free sites of every row, widest first from the left of each gap, where the decap's own Metal1 grown by M1.b meets no routed Metal1 or Via1 landing of another net (see Decaps after routing) | VDD, VSS |
 
-The tap distance is the reach of the kit's latch-up rules LU.a and LU.b (20 um). The kit's cells carry their own ties, so the block meets those rules without av_tap. The netlist has no constant 0, so hilomap places no av_tielo. The four free sites beside each decap row leave room for the resizing and buffering that follow global routing. After routing the flow fills the rest of each row with sg13g2_fill_1 and sg13g2_fill_2 only, because decaps placed after routing can break rule M1.b against the wires. Both scripts before global routing are sourced by `pre_global_route.tcl`, the antennas first, so that the decaps fill what is left. Ten antennas sit on the site next to their input buffer and the clock's 6.24 um from its root buffer, the nearest free sites to it. An input port whose net reaches no instance, or that has no net, gets no antenna, and the hook names it in the log (`insert_antennas: input uio_in[6] reaches no instance, no antenna`) and goes on, so a design that leaves inputs unused still reaches global routing (review row DR30). `tests/test_insert_antennas.py` runs the hook in OpenROAD on two small placed designs of the kit's cells, one with three used and three unused inputs and one with none used, and holds the count of diodes, the net on each diode's A pin, the log lines and a clean `check_placement` (2026-12-20). The DDS block uses every input, so its count is unchanged.
+The tap distance is the reach of the kit's latch-up rules LU.a and LU.b (20 um). The kit's cells carry their own ties, so the block meets those rules without av_tap. The netlist has no constant 0, so hilomap places no av_tielo. The antennas are the one insertion before global routing (`pre_global_route.tcl`). After detailed routing the decaps fill the free sites, and the flow's filler placement fills the rest of each row with sg13g2_fill_1 and sg13g2_fill_2 only, because it would put decaps with no check against the wires. Ten antennas sit on the site next to their input buffer and the clock's 6.24 um from its root buffer, the nearest free sites to it. An input port whose net reaches no instance, or that has no net, gets no antenna, and the hook names it in the log (`insert_antennas: input uio_in[6] reaches no instance, no antenna`) and goes on, so a design that leaves inputs unused still reaches global routing (review row DR30). `tests/test_insert_antennas.py` runs the hook in OpenROAD on two small placed designs of the kit's cells, one with three used and three unused inputs and one with none used, and holds the count of diodes, the net on each diode's A pin, the log lines and a clean `check_placement` (2026-12-20). The DDS block uses every input, so its count is unchanged.
 
 `make block` removes the flow's KLayout technology file before the later stages, because the flow writes it only when it is missing, and it lists the LEF that the streaming step reads. A file left from a run with fewer masters streamed every flipped avrow instance one row low (review row DR26).
 
 | cell | instances |
 |---|---|
+| av_decap_24 | 70 |
 | av_tap | 67 |
-| av_decap_24 | 52 |
-| av_decap_6 | 40 |
-| av_decap_12 | 25 |
+| av_decap_12 | 48 |
+| av_decap_6 | 48 |
 | av_antenna_2 | 11 |
 | av_spare_x2n2 | 4 |
 | av_tielo | 4 |
 | av_tiehi | 1 |
 
-The counts are from `make access` after `make block` at 1.74 ns on the tree of commit 29744db (2026-12-21), which fails when a drawn avrow cell has no instance or an input of an avrow cell has no net. Detailed routing ended with zero violations. Its checker skips the enclosure rules of Via1 and above (DRT-0349), and signoff's DRC of the block covers them.
+The fill after routing also placed 41 of the kit's sg13g2_decap_4. The counts are from `make access`, which fails when a drawn avrow cell has no instance or an input of an avrow cell has no net, after `make block` at 1.74 ns on the tree of commit 5e0c18e (2026-12-21). The rows other than the decaps' were the same at commit 29744db. Detailed routing ended with zero violations. Its checker skips the enclosure rules of Via1 and above (DRT-0349), and signoff's DRC of the block covers them.
+
+## Decaps after routing
+
+The include's `fill_decaps.tcl` runs as the flow's `POST_DETAIL_ROUTE_TCL`, after detailed routing and before the flow's filler placement. It goes along each row from the left of every gap between placed instances and at each site tries the masters of `AVROW_DECAP_MASTERS`, widest first: av_decap_24, av_decap_12, av_decap_6 and the kit's sg13g2_decap_4, which is the last because avrow draws no decap narrower than 5 sites (review row DR31). A master goes in where it fits the gap and where each of its own Metal1 shapes, read from its LEF in the row's orientation and grown on every side by the Metal1 spacing of the technology LEF (0.18 um, rule M1.b), overlaps no routed Metal1 of another net: wire segments, the Metal1 landings of vias, and special wires with their vias. Otherwise the next narrower master is tried, and where none fits the fill moves on by one site. Checking the decap's shapes and not its outline keeps the places where a wire or landing crosses the cell clear of its tabs (DR33). The net of each power pin is the one that the block's global connections give it, found on a probe instance before the fill and held again after it. The hook stops the flow, naming the setting, when the list of masters is missing or empty, names a master that no LEF holds, or a pin joins no net.
+
+`tests/test_fill_decaps.py` runs the hook in OpenROAD on a stand-in routed block (`tests/cases/fill_decaps/run.tcl`), each case in a row of each orientation, with gaps of 6, 6 and 11 sites between walls of kit cells. A Metal1 wire across the first gap leaves it empty of every master, avrow's and the kit's, while the gap beside it is filled. A lone Via1 landing, with a Metal2 stub and no Metal1 wire, 0.1 um from av_decap_6's VDD tab refuses it, and one in the middle of the next gap, inside the decap's outline and clear of its tabs, does not. Landings 0.17 and 0.19 um from the tab, just inside and just past M1.b, are refused and placed (DR34). The 11-site gap takes av_decap_6 and sg13g2_decap_4, with the masters given in any order, and sg13g2_decap_8 and sg13g2_decap_4 for the twin's list.
+
+The rule checks M1.b alone. The wide-metal spacing of the Metal1 spacing table (0.22 um for a shape at least 0.3 um wide along a parallel run of 1 um or more) is left to the kit's DRC deck, which signoff runs on the routed block. The tabs of avrow's decaps lie at least 0.14 um inside the cell's sides. The Metal2 tracks fall on the site edges, and a Via1 landing on the first track inside a neighbour, 0.48 um from its side, keeps 0.335 um from that side, so only a landing on the track of the shared side, one off the Metal2 tracks, or a Metal1 wire leaving a cell can come within M1.b of a tab. In the DDS block, its twin and the flow's gcd design the rule refused no place (the hook's log line, `0 tries refused by other nets' Metal1`), so the tabs were not moved or shrunk: no change of them could have added a decap to these blocks.
+
+The fill before global routing, with four free sites kept at each end of every gap for the repairs after it, is gone, because it did not pay. On the block of `make block` at commit 96ed5fc it had placed 117 decaps (14.307 pF), and the hook sourced on that block's routed database added 185 more in the margins (5.26 pF), 19.56 pF in all. Built with the hook alone, the same block holds 207 decaps and 21.053 pF, routes with no violation and passes the kit's DRC deck (`checks/block_drc.py` on its GDS, 2026-12-21, the tree of this change).
+
+`checks/block_decaps.py` gives a routed block's decap capacitance: the count of each decap master in the database, its capacitance and leakage from the library's decap bench at 1 MHz and typ_1p20V_25C on the netlist that `signoff extract` writes from its layout, each master in a run of its own, and the totals.
+
+```
+signoff extract signoff/avrow.toml av_decap_24 av_decap_12 av_decap_6 sg13g2_decap_8 sg13g2_decap_4 --to build/decaps/netlists --out build/decaps/extract
+python3 checks/block_decaps.py --odb build/dds/6_final.odb --netlists build/decaps/netlists --run-dir build/decaps/run
+```
+
+It fails on a decap master without a netlist, a database that openroad cannot read, a block with no instance or no decap, and a line of its session that it cannot read. `tests/test_block_decaps.py` holds its total on a database of three av_decap_6 and two sg13g2_decap_4 within 3% of a sum by hand, gate area (w times l of both devices of each extracted netlist) at 12.5 fF per um2 of gate, 147.97 fF, and its leakage of sg13g2_decap_4 within 3% of the kit's own Liberty at the same corner (395.59 pW over 1.2 V, 0.330 nA). `make twintable` takes its bench for both blocks.
 
 ## Pin access
 
@@ -168,7 +187,7 @@ The figures are from `make access` on the block of `make block` at 1.74 ns on th
 
 ## LVS in the kit's deck
 
-`make blocklvs` (`checks/block_lvs.py`) runs the kit's KLayout LVS deck on the routed block, because signoff's LVS reads the tap devices as wires (review row DR19). OpenROAD's `write_cdl -include_fillers` writes the block's netlist, which is placed after the kit's CDL and avrow's in the schematic. The block's ports are labelled in a copy of `6_final.gds` from the database's pin shapes, and the deck runs in deep mode with no option that would pass over a port or device mismatch. The check passes only on the deck's match line with every circuit matched in its report. On the block of `make block` at 1.74 ns on the tree of commit 29744db (2026-12-21) the deck matched 301 instances and 2,607 devices, the 11 `dantenna` of the antenna cells among them (291 and 2,443 at 2.5 ns, commit 3d15fdc), and on the block built with the earlier, labelled av_tap it failed. The planted fault `dds_tap_labels` puts the recognition texts back on av_tap and must make the check fail.
+`make blocklvs` (`checks/block_lvs.py`) runs the kit's KLayout LVS deck on the routed block, because signoff's LVS reads the tap devices as wires (review row DR19). OpenROAD's `write_cdl -include_fillers` writes the block's netlist, which is placed after the kit's CDL and avrow's in the schematic. The block's ports are labelled in a copy of `6_final.gds` from the database's pin shapes, and the deck runs in deep mode with no option that would pass over a port or device mismatch. The check passes only on the deck's match line with every circuit matched in its report. On the block of `make block` on the tree of commit 5e0c18e (2026-12-21), with the decaps placed after routing, the deck matched 391 instances and 2,787 devices, the 11 `dantenna` of the antenna cells among them (301 and 2,607 with the fill before routing at commit 29744db, and 291 and 2,443 at 2.5 ns, commit 3d15fdc), and on the block built with the earlier, labelled av_tap it failed. The planted fault `dds_tap_labels` puts the recognition texts back on av_tap and must make the check fail.
 
 ## Sign-off
 
@@ -208,9 +227,9 @@ The run at the target passed, so the target did not move. The project's own slac
 
 ## Kit-only twin
 
-`make twin` runs the same RTL, SDC, floorplan, track file and flow settings into `build/dds-twin` with the kit's cells alone (`flow/twin.mk`, which includes `flow/config.mk` and replaces only what names avrow). The twin takes sg13g2_tiehi and sg13g2_tielo as its tie cells, and the include's `insert_decaps.tcl` fills the same gaps by the same rule with sg13g2_decap_8 and sg13g2_decap_4 in place of av_decap_24, av_decap_12 and av_decap_6. It has no av_tap, av_spare_x2n2, reserve tie or av_antenna_2, and no avrow LEF, GDS or Liberty. `tests/test_twin.py` resolves both configurations through the flow's own make and holds that only those settings differ. The twin is not signed off, and neither the kit's DRC nor its LVS deck is run on it.
+`make twin` runs the same RTL, SDC, floorplan, track file and flow settings into `build/dds-twin` with the kit's cells alone (`flow/twin.mk`, which includes `flow/config.mk` and replaces only what names avrow). The twin takes sg13g2_tiehi and sg13g2_tielo as its tie cells, and the include's `fill_decaps.tcl` fills it after detailed routing by the same rule with sg13g2_decap_8 and sg13g2_decap_4 in place of avrow's list, so that both blocks place decaps by one rule (review row DR32). It has no av_tap, av_spare_x2n2, reserve tie or av_antenna_2, and no avrow LEF, GDS or Liberty. `tests/test_twin.py` resolves both configurations through the flow's own make and holds that only those settings differ. The twin is not signed off, and neither the kit's DRC nor its LVS deck is run on it in CI.
 
-`make twintable` (`flow/twin_table.py`) puts both blocks side by side from one run. The slacks are those of `flow/clock_target.py` at each corner. The power is that of the workload's bench run on each block's final netlist. Yosys models each cell from its Liberty function, Verilator runs the testbench at the SDC's period into a VCD, and OpenSTA reads the VCD with the extracted parasitics at the typical corner (`flow/block_power.py`). Each decap's capacitance is the library's decap bench at 1 MHz and the typical corner on the netlist that `signoff extract` writes from its layout, and the block's total is that times the count of each master. The routing figures are those of detailed routing's log. The cell area leaves out taps, decaps and fill, as signoff's does.
+`make twintable` (`flow/twin_table.py`) puts both blocks side by side from one run. The slacks are those of `flow/clock_target.py` at each corner. The power is that of the workload's bench run on each block's final netlist. Yosys models each cell from its Liberty function, Verilator runs the testbench at the SDC's period into a VCD, and OpenSTA reads the VCD with the extracted parasitics at the typical corner (`flow/block_power.py`). Each decap's capacitance and leakage are the library's decap bench at 1 MHz and the typical corner on the netlist that `signoff extract` writes from its layout, through `checks/block_decaps.py`, and the block's totals are those times the count of each master. The routing figures are those of detailed routing's log. The cell area leaves out taps, decaps and fill, as signoff's does.
 
 | figure at a period of 1.74 ns | avrow block | kit-only twin |
 |---|---|---|
@@ -229,21 +248,24 @@ The run at the target passed, so the target did not move. The project's own slac
 | av_tiehi instances | 1 | 0 |
 | av_tielo instances | 4 | 0 |
 | sg13g2_tiehi instances | 0 | 1 |
-| av_decap_24 instances | 52 | 0 |
+| av_decap_24 instances | 70 | 0 |
 | av_decap_24 capacitance each (fF) | 203.6 | 203.6 |
-| av_decap_12 instances | 25 | 0 |
+| av_decap_12 instances | 48 | 0 |
 | av_decap_12 capacitance each (fF) | 88.8 | 88.8 |
-| av_decap_6 instances | 40 | 0 |
+| av_decap_6 instances | 48 | 0 |
 | av_decap_6 capacitance each (fF) | 37.5 | 37.5 |
-| sg13g2_decap_8 instances | 0 | 340 |
+| sg13g2_decap_8 instances | 0 | 408 |
 | sg13g2_decap_8 capacitance each (fF) | 35.7 | 35.7 |
-| sg13g2_decap_4 instances | 0 | 27 |
+| sg13g2_decap_4 instances | 41 | 43 |
 | sg13g2_decap_4 capacitance each (fF) | 18.0 | 18.0 |
-| decap capacitance (pF) | 14.307 | 12.627 |
+| decap capacitance (pF) | 21.053 | 15.343 |
+| decap leakage at typ_1p20V_25C (nA) | 387.6 | 281.1 |
 | detailed-routing iterations | 3 | 3 |
 | signal wire length (um) | 3116 | 2937 |
 | vias | 842 | 818 |
 
-The table is from `make twintable` after `make block`, `make twin` and `signoff run signoff/dds.toml --record` on the tree of commit 29744db (2026-12-21). CI builds the twin and runs `make twintable`, which fails when a figure of the fresh table has moved from this one by more than 2% of itself, or a slack by more than 2% of the period, the rule of signoff's record. It also holds the avrow block's own figures to signoff's of the same build: the power within 10% (2.402 mW against signoff's 2.382 mW in this run), the cell area within 0.1% and the wire length within 1%. The twin's decap capacitance agrees within 1% with a sum by hand of its instances, 340 sg13g2_decap_8 of 2.84 um2 of gate and 27 sg13g2_decap_4 of 1.42 um2 at 12.5 fF per um2 of gate, 12.55 pF (`tests/test_twin_table.py`).
+The table is from `make twintable` after `make block`, `make twin` and `signoff run signoff/dds.toml` on the tree of commit 5e0c18e (2026-12-21). CI builds the twin and runs `make twintable`, which fails when a figure of the fresh table has moved from this one by more than 2% of itself, or a slack by more than 2% of the period, the rule of signoff's record. It also holds the avrow block's own figures to signoff's of the same build: the power within 10% (2.402 mW against signoff's 2.382 mW in this run), the cell area within 0.1% and the wire length within 1%. The twin's decap capacitance agrees within 1% with a sum by hand of its instances, 408 sg13g2_decap_8 of 2.84 um2 of gate and 43 sg13g2_decap_4 of 1.42 um2 at 12.5 fF per um2 of gate, 15.25 pF (`tests/test_twin_table.py`).
 
-The avrow block holds 13% more decap capacitance than the twin in 3,244 um2 of decaps against the twin's 4,514 um2, because the same gaps end with more plain fill. Its cell area is 149 um2 larger. Its 11 antennas, four spares and four reserve ties hold 178 um2, and the twin's repair used three larger buffers (sg13g2_buf_2 twice and sg13g2_buf_8) where the avrow block has two more sg13g2_buf_1. Its worst setup slack at the slow corner is 41 ps lower than the twin's, and its wires are 6% longer. Power on the workload is the same to 0.02%. The difference in placement that the antennas, spares and taps bring was not studied further.
+With both blocks filled after routing by one rule, the avrow block holds 21.053 pF of decap against the twin's 15.343 pF, 1.37 times as much, in 4,913 um2 of decaps against the twin's 5,494 um2. Before this change, with the fill before global routing and its margins, the two held 14.307 and 12.627 pF, 1.13 times (commit 29744db). The avrow block's decaps leak 387.6 nA at the typical corner and the twin's 281.1 nA, 18.4 and 18.3 nA per pF. Both blocks' slacks, wire lengths and via counts are those of commit 29744db to the last digit: timing does not see the decaps that the fill before routing had placed, and with the same cells elsewhere the router, which works from Metal2 up, gave the same wire length and via count. Its cell area is 149 um2 larger. Its 11 antennas, four spares and four reserve ties hold 178 um2, and the twin's repair used three larger buffers (sg13g2_buf_2 twice and sg13g2_buf_8) where the avrow block has two more sg13g2_buf_1. Its worst setup slack at the slow corner is 41 ps lower than the twin's, and its wires are 6% longer. Power on the workload is the same to 0.02%. The difference in placement that the antennas, spares and taps bring was not studied further.
+
+`make twinfill` builds the twin once more with the platform's own fill (`flow/twin_platform_fill.mk`: no decap hook, and the platform's `FILL_CELLS` with sg13g2_decap_4 and sg13g2_decap_8, placed with no check against the wires) into `build/dds-twin-fill`, and runs the kit's DRC deck on its GDS. On the tree of commit 5e0c18e (2026-12-21) it placed 408 sg13g2_decap_8 and 43 sg13g2_decap_4, the count of the twin's own fill, 15.343 pF by `checks/block_decaps.py`, and the deck found no marker. In this block the rule against the wires refused no place, so the two fills agree. The rule matters where a block's wires come near the gaps: the plan's review reports a kit decap of the platform's fill that broke M1.b when the flow's own gcd design was run with avrow's cells (review row DR29), a run not repeated here.
