@@ -48,5 +48,6 @@ export POST_DETAIL_ROUTE_TCL = $(AVROW_FLOW)/fill_decaps.tcl
 
 # The decaps go in after detailed routing (fill_decaps.tcl), where each is checked against the
 # wires, and the flow's own fill after them takes the kit's plain fill cells only, because its
-# filler placement would put decaps where their Metal1 breaks rule M1.b against the wires.
+# filler placement puts decaps with no check against the wires, where their Metal1 can break
+# rule M1.b.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -79,8 +79,7 @@ foreach master $masters {
   dict set master_shapes [$master getName] [avrow_master_metal1 $master $metal1 $pin_nets]
 }
 
-# every routed Metal1 shape of the block's nets as {net xl yl xh yh}: wire segments, the Metal1
-# boxes of vias, and special wires with their vias
+# the Metal1 boxes of a via placed at x y, as a list of {net xl yl xh yh}
 proc avrow_via_metal1 { via metal1 x y net } {
   set found {}
   foreach box [$via getBoxes] {
@@ -91,6 +90,25 @@ proc avrow_via_metal1 { via metal1 x y net } {
   }
   return $found
 }
+# a routed shape's Metal1 as a list of {net xl yl xh yh}: a segment on Metal1, or the Metal1 boxes of
+# a via, whose block via the shape gives by block_via (getVia of a wire's shape, getBlockVia of a
+# special wire's box)
+proc avrow_routed_metal1 { shape block_via metal1 net } {
+  if { [$shape isVia] } {
+    set via [$shape getTechVia]
+    if { $via == "NULL" } {
+      set via [$shape $block_via]
+    }
+    lassign [$shape getViaXY] x y
+    return [avrow_via_metal1 $via $metal1 $x $y $net]
+  }
+  if { [$shape getTechLayer] == $metal1 } {
+    return [list [list $net [$shape xMin] [$shape yMin] [$shape xMax] [$shape yMax]]]
+  }
+  return {}
+}
+# every routed Metal1 shape of the block's nets: wire segments, the Metal1 boxes of vias, and
+# special wires with their vias
 set routed {}
 set path_itr [odb::dbWirePathItr]
 set path [odb::dbWirePath]
@@ -102,32 +120,13 @@ foreach net [$block getNets] {
     $path_itr begin $wire
     while { [$path_itr getNextPath $path] } {
       while { [$path_itr getNextShape $path_shape] } {
-        set shape [$path_shape cget -shape]
-        if { [$shape isVia] } {
-          set via [$shape getTechVia]
-          if { $via == "NULL" } {
-            set via [$shape getVia]
-          }
-          lassign [$shape getViaXY] x y
-          lappend routed {*}[avrow_via_metal1 $via $metal1 $x $y $name]
-        } elseif { [$shape getTechLayer] == $metal1 } {
-          lappend routed [list $name [$shape xMin] [$shape yMin] [$shape xMax] [$shape yMax]]
-        }
+        lappend routed {*}[avrow_routed_metal1 [$path_shape cget -shape] getVia $metal1 $name]
       }
     }
   }
   foreach swire [$net getSWires] {
     foreach sbox [$swire getWires] {
-      if { [$sbox isVia] } {
-        set via [$sbox getTechVia]
-        if { $via == "NULL" } {
-          set via [$sbox getBlockVia]
-        }
-        lassign [$sbox getViaXY] x y
-        lappend routed {*}[avrow_via_metal1 $via $metal1 $x $y $name]
-      } elseif { [$sbox getTechLayer] == $metal1 } {
-        lappend routed [list $name [$sbox xMin] [$sbox yMin] [$sbox xMax] [$sbox yMax]]
-      }
+      lappend routed {*}[avrow_routed_metal1 $sbox getBlockVia $metal1 $name]
     }
   }
 }

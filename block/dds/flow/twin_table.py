@@ -160,15 +160,6 @@ def measure_block(name, folder, extra_libs, sdc, run_dir):
     return figures
 
 
-def decap_figures(names, netlists, run_dir):
-    """each master's capacitance at 1 MHz in fF and leakage in nA, by checks/block_decaps.py's bench at the
-    typical corner on the netlist that signoff extract wrote from its layout"""
-    try:
-        return block_decaps.bench(names, netlists, run_dir)
-    except block_decaps.DecapError as error:
-        raise TableError(str(error)) from None
-
-
 def total_pf(figures, decaps):
     return sum((count * decaps[name][0] for name, count in figures.decaps.items()), Decimal(0)) / 1000
 
@@ -301,7 +292,8 @@ def main(argv=None):
         blocks = [measure_block("avrow block", args.block, ["lib/avrow_{corner}.lib"], args.sdc, args.run_dir / "block"),
                   measure_block("kit-only twin", args.twin, [], args.sdc, args.run_dir / "twin")]
         names = {name for block in blocks for name in block.decaps}
-        text = table(blocks, decap_figures(names, args.netlists, args.run_dir / "decaps"))
+        # each master's capacitance at 1 MHz in fF and leakage in nA, by the bench of checks/block_decaps.py
+        text = table(blocks, block_decaps.bench(names, args.netlists, args.run_dir / "decaps"))
         args.out.parent.mkdir(parents=True, exist_ok=True)
         partial = args.out.with_name(f".{args.out.name}.part")
         partial.write_text(text)
@@ -309,7 +301,8 @@ def main(argv=None):
         faults = against_signoff(blocks[0], args.signoff) if args.signoff else []
         if args.check:
             faults += compare(read_text(args.check, "the committed table"), text, args.check)
-    except (TableError, clock_target.TargetError, block_power.PowerError, CharError, InputError) as error:
+    except (TableError, clock_target.TargetError, block_power.PowerError, block_decaps.DecapError, CharError,
+            InputError) as error:
         print(f"twin_table: {error}", file=sys.stderr)
         return 1
     print(text, end="")
