@@ -132,9 +132,9 @@ The include's `fill_decaps.tcl` runs as the flow's `POST_DETAIL_ROUTE_TCL`, afte
 
 `tests/test_fill_decaps.py` runs the hook in OpenROAD on a stand-in routed block (`tests/cases/fill_decaps/run.tcl`), each case in a row of each orientation, with gaps of 6, 6 and 11 sites between walls of kit cells. A Metal1 wire across the first gap leaves it empty of every master, avrow's and the kit's, while the gap beside it is filled. A lone Via1 landing, with a Metal2 stub and no Metal1 wire, 0.1 um from av_decap_6's VDD tab refuses it, and one in the middle of the next gap, inside the decap's outline and clear of its tabs, does not. Landings 0.17 and 0.19 um from the tab, just inside and just past M1.b, are refused and placed (DR34). The 11-site gap takes av_decap_6 and sg13g2_decap_4, with the masters given in any order, and sg13g2_decap_8 and sg13g2_decap_4 for the twin's list.
 
-The rule checks M1.b alone. The wide-metal spacing of the Metal1 spacing table (0.22 um for a shape at least 0.3 um wide along a parallel run of 1 um or more) is left to the kit's DRC deck, which signoff runs on the routed block. The tabs of avrow's decaps lie at least 0.14 um inside the cell's sides. The Metal2 tracks fall on the site edges, and a Via1 landing on the first track inside a neighbour, 0.48 um from its side, keeps 0.335 um from that side, so only a landing on the track of the shared side, one off the Metal2 tracks, or a Metal1 wire leaving a cell can come within M1.b of a tab. In the DDS block, its twin and the flow's gcd design the rule refused no place (the hook's log line, `0 tries refused by other nets' Metal1`), so the tabs were not moved or shrunk: no change of them could have added a decap to these blocks.
+The rule checks M1.b alone. The wide-metal spacing of the Metal1 spacing table (0.22 um for a shape at least 0.3 um wide along a parallel run of 1 um or more) is left to the kit's DRC deck, which signoff runs on the routed block. The tabs of avrow's decaps lie at least 0.14 um inside the cell's sides. The Metal2 tracks fall on the site edges, and a Via1 landing on the first track inside a neighbour, 0.48 um from its side, keeps 0.335 um from that side, so only a landing on the track of the shared side, one off the Metal2 tracks, or a Metal1 wire leaving a cell can come within M1.b of a tab. In the DDS block, its twin and the flow's gcd design the rule refused no place (the hook's log line, `0 tries refused by other nets' Metal1`, in `make block`, `make twin` and `make gcd` on the tree of commit 5e0c18e, 2026-12-21), so the tabs were not moved or shrunk: no change of them could have added a decap to these blocks.
 
-The fill before global routing, with four free sites kept at each end of every gap for the repairs after it, is gone, because it did not pay. On the block of `make block` at commit 96ed5fc it had placed 117 decaps (14.307 pF), and the hook sourced on that block's routed database added 185 more in the margins (5.26 pF), 19.56 pF in all. Built with the hook alone, the same block holds 207 decaps and 21.053 pF, routes with no violation and passes the kit's DRC deck (`checks/block_drc.py` on its GDS, 2026-12-21, the tree of this change).
+The fill before global routing, with four free sites kept at each end of every gap for the repairs after it, is gone, because it did not pay. On the block of `make block` at commit 96ed5fc it had placed 117 decaps (14.307 pF). The hook of commit 5e0c18e, sourced in OpenROAD on that block's routed database (2026-12-21), added 185 more in the margins, 6 av_decap_12, 77 av_decap_6 and 102 sg13g2_decap_4, which is 5.26 pF at the bench's figure for each and 19.56 pF in all. Built with the hook alone, the same block holds 207 decaps and 21.053 pF, routes with no violation, and passes the kit's DRC deck in signoff's drc item and in `checks/block_drc.py` on its GDS (`make block` and the check on the tree of commit 5e0c18e, 2026-12-21).
 
 `checks/block_decaps.py` gives a routed block's decap capacitance: the count of each decap master in the database, its capacitance and leakage from the library's decap bench at 1 MHz and typ_1p20V_25C on the netlist that `signoff extract` writes from its layout, each master in a run of its own, and the totals.
 
