@@ -195,10 +195,12 @@ block-steps:
 
 # the same block on the kit's cells alone (block/dds/flow/twin.mk), outputs under build/dds-twin.
 # It runs under a lock of its own, clears every stage and the KLayout technology file as block
-# does, and copies synth.v and the final views back whole at the end only.
+# does, and copies synth.v and the final views back whole at the end only. TWIN and TWIN_CONFIG
+# name another folder and configuration, as make twinfill does.
 TWIN = $(BUILD)/dds-twin
-TWIN_FLOW = -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/dds/flow/twin.mk WORK_HOME=$(abspath $(TWIN))
-TWIN_LOCK = $(PYTHON) checks/block_lock.py $(BUILD)/dds-twin.lock --under "make twin"
+TWIN_CONFIG = twin.mk
+TWIN_FLOW = -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/dds/flow/$(TWIN_CONFIG) WORK_HOME=$(abspath $(TWIN))
+TWIN_LOCK = $(PYTHON) checks/block_lock.py $(TWIN).lock --under "make twin"
 TWIN_RESULTS = $(TWIN)/results/ihp-sg13g2/dds/base
 TWIN_COPIES = $(addprefix $(TWIN)/,synth.v 6_final.odb 6_final.gds 6_final.v 6_final.spef)
 .PHONY: twin-steps
@@ -217,28 +219,12 @@ twin-steps:
 	  cp $(TWIN_RESULTS)/$$file $(TWIN)/$$file.part && mv $(TWIN)/$$file.part $(TWIN)/$$file || exit 1; \
 	done
 
-# the twin with the platform's own fill (block/dds/flow/twin_platform_fill.mk), outputs under
-# build/dds-twin-fill, run and copied back as twin is, then the kit's DRC deck on its GDS. The deck's
-# count by rule is what the block's README reports; the target fails when the deck finds any marker.
+# the twin with the platform's own fill (block/dds/flow/twin_platform_fill.mk), built by make twin
+# into build/dds-twin-fill, then the kit's DRC deck on its GDS. The deck's count by rule is what the
+# block's README reports; the target fails when the deck finds any marker.
 TWINFILL = $(BUILD)/dds-twin-fill
-TWINFILL_FLOW = -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/dds/flow/twin_platform_fill.mk WORK_HOME=$(abspath $(TWINFILL))
-TWINFILL_LOCK = $(PYTHON) checks/block_lock.py $(BUILD)/dds-twin-fill.lock --under "make twinfill"
-TWINFILL_RESULTS = $(TWINFILL)/results/ihp-sg13g2/dds/base
-TWINFILL_COPIES = $(addprefix $(TWINFILL)/,6_final.odb 6_final.gds)
-.PHONY: twinfill-steps
 twinfill:
-	@$(TWINFILL_LOCK) --name twinfill -- $(MAKE) --no-print-directory twinfill-steps
-
-twinfill-steps:
-	@$(TWINFILL_LOCK) --name $@ --held
-	rm -f $(TWINFILL_COPIES)
-	@$(call FLOW_HOME_CHECK,twinfill)
-	$(MAKE) $(TWINFILL_FLOW) clean_synth clean_floorplan clean_place clean_cts clean_route clean_finish
-	rm -f $(TWINFILL)/objects/ihp-sg13g2/dds/base/klayout.lyt
-	$(MAKE) $(TWINFILL_FLOW) finish
-	for file in 6_final.odb 6_final.gds; do \
-	  cp $(TWINFILL_RESULTS)/$$file $(TWINFILL)/$$file.part && mv $(TWINFILL)/$$file.part $(TWINFILL)/$$file || exit 1; \
-	done
+	$(MAKE) --no-print-directory twin TWIN=$(TWINFILL) TWIN_CONFIG=twin_platform_fill.mk
 	$(PYTHON) checks/block_drc.py --gds $(TWINFILL)/6_final.gds --top dds --run-dir $(TWINFILL)/drc --jobs $(JOBS)
 
 # the block beside its twin from one run, each decap's capacitance from the library's bench on its

@@ -33,7 +33,6 @@ set tech [ord::get_db_tech]
 set metal1 [$tech findLayer Metal1]
 set metal2 [$tech findLayer Metal2]
 set via1 [$tech findVia Via1_XY]
-set dbu [$block getDefUnits]
 set rows [lsort -command { apply { {a b} {
   expr { [[$a getBBox] yMin] - [[$b getBBox] yMin] } } } } [$block getRows]]
 set site [[[lindex $rows 0] getSite] getWidth]
@@ -65,7 +64,7 @@ proc stand_in_net { block name } {
 # a Via1 whose Metal1 landing has its near edge d from the tab, below it in an R0 row and above it
 # in an MX row, centred on the tab; a Metal2 stub leaves it upward
 proc stand_in_landing { block name x0 y0 orient d } {
-  global tab height via1 metal2
+  global tab height
   lassign $tab txl tyl txh tyh
   set x [expr { $x0 + ($txl + $txh) / 2 }]
   if { $orient eq "R0" } {
