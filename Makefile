@@ -16,10 +16,14 @@ endif
 PYTHON ?= python3
 AVROW := target/release/avrow
 
+# make lib's corners, the three 1.2 V ones unless CORNERS names others; make (and make liberty)
+# characterises all six into build/lib, where signoff's rebuilt check compares every committed file
 CORNERS ?= typ,slow,fast
+CORNERS_1P5V := typ_1p50V_25C,slow_1p35V_125C,fast_1p65V_m40C
+LIBERTY_CORNERS ?= typ,slow,fast,$(CORNERS_1P5V)
 JOBS ?= $(shell nproc)
 
-.PHONY: all avrow cells lef liberty lib datasheets tech test lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck bench signoff stretchcheck block-synth block sta twin twintable gcd access blocklvs tiehigh decapfreq pcelltest twinfill clean
+.PHONY: all avrow cells lef liberty cornercheck lib corners datasheets tech test lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck bench signoff stretchcheck benchtable block-synth block sta twin twintable gcd access blocklvs tiehigh decapfreq pcelltest twinfill clean
 
 all: cells liberty
 
@@ -43,16 +47,26 @@ lef: cells
 	cp $(addprefix $(BUILD)/cells/,$(addsuffix .lef,$(CELLS))) lef/
 
 # characterised on the netlists that signoff extracts, into build/lib; lib/ holds the committed copies
-liberty: cells
+liberty: cornercheck cells
 	$(PYTHON) char/characterise.py extract --cells "$(CELLS)" --netlists $(BUILD)/char/netlists --log $(BUILD)/char/extract -j $(JOBS)
-	$(MAKE) -f char/char.mk -j $(JOBS) CORNERS=$(CORNERS) CELLS="$(CELLS)" BUILD=$(BUILD) PYTHON=$(PYTHON)
+	$(MAKE) -f char/char.mk -j $(JOBS) CORNERS=$(LIBERTY_CORNERS) CELLS="$(CELLS)" BUILD=$(BUILD) PYTHON=$(PYTHON)
 
+# an unknown corner stops the build before anything is drawn, with the six corners listed
+cornercheck:
+	@$(PYTHON) char/characterise.py corners $(LIBERTY_CORNERS) > /dev/null
+
+# the committed Liberty of the corners in CORNERS, characterised for this target alone
+lib: LIBERTY_CORNERS = $(CORNERS)
 lib: liberty
 	for corner in $$($(PYTHON) char/characterise.py corners $(CORNERS)); do cp $(BUILD)/lib/avrow_$$corner.lib lib/ || exit 1; done
 	$(PYTHON) char/specify.py --lib lib/avrow_typ_1p20V_25C.lib --cell av_spare_x2n2 --verilog cells/av_spare_x2n2/av_spare_x2n2.v
 
+# the three 1.5 V corners, which signoff/avrow.toml gives as corners of its own
+corners:
+	$(MAKE) --no-print-directory lib CORNERS=$(CORNERS_1P5V)
+
 # from the committed Liberty and the spec values of the last signoff run (make signoff)
-LIB_FILES = $(foreach corner,$(shell $(PYTHON) char/characterise.py corners typ,slow,fast),lib/avrow_$(corner).lib)
+LIB_FILES = $(foreach corner,$(shell $(PYTHON) char/characterise.py corners typ,slow,fast,$(CORNERS_1P5V)),lib/avrow_$(corner).lib)
 SPEC_VALUES := $(BUILD)/signoff/avrow/spec/values.csv
 datasheets:
 	@test -f $(SPEC_VALUES) || { echo "datasheets: $(SPEC_VALUES) is missing; run make signoff first" >&2; exit 1; }
@@ -96,8 +110,8 @@ antennacheck: cells
 	  --extracted '$(BUILD)/antenna/{cell}.spice' $(CELLS)
 
 # signoff's logic check cannot judge a constant output of a cell with inputs, so the spare's
-# L_LO is held at every input state here, on the netlist extracted from its layout
-TIE_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+# L_LO is held at every input state here, on the netlist extracted from its layout, at all six corners
+TIE_CORNERS := $(shell $(PYTHON) char/characterise.py corners typ,slow,fast,$(CORNERS_1P5V))
 tielevel: cells
 	signoff extract signoff/avrow.toml av_spare_x2n2 --to $(BUILD)/tielevel --out $(BUILD)/tielevel/extract
 	for corner in $(TIE_CORNERS); do \
@@ -123,7 +137,7 @@ bench: avrow
 
 signoff: block
 	signoff run signoff/avrow.toml
-	$(MAKE) --no-print-directory stretchcheck
+	$(MAKE) --no-print-directory stretchcheck benchtable
 	signoff run signoff/dds.toml
 
 # signoff prints the stretch rows and gates none, so a missed one must stand in signoff/pending
@@ -131,6 +145,13 @@ signoff: block
 stretchcheck:
 	$(PYTHON) checks/stretch_rows.py --report build/signoff/avrow/report.json --limits signoff/avrow.limits.toml \
 	  --pending signoff/pending
+
+# the benches' figures beside the kit's at all six corners, from the runs of the library's last
+# signoff run; fails when the README's table is not the one made here
+benchtable:
+	$(PYTHON) benches/bench_table.py --spec $(BUILD)/signoff/avrow/spec \
+	  --corners "$$($(PYTHON) char/characterise.py corners typ,slow,fast,$(CORNERS_1P5V))" \
+	  --out $(BUILD)/bench/bench_table.md --check README.md
 
 # DDS block through the OpenROAD flow scripts, outputs under build/dds
 DDS_FLOW = -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/dds/flow/config.mk WORK_HOME=$(abspath $(BUILD)/dds) \

@@ -16,12 +16,17 @@ from logic import Function, FunctionError, arcs, condition, states  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CHAR = ROOT / "char"
 
+# the kit's six Liberty corners: process section, supply in V, temperature in C
 CORNERS = {
     "typ_1p20V_25C": ("tt", 1.20, 25),
     "slow_1p08V_125C": ("ss", 1.08, 125),
     "fast_1p32V_m40C": ("ff", 1.32, -40),
+    "typ_1p50V_25C": ("tt", 1.50, 25),
+    "slow_1p35V_125C": ("ss", 1.35, 125),
+    "fast_1p65V_m40C": ("ff", 1.65, -40),
 }
-SHORT = {name.split("_")[0]: name for name in CORNERS}
+# typ, slow and fast name the 1.2 V corners, which the locked limits judge
+SHORT = {name.split("_")[0]: name for name in list(CORNERS)[:3]}
 
 # the kit's index grid, input transition (20 to 80%) in ns by load in pF
 SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
@@ -55,7 +60,8 @@ def corner_names(text):
     for word in filter(None, (part.strip() for part in text.split(","))):
         name = SHORT.get(word, word)
         if name not in CORNERS:
-            raise CharError(f"unknown corner '{word}'; known: {', '.join(list(SHORT) + list(CORNERS))}")
+            raise CharError(f"unknown corner '{word}'; the corners are {', '.join(CORNERS)}, "
+                            f"and {', '.join(SHORT)} name the first three")
         if name not in names:
             names.append(name)
     if not names:
@@ -412,8 +418,14 @@ def arc_result(cell, corner, arc, values, label, run_dir):
                 if abs(level - target) > SETTLED * vdd:
                     raise CharError(f"{label}: {arc['output']} ends at {level:.3f} V after the {sense} edge at slew {SLEWS[slew_index]} ns and load {load} pF, not settled")
                 delay, slew = get("delay"), get("slew")
-                if delay <= 0 or slew <= 0:
-                    raise CharError(f"{label}: a delay or transition at or below zero at slew {SLEWS[slew_index]} ns and load {load} pF")
+                # with a slow input the output may cross half the supply before the input does, as
+                # the NAND's Y rising at fast_1p65V_m40C, 2.5 ns and 1 fF; never before its edge began
+                ramp = SLEWS[slew_index] / (HIGH - LOW) * 1e-9
+                if delay <= -ramp / 2:
+                    raise CharError(f"{label}: a delay of {delay * 1e12:.1f} ps, before the input's edge began, "
+                                    f"at slew {SLEWS[slew_index]} ns and load {load} pF")
+                if slew <= 0:
+                    raise CharError(f"{label}: a transition at or below zero at slew {SLEWS[slew_index]} ns and load {load} pF")
                 # energy from the supply less the settled leakage, and less the load's charge when it rises
                 energy = -vdd * (get("charge") - get("rest") * window)
                 if sense == "rise":

@@ -2,6 +2,7 @@
 import argparse
 import csv
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -15,6 +16,7 @@ from specify import POINT  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 SITE = (0.48, 3.78)
 MARKS = ("dont_touch", "dont_use", "is_decap_cell")
+KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 
 
 class DatasheetError(Exception):
@@ -64,7 +66,156 @@ def number(value, digits=4):
     return f"{value:.{digits}g}"
 
 
-def write(name, libraries, values_path, output, run, bench_run=None, table_path=ROOT / "char" / "cells.toml", figures=None):
+def kit_library(corner, kit_dir=None):
+    """The kit's Liberty at the corner, or None where the kit has no such corner."""
+    folder = Path(kit_dir) if kit_dir else Path(os.environ.get("PDK_ROOT", "")) / KIT_LIB
+    if not folder.is_dir():
+        raise DatasheetError(f"the kit's Liberty folder {folder} is missing; set PDK_ROOT")
+    path = folder / f"sg13g2_stdcell_{corner}.lib"
+    return liberty.read(path) if path.is_file() else None
+
+
+def kit_pins(entry, kit_cells):
+    """Each of our pins as (kit cell, kit pin): the cell table's kit_pins, else the first kit
+    cell's pin of the same name."""
+    mapping = {}
+    for pin, target in entry.get("kit_pins", {}).items():
+        parts = target.split()
+        if len(parts) != 2 or parts[0] not in kit_cells:
+            raise DatasheetError(f"kit_pins entry {pin} = '{target}' is not 'CELL PIN' of a cell in kit")
+        mapping[pin] = tuple(parts)
+    return mapping
+
+
+def kit_pin(mapping, kit, library, pin):
+    if pin in mapping:
+        return mapping[pin]
+    if kit and library is not None and library.find("cell", kit[0]):
+        if library.one("cell", kit[0]).find("pin", pin):
+            return kit[0], pin
+    return None
+
+
+def arc_delays(cell, pin, related, when):
+    match = [t for t in cell.one("pin", pin).find("timing")
+             if t.attributes["related_pin"] == related and t.attributes.get("when", "") == when]
+    if len(match) != 1:
+        return None
+    rise = match[0].one("cell_rise").values()[POINT[0]][POINT[1]] * 1000
+    fall = match[0].one("cell_fall").values()[POINT[0]][POINT[1]] * 1000
+    return f"{rise:.1f} / {fall:.1f}"
+
+
+def renamed(when, mapping, kit_cell):
+    """A when condition in the kit cell's pin names."""
+    def swap(match):
+        target = mapping.get(match.group(0))
+        return target[1] if target and target[0] == kit_cell else match.group(0)
+    return re.sub(r"[A-Za-z_][A-Za-z0-9_]*", swap, when)
+
+
+def figure_table(name, entry, corners, kit_dir, values_path, bench_run, figures):
+    """One table of every figure at every corner given, the kit's nearest cell beside each."""
+    names = [corner for corner, _, _ in corners]
+    kit = entry.get("kit", [])
+    mapping = kit_pins(entry, kit)
+    kits = {corner: kit_library(corner, kit_dir) if kit else None for corner in names}
+    kit_cells = {corner: {cell: library.one("cell", cell) for cell in kit if library.find("cell", cell)}
+                 if library is not None else {} for corner, library in kits.items()}
+    rows = []
+
+    def add(figure, unit, limit, kit_name, ours, theirs):
+        shown = [value if other is None else f"{value} ({other})" for value, other in zip(ours, theirs)]
+        rows.append(f"| {figure} | {unit} | {limit} | {kit_name} | " + " | ".join(shown) + " |")
+
+    # leakage: the mean over the states, the kit's cells summed
+    theirs = []
+    for corner in names:
+        found = kit_cells[corner]
+        theirs.append(number(sum(float(found[cell].attributes["cell_leakage_power"]) for cell in kit))
+                      if kit and len(found) == len(kit) else None)
+    add("leakage, mean of the states", "pW", "", " + ".join(kit), [number(float(cell.attributes["cell_leakage_power"]))
+                                                                     for _, _, cell in corners], theirs)
+    for label, pick in (("least", min), ("greatest", max)):
+        values = []
+        for _, _, cell in corners:
+            states = [float(group.attributes["value"]) for group in cell.find("leakage_power")]
+            values.append(number(pick(states)) if states else number(float(cell.attributes["cell_leakage_power"])))
+        add(f"leakage, {label} state", "pW", "", "", values, [None] * len(names))
+
+    typical = corners[0][2]
+    for pin in typical.find("pin"):
+        if pin.attributes.get("direction") != "input":
+            continue
+        ours, theirs = [], []
+        target = None
+        for corner, _, cell in corners:
+            capacitance = cell.one("pin", pin.args[0]).attributes.get("capacitance")
+            ours.append(number(float(capacitance) * 1000) if capacitance else "")
+            target = kit_pin(mapping, kit, kits[corner], pin.args[0])
+            other = kit_cells[corner].get(target[0]) if target else None
+            value = other.one("pin", target[1]).attributes.get("capacitance") if other and other.find("pin", target[1]) else None
+            theirs.append(number(float(value) * 1000) if value else None)
+        add(f"capacitance of {pin.args[0]}", "fF", "", " ".join(target) if target and any(theirs) else "", ours, theirs)
+
+    arcs = [(pin.args[0], timing) for pin in typical.find("pin") for timing in pin.find("timing")]
+    for pin_name, timing in arcs:
+        related, when = timing.attributes["related_pin"], timing.attributes.get("when", "")
+        ours, theirs = [], []
+        target = source = None
+        for corner, file, cell in corners:
+            delays = arc_delays(cell, pin_name, related, when)
+            if delays is None:
+                raise DatasheetError(f"{file}: arc {related} to {pin_name} when '{when}' is missing")
+            ours.append(delays)
+            target, source = kit_pin(mapping, kit, kits[corner], pin_name), kit_pin(mapping, kit, kits[corner], related)
+            other = None
+            if target and source and target[0] == source[0] and target[0] in kit_cells[corner]:
+                other = arc_delays(kit_cells[corner][target[0]], target[1], source[1], renamed(when, mapping, target[0]))
+            theirs.append(other)
+        shown = when
+        if not when and any(other is not timing and other.attributes["related_pin"] == related
+                            and other.attributes.get("when") for pin, other in arcs if pin == pin_name):
+            shown = "any (the slowest)"
+        kit_name = f"{target[0]} {source[1]} to {target[1]}" if any(theirs) else ""
+        add(f"delay {related} to {pin_name}" + (f" when {shown}" if shown else "") + ", rise / fall", "ps", "",
+            kit_name, ours, theirs)
+
+    bench_rows = entry.get("rows", [])
+    measured_rows = bool(bench_rows) and (values_path or not figures)
+    if measured_rows:
+        specification = limits()
+        found = read_values(values_path) if values_path else {}
+        for row in bench_rows:
+            spec = specification.get(row)
+            if spec is None:
+                raise DatasheetError(f"row {row} of {name} is not in the specification")
+            limit = " ".join(part for part in (f"min {spec['min']}" if "min" in spec else "",
+                                               f"max {spec['max']}" if "max" in spec else "") if part)
+            if spec.get("stretch"):
+                limit += " (stretch)"
+            measured = found.get(row, {})
+            add(f"{row} ({spec['figure']})", spec.get("unit", ""), limit, "",
+                [number(measured[corner][0]) if corner in measured else "not measured" for corner in names],
+                [None] * len(names))
+
+    table = arcs[0][1].one("cell_rise") if arcs else None
+    lines = ["## Figures by corner", ""]
+    text = ("Every figure at each corner, with the figure of the kit's nearest cell from the kit's own Liberty "
+            "at the same corner in brackets where the kit has one.")
+    if table is not None:
+        slew, load = table.index(1)[POINT[0]] * 1000, table.index(2)[POINT[1]] * 1000
+        text += f" Delays are read into {load:g} fF with a {slew:g} ps input transition, a point of every table."
+    if bench_rows:
+        text += (f" The specification's rows were measured by {bench_run} on the extracted netlists." if measured_rows and values_path
+                 else " No bench was run for this sheet." if measured_rows else "")
+    lines += [text, "", "| figure | unit | limit | kit's cell | " + " | ".join(names) + " |",
+              "|---|---|---|---|" + "---|" * len(names)]
+    return lines + rows + [""]
+
+
+def write(name, libraries, values_path, output, run, bench_run=None, table_path=ROOT / "char" / "cells.toml", figures=None,
+          kit_dir=None):
     try:
         entry = characterise.table_entry(characterise.cell_table(table_path), name)
     except CharError:
@@ -97,19 +248,10 @@ def write(name, libraries, values_path, output, run, bench_run=None, table_path=
         shown = [f"`{mark}`" for mark in marks]
         listed = shown[0] if len(shown) == 1 else ", ".join(shown[:-1]) + f" and {shown[-1]}"
         lines += [f"Its Liberty marks it {listed}.", ""]
-    lines += [
-        "## Pins",
-        "",
-        "| pin | direction | function | capacitance at " + corners[0][0] + " (fF) |",
-        "|---|---|---|---|",
-    ]
+    lines += ["## Pins", "", "| pin | direction | function |", "|---|---|---|"]
     for pin in typical.find("pin"):
-        direction = pin.attributes.get("direction", "")
-        function = pin.attributes.get("function", "")
-        capacitance = pin.attributes.get("capacitance")
-        shown = number(float(capacitance) * 1000) if capacitance else ""
-        lines.append(f"| {pin.args[0]} | {direction} | {function} | {shown} |")
-    lines += ["| VDD | power | | |", "| VSS | ground | | |", ""]
+        lines.append(f"| {pin.args[0]} | {pin.attributes.get('direction', '')} | {pin.attributes.get('function', '')} |")
+    lines += ["| VDD | power | |", "| VSS | ground | |", ""]
 
     lines += ["## Size", "", "| cell | width (um) | sites | area (um2) |", "|---|---|---|---|"]
     lines.append(f"| {name} | {number(width)} | {round(width / SITE[0])} | {number(area)} |")
@@ -122,39 +264,7 @@ def write(name, libraries, values_path, output, run, bench_run=None, table_path=
         lines += ["", f"Its area is {area / total:.2f} times that of the kit's {' plus '.join(kit)}."]
     lines.append("")
 
-    lines += ["## Leakage", "", "| corner | leakage (pW) | least state (pW) | greatest state (pW) | Liberty |", "|---|---|---|---|---|"]
-    for corner, file, cell in corners:
-        states = [float(group.attributes["value"]) for group in cell.find("leakage_power")]
-        mean = float(cell.attributes["cell_leakage_power"])
-        least = number(min(states)) if states else number(mean)
-        greatest = number(max(states)) if states else number(mean)
-        lines.append(f"| {corner} | {number(mean)} | {least} | {greatest} | {file} |")
-    lines.append("")
-
-    arcs = [(pin.args[0], timing) for pin in typical.find("pin") for timing in pin.find("timing")]
-    if arcs:
-        table = arcs[0][1].one("cell_rise")
-        slew, load = table.index(1)[POINT[0]] * 1000, table.index(2)[POINT[1]] * 1000
-        lines += ["## Timing", "", f"Delays (ps) into {load:g} fF with a {slew:g} ps input transition, a point of every table.", ""]
-        lines += ["| arc | when | " + " | ".join(f"{corner} rise / fall" for corner, _, _ in corners) + " |",
-                  "|---|---|" + "---|" * len(corners)]
-        for pin_name, timing in arcs:
-            related, when = timing.attributes["related_pin"], timing.attributes.get("when", "")
-            cells_at = []
-            for corner, file, cell in corners:
-                match = [t for t in cell.one("pin", pin_name).find("timing")
-                         if t.attributes["related_pin"] == related and t.attributes.get("when", "") == when]
-                if len(match) != 1:
-                    raise DatasheetError(f"{file}: arc {related} to {pin_name} when '{when}' is missing")
-                rise = match[0].one("cell_rise").values()[POINT[0]][POINT[1]] * 1000
-                fall = match[0].one("cell_fall").values()[POINT[0]][POINT[1]] * 1000
-                cells_at.append(f"{rise:.1f} / {fall:.1f}")
-            shown = when
-            if not when and any(other is not timing and other.attributes["related_pin"] == related
-                                and other.attributes.get("when") for pin, other in arcs if pin == pin_name):
-                shown = "any (the slowest)"
-            lines.append(f"| {related} to {pin_name} | {shown} | " + " | ".join(cells_at) + " |")
-        lines.append("")
+    lines += figure_table(name, entry, corners, kit_dir, values_path, bench_run, figures)
 
     if entry.get("use"):
         lines += ["## Use", "", entry["use"].strip(), ""]
@@ -165,29 +275,6 @@ def write(name, libraries, values_path, output, run, bench_run=None, table_path=
                   f"Measured by {run} on the netlist that `signoff extract` wrote, in ngspice with {method}.", "",
                   "| figure | value | unit |", "|---|---|---|"]
         lines += [f"| {figure} | {number(value)} | {unit} |" for figure, value, unit in measured]
-        lines.append("")
-
-    rows = entry.get("rows", [])
-    if rows and (values_path or not figures):
-        specification = limits()
-        found = read_values(values_path) if values_path else {}
-        names = [corner for corner, _, _ in corners]
-        source = f"Measured by {bench_run} on the extracted netlists." if bench_run else "No bench was run for this sheet."
-        lines += ["## Bench figures", "", source, "",
-                  "| row | figure | limit | " + " | ".join(names) + " | unit |",
-                  "|---|---|---|" + "---|" * len(names) + "---|"]
-        for row in rows:
-            spec = specification.get(row)
-            if spec is None:
-                raise DatasheetError(f"row {row} of {name} is not in the specification")
-            limit = " ".join(part for part in (f"min {spec['min']}" if "min" in spec else "",
-                                               f"max {spec['max']}" if "max" in spec else "") if part)
-            if spec.get("stretch"):
-                limit += " (stretch)"
-            measured = found.get(row, {})
-            shown = [number(measured[corner][0]) if corner in measured else "not measured" for corner in names]
-            unit = spec.get("unit", "")
-            lines.append(f"| {row} | {spec['figure']} | {limit} | " + " | ".join(shown) + f" | {unit} |")
         lines.append("")
 
     output = Path(output)

@@ -11,11 +11,9 @@ from pathlib import Path
 from kit_spice import spiceinit
 from text_input import InputError, read_text
 
-CORNERS = {
-    "typ_1p20V_25C": ("mos_tt", 1.20, 25),
-    "slow_1p08V_125C": ("mos_ss", 1.08, 125),
-    "fast_1p32V_m40C": ("mos_ff", 1.32, -40),
-}
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "char"))
+from characterise import CORNERS  # noqa: E402
+
 # an output counts as settled at a level within 10% of the supply from its rail
 SHARE = 0.10
 LINE = re.compile(r"^level (\d+) (\S+)$")
@@ -26,10 +24,10 @@ class CheckError(Exception):
 
 
 def deck(netlist, cell, ports, inputs, pin, corner):
-    section, vdd, temp = CORNERS[corner]
+    process, vdd, temp = CORNERS[corner]
     lines = [
         f"* {cell} {pin} at every input state, {corner}",
-        f".lib cornerMOSlv.lib {section}",
+        f".lib cornerMOSlv.lib mos_{process}",
         f".include {netlist.resolve()}",
         f".temp {temp}",
         f"vdd VDD 0 {vdd}",

@@ -142,10 +142,21 @@ class Results(unittest.TestCase):
         with self.assertRaisesRegex(characterise.CharError, "av_spare_x2n2 at typ_1p20V_25C, deck arc_X_A_B0: ngspice gave no slew_b33"):
             characterise.arc_result(self.cell, TYP, self.arc, values, "av_spare_x2n2 at typ_1p20V_25C, deck arc_X_A_B0", RUNS)
 
-    def test_a_negative_delay_fails(self):
+    def test_a_delay_before_the_input_edge_began_fails(self):
+        # the fastest input ramp is 18.6 ps from 20 to 80%, 31 ps from rail to rail, so its edge
+        # begins 15.5 ps before it crosses half the supply
         values = arc_values(self.vdd)
-        values["delay_a00"] = -1e-12
-        with self.assertRaisesRegex(characterise.CharError, "at or below zero"):
+        values["delay_a00"] = -15.0e-12
+        result = characterise.arc_result(self.cell, TYP, self.arc, values, "label", RUNS)
+        self.assertAlmostEqual(result["tables"]["cell_rise"][0][0], -15.0e-12)
+        values["delay_a00"] = -15.6e-12
+        with self.assertRaisesRegex(characterise.CharError, "a delay of -15.6 ps, before the input's edge began"):
+            characterise.arc_result(self.cell, TYP, self.arc, values, "label", RUNS)
+
+    def test_a_transition_at_zero_fails(self):
+        values = arc_values(self.vdd)
+        values["slew_b00"] = 0.0
+        with self.assertRaisesRegex(characterise.CharError, "a transition at or below zero"):
             characterise.arc_result(self.cell, TYP, self.arc, values, "label", RUNS)
 
     def test_energy_leaves_out_the_load_on_a_rising_output(self):
@@ -429,15 +440,71 @@ class Views(unittest.TestCase):
         libraries = [ROOT / "lib" / f"avrow_{corner}.lib" for corner in characterise.CORNERS]
         datasheet.write("av_spare_x2n2", libraries, None, output, run="make lib")
         text = output.read_text()
+        least, greatest = [], []
         for path in libraries:
             cell = liberty.read(path).one("cell", "av_spare_x2n2")
             states = [float(group.attributes["value"]) for group in cell.find("leakage_power")]
-            self.assertIn(f"| {datasheet.number(min(states))} | {datasheet.number(max(states))} |", text)
-        self.assertIn("| A to X | !B |", text)
-        self.assertIn("| A to X | any (the slowest) |", text)
-        self.assertIn("| C to Y |  |", text)
+            least.append(datasheet.number(min(states)))
+            greatest.append(datasheet.number(max(states)))
+        self.assertIn("| leakage, least state | pW |  |  | " + " | ".join(least) + " |", text)
+        self.assertIn("| leakage, greatest state | pW |  |  | " + " | ".join(greatest) + " |", text)
+        self.assertIn("| delay A to X when !B, rise / fall | ps |", text)
+        self.assertIn("| delay A to X when any (the slowest), rise / fall | ps |", text)
+        self.assertIn("| delay C to Y, rise / fall | ps |", text)
         self.assertIn("Its Liberty marks it `dont_use`.", text)
         self.assertIn("## Use", text)
+
+    def test_datasheet_gives_six_corners_in_one_table(self):
+        output = fresh("datasheet_six") / "av_tielo.md"
+        libraries = [ROOT / "lib" / f"avrow_{corner}.lib" for corner in characterise.CORNERS]
+        datasheet.write("av_tielo", libraries, None, output, run="make lib")
+        text = output.read_text()
+        self.assertEqual(text.count("| figure | unit | limit | kit's cell | " + " | ".join(characterise.CORNERS) + " |"), 1)
+        self.assertEqual(len(characterise.CORNERS), 6)
+
+    def test_datasheet_sets_the_kits_figures_beside_ours(self):
+        # read here from the kit's own Liberty at the 1.5 V typical corner, at the table point of
+        # 96.6 ps and 23.4 fF (index 1 and 1): sg13g2_xor2_1's A to X when !B, and sg13g2_nand2_1's
+        # A, which kit_pins sets beside the spare's C
+        corner = "typ_1p50V_25C"
+        kit = liberty.read(Path(os.environ["PDK_ROOT"]) / datasheet.KIT_LIB / f"sg13g2_stdcell_{corner}.lib")
+        xor = [t for t in kit.one("cell", "sg13g2_xor2_1").one("pin", "X").find("timing")
+               if t.attributes["related_pin"] == "A" and t.attributes.get("when") == "!B"][0]
+        rise, fall = (xor.one(kind).values()[1][1] * 1000 for kind in ("cell_rise", "cell_fall"))
+        nand_a = float(kit.one("cell", "sg13g2_nand2_1").one("pin", "A").attributes["capacitance"]) * 1000
+        self.assertNotEqual(round(rise, 1), round(fall, 1))
+        ours = liberty.read(ROOT / "lib" / f"avrow_{corner}.lib").one("cell", "av_spare_x2n2")
+        ours_c = float(ours.one("pin", "C").attributes["capacitance"]) * 1000
+
+        output = fresh("datasheet_kit") / "av_spare_x2n2.md"
+        datasheet.write("av_spare_x2n2", [ROOT / "lib" / f"avrow_{corner}.lib"], None, output, run="make corners")
+        text = output.read_text()
+        self.assertIn(f"({rise:.1f} / {fall:.1f}) |", [line for line in text.splitlines()
+                                                       if line.startswith("| delay A to X when !B,")][0])
+        self.assertIn(f"| capacitance of C | fF |  | sg13g2_nand2_1 A | {datasheet.number(ours_c)} "
+                      f"({datasheet.number(nand_a)}) |", text)
+
+    def test_datasheet_leaves_out_a_corner_the_kit_lacks(self):
+        # a kit folder with the typical corner's Liberty alone: the slow corner gets no bracket
+        kit = fresh("datasheet_kit_folder")
+        name = "sg13g2_stdcell_typ_1p20V_25C.lib"
+        (kit / name).write_bytes((Path(os.environ["PDK_ROOT"]) / datasheet.KIT_LIB / name).read_bytes())
+        output = kit / "av_tiehi.md"
+        datasheet.write("av_tiehi", [ROOT / "lib" / "avrow_typ_1p20V_25C.lib", ROOT / "lib" / "avrow_slow_1p08V_125C.lib"],
+                        None, output, run="make lib", kit_dir=kit)
+        line = [line for line in output.read_text().splitlines() if line.startswith("| leakage, mean")][0]
+        typical, slow = line.split(" | ")[-2:]
+        self.assertIn("(", typical)
+        self.assertNotIn("(", slow)
+        with self.assertRaisesRegex(datasheet.DatasheetError, "kit's Liberty folder .* is missing"):
+            datasheet.write("av_tiehi", [ROOT / "lib" / "avrow_typ_1p20V_25C.lib"], None, output, run="make lib",
+                            kit_dir=kit / "none")
+
+    def test_datasheet_refuses_a_kit_pin_outside_the_kit_list(self):
+        with self.assertRaisesRegex(datasheet.DatasheetError, "kit_pins entry C = 'sg13g2_nor2_1 A'"):
+            datasheet.kit_pins({"kit_pins": {"C": "sg13g2_nor2_1 A"}}, ["sg13g2_nand2_1"])
+        with self.assertRaisesRegex(datasheet.DatasheetError, "is not 'CELL PIN'"):
+            datasheet.kit_pins({"kit_pins": {"C": "sg13g2_nand2_1"}}, ["sg13g2_nand2_1"])
 
     def test_datasheet_names_the_decaps_marks(self):
         output = fresh("datasheet_decap") / "av_decap_12.md"
@@ -450,9 +517,9 @@ class Views(unittest.TestCase):
         libraries = [ROOT / "lib" / f"avrow_{corner}.lib" for corner in characterise.CORNERS]
         datasheet.write("av_tiehi", libraries, CASES / "values.csv", output, run="make lib", bench_run="signoff run")
         text = output.read_text()
-        self.assertIn("| tiehi_drop | tie_dc.hi_drop_mv | max 50 | 23.15 | 32.11 | not measured | mV |", text)
+        self.assertIn("| tiehi_drop (tie_dc.hi_drop_mv) | mV | max 50 |  | 23.15 | 32.11 | not measured | not measured "
+                      "| not measured | not measured |", text)
         self.assertIn("Its area is 0.75 times that of the kit's sg13g2_tiehi.", text)
-
 
 if __name__ == "__main__":
     unittest.main()

@@ -81,5 +81,52 @@ class RequestLines(unittest.TestCase):
         self.assertEqual((tree / "tech" / "sg13g2.toml").read_text(), (ROOT / "tech" / "sg13g2.toml").read_text())
 
 
+class LibraryLines(unittest.TestCase):
+    """make lib CORNERS=typ,slow and make corners, as written, in one clean copy. The copy builds
+    avrow again with a copy of target/release, which recompiles the workspace's own crates alone,
+    and takes the crates from this checkout's cargo folder."""
+
+    def test_lib_subset_then_corners_as_written(self):
+        tree, env = clean_copy("lib_corners")
+        shutil.copytree(ROOT / "target" / "release", tree / "target" / "release", symlinks=True)
+        env = dict(env, CARGO_HOME=str(ROOT / "build" / "cargo"))
+        names = {short: f"avrow_{corner}.lib" for short, corner in (
+            ("typ", "typ_1p20V_25C"), ("slow", "slow_1p08V_125C"), ("fast", "fast_1p32V_m40C"),
+            ("typ15", "typ_1p50V_25C"), ("slow15", "slow_1p35V_125C"), ("fast15", "fast_1p65V_m40C"))}
+        lib = tree / "lib"
+
+        def held():
+            return {short: (lib / name).read_bytes() for short, name in names.items()}
+
+        before = held()
+        verilog = (tree / "cells" / "av_spare_x2n2" / "av_spare_x2n2.v").read_text()
+
+        result = run("make lib CORNERS=nokit", tree, env)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("unknown corner 'nokit'; the corners are typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, "
+                      "typ_1p50V_25C, slow_1p35V_125C, fast_1p65V_m40C", result.stderr)
+        self.assertFalse((tree / "build" / "cells").exists(), "a bad corner must stop the build before drawing")
+        self.assertEqual(held(), before)
+
+        result = run("make lib CORNERS=typ,slow", tree, env)
+        self.assertEqual(result.returncode, 0, result.stderr[-2000:])
+        after = held()
+        for short in ("typ", "slow"):
+            self.assertEqual(after[short], (tree / "build" / "lib" / names[short]).read_bytes(), short)
+        for short in ("fast", "typ15", "slow15", "fast15"):
+            self.assertEqual(after[short], before[short], short)
+            self.assertFalse((tree / "build" / "lib" / names[short]).exists(), short)
+
+        result = run("make corners", tree, env)
+        self.assertEqual(result.returncode, 0, result.stderr[-2000:])
+        final = held()
+        for short, corner in (("typ15", "typ_1p50V_25C"), ("slow15", "slow_1p35V_125C"), ("fast15", "fast_1p65V_m40C")):
+            self.assertEqual(final[short], (tree / "build" / "lib" / names[short]).read_bytes(), short)
+            self.assertIn(f"library (avrow_{corner})".encode(), final[short])
+        for short in ("typ", "slow", "fast"):
+            self.assertEqual(final[short], after[short], short)
+        self.assertEqual((tree / "cells" / "av_spare_x2n2" / "av_spare_x2n2.v").read_text(), verilog)
+
+
 if __name__ == "__main__":
     unittest.main()

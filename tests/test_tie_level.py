@@ -31,6 +31,13 @@ class TieLevel(unittest.TestCase):
         farthest = float(lines[-2].split("farthest ")[1].split(" mV")[0])
         self.assertAlmostEqual(farthest, 108.0, delta=0.5)
 
+    def test_a_1p5V_corner_takes_its_own_supply(self):
+        # 1.65 V x 9k / (91k + 9k) = 148.5 mV, within the 165 mV of fast_1p65V_m40C
+        code, lines = self.run_check(CASES / "divider_9pct.spice", corner="fast_1p65V_m40C")
+        self.assertEqual((code, lines[-1]), (0, "LEVEL PASS"), lines)
+        farthest = float(lines[-2].split("farthest ")[1].split(" mV")[0])
+        self.assertAlmostEqual(farthest, 148.5, delta=0.5)
+
     def test_just_past_the_limit_fails(self):
         code, lines = self.run_check(CASES / "divider_11pct.spice", corner="slow_1p08V_125C")
         self.assertEqual((code, lines[-1]), (1, "LEVEL FAIL"), lines)
