@@ -71,8 +71,8 @@ SPEC_VALUES := $(BUILD)/signoff/avrow/spec/values.csv
 datasheets:
 	@test -f $(SPEC_VALUES) || { echo "datasheets: $(SPEC_VALUES) is missing; run make signoff first" >&2; exit 1; }
 	for cell in $(CELLS); do \
-	  $(PYTHON) char/datasheet.py --cell $$cell --lib $(LIB_FILES) --values $(SPEC_VALUES) \
-	    --run "\`make lib\` (commit $$(git log -1 --format='%h of %cs' -- lib))" --bench-run "\`signoff run signoff/avrow.toml\` ($$(date -r $(SPEC_VALUES) +%F))" \
+	  $(PYTHON) char/datasheet.py --cell $$cell --lib $(LIB_FILES) --values $(SPEC_VALUES) --spec $(dir $(SPEC_VALUES)) \
+	    --run "\`make lib\` and \`make corners\` (commit $$(git log -1 --format='%h of %cs' -- lib))" --bench-run "\`signoff run signoff/avrow.toml\` ($$(date -r $(SPEC_VALUES) +%F))" \
 	    -o datasheets/$$cell.md || exit 1; \
 	done
 

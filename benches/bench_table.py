@@ -14,23 +14,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "checks"))
 from text_input import InputError, read_text  # noqa: E402
 
 HEADER = "| bench | figure | corner | ours | kit's | ours over kit's |"
-# bench, figure as the table names it, our figure, the kit's, the bench's own ratio (or None)
+# bench, figure as the table names it, our figure, the kit's, the bench's own ratio (or None), the
+# kit's cell
 ROWS = [
-    ("tie_dc", "VDD minus L_HI, av_tiehi and sg13g2_tiehi (mV)", "hi_drop_mv", "kit_hi_drop_mv", None),
-    ("tie_dc", "L_LO minus VSS, av_tielo and sg13g2_tielo (mV)", "lo_rise_mv", "kit_lo_rise_mv", None),
-    ("tie_dc", "leakage, av_tiehi and sg13g2_tiehi (pA)", "hi_leak_pa", "kit_hi_leak_pa", "hi_leak_ratio"),
-    ("tie_dc", "leakage, av_tielo and sg13g2_tielo (pA)", "lo_leak_pa", "kit_lo_leak_pa", "lo_leak_ratio"),
-    ("decap_ac", "capacitance, av_decap_12 and sg13g2_decap_8 (fF)", "d12_cap_ff", "kit_d8_cap_ff", None),
+    ("tie_dc", "VDD minus L_HI, av_tiehi and sg13g2_tiehi (mV)", "hi_drop_mv", "kit_hi_drop_mv", None, "sg13g2_tiehi"),
+    ("tie_dc", "L_LO minus VSS, av_tielo and sg13g2_tielo (mV)", "lo_rise_mv", "kit_lo_rise_mv", None, "sg13g2_tielo"),
+    ("tie_dc", "leakage, av_tiehi and sg13g2_tiehi (pA)", "hi_leak_pa", "kit_hi_leak_pa", "hi_leak_ratio", "sg13g2_tiehi"),
+    ("tie_dc", "leakage, av_tielo and sg13g2_tielo (pA)", "lo_leak_pa", "kit_lo_leak_pa", "lo_leak_ratio", "sg13g2_tielo"),
+    ("decap_ac", "capacitance, av_decap_12 and sg13g2_decap_8 (fF)", "d12_cap_ff", "kit_d8_cap_ff", None, "sg13g2_decap_8"),
     ("decap_ac", "density, av_decap_12 and sg13g2_decap_8 (fF/um2)", "d12_density_ff_um2", "kit_d8_density_ff_um2",
-     "d12_density_ratio"),
-    ("decap_ac", "leakage, av_decap_12 and sg13g2_decap_8 (pA)", "d12_leak_pa", "kit_d8_leak_pa", None),
+     "d12_density_ratio", "sg13g2_decap_8"),
+    ("decap_ac", "leakage, av_decap_12 and sg13g2_decap_8 (pA)", "d12_leak_pa", "kit_d8_leak_pa", None, "sg13g2_decap_8"),
     ("decap_ac", "leakage per fF, av_decap_12 and sg13g2_decap_8 (pA/fF)", "d12_leak_per_ff_pa", "kit_d8_leak_per_ff_pa",
-     "d12_leak_per_ff_ratio"),
+     "d12_leak_per_ff_ratio", "sg13g2_decap_8"),
     ("spare_arcs", "worst A/B to X, av_spare_x2n2 and sg13g2_xor2_1 (ps)", "xor_worst_ps", "kit_xor_worst_ps",
-     "xor_delay_ratio"),
+     "xor_delay_ratio", "sg13g2_xor2_1"),
     ("spare_arcs", "worst C/D to Y, av_spare_x2n2 and sg13g2_nand2_1 (ps)", "nand_worst_ps", "kit_nand_worst_ps",
-     "nand_delay_ratio"),
+     "nand_delay_ratio", "sg13g2_nand2_1"),
 ]
+# each of our figures that has the kit's beside it: (bench, ours) -> (kit's figure, kit's cell)
+KIT_FIGURES = {(bench, ours): (kit, cell) for bench, _, ours, kit, _, cell in ROWS}
 # the other decaps, which the bench holds to sg13g2_decap_8 by density and leakage per fF alone
 RATIO_ROWS = [
     ("decap_ac", "capacitance of av_decap_6 (fF); its density and leakage per fF over sg13g2_decap_8's", "d6_cap_ff",
@@ -93,7 +96,7 @@ def table(spec, corners):
             path = Path(spec) / bench / corner / "run.log"
             runs[bench, corner] = (figures(path), path)
     lines = [HEADER, "|---|---|---|---|---|---|"]
-    for bench, label, ours_name, kit_name, ratio_name in ROWS:
+    for bench, label, ours_name, kit_name, ratio_name, _ in ROWS:
         for index, corner in enumerate(corners):
             found, path = runs[bench, corner]
             ours, theirs = need(found, ours_name, path), need(found, kit_name, path)

@@ -13,6 +13,9 @@ import liberty  # noqa: E402
 from characterise import CharError  # noqa: E402
 from specify import POINT  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import bench_table  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 SITE = (0.48, 3.78)
 MARKS = ("dont_touch", "dont_use", "is_decap_cell")
@@ -114,7 +117,7 @@ def renamed(when, mapping, kit_cell):
     return re.sub(r"[A-Za-z_][A-Za-z0-9_]*", swap, when)
 
 
-def figure_table(name, entry, corners, kit_dir, values_path, bench_run, figures):
+def figure_table(name, entry, corners, kit_dir, values_path, bench_run, figures, spec_dir=None):
     """One table of every figure at every corner given, the kit's nearest cell beside each."""
     names = [corner for corner, _, _ in corners]
     kit = entry.get("kit", [])
@@ -195,9 +198,18 @@ def figure_table(name, entry, corners, kit_dir, values_path, bench_run, figures)
             if spec.get("stretch"):
                 limit += " (stretch)"
             measured = found.get(row, {})
-            add(f"{row} ({spec['figure']})", spec.get("unit", ""), limit, "",
-                [number(measured[corner][0]) if corner in measured else "not measured" for corner in names],
-                [None] * len(names))
+            bench, _, figure = spec["figure"].partition(".")
+            kit_figure, kit_cell = bench_table.KIT_FIGURES.get((bench, figure), (None, ""))
+            theirs = [None] * len(names)
+            if spec_dir and kit_figure:
+                for index, corner in enumerate(names):
+                    path = Path(spec_dir) / bench / corner / "run.log"
+                    try:
+                        theirs[index] = number(bench_table.need(bench_table.figures(path), kit_figure, path))
+                    except bench_table.TableError as error:
+                        raise DatasheetError(str(error))
+            add(f"{row} ({spec['figure']})", spec.get("unit", ""), limit, kit_cell if any(theirs) else "",
+                [number(measured[corner][0]) if corner in measured else "not measured" for corner in names], theirs)
 
     table = arcs[0][1].one("cell_rise") if arcs else None
     lines = ["## Figures by corner", ""]
@@ -207,7 +219,8 @@ def figure_table(name, entry, corners, kit_dir, values_path, bench_run, figures)
         slew, load = table.index(1)[POINT[0]] * 1000, table.index(2)[POINT[1]] * 1000
         text += f" Delays are read into {load:g} fF with a {slew:g} ps input transition, a point of every table."
     if bench_rows:
-        text += (f" The specification's rows were measured by {bench_run} on the extracted netlists." if measured_rows and values_path
+        text += (f" The specification's rows were measured by {bench_run} on the extracted netlists"
+                 + (", and the kit's cell beside them in the same bench run." if spec_dir else ".") if measured_rows and values_path
                  else " No bench was run for this sheet." if measured_rows else "")
     lines += [text, "", "| figure | unit | limit | kit's cell | " + " | ".join(names) + " |",
               "|---|---|---|---|" + "---|" * len(names)]
@@ -215,7 +228,7 @@ def figure_table(name, entry, corners, kit_dir, values_path, bench_run, figures)
 
 
 def write(name, libraries, values_path, output, run, bench_run=None, table_path=ROOT / "char" / "cells.toml", figures=None,
-          kit_dir=None):
+          kit_dir=None, spec_dir=None):
     try:
         entry = characterise.table_entry(characterise.cell_table(table_path), name)
     except CharError:
@@ -264,7 +277,7 @@ def write(name, libraries, values_path, output, run, bench_run=None, table_path=
         lines += ["", f"Its area is {area / total:.2f} times that of the kit's {' plus '.join(kit)}."]
     lines.append("")
 
-    lines += figure_table(name, entry, corners, kit_dir, values_path, bench_run, figures)
+    lines += figure_table(name, entry, corners, kit_dir, values_path, bench_run, figures, spec_dir)
 
     if entry.get("use"):
         lines += ["## Use", "", entry["use"].strip(), ""]
@@ -289,12 +302,13 @@ def main():
     parser.add_argument("--cell", required=True)
     parser.add_argument("--lib", required=True, nargs="+", type=Path, help="Liberty files, the typical corner first")
     parser.add_argument("--values", type=Path, help="spec/values.csv of a signoff run")
+    parser.add_argument("--spec", type=Path, help="the spec folder of that run, for the kit's figures of its benches")
     parser.add_argument("--run", required=True, help="the run that made the Liberty")
     parser.add_argument("--bench-run", help="the run that made the spec values")
     parser.add_argument("-o", "--output", required=True, type=Path)
     args = parser.parse_args()
     try:
-        write(args.cell, args.lib, args.values, args.output, args.run, args.bench_run)
+        write(args.cell, args.lib, args.values, args.output, args.run, args.bench_run, spec_dir=args.spec)
     except (DatasheetError, characterise.CharError, liberty.LibertyError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

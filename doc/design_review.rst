@@ -41,7 +41,7 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - The locked limits judge three corners, but only typical and slow Liberty were planned, so fast was missing for the block's hold timing and 1.5 V Liberty would have been committed unjudged.
      - medium
      - ``make lib`` builds the three 1.2 V corners and ``make corners`` the 1.5 V ones as corners of their own in ``signoff/avrow.toml``. CI rebuilds every committed Liberty.
-     - The three 1.2 V corners: ``make liberty`` in ``make``, and signoff's liberty, arcs and rebuilt checks on ``lib/`` at each corner in ``.ci/run``. The 1.5 V corners are not built yet (pending ``plan:corners:1p5V``).
+     - All six corners: ``make liberty`` in ``make`` characterises them into ``build/lib``, and in ``.ci/run`` signoff's liberty, arcs, logic and spec checks run at each of them and its rebuilt check compares all six files of ``lib/``. On the tree of commit 2d85ac6 before it was committed (2026-12-21), liberty passed 205 of 205 items and arcs 336 of 336 over the six corners, and every spec row held. ``tests/test_request_lines.py`` runs ``make lib CORNERS=typ,slow`` and ``make corners`` as written.
    * - DR7
      - A clock target set at zero slack in the project's own timing fails signoff whenever its extraction is slower.
      - medium

@@ -506,6 +506,20 @@ class Views(unittest.TestCase):
         with self.assertRaisesRegex(datasheet.DatasheetError, "is not 'CELL PIN'"):
             datasheet.kit_pins({"kit_pins": {"C": "sg13g2_nand2_1"}}, ["sg13g2_nand2_1"])
 
+    def test_datasheet_takes_the_kits_bench_figure_from_the_same_run(self):
+        # the bench table's case logs: the kit's tie drops 16 mV at typ_1p20V_25C and 8 mV at
+        # typ_1p50V_25C; values.csv gives ours at the first corner alone
+        output = fresh("datasheet_spec") / "av_tiehi.md"
+        libraries = [ROOT / "lib" / "avrow_typ_1p20V_25C.lib", ROOT / "lib" / "avrow_typ_1p50V_25C.lib"]
+        spec = ROOT / "tests" / "cases" / "bench_table" / "spec"
+        datasheet.write("av_tiehi", libraries, CASES / "values.csv", output, run="make lib", bench_run="signoff run",
+                        spec_dir=spec)
+        self.assertIn("| tiehi_drop (tie_dc.hi_drop_mv) | mV | max 50 | sg13g2_tiehi | 23.15 (16) | not measured (8) |",
+                      output.read_text())
+        with self.assertRaisesRegex(datasheet.DatasheetError, "fast_1p32V_m40C"):
+            datasheet.write("av_tiehi", [ROOT / "lib" / "avrow_fast_1p32V_m40C.lib"], CASES / "values.csv", output,
+                            run="make lib", bench_run="signoff run", spec_dir=spec)
+
     def test_datasheet_names_the_decaps_marks(self):
         output = fresh("datasheet_decap") / "av_decap_12.md"
         libraries = [ROOT / "lib" / f"avrow_{corner}.lib" for corner in characterise.CORNERS]

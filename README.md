@@ -6,7 +6,7 @@ avrow is a library of row infrastructure cells for the IHP SG13G2 process: well 
 
 ```
 make        # builds avrow, draws every built cell's GDS, LEF and access report into build/cells
-            # and characterises the cells into build/lib
+            # and characterises the cells at all six corners into build/lib
 make test   # cargo fmt --check, cargo clippy, cargo test, the Python unittest tests, the tap check,
             # the access check, the antenna check, the tie level, the spare's SDF check, the decaps
             # at 1 GHz, the DDS block's synthesis with its av_tiehi count, and the PCell library
@@ -21,20 +21,21 @@ The tool is `target/release/avrow`. Run it from the repository root: its default
 
 The project needs the machine's `signoff` command. `signoff run signoff/avrow.toml` judges the library: DRC and abutment in the kit's KLayout deck, LVS, extraction, the LEF, originality against the kit's cells, and the specification's limits in `signoff/avrow.limits.toml`. `signoff run signoff/dds.toml` judges the DDS proving block (`block/dds/README.md`) from its RTL, testbench, synthesis and routed layout, with the limits of `signoff/dds.limits.toml`, and the library's own run takes the same routed block as the proof that every drawn cell places, routes and passes the kit's DRC and LVS. Only the last line decides. A library or block is signed off only when that line reads SIGNOFF PASS. Every item that does not pass yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-Twelve checks of the project's own stand where signoff cannot judge. The first six are run by `make test`, the next three by `make sta`, `make access` and `make blocklvs` after `make block`, `make stretchcheck` after the library's sign-off, `make twintable` after the block's, and the last by `make gcd`.
+Thirteen checks of the project's own stand where signoff cannot judge. The first six are run by `make test`, the next three by `make sta`, `make access` and `make blocklvs` after `make block`, `make stretchcheck` and `make benchtable` after the library's sign-off, `make twintable` after the block's, and the last by `make gcd`.
 
 | check | why signoff does not serve | what it does |
 |---|---|---|
 | tap check, `make tapcheck` | its LVS reads `ntap1` and `ptap1` as wires | draws av_tap_labelled, runs the kit's LVS deck on it and fails unless both devices are extracted |
 | access check, `make accesscheck` | OpenROAD finds valid access points on a pin moved off its track (review row DR1) | reads every cell's access report and LEF and fails on a point off the grid or on an edge or rail track, a landing outside its pin's Metal1, a signal pin with fewer than two points, or a report or LEF that is missing or does not parse |
 | antenna check, `make antennacheck` | it takes the LEF's antenna figures as given | holds every input's ANTENNAGATEAREA within 5% of W times L of the gates on its net in the cell's CDL, and every output's ANTENNADIFFAREA within 10% of the drain and source areas on its net in the netlist that `signoff extract` writes, and fails on a signal pin without them or on a LEF or netlist that is missing or does not parse |
-| tie level, `make tielevel` | its logic check asks every output of a cell with inputs for two levels, and the spare's L_LO is a constant 0 | holds all 16 input states of the spare's extracted netlist at each 1.2 V corner in ngspice and fails unless L_LO stays within 10% of the supply of VSS |
+| tie level, `make tielevel` | its logic check asks every output of a cell with inputs for two levels, and the spare's L_LO is a constant 0 | holds all 16 input states of the spare's extracted netlist at each of the six corners in ngspice and fails unless L_LO stays within 10% of the supply of VSS |
 | SDF check, `make sdfcheck` | it leaves SDF and the Verilog models' use of it to the project | writes OpenSTA's SDF for one av_spare_x2n2 at the slow corner, annotates the cell's Verilog model with it in Icarus, drives each input through every state of the others, and fails when an output edge lands more than 10% from its IOPATH's delay, when a path has only COND entries (which Icarus drops), when a path shows no edge, or when Icarus reports an SDF error |
 | decap frequency, `make decapfreq` | its decap_ac bench reads the capacitance at 1 MHz, and nothing in it measures how much a decap keeps at clock frequencies | simulates each decap and sg13g2_decap_8 at 1 MHz and 1 GHz on the extracted netlists, with every channel in 8 segments and in the kit's RF mode, and fails when a decap keeps less than 90% in either form without a `decapfreq:<cell>` row in `signoff/pending`, when the two forms differ by more than 15 points, or when the segmented loss is more than twice or less than half a hand estimate (`cells/av_decap_12/README.md`) |
 | clock target, `make sta` | it judges the slack at the SDC's period and sets no period (review row DR7) | loads the routed DDS block and the flow's parasitics into OpenSTA at the slow corner, prints the worst setup and hold slack, the shortest period that closes and the target with a margin of at least 50 ps, and fails on a negative slack, a missing file, an unread report line, no timed endpoint, a worst that is not the timer's own or a loaded net without parasitics |
 | block pin access, `make access` | it does not count access points, and OpenROAD falls back to points off the tracks (review rows DR1 and DR3) | runs `pin_access` on a copy of the routed DDS block with a temporary net on every pin that has none, and fails when a signal pin of an avrow cell has fewer than two points on both grids and `signoff/pending` does not list it, or when a drawn cell has no instance or a spare input no net |
 | block LVS, `make blocklvs` | its LVS reads the tap devices as wires, so it cannot see a tap that the kit's deck extracts wrongly (review row DR19) | writes the routed DDS block's netlist with OpenROAD's `write_cdl` and the kit's and avrow's CDL, labels the block's ports in a copy of its GDS, runs the kit's KLayout LVS deck on the copy, and fails unless the deck prints its match line |
 | stretch rows, `make stretchcheck` | it prints a missed stretch row and gates nothing on it (review row DR28) | reads the `report.json` of the library's last signoff run and fails when a missed stretch row has no `stretch:<row>` line in `signoff/pending` stating the worst value and corner of that run, when a listed row is met, or when the report, the limits or the list is missing or does not parse |
+| bench table, `make benchtable` | it judges each row's figure, but it sets none of ours beside the kit's in a table | reads every bench run of the library's last signoff run at all six corners, takes our figure over the kit's, and fails when a ratio that the bench prints differs from it by more than 0.1%, when a run or a figure is missing, printed twice or no number, when the kit's figure is 0, or when the README's table under Benches is not the one just made |
 | block and twin, `make twintable` | it judges the avrow block alone, and not what avrow's cells cost against the kit's | measures the routed DDS block and its kit-only twin at three corners, the workload's power, decap capacitance and routing by one method, and fails when the README's table has moved by more than signoff's record allows, or when the avrow block's power, cell area, wire length or slow setup slack strays from signoff's of the same build |
 | gcd block, `make gcd` | it judges the blocks that the specification states limits for, and the flow's gcd design has none, so it has no configuration for it | routes the flow's own gcd design with `flow/avrow.mk` added and fails when detailed routing ends with a violation (`checks/route_metrics.py`), when the kit's KLayout DRC deck marks anything or one of its parts crashes (`checks/block_drc.py`, the main and extra rules without density), when an avrow signal pin has fewer than two on-grid access points (`checks/block_access.py`), or when the kit's LVS deck does not match (`checks/block_lvs.py`) |
 
@@ -176,16 +177,19 @@ ly = pya.Layout(); ly.create_cell("AvDecap", "avrow", {"sites": "12"})
 
 ## Characterisation
 
-The Liberty files `lib/avrow_<corner>.lib` are made by the characteriser in `char/` at the three 1.2 V corners of the specification (typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, with the kit's `mos_tt`, `mos_ss` and `mos_ff` sections). It simulates the netlists that `signoff extract signoff/avrow.toml` writes from the layouts, the same netlists that signoff simulates when it judges the Liberty, and never another extraction.
+The Liberty files `lib/avrow_<corner>.lib` are made by the characteriser in `char/` at the kit's six corners: the three 1.2 V corners of the specification (typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C) and the three 1.5 V corners (typ_1p50V_25C, slow_1p35V_125C and fast_1p65V_m40C), with the kit's `mos_tt`, `mos_ss` and `mos_ff` sections. `signoff/avrow.toml` gives the 1.5 V corners as corners of its own, each with its process, supply, temperature and Liberty, so that signoff's liberty, arcs, logic and spec checks run there as at the 1.2 V ones, which the locked limits list. It simulates the netlists that `signoff extract signoff/avrow.toml` writes from the layouts, the same netlists that signoff simulates when it judges the Liberty, and never another extraction.
 
 ```
-make liberty                  # extract, characterise the eight cells at three corners into build/lib
-make lib                      # the same, then copy into lib/ and rewrite the spare's specify block
-make lib CORNERS=typ,slow     # a subset; a corner is typ, slow, fast or its full name
+make liberty                  # extract, characterise the eight cells at all six corners into build/lib
+make lib                      # the three 1.2 V corners, then copy into lib/ and rewrite the spare's specify block
+make lib CORNERS=typ,slow     # any subset of the six; typ, slow and fast name the 1.2 V corners
+make corners                  # the three 1.5 V corners into lib/
 make datasheets               # datasheets/<cell>.md from lib/ and the last signoff run's spec values
 ```
 
-`make` runs `make liberty`, and signoff's rebuilt check compares `lib/` with `build/lib/`, so a committed Liberty that no longer follows the layouts fails CI. Each ngspice run is one job of `char/char.mk`, with a folder of its own under `build/char/runs/<corner>/<cell>/<deck>`, and make runs them in parallel on every core (`JOBS=N` sets fewer). The project's `char/.spiceinit` is the kit's with `set num_threads=1` added, because the kit's setting keeps two threads busy in every run (review row DR9). A run that fails, prints no figure that the deck asks for, or prints one that does not parse stops the build with the cell, corner and deck named, and each result and Liberty file is written to a temporary name and then renamed, so nothing is left half written.
+`make` runs `make liberty`, and signoff's rebuilt check compares every file of `lib/` with `build/lib/`, so a committed Liberty that no longer follows the layouts fails CI at any of the six corners. `make lib` and `make corners` characterise only the corners that they copy. A corner that is not one of the six stops `make lib` before anything is drawn, with the six listed: `characterise: unknown corner 'nokit'; the corners are typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, typ_1p50V_25C, slow_1p35V_125C, fast_1p65V_m40C, and typ, slow, fast name the first three`. `tests/test_request_lines.py` runs `make lib CORNERS=nokit`, `make lib CORNERS=typ,slow` and `make corners` as written in one clean copy, and holds each to the files that it may write. Each ngspice run is one job of `char/char.mk`, with a folder of its own under `build/char/runs/<corner>/<cell>/<deck>`, and make runs them in parallel on every core (`JOBS=N` sets fewer). The project's `char/.spiceinit` is the kit's with `set num_threads=1` added, because the kit's setting keeps two threads busy in every run (review row DR9). A run that fails, prints no figure that the deck asks for, or prints one that does not parse stops the build with the cell, corner and deck named, and each result and Liberty file is written to a temporary name and then renamed, so nothing is left half written.
+
+Each datasheet in `datasheets/` gives every figure of its cell at the six corners in one table: the leakage, the least and greatest state, each input's capacitance, each arc's rise and fall delay at the table point of 96.6 ps and 23.4 fF, and each of the specification's rows that judges the cell. Beside each figure stands, in brackets, that of the kit's nearest cell at the same corner: from the kit's own Liberty for the Liberty figures, and from the same bench run for a row whose bench measures the kit's cell too (a tie's drop, av_decap_12's capacitance). The spare's pins are set beside sg13g2_xor2_1's and sg13g2_nand2_1's by `kit_pins` in `char/cells.toml` (C and D beside the NAND's A and B), and its leakage beside the sum of sg13g2_xor2_1, sg13g2_nand2_1 and sg13g2_tielo. The kit's cell is named in a column of its own, and a corner at which the kit has no Liberty gets no bracket. `tests/test_char.py` holds the spare's bracket for A to X at typ_1p50V_25C and for C's capacitance to the kit's Liberty read directly. `make datasheets` needs the last signoff run of the library (`make signoff`), whose spec values and bench runs it reads.
 
 The cells' functions, footprints and the kit's nearest cells are listed in `char/cells.toml`, and the pins come from each cell's LEF. For every output the characteriser finds each input that can switch it and each state of the other inputs that lets it. The XOR's arcs carry `when` conditions (A to X when B is 0, positive unate, and when B is 1, negative unate), and the NAND's need none. Beside its conditional arcs each XOR input has an unconditional `non_unate` arc, as sg13g2_xor2_1 has, for the tools that drop conditions. At every table point it takes the slower of the two conditional delays, with the transition of that arc, and it has no energy table of its own, so power is read from the conditional arcs alone.
 
@@ -197,7 +201,7 @@ The cells' functions, footprints and the kit's nearest cells are listed in `char
 | pin capacitance | the input source's charge over an edge divided by the supply, at 96.6 ps and 23.4 fF, averaged over the side states, with the range over them |
 | capacitance of an input with no arc | the small-signal capacitance at 1 MHz with the input held at 11 biases from 0 to the supply, averaged by the trapezoid rule, which is the charge over the swing divided by the supply (av_antenna_2's A) |
 
-The transient runs use gear integration with a truncation-error limit of 0.15, because with the default limit the 20 ps edges at 1 fF were measured up to 5 ps late at the fast corner. Each output must settle within 2% of its rail before the next edge, or the run fails. The ties have the functions "1" and "0". The physical cells are marked by their footprint as the kit marks sg13g2_decap_8 and sg13g2_antennanp: av_tap and av_antenna_2 with `dont_touch` and `dont_use`, and the three decaps with these and `is_decap_cell`. The spare is marked `dont_use` in `char/cells.toml`. OpenSTA and Yosys read the three attributes without a warning. Yosys's ABC maps to no `dont_use` cell (tried on a copy of the kit's typical Liberty with sg13g2_xor2_1 marked, where an XOR became an XNOR and an inverter). OpenROAD's `report_dont_use`, the list that its resizer consults in every repair of the flow, holds av_tap, av_decap_12 and av_spare_x2n2 from the Liberty alone (`tests/test_spare_keep.py`). The DDS flow therefore sets no `DONT_USE_CELLS` of its own. av_tap's leakage reads 0 pW, because its extracted netlist holds no device (its ties are wires to every extraction, the kit's deck and signoff's alike), so the reverse-biased well diodes are not in its figure.
+The transient runs use gear integration with a truncation-error limit of 0.15, because with the default limit the 20 ps edges at 1 fF were measured up to 5 ps late at the fast corner. Each output must settle within 2% of its rail before the next edge, or the run fails. A delay may be negative where a slow input lets the output cross half the supply before the input does. One table entry of the six Liberty files is: av_spare_x2n2's Y rising from D at fast_1p65V_m40C, with a 2.51 ns input transition and 1 fF, reads -11.65 ps. signoff's liberty and arcs checks passed on it, OpenSTA reading the file without a warning. The kit's six files hold no negative delay. The characteriser accepts a delay down to half the input's rail-to-rail ramp before its 50% point, the moment its edge begins, and stops on an earlier one and on a transition at or below zero (`tests/test_char.py` holds the bound at 15.0 and 15.6 ps for the fastest ramp). The ties have the functions "1" and "0". The physical cells are marked by their footprint as the kit marks sg13g2_decap_8 and sg13g2_antennanp: av_tap and av_antenna_2 with `dont_touch` and `dont_use`, and the three decaps with these and `is_decap_cell`. The spare is marked `dont_use` in `char/cells.toml`. OpenSTA and Yosys read the three attributes without a warning. Yosys's ABC maps to no `dont_use` cell (tried on a copy of the kit's typical Liberty with sg13g2_xor2_1 marked, where an XOR became an XNOR and an inverter). OpenROAD's `report_dont_use`, the list that its resizer consults in every repair of the flow, holds av_tap, av_decap_12 and av_spare_x2n2 from the Liberty alone (`tests/test_spare_keep.py`). The DDS flow therefore sets no `DONT_USE_CELLS` of its own. av_tap's leakage reads 0 pW, because its extracted netlist holds no device (its ties are wires to every extraction, the kit's deck and signoff's alike), so the reverse-biased well diodes are not in its figure.
 
 The spare's Verilog model `cells/av_spare_x2n2/av_spare_x2n2.v` carries a `specify` block that `char/specify.py` writes from the typical Liberty, each delay taken at the table point of 96.6 ps and 23.4 fF, with a plain path for each unconditional arc beside the conditional paths. A test fails when the committed block differs from the committed Liberty. Without the unconditional arcs, OpenSTA's `write_sdf` gives X only COND IOPATHs, and Icarus 13 drops these (it says so only under `-sdf-verbose`), so X kept the model's typical delays of 180 to 253 ps at the slow corner (`make sdfcheck` on a copy of the slow Liberty without them, 2026-12-20). With them, every edge of X and Y lands within 1 ps of its annotation. Icarus applies a plain IOPATH to the conditional paths as well, so in Icarus the model's plain path changes nothing: the check passes on a copy of the model without it, and unannotated runs of both copies give the same delays. The plain path is there for simulators that match IOPATH entries to paths exactly, none of which is on this machine. `write_sdf` leaves the typical value of each triple empty, and Icarus with its default typical delays then prints `Chosen value not defined` and annotates nothing, so compile with `iverilog -Tmax` (or `-Tmin`).
 
@@ -215,47 +219,88 @@ The specification's limits on the ties, the decap and the spare are judged on th
 | decap_ac | Each decap has a supply of its own, with AC 1 V. The capacitance is -Im(I) / (2 pi f) at 1 MHz and the leakage is the supply's DC current. Density divides the capacitance by the cell's area (10.8864, 21.7728 and 43.5456 um2 for av_decap_6, av_decap_12 and av_decap_24, 12.7008 um2 for sg13g2_decap_8). |
 | spare_arcs | Each switching input has an instance of its own for each level of the other input, which gives the arcs of both edges. One source drives every instance with the same ramp, 100 ps from rail to rail. Each output carries 4 fF and a delay runs from the input's 50% point to the output's. The XOR's worst is taken over both inputs, both edges and both levels of the other input (8 arcs), and the NAND's over its 4 arcs with the other input high. |
 
-The ratios divide our cell's figure by the kit cell's. The tie levels and the capacitances have limits of their own, so the benches print no ratio for them.
+The last column divides our figure by the kit's, at one corner in one run. `make benchtable` (`benches/bench_table.py`) writes the table below from the runs of the library's last signoff run, `build/signoff/avrow/spec/<bench>/<corner>/run.log`, and fails when this table is not the one that it makes. Where the bench prints a ratio of its own, the two must agree within 0.1%, so a figure read from the wrong line or divided the wrong way round fails. `tests/test_bench_table.py` runs it on logs with round figures, whose ratios are known by hand (24 mV over 16 mV is 1.500, and 0.667 the wrong way round).
 
-| bench | figure | corner | ours | kit's | ratio |
+| bench | figure | corner | ours | kit's | ours over kit's |
 |---|---|---|---|---|---|
-| tie_dc | VDD minus L_HI, av_tiehi and sg13g2_tiehi (mV) | typical | 23.15 | 16.82 | |
-| | | slow | 32.11 | 24.80 | |
-| | | fast | 15.89 | 11.15 | |
-| tie_dc | L_LO minus VSS, av_tielo and sg13g2_tielo (mV) | typical | 15.75 | 8.06 | |
-| | | slow | 23.78 | 12.48 | |
-| | | fast | 12.50 | 6.32 | |
-| tie_dc | leakage, av_tiehi and sg13g2_tiehi (pA) | typical | 9.57 | 44.33 | 0.216 |
-| | | slow | 3.70 | 11.73 | 0.316 |
-| | | fast | 24.44 | 163.60 | 0.149 |
-| tie_dc | leakage, av_tielo and sg13g2_tielo (pA) | typical | 9.24 | 45.23 | 0.204 |
-| | | slow | 2.16 | 10.61 | 0.203 |
-| | | fast | 33.20 | 178.13 | 0.186 |
-| decap_ac | capacitance, av_decap_12 and sg13g2_decap_8 (fF) | typical | 88.79 | 35.71 | |
-| | | slow | 84.62 | 34.09 | |
-| | | fast | 92.22 | 37.03 | |
-| decap_ac | density (fF/um2) | typical | 4.078 | 2.811 | 1.451 |
-| | | slow | 3.887 | 2.684 | 1.448 |
-| | | fast | 4.236 | 2.915 | 1.453 |
-| decap_ac | leakage per fF (pA/fF) | typical | 18.89 | 18.33 | 1.030 |
-| | | slow | 5.528 | 5.309 | 1.041 |
-| | | fast | 61.53 | 59.72 | 1.030 |
-| decap_ac | capacitance, av_decap_6, and density and leakage per fF over sg13g2_decap_8's (fF) | typical | 37.55 | | 1.227 and 0.990 |
-| | | slow | 35.80 | | 1.225 and 0.997 |
-| | | fast | 38.97 | | 1.228 and 0.990 |
-| decap_ac | capacitance, av_decap_24, and density and leakage per fF over sg13g2_decap_8's (fF) | typical | 203.57 | | 1.663 and 0.999 |
-| | | slow | 194.02 | | 1.660 and 1.012 |
-| | | fast | 211.37 | | 1.665 and 0.994 |
-| spare_arcs | worst A/B to X, av_spare_x2n2 and sg13g2_xor2_1 (ps) | typical | 114.70 | 107.05 | 1.071 |
-| | | slow | 175.33 | 161.76 | 1.084 |
-| | | fast | 79.26 | 74.37 | 1.066 |
-| spare_arcs | worst C/D to Y, av_spare_x2n2 and sg13g2_nand2_1 (ps) | typical | 67.61 | 59.90 | 1.129 |
-| | | slow | 100.01 | 86.16 | 1.161 |
-| | | fast | 50.08 | 44.81 | 1.118 |
+| tie_dc | VDD minus L_HI, av_tiehi and sg13g2_tiehi (mV) | typ_1p20V_25C | 23.15 | 16.82 | 1.377 |
+|  |  | slow_1p08V_125C | 32.11 | 24.8 | 1.295 |
+|  |  | fast_1p32V_m40C | 15.89 | 11.15 | 1.425 |
+|  |  | typ_1p50V_25C | 18.01 | 13.35 | 1.349 |
+|  |  | slow_1p35V_125C | 24.33 | 18.86 | 1.290 |
+|  |  | fast_1p65V_m40C | 12.49 | 9.12 | 1.370 |
+| tie_dc | L_LO minus VSS, av_tielo and sg13g2_tielo (mV) | typ_1p20V_25C | 15.75 | 8.062 | 1.953 |
+|  |  | slow_1p08V_125C | 23.78 | 12.48 | 1.905 |
+|  |  | fast_1p32V_m40C | 12.5 | 6.317 | 1.979 |
+|  |  | typ_1p50V_25C | 11.85 | 6.106 | 1.940 |
+|  |  | slow_1p35V_125C | 16.49 | 8.79 | 1.876 |
+|  |  | fast_1p65V_m40C | 9.903 | 5.161 | 1.919 |
+| tie_dc | leakage, av_tiehi and sg13g2_tiehi (pA) | typ_1p20V_25C | 9.565 | 44.33 | 0.216 |
+|  |  | slow_1p08V_125C | 3.702 | 11.73 | 0.316 |
+|  |  | fast_1p32V_m40C | 24.44 | 163.6 | 0.149 |
+|  |  | typ_1p50V_25C | 21.02 | 150 | 0.140 |
+|  |  | slow_1p35V_125C | 8.384 | 37.4 | 0.224 |
+|  |  | fast_1p65V_m40C | 54.47 | 568 | 0.096 |
+| tie_dc | leakage, av_tielo and sg13g2_tielo (pA) | typ_1p20V_25C | 9.241 | 45.23 | 0.204 |
+|  |  | slow_1p08V_125C | 2.155 | 10.61 | 0.203 |
+|  |  | fast_1p32V_m40C | 33.2 | 178.1 | 0.186 |
+|  |  | typ_1p50V_25C | 36.37 | 170.4 | 0.213 |
+|  |  | slow_1p35V_125C | 10.29 | 40.01 | 0.257 |
+|  |  | fast_1p65V_m40C | 130.6 | 667.8 | 0.196 |
+| decap_ac | capacitance, av_decap_12 and sg13g2_decap_8 (fF) | typ_1p20V_25C | 88.79 | 35.71 | 2.487 |
+|  |  | slow_1p08V_125C | 84.62 | 34.09 | 2.483 |
+|  |  | fast_1p32V_m40C | 92.22 | 37.03 | 2.491 |
+|  |  | typ_1p50V_25C | 88.74 | 35.65 | 2.489 |
+|  |  | slow_1p35V_125C | 85.27 | 34.32 | 2.485 |
+|  |  | fast_1p65V_m40C | 91.57 | 36.73 | 2.493 |
+| decap_ac | density, av_decap_12 and sg13g2_decap_8 (fF/um2) | typ_1p20V_25C | 4.078 | 2.811 | 1.451 |
+|  |  | slow_1p08V_125C | 3.887 | 2.684 | 1.448 |
+|  |  | fast_1p32V_m40C | 4.236 | 2.915 | 1.453 |
+|  |  | typ_1p50V_25C | 4.076 | 2.807 | 1.452 |
+|  |  | slow_1p35V_125C | 3.917 | 2.702 | 1.449 |
+|  |  | fast_1p65V_m40C | 4.206 | 2.892 | 1.454 |
+| decap_ac | leakage, av_decap_12 and sg13g2_decap_8 (pA) | typ_1p20V_25C | 1677 | 654.5 | 2.562 |
+|  |  | slow_1p08V_125C | 467.8 | 181 | 2.585 |
+|  |  | fast_1p32V_m40C | 5675 | 2211 | 2.566 |
+|  |  | typ_1p50V_25C | 5731 | 2217 | 2.585 |
+|  |  | slow_1p35V_125C | 1635 | 626.4 | 2.610 |
+|  |  | fast_1p65V_m40C | 1.869e+04 | 7224 | 2.586 |
+| decap_ac | leakage per fF, av_decap_12 and sg13g2_decap_8 (pA/fF) | typ_1p20V_25C | 18.89 | 18.33 | 1.030 |
+|  |  | slow_1p08V_125C | 5.527 | 5.309 | 1.041 |
+|  |  | fast_1p32V_m40C | 61.53 | 59.72 | 1.030 |
+|  |  | typ_1p50V_25C | 64.58 | 62.18 | 1.039 |
+|  |  | slow_1p35V_125C | 19.18 | 18.25 | 1.051 |
+|  |  | fast_1p65V_m40C | 204.1 | 196.7 | 1.038 |
+| spare_arcs | worst A/B to X, av_spare_x2n2 and sg13g2_xor2_1 (ps) | typ_1p20V_25C | 114.7 | 107 | 1.071 |
+|  |  | slow_1p08V_125C | 175.3 | 161.8 | 1.084 |
+|  |  | fast_1p32V_m40C | 79.26 | 74.37 | 1.066 |
+|  |  | typ_1p50V_25C | 80.59 | 75.11 | 1.073 |
+|  |  | slow_1p35V_125C | 116.3 | 107.8 | 1.078 |
+|  |  | fast_1p65V_m40C | 57.6 | 54.41 | 1.059 |
+| spare_arcs | worst C/D to Y, av_spare_x2n2 and sg13g2_nand2_1 (ps) | typ_1p20V_25C | 67.61 | 59.9 | 1.129 |
+|  |  | slow_1p08V_125C | 100 | 86.16 | 1.161 |
+|  |  | fast_1p32V_m40C | 50.08 | 44.81 | 1.118 |
+|  |  | typ_1p50V_25C | 47.36 | 41.91 | 1.130 |
+|  |  | slow_1p35V_125C | 67.63 | 58.94 | 1.147 |
+|  |  | fast_1p65V_m40C | 36.53 | 33.11 | 1.103 |
+| decap_ac | capacitance of av_decap_6 (fF); its density and leakage per fF over sg13g2_decap_8's | typ_1p20V_25C | 37.55 | | 1.227 and 0.990 |
+|  |  | slow_1p08V_125C | 35.8 | | 1.225 and 0.997 |
+|  |  | fast_1p32V_m40C | 38.97 | | 1.228 and 0.990 |
+|  |  | typ_1p50V_25C | 37.51 | | 1.227 and 0.996 |
+|  |  | slow_1p35V_125C | 36.07 | | 1.226 and 1.003 |
+|  |  | fast_1p65V_m40C | 38.67 | | 1.228 and 0.996 |
+| decap_ac | capacitance of av_decap_24 (fF); its density and leakage per fF over sg13g2_decap_8's | typ_1p20V_25C | 203.6 | | 1.663 and 0.999 |
+|  |  | slow_1p08V_125C | 194 | | 1.660 and 1.012 |
+|  |  | fast_1p32V_m40C | 211.4 | | 1.665 and 0.994 |
+|  |  | typ_1p50V_25C | 203.4 | | 1.664 and 1.003 |
+|  |  | slow_1p35V_125C | 195.5 | | 1.661 and 1.018 |
+|  |  | fast_1p65V_m40C | 209.8 | | 1.666 and 0.999 |
 
-The corners are typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. The tie and spare figures are those of `signoff run signoff/avrow.toml --only spec -v` (signoff 1.6c, 2026-12-19), and `signoff sim signoff/avrow.toml BENCH --corner CORNER` gave the same at each corner on that date. The decap figures are those of `signoff run signoff/avrow.toml` (signoff 1.6c, 2026-12-20) on the decaps whose fingers are chosen for 1 GHz. Every row of these benches was met at every corner. The two stretch rows of av_decap_12 were missed, its density over the kit's at 1.45 against 1.5 and its leakage per fF at 1.03 to 1.04 times the kit's against 1.0, because its fingers now trade capacitance at 1 MHz for capacitance at 1 GHz (review row DR25). Both stand in `signoff/pending` under `stretch:decap12_density_stretch` and `stretch:decap12_leak_per_ff_stretch` with the worst value, 1.448 and 1.041 at the slow corner (`signoff run signoff/avrow.toml`, 2026-12-20), and `make stretchcheck` holds the rows to each run.
+The figures are those of `signoff run signoff/avrow.toml` (signoff 1.6c, 2026-12-21) on the tree of commit 2d85ac6 before it was committed, and `.ci/run` holds the table to its own run on every commit. Every row of these benches was met at all six corners. The two stretch rows of av_decap_12 were missed at every corner, its density over the kit's at 1.448 to 1.454 against 1.5 and its leakage per fF at 1.030 to 1.051 times the kit's against 1.0, because its fingers trade capacitance at 1 MHz for capacitance at 1 GHz (review row DR25). Both stand in `signoff/pending` under `stretch:decap12_density_stretch` and `stretch:decap12_leak_per_ff_stretch` with the worst value and corner of that run, 1.448 at slow_1p08V_125C and 1.051 at slow_1p35V_125C, and `make stretchcheck` holds the rows to each run.
 
-The kit's figures check the method. Its ties drop 17, 25 and 11 mV and rise 8, 12 and 6 mV at the typical, slow and fast corners. sg13g2_decap_8 reads 35.7, 34.1 and 37.0 fF, against 35.5 fF at the typical corner from its schematic alone, because its extracted netlist includes the wiring.
+At the 1.5 V corners the picture is the one at 1.2 V. av_tiehi drops 1.29 to 1.37 times the kit's tie and av_tielo rises 1.88 to 1.94 times, each well inside the 50 mV limit (24.3 mV at most, at slow_1p35V_125C), because their smaller devices trade drive for leakage: they leak 0.10 to 0.26 times the kit's ties. av_decap_12 holds 2.49 times sg13g2_decap_8's capacitance on 1.5 times its sites, 1.449 to 1.454 times its density, and leaks 1.038 to 1.051 times as much per fF. The spare's XOR is 1.059 to 1.078 times sg13g2_xor2_1's worst delay and its NAND 1.103 to 1.147 times sg13g2_nand2_1's, against the limit of 1.2.
+
+The kit's figures check the method. Its ties drop 17, 25 and 11 mV at the 1.2 V typical, slow and fast corners and 13, 19 and 9 mV at the 1.5 V ones, and rise 8, 12 and 6 mV and 6, 9 and 5 mV. sg13g2_decap_8 reads 35.7, 34.1 and 37.0 fF at 1.2 V and 35.7, 34.3 and 36.7 fF at 1.5 V, against 35.5 fF at the typical corner from its schematic alone, because its extracted netlist includes the wiring.
 
 signoff takes these figures from the benches alone, so the bench tests in `make test` (`tests/test_benches.py`) measure them again in separate ngspice runs on the same extracted netlists at the typical corner. The tie levels are compared with a DC sweep of the load current, the capacitances with the charge that a 20 mV supply ramp in 10 ns draws, and the leakages and their ratios with runs of each cell alone that read the current at VSS. The choice of the worst arc is run on RC stand-ins whose slower inputs are A and C, and then B and D. A deck with an unknown cell, a deck with a line that does not parse and a missing layout must each leave the rows unmeasured and `signoff sim` failing.
 
@@ -342,6 +387,8 @@ The extra rules take about 70 s at every setting and set the deck's time, so mor
 | the decap frequency bench, four cells in two forms with their extraction | 5.5 s | `make decapfreq` on 8 cores shared with a signoff run, 2026-12-20 |
 | the block LVS check, the kit's deck on the routed DDS block | 14 s, 13 s of it the deck's run, and the deck's run 17 s in CI | `make blocklvs` on 8 cores, 2026-12-20, and `.ci/run` at commit c8f2e21 |
 | `make lib` on a clean clone, five cells at three corners (33 ngspice runs) | 213 s, 21 min of CPU, of which about 6 min is the release build of avrow | 8 cores, 2026-12-20, commit 8b506b2, crates from an existing cargo folder; the rebuilt Liberty and specify block were byte for byte the committed ones |
+| `make corners`, the extraction and the 45 runs of the three 1.5 V corners, avrow already built | 93 s, 10.4 min of CPU | 8 cores, 2026-12-21, the tree of commit 2d85ac6 with the datasheets' bench figures added, before it was committed; the rebuilt Liberty was byte for byte the committed |
+| `tests/test_request_lines.py`'s clean copy: avrow's own crates rebuilt, `make lib CORNERS=nokit`, `make lib CORNERS=typ,slow` and `make corners` | 197 s, 20.4 min of CPU | 8 cores, 2026-12-21, the tree of commit 2d85ac6 before it was committed |
 | `make lib` with avrow already built, the extraction and the 33 runs | 158 s, 15.1 min of CPU | 8 cores shared with other runs, 2026-12-20, the tree of commit 8b506b2 before it was committed |
 | `make block-synth`, the DDS block's synthesis | 8.4 s | 8 cores, 2026-12-20, commit 6f42789 |
 | `make block`, the DDS block from synthesis to the routed and streamed layout | 85 s, 1.8 min of CPU | 8 cores, 2026-12-20, commit de37500 |
