@@ -20,7 +20,8 @@ AVROW := target/release/avrow
 # characterises all six into build/lib, where signoff's rebuilt check compares every committed file
 CORNERS ?= typ,slow,fast
 CORNERS_1P5V := typ_1p50V_25C,slow_1p35V_125C,fast_1p65V_m40C
-LIBERTY_CORNERS ?= typ,slow,fast,$(CORNERS_1P5V)
+ALL_CORNERS := typ,slow,fast,$(CORNERS_1P5V)
+LIBERTY_CORNERS ?= $(ALL_CORNERS)
 JOBS ?= $(shell nproc)
 
 .PHONY: all avrow cells lef liberty cornercheck lib corners datasheets tech test lint cargo-test unittest tapcheck accesscheck antennacheck tielevel sdfcheck bench signoff stretchcheck benchtable block-synth block sta twin twintable gcd access blocklvs tiehigh decapfreq pcelltest twinfill clean
@@ -66,7 +67,7 @@ corners:
 	$(MAKE) --no-print-directory lib CORNERS=$(CORNERS_1P5V)
 
 # from the committed Liberty and the spec values of the last signoff run (make signoff)
-LIB_FILES = $(foreach corner,$(shell $(PYTHON) char/characterise.py corners typ,slow,fast,$(CORNERS_1P5V)),lib/avrow_$(corner).lib)
+LIB_FILES = $(foreach corner,$(shell $(PYTHON) char/characterise.py corners $(ALL_CORNERS)),lib/avrow_$(corner).lib)
 SPEC_VALUES := $(BUILD)/signoff/avrow/spec/values.csv
 datasheets:
 	@test -f $(SPEC_VALUES) || { echo "datasheets: $(SPEC_VALUES) is missing; run make signoff first" >&2; exit 1; }
@@ -111,7 +112,7 @@ antennacheck: cells
 
 # signoff's logic check cannot judge a constant output of a cell with inputs, so the spare's
 # L_LO is held at every input state here, on the netlist extracted from its layout, at all six corners
-TIE_CORNERS := $(shell $(PYTHON) char/characterise.py corners typ,slow,fast,$(CORNERS_1P5V))
+TIE_CORNERS = $(shell $(PYTHON) char/characterise.py corners $(ALL_CORNERS))
 tielevel: cells
 	signoff extract signoff/avrow.toml av_spare_x2n2 --to $(BUILD)/tielevel --out $(BUILD)/tielevel/extract
 	for corner in $(TIE_CORNERS); do \
@@ -150,7 +151,7 @@ stretchcheck:
 # signoff run; fails when the README's table is not the one made here
 benchtable:
 	$(PYTHON) benches/bench_table.py --spec $(BUILD)/signoff/avrow/spec \
-	  --corners "$$($(PYTHON) char/characterise.py corners typ,slow,fast,$(CORNERS_1P5V))" \
+	  --corners "$$($(PYTHON) char/characterise.py corners $(ALL_CORNERS))" \
 	  --out $(BUILD)/bench/bench_table.md --check README.md
 
 # DDS block through the OpenROAD flow scripts, outputs under build/dds

@@ -99,14 +99,21 @@ def kit_pin(mapping, kit, library, pin):
     return None
 
 
-def arc_delays(cell, pin, related, when):
+def arc_delays(cell, pin, related, when, point=None):
+    """Rise and fall delay at the table point, or None without such an arc; a table whose point
+    is not the given (slew, load) fails, so that no two points are set side by side."""
     match = [t for t in cell.one("pin", pin).find("timing")
              if t.attributes["related_pin"] == related and t.attributes.get("when", "") == when]
     if len(match) != 1:
         return None
-    rise = match[0].one("cell_rise").values()[POINT[0]][POINT[1]] * 1000
-    fall = match[0].one("cell_fall").values()[POINT[0]][POINT[1]] * 1000
-    return f"{rise:.1f} / {fall:.1f}"
+    shown = []
+    for kind in ("cell_rise", "cell_fall"):
+        table = match[0].one(kind)
+        if point is not None and (table.index(1)[POINT[0]], table.index(2)[POINT[1]]) != point:
+            raise DatasheetError(f"{cell.args[0]}'s {kind} from {related} to {pin} is not indexed at "
+                                 f"{point[0]} ns and {point[1]} pF at its point {POINT}")
+        shown.append(table.values()[POINT[0]][POINT[1]] * 1000)
+    return f"{shown[0]:.1f} / {shown[1]:.1f}"
 
 
 def renamed(when, mapping, kit_cell):
@@ -174,7 +181,10 @@ def figure_table(name, entry, corners, kit_dir, values_path, bench_run, figures,
             target, source = kit_pin(mapping, kit, kits[corner], pin_name), kit_pin(mapping, kit, kits[corner], related)
             other = None
             if target and source and target[0] == source[0] and target[0] in kit_cells[corner]:
-                other = arc_delays(kit_cells[corner][target[0]], target[1], source[1], renamed(when, mapping, target[0]))
+                ours_table = cell.one("pin", pin_name).find("timing")[0].one("cell_rise")
+                point = (ours_table.index(1)[POINT[0]], ours_table.index(2)[POINT[1]])
+                other = arc_delays(kit_cells[corner][target[0]], target[1], source[1], renamed(when, mapping, target[0]),
+                                   point)
             theirs.append(other)
         shown = when
         if not when and any(other is not timing and other.attributes["related_pin"] == related

@@ -500,6 +500,17 @@ class Views(unittest.TestCase):
             datasheet.write("av_tiehi", [ROOT / "lib" / "avrow_typ_1p20V_25C.lib"], None, output, run="make lib",
                             kit_dir=kit / "none")
 
+    def test_datasheet_refuses_a_kit_table_of_another_grid(self):
+        # the kit's typical Liberty with the second input transition of every grid moved from
+        # 96.6 to 97.7 ps: its delays are then read at another point than ours
+        kit = fresh("datasheet_kit_grid")
+        name = "sg13g2_stdcell_typ_1p20V_25C.lib"
+        text = (Path(os.environ["PDK_ROOT"]) / datasheet.KIT_LIB / name).read_text()
+        (kit / name).write_text(text.replace("0.0186, 0.0966,", "0.0186, 0.0977,"))
+        with self.assertRaisesRegex(datasheet.DatasheetError, "sg13g2_xor2_1's cell_rise from A to X is not indexed at 0.0966 ns"):
+            datasheet.write("av_spare_x2n2", [ROOT / "lib" / "avrow_typ_1p20V_25C.lib"], None, kit / "sheet.md",
+                            run="make lib", kit_dir=kit)
+
     def test_datasheet_refuses_a_kit_pin_outside_the_kit_list(self):
         with self.assertRaisesRegex(datasheet.DatasheetError, "kit_pins entry C = 'sg13g2_nor2_1 A'"):
             datasheet.kit_pins({"kit_pins": {"C": "sg13g2_nor2_1 A"}}, ["sg13g2_nand2_1"])
