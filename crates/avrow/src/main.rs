@@ -84,9 +84,10 @@ decap or antenna diode also <cell>.cdl, the schematic of the devices drawn.
   --cells DIR      the folder of .sym descriptions (default: cells)
   --report FILE    also write the access report: one line per access point and one per pin
                    with its count; FILE's folder must exist and FILE may not be one of the views
-  --corner C       then characterise the cell at corner C (typ, slow, fast or the full name,
-                   such as typ_1p20V_25C) with char/cell.py, which extracts it with
-                   signoff, and write <cell>_<corner>.lib and the datasheet <cell>.md into DIR;
+  --corner C       then characterise the cell at corner C (one of the kit's six by its full
+                   name, such as typ_1p50V_25C, or typ, slow or fast for the 1.2 V ones) with
+                   char/cell.py, which extracts it with signoff, and write <cell>_<corner>.lib
+                   and the datasheet <cell>.md into DIR;
                    a cell outside signoff/avrow.toml is extracted against its <cell>.cdl
   --char FILE      the characteriser (default: char/cell.py); $PYTHON runs it
                    (default: python3)

@@ -156,7 +156,7 @@ avrow route --help
 
 `avrow cell` writes `<cell>.gds` and `<cell>.lef` into DIR, making DIR if needed, and `--report FILE` the access report: a line for the cell and its size, one line per distinct access point (cell, pin, x and y in um, Metal1 and Metal2 track) and one per signal pin with its count. `--sites` sets the tap's width, 2 or 3 sites, and the decap's, 5 to 45 sites, and the ties and the spare have a fixed width. The library's tap is av_tap at 3 sites, and a 2-site tap is av_tap_2, so two layouts of different width never share a name. `--labelled` draws av_tap_labelled (av_tap_labelled_2 at 2 sites), the tap with the kit's recognition texts (see Tap). `avrow cell antenna` draws av_antenna_2, and with `--w W --l L` (um) a `dantenna` of that size in the fewest sites that hold it, named `av_antenna_<sites>_w<W>_l<L>`. `avrow route` places and routes any stick layout and writes its report, and with `-o` its views. A decap and an antenna diode also get `<cell>.cdl`, the schematic of the devices that the generator drew, in the form of the kit's CDL. For av_decap_6, av_decap_12, av_decap_24 and av_antenna_2 a test holds it to the hand-written CDL in `cells/`, which signoff's lvs reads, and for other sizes it is the schematic that the characterisation extracts against. An unknown cell, a site count out of range, a diode size outside the kit's range or one that 45 sites cannot hold, a `.sym` that does not parse, a net that cannot be connected, a pin with fewer than two access points, an input that drives no gate or an output that contacts no diffusion, a report path that names one of the views or lies in a folder that does not exist, or a view whose place holds a folder stops the tool with an error. The views and the report are first written into a private temporary folder beside their targets and moved into place together under a lock on the folder, so a run leaves its whole set or nothing, and two runs into one folder leave a matching set from one of them. A run that is killed leaves its private folder, `.avrow-<pid>-<n>`, behind. At its start, under the same lock, each run removes every such folder in its target folders whose process no longer exists, and leaves alone those of live processes, which may be writing. What it cannot remove, or an entry of that name that is not a folder, it names on standard error and goes on.
 
-`--corner C` then characterises the drawn cell (see Characterisation) and writes `<cell>_<corner>.lib` and the datasheet `<cell>.md` into DIR. The corner is checked before anything is drawn. A cell of `signoff/avrow.toml` is extracted by `signoff extract` with that configuration. A decap or antenna diode of another size is extracted with a configuration of its own, written into the run folder, against the `<cell>.cdl` drawn beside it, and takes the cell table's entry of the library cell of its kind (for a decap, the nearest in width) without the specification's rows. Taps of other widths have no schematic and cannot be characterised.
+`--corner C` then characterises the drawn cell (see Characterisation) at one of the kit's six corners, named in full or as typ, slow or fast for the 1.2 V ones, and writes `<cell>_<corner>.lib` and the datasheet `<cell>.md` into DIR. The corner is checked before anything is drawn. A cell of `signoff/avrow.toml` is extracted by `signoff extract` with that configuration. A decap or antenna diode of another size is extracted with a configuration of its own, written into the run folder, against the `<cell>.cdl` drawn beside it, and takes the cell table's entry of the library cell of its kind (for a decap, the nearest in width) without the specification's rows. Taps of other widths have no schematic and cannot be characterised.
 
 The datasheet gives the figures that the specification states for the cell's kind, measured at corner C on the extracted netlist in a run of their own (`char/figures.py`, one ngspice thread). A decap's are its capacitance at 1 MHz from an AC run with 1 V on its supply, its capacitance per um2, its leakage and its leakage per fF, as the decap_ac bench measures them. A tie's are its level with 10 uA drawn from L_HI or driven into L_LO, the drop from its rail and its leakage, as the tie_dc bench measures them. Other cells have no such figure, and the spare's sheet says that no bench was run for it. `tests/test_cell_figures.py` holds the sheets of av_decap_12, av_tiehi and av_tielo within 2% of the benches of `signoff sim` at the typical corner, and the sheet of av_decap_17, a width that the library does not ship, within 5% of the hand estimate of `cells/av_decap_12/README.md` taken on its drawn gates. In the run of 2026-12-20 av_decap_17 read 138.0 fF against 134.2 fF by hand, and av_decap_12 88.79 fF against the bench's 88.79 fF.
 
