@@ -403,6 +403,7 @@ The extra rules take about 70 s at every setting and set the deck's time, so mor
 | `signoff run signoff/dds.toml --record` at 1.74 ns, the whole run | 647 s | 8 cores, 2026-12-21, commit 29744db |
 | `signoff run signoff/dds.toml`, its faults check alone (two planted RTL faults and two that rebuild the block) | 395 s and 504 s | `.ci/run` on 8 cores, 2026-12-20, commits 4bfdaa9 and 8d0cafa |
 | the same with the block LVS fault, a third that rebuilds the block | 564 s | `.ci/run` on 8 cores, 2026-12-20, commit c8f2e21 |
+| `.ci/run` on a clean clone with an empty HOME, with the library's Liberty built, judged and compared at six corners, its benches' table and the request lines of `make lib` and `make corners` | 1721 s | 8 cores, 2026-12-21, commit 67cd4cc, verdicts SIGNOFF OPEN for the library with every open item on the pending list (liberty 205 of 205 and arcs 336 of 336 items over the six corners) and SIGNOFF PASS for the DDS block, faults 4 of 4 and 5 of 5 |
 | `.ci/run` on a clean clone with an empty HOME, with the decaps placed after detailed routing in the DDS block, its twin and gcd | 1447 s | 8 cores, 2026-12-21, commit c3ed5c2, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block, faults 4 of 4 and 5 of 5 |
 | `.ci/run` on a clean clone with an empty HOME, with the deck's crash read and one thread in each of its parts | 1256 s | 8 cores shared with the crash counts under gcd, 2026-12-21, commit e4dedac, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block |
 | `.ci/run` on a clean clone with an empty HOME, with `make gcd` and the PCell tests added | 2051 s | 8 cores, 2026-12-21, commit cc93124, verdicts SIGNOFF OPEN for the library with every open item on the pending list and SIGNOFF PASS for the DDS block |
