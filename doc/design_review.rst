@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, DR16 from the kit's DRC on rows of kit cells with avrow cells between them, DR17 from the DDS block's sign-off, DR18 from its pin-access check, and DR19 and DR20 from running the library's views in the kit's LVS deck and in OpenROAD on whole blocks, DR21 from an SDF-annotated simulation in Icarus, DR22 from a second reading of the plan's block simulation, DR23 from reading the views beside the kit's in OpenSTA and Yosys, DR24 from following the READMEs on a fresh clone, DR25 from simulating the decaps at 1 GHz, DR26 from the kit's LVS deck on the block with the new cells, DR27 to DR30 from the plan's later review of a clean clone and of a held-out design run through the flow, DR31 to DR34 from its review of the decap fill after routing, DR35 and DR36 from building the PCell library and the flow include, DR39 from a clean clone's CI run, and DR40 and DR41 from drawing both tap widths in one layout and from including the flow include in a tree without its views. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
+Each row is a failing case found against the plan, with its severity, the fix and what covers it. Rows DR1 to DR9 come from the review of the architecture, DR10 and DR11 from a second reading of the plan and the specification, DR12 to DR14 from building the router, the spare cell and the decap, DR15 from the characterisation, DR16 from the kit's DRC on rows of kit cells with avrow cells between them, DR17 from the DDS block's sign-off, DR18 from its pin-access check, and DR19 and DR20 from running the library's views in the kit's LVS deck and in OpenROAD on whole blocks, DR21 from an SDF-annotated simulation in Icarus, DR22 from a second reading of the plan's block simulation, DR23 from reading the views beside the kit's in OpenSTA and Yosys, DR24 from following the READMEs on a fresh clone, DR25 from simulating the decaps at 1 GHz, DR26 from the kit's LVS deck on the block with the new cells, DR27 to DR30 from the plan's later review of a clean clone and of a held-out design run through the flow, DR31 to DR34 from its review of the decap fill after routing, DR35 and DR36 from building the PCell library and the flow include, DR39 from a clean clone's CI run, DR40 and DR41 from drawing both tap widths in one layout and from including the flow include in a tree without its views, and DR47 from simulating the decaps at the slow corner. Where the part is not built yet, the row names the step that adds it, and ``signoff/pending`` holds the item.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +135,8 @@ Each row is a failing case found against the plan, with its severity, the fix an
    * - DR25
      - av_decap_12's two gates were single fingers 4.51 um long, and the charge reaches the middle of such a channel through the channel. The cell kept 57% of its 1 MHz capacitance at 1 GHz with its channels cut into 8 segments and 53% in the kit's RF mode, so at clock frequencies it held about as much per um2 as sg13g2_decap_8, not the 1.7 times that the 1 MHz bench gave.
      - high
-     - The decap generator chooses the fingers of each device for each width: of the counts whose gates keep 90% at 1 GHz by a model fitted to the bench's own sweep, the one with the most gate area. av_decap_12 has 2 and 3 fingers and keeps 98.6% and 97.1%, and holds 88.8 fF instead of 104.2 fF at 1 MHz, 1.45 times the kit's density. av_decap_6 and av_decap_24 follow the same rule.
-     - ``make decapfreq`` in ``make test`` (``checks/decap_freq.py``, tests in ``tests/test_decap_freq.py``), each decap and sg13g2_decap_8 in both forms, the 90% limit, the 15-point spread between forms and the hand estimate held within a factor of 2 of the segmented loss, with planted copies of the bench for a factor of 2 in R or C and for swapped devices; the ``avrow-geom`` tests of the finger choice where it changes.
+     - The decap generator chooses the fingers of each device for each width: of the counts whose gates keep 90% at 1 GHz by a model fitted to the bench's own sweep at the typical corner, the one with the most gate area. av_decap_12 has 2 and 3 fingers and keeps 98.6% and 97.1% there, and holds 88.8 fF instead of 104.2 fF at 1 MHz, 1.45 times the kit's density. av_decap_6 and av_decap_24 follow the same rule.
+     - ``make decapfreq`` in ``make test`` (``checks/decap_freq.py``, tests in ``tests/test_decap_freq.py``), each decap and sg13g2_decap_8 in both forms at the typical corner, the 90% limit, the 15-point spread between forms and the hand estimate held within a factor of 2 of the segmented loss, with planted copies of the bench for a factor of 2 in R or C and for swapped devices; the ``avrow-geom`` tests of the finger choice where it changes.
    * - DR26
      - The flow writes KLayout's technology file, whose LEF list the streaming step reads, only when the file is missing. After av_decap_6, av_decap_24 and av_antenna_2 joined ``ADDITIONAL_LEFS``, the block was built again in a folder whose file was left from an earlier run. It did not list the new cells' LEF, and its paths to the other avrow LEF did not resolve from the folder, so KLayout streamed every flipped avrow instance one row low. The kit's deck found VDD, VSS and four signals on one net. A clean clone writes the file afresh and did not show it.
      - high
@@ -207,3 +207,8 @@ Each row is a failing case found against the plan, with its severity, the fix an
      - low
      - The include looks for every LEF, GDS and Liberty file it names when it is read, and stops with the first missing file, the count of others and the checkout in which to run ``make``. ``make block-synth`` draws the cells first.
      - ``tests/test_flow_include.py``: a copy of the tree without ``build/cells``, and one without the slow Liberty, each stopped with the message before synthesis writes anything.
+   * - DR47
+     - The README claimed 90% at 1 GHz for each decap, naming no corner. At slow_1p08V_125C av_decap_6 and av_decap_24 keep less in RF mode.
+     - low
+     - The claim names the typical corner.
+     - Nothing, since no limit sets this share.

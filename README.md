@@ -30,7 +30,7 @@ Thirteen checks of the project's own stand where signoff cannot judge. The first
 | antenna check, `make antennacheck` | it takes the LEF's antenna figures as given | holds every input's ANTENNAGATEAREA within 5% of W times L of the gates on its net in the cell's CDL, and every output's ANTENNADIFFAREA within 10% of the drain and source areas on its net in the netlist that `signoff extract` writes, and fails on a signal pin without them or on a LEF or netlist that is missing or does not parse |
 | tie level, `make tielevel` | its logic check asks every output of a cell with inputs for two levels, and the spare's L_LO is a constant 0 | holds all 16 input states of the spare's extracted netlist at each of the six corners in ngspice and fails unless L_LO stays within 10% of the supply of VSS |
 | SDF check, `make sdfcheck` | it leaves SDF and the Verilog models' use of it to the project | writes OpenSTA's SDF for one av_spare_x2n2 at the slow corner, annotates the cell's Verilog model with it in Icarus, drives each input through every state of the others, and fails when an output edge lands more than 10% from its IOPATH's delay, when a path has only COND entries (which Icarus drops), when a path shows no edge, or when Icarus reports an SDF error |
-| decap frequency, `make decapfreq` | its decap_ac bench reads the capacitance at 1 MHz, and nothing in it measures how much a decap keeps at clock frequencies | simulates each decap and sg13g2_decap_8 at 1 MHz and 1 GHz on the extracted netlists, with every channel in 8 segments and in the kit's RF mode, and fails when a decap keeps less than 90% in either form without a `decapfreq:<cell>` row in `signoff/pending`, when the two forms differ by more than 15 points, or when the segmented loss is more than twice or less than half a hand estimate (`cells/av_decap_12/README.md`) |
+| decap frequency, `make decapfreq` | its decap_ac bench reads the capacitance at 1 MHz, and nothing in it measures how much a decap keeps at clock frequencies | simulates each decap and sg13g2_decap_8 at 1 MHz and 1 GHz at the typical corner, on the extracted netlists, with every channel in 8 segments and in the kit's RF mode, and fails when a decap keeps less than 90% in either form without a `decapfreq:<cell>` row in `signoff/pending`, when the two forms differ by more than 15 points, or when the segmented loss is more than twice or less than half a hand estimate (`cells/av_decap_12/README.md`) |
 | clock target, `make sta` | it judges the slack at the SDC's period and sets no period (review row DR7) | loads the routed DDS block and the flow's parasitics into OpenSTA at the slow corner, prints the worst setup and hold slack, the shortest period that closes and the target with a margin of at least 50 ps, and fails on a negative slack, a missing file, an unread report line, no timed endpoint, a worst that is not the timer's own or a loaded net without parasitics |
 | block pin access, `make access` | it does not count access points, and OpenROAD falls back to points off the tracks (review rows DR1 and DR3) | runs `pin_access` on a copy of the routed DDS block with a temporary net on every pin that has none, and fails when a signal pin of an avrow cell has fewer than two points on both grids and `signoff/pending` does not list it, or when a drawn cell has no instance or a spare input no net |
 | block LVS, `make blocklvs` | its LVS reads the tap devices as wires, so it cannot see a tap that the kit's deck extracts wrongly (review row DR19) | writes the routed DDS block's netlist with OpenROAD's `write_cdl` and the kit's and avrow's CDL, labels the block's ports in a copy of its GDS, runs the kit's KLayout LVS deck on the copy, and fails unless the deck prints its match line |
@@ -61,7 +61,7 @@ signoff's LVS reads the kit's `ntap1` and `ptap1` as wires, so it cannot show wh
 | av_antenna_2 | antenna diode (dantenna) from A to VSS | 2 | 3.6288 | sg13g2_antennanp | 5.4432 |
 | av_spare_x2n2 | X = A xor B, Y = !(C & D), constant 0 on L_LO | 16 | 29.0304 | sg13g2_xor2_1, sg13g2_nand2_1 and sg13g2_tielo | 29.0304 |
 
-The decap generator draws any width from 5 to 45 sites, and chooses the fingers of each width so that the cell keeps at least 90% of its capacitance at 1 GHz. `cells/av_decap_12/README.md` describes the three decaps, and `cells/av_antenna_2/README.md` and `cells/av_spare_x2n2/README.md` the antenna diode and the spare. `avrow cell antenna --w W --l L` draws an antenna diode of another size.
+The decap generator draws any width from 5 to 45 sites, and chooses the fingers of each width so that the cell keeps at least 90% of its capacitance at 1 GHz at the typical corner. At slow_1p08V_125C av_decap_24 and av_decap_6 keep less than 90% in the kit's RF mode. `cells/av_decap_12/README.md` describes the three decaps, and `cells/av_antenna_2/README.md` and `cells/av_spare_x2n2/README.md` the antenna diode and the spare. `avrow cell antenna --w W --l L` draws an antenna diode of another size.
 
 The ties use two transistors. In av_tiehi a diode-connected n-channel device (0.30 um) holds the gate of a 0.90 um p-channel pull-up near VSS, and av_tielo mirrors this with a 0.30 um p-channel diode and a 0.50 um n-channel pull-down. Neither output drives a gate straight from a rail.
 

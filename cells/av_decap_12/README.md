@@ -29,7 +29,7 @@ Diffusion keeps 0.11 um and poly 0.09 um from the cell's sides, so the cell abut
 
 A decap is there for the clock's edges, so its capacitance must hold at clock frequencies. The charge reaches the middle of a channel through the channel itself, and a long finger loses its capacitance well below 1 GHz. The first av_decap_12, with single fingers 4.51 um long, kept 57% of its 1 MHz capacitance at 1 GHz with its channels in 8 segments and 53% in the kit's RF mode (`checks/decap_freq.py` on its extracted netlist, 2026-12-20), so at 1 GHz it held about as much per um2 of cell as the kit's decap with its 1 um fingers.
 
-The generator therefore chooses, for each width, the number of fingers of each device. A single finger would be 1.25 um shorter than the cell. A device of k fingers has a contact column (0.38 um) between each two, and its fingers share the rest equally on the 5 nm grid. Of every pair of counts whose gates keep at least 90% of their capacitance at 1 GHz, the generator takes the one with the most gate area, and of equal areas the one with the fewest fingers. Gate area stands in for capacitance, because both devices hold close to 12.5 fF per um2 of gate. The share of a finger l long is taken as 1 / (1 + (l / h)^4), with h the length at which a finger would keep half. h is 5.084 um for the n-channel device and 2.896 um for the p-channel one, the least of `checks/decap_freq.py --sweep` over fingers from 1.0 to 3.5 um in both forms, taken where a finger keeps between 50% and 99% (one device of each kind at the library's widths, typical corner, 2026-12-20). A test holds the generator's two lengths to the sweep's.
+The generator therefore chooses, for each width, the number of fingers of each device. A single finger would be 1.25 um shorter than the cell. A device of k fingers has a contact column (0.38 um) between each two, and its fingers share the rest equally on the 5 nm grid. Of every pair of counts whose gates keep at least 90% of their capacitance at 1 GHz at the typical corner, the generator takes the one with the most gate area, and of equal areas the one with the fewest fingers. Gate area stands in for capacitance, because both devices hold close to 12.5 fF per um2 of gate. The share of a finger l long is taken as 1 / (1 + (l / h)^4), with h the length at which a finger would keep half. h is 5.084 um for the n-channel device and 2.896 um for the p-channel one, the least of `checks/decap_freq.py --sweep` over fingers from 1.0 to 3.5 um in both forms, taken where a finger keeps between 50% and 99% (one device of each kind at the library's widths, typical corner, 2026-12-20). A test holds the generator's two lengths to the sweep's.
 
 | sites | n-channel fingers | p-channel fingers | why the count changes here, by the model |
 |---|---|---|---|
@@ -39,7 +39,7 @@ The generator therefore chooses, for each width, the number of fingers of each d
 | 12 | 2 (2.065 um) | 3 (1.25 um) | |
 | 24 | 4 (2.28 um) | 5 (1.75 um) | |
 
-The counts go on rising with the width up to 45 sites, where the cell has 7 and 10 fingers. The generator's tests draw every width from 5 to 45 and hold each cell's share of gate area at 1 GHz, by this model, to at least 90%.
+The counts go on rising with the width up to 45 sites, where the cell has 7 and 10 fingers. The generator's tests draw every width from 5 to 45 and hold each cell's share of gate area at 1 GHz at the typical corner, by this model, to at least 90%.
 
 ## Frequency
 
